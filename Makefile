@@ -1,0 +1,35 @@
+# kaus2d: build from source and run the sign-off.
+#   make            xschem netlists of the leaf cells and the mapped sequencer
+#   make test       what CI runs: build, pytest, then `signoff run` on each configuration in signoff/
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+BUILD := build
+
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+
+.PHONY: all netlists rtl test pytest signoff clean
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# xschem needs a ~/.xschem folder (CI runs with an empty HOME); undo in memory lets several run at once.
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(BUILD)/xschem "$${HOME:-/tmp}/.xschem"
+	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) \
+	  -o $(abspath $(BUILD)/xschem) $< >$(BUILD)/xschem/$*.log 2>&1
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat $(BUILD)/xschem/$*.log; exit 1; }
+
+# The sequencer, mapped to the kit's standard cells, and its transistor-level SPICE (a generated file).
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+rtl: $(BUILD)/rtl/kaus2d_seq.spice
+$(BUILD)/rtl/kaus2d_seq.json: rtl/kaus2d_seq.sv rtl/kaus2d_seq.tcl
+	@mkdir -p $(BUILD)/rtl
+	TMPDIR=/tmp yosys -q -l $(BUILD)/rtl/yosys.log -c rtl/kaus2d_seq.tcl
+$(BUILD)/rtl/kaus2d_seq.spice: $(BUILD)/rtl/kaus2d_seq.json rtl/netlist_spice.py
+	$(PYTHON) rtl/netlist_spice.py $< kaus2d_seq $(STDCELL_SPICE) $@
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,163 @@
+#!/usr/bin/env python3
+"""Post scripts of the kaus2d benches: read the waveforms a deck wrote with wrdata in $SIGNOFF_DIR and
+print its figures as "name = number" for signoff. Any waveform that is missing, short or garbled ends
+the script with an error (exit 1), never with a figure.
+
+Usage: python3 benches/post.py BENCH [options]   (BENCH: func settle wake thd offset power startup)
+"""
+import argparse
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+
+import numpy as np  # noqa: E402
+
+from kaus2d.measure import (MeasureError, at, func_error, held_reads, mean_between,  # noqa: E402
+                            read_wrdata, settle_error, settle_time, thd_dbc, wake_time)
+
+READ_DELAY = 450e-9  # held values are read 450 ns after each ph2 rising edge
+FS = 1.6             # differential full scale, V
+
+
+def env_float(name):
+    try:
+        return float(os.environ[name])
+    except (KeyError, ValueError) as e:
+        raise MeasureError(f"environment variable {name} is missing or not a number") from e
+
+
+def run_dir():
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return d
+
+
+def load(name, vectors):
+    return read_wrdata(os.path.join(run_dir(), name), vectors)
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def post_func(args):
+    w = load("func.txt", ["vd", "vcmo", "ph2", "vin", "vcm", "ready"])
+    vdd, vddd = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VDDD")
+    err, reads, errors = func_error(w["time"], w["ph2"], w["vd"], w["vin"], w["vcm"], vdd / 2,
+                                    ready=w["ready"], ready_level=vddd / 2, delay=READ_DELAY, fs=FS,
+                                    min_reads=args.levels)
+    vcm_out = at(w["time"], w["vcmo"], reads) - at(w["time"], w["vcm"], reads)
+    for tr, e in zip(reads, errors):
+        print(f"# held at {tr * 1e6:.3f} us: error {e * 1e3:+.3f} mV")
+    emit("err_pct", err)
+    emit("vcm_out_mv", float(np.max(np.abs(vcm_out)) * 1e3))
+
+
+def post_settle(args):
+    w = load("settle.txt", ["vd", "ph2"])
+    err, found = settle_error(w["time"], w["ph2"], w["vd"], env_float("SIGNOFF_VDD") / 2,
+                              early=READ_DELAY, late=args.late, fs=FS)
+    for sign, e in sorted(found.items()):
+        print(f"# stretched hold {sign}: V(450 ns) - V({args.late * 1e6:g} us) = {e * 1e3:+.4f} mV")
+    emit("err_pct", err)
+
+
+def post_wake(args):
+    w = load("wake.txt", ["vd", "vcmo", "vcm", "ph2"])
+    t = w["time"]
+    _, reads = held_reads(t, w["ph2"], env_float("SIGNOFF_VDD") / 2, READ_DELAY)
+    values = at(t, w["vd"], reads)
+    t_wake, first = wake_time(args.t_en, reads, values, rel_tol=1e-3)
+    for i, (tr, v) in enumerate(zip(reads, values)):
+        print(f"# read {i} at {tr * 1e6:.3f} us: {v * 1e3:.3f} mV")
+    emit("t_wake_us", t_wake * 1e6)
+    cm = at(t, w["vcmo"], [reads[first]])[0] - at(t, w["vcm"], [reads[first]])[0]
+    emit("vcm_wake_mv", cm * 1e3)
+
+
+def post_thd(args):
+    w = load("thd.txt", ["vd", "ph2"])
+    _, reads = held_reads(w["time"], w["ph2"], env_float("SIGNOFF_VDD") / 2, READ_DELAY)
+    if reads.size < args.skip + args.n:
+        raise MeasureError(f"{reads.size} holds, need {args.skip} + {args.n}")
+    samples = at(w["time"], w["vd"], reads[args.skip:args.skip + args.n])
+    emit("thd_dbc", thd_dbc(samples, args.bin))
+    emit("amp_v", float((samples.max() - samples.min()) / 2))
+
+
+def post_offset(args):
+    w = load("offset.txt", ["vd", "ph2"])
+    _, reads = held_reads(w["time"], w["ph2"], env_float("SIGNOFF_VDD") / 2, READ_DELAY)
+    if reads.size < args.skip + args.n:
+        raise MeasureError(f"{reads.size} holds, need {args.skip} + {args.n}")
+    vals = at(w["time"], w["vd"], reads[args.skip:args.skip + args.n])
+    emit("vos_mv", float(np.mean(vals)) * 1e3)
+
+
+def post_power(args):
+    w = load("power.txt", ["iavdd", "ph2"])
+    t = w["time"]
+    if args.pd_start + 2e-6 > t[-1]:
+        raise MeasureError("the record ends before 2 us of power-down")
+    rises = held_reads(t, w["ph2"], env_float("SIGNOFF_VDD") / 2, READ_DELAY)[0]
+    active = rises[rises < args.pd_start]
+    if active.size < 5:
+        raise MeasureError(f"{active.size} clock periods before power-down, need 5")
+    # Four whole clock periods, the last four before EN falls, edge to edge.
+    emit("iavdd_ua", mean_between(t, w["iavdd"], active[-5], active[-1]) * 1e6)
+    emit("ipd_ua", mean_between(t, w["iavdd"], t[-1] - 2e-6, t[-1]) * 1e6)
+
+
+def post_startup(args):
+    worst = None
+    for name, t0 in (("startup_pd.txt", args.t0_pd), ("startup_ramp.txt", args.t0_ramp)):
+        w = read_wrdata(os.path.join(run_dir(), name), [args.vector])
+        t, i = w["time"], np.abs(w[args.vector])
+        tail = t >= t[-1] - 0.05 * (t[-1] - t[0])
+        if np.mean(i[tail]) < args.i_typ / 3:
+            # A dead bias (review finding R5): the run length stands in, so the row fails.
+            ts = t[-1] - t0
+            print(f"# {name}: final current {np.mean(i[tail]) * 1e6:.3f} uA, under a third of "
+                  f"{args.i_typ * 1e6:g} uA: the bias did not start; run length printed")
+        else:
+            ts, final = settle_time(t, i, t0, rel_tol=0.01)
+            print(f"# {name}: final current {final * 1e6:.3f} uA, settled {ts * 1e6:.3f} us after t0")
+        worst = ts if worst is None else max(worst, ts)
+    emit("t_settle_us", worst * 1e6)
+
+
+def main(argv):
+    p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    sub = p.add_subparsers(dest="bench", required=True)
+    s = sub.add_parser("func")
+    s.add_argument("--levels", type=int, default=9)
+    s = sub.add_parser("settle")
+    s.add_argument("--late", type=float, default=5e-6)
+    s = sub.add_parser("wake")
+    s.add_argument("--t-en", type=float, required=True)
+    for name, n, skip in (("thd", 64, 1), ("offset", 4, 1)):
+        s = sub.add_parser(name)
+        s.add_argument("--n", type=int, default=n)
+        s.add_argument("--skip", type=int, default=skip, help="holds dropped at the start")
+        if name == "thd":
+            s.add_argument("--bin", type=int, default=29)
+    s = sub.add_parser("power")
+    s.add_argument("--pd-start", type=float, required=True)
+    s = sub.add_parser("startup")
+    s.add_argument("--t0-pd", type=float, required=True)
+    s.add_argument("--t0-ramp", type=float, required=True)
+    s.add_argument("--i-typ", type=float, required=True)
+    s.add_argument("--vector", default="ibias")
+    args = p.parse_args(argv)
+    try:
+        globals()["post_" + args.bench](args)
+    except MeasureError as e:
+        print(f"post {args.bench}: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

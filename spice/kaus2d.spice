@@ -1,0 +1,10 @@
+* kaus2d: single-ended to differential sample-and-hold, the front end of a 10-bit housekeeping ADC.
+* The wake-up sequencer kaus2d_seq (sg13g2_stdcell on DVDD, the Yosys-mapped netlist that `make rtl`
+* writes to build/rtl/kaus2d_seq.spice) drives the analog core's controls.
+.include spice/kaus2d_core.spice
+.include build/rtl/kaus2d_seq.spice
+
+.subckt kaus2d VIN VCM OUTP OUTN CLK EN READY AVDD DVDD VSS
+Xseq CLK EN CLKA PD PRE SEN READY DVDD VSS kaus2d_seq
+Xcore VIN VCM OUTP OUTN CLKA PD PRE SEN AVDD DVDD VSS kaus2d_core
+.ends kaus2d

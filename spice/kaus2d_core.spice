@@ -1,0 +1,41 @@
+* kaus2d_core: the analog core of kaus2d with its DVDD-level controls.
+* Level shifters (kaus2d_lsup) bring CLKA, PD, PRE and SEN from DVDD to AVDD; each takes IN and INB, INB from
+* a kit inverter on DVDD (review finding R6). The clock generator makes the three phases; the bias block
+* feeds the OTA and the CMFB; the switch network holds the sampling and feedback capacitors.
+* Included by the benches and by spice/kaus2d.spice; needs spice/kaus2d_swnet.spice and the leaf cells.
+.include spice/kaus2d_swnet.spice
+
+.subckt kaus2d_core VIN VCM OUTP OUTN CLKA PD PRE SEN AVDD DVDD VSS
+* DVDD complements for the shifters' second input.
+Xiclk CLKAB CLKA DVDD VSS sg13g2_inv_1
+Xipd  PDB_L PD DVDD VSS sg13g2_inv_1
+Xipre PREB_L PRE DVDD VSS sg13g2_inv_1
+Xisen SENB_L SEN DVDD VSS sg13g2_inv_1
+* DVDD -> AVDD level shifters.
+Xlclk CLKA CLKAB CLKH CLKHB AVDD VSS kaus2d_lsup
+Xlpd  PD PDB_L PDH PDHB AVDD VSS kaus2d_lsup
+Xlpre PRE PREB_L PREH PREHB AVDD VSS kaus2d_lsup
+Xlsen SEN SENB_L SENH SENHB AVDD VSS kaus2d_lsup
+* Three-phase non-overlapping clocks (ph1 sample, ph1e early, ph2 hold); all low while SEN is low.
+Xclk CLKH SENH PH1 PH1B PH1E PH1EB PH2 PH2B AVDD VSS kaus2d_clkgen
+* Bias: gate voltages of the unit devices; PD forces them to their rails.
+Xbias PDH PDHB VBP VBPC VBNC VCMREF AVDD VSS kaus2d_bias
+* OTA: INN is the summing node fed back from OUTP (gp), INP the one fed back from OUTN (gn);
+* its NMOS sinks' fixed part is biased at VCMREF, the CMFB's reference.
+Xota INP INN OUTP OUTN CMC VCMREF VBP VBPC VBNC AVDD VSS kaus2d_ota
+Xcmfb OUTP OUTN VCM VCMREF CMC PH1 PH1B PH2 PH2B PREH PREHB AVDD VSS kaus2d_cmfb
+Xsw VIN VCM INP INN OUTP OUTN PH1 PH1B PH1E PH1EB PH2 PH2B AVDD VSS kaus2d_swnet
+* Estimated wire loads of the phase lines from the clock generator to the switches (about 150 um of
+* Metal2 each, near 0.1 fF/um) and of the bias lines to the OTA and CMFB (about 100 um each).
+Xw1 PH1 VSS cparasitic C=15f
+Xw2 PH1B VSS cparasitic C=15f
+Xw3 PH1E VSS cparasitic C=15f
+Xw4 PH1EB VSS cparasitic C=15f
+Xw5 PH2 VSS cparasitic C=15f
+Xw6 PH2B VSS cparasitic C=15f
+Xw7 VBP VSS cparasitic C=10f
+Xw8 VBPC VSS cparasitic C=10f
+Xw9 VBNC VSS cparasitic C=10f
+Xw10 VCMREF VSS cparasitic C=10f
+Xw11 CMC VSS cparasitic C=10f
+.ends kaus2d_core

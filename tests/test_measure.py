@@ -1,0 +1,259 @@
+"""Known-answer tests of the bench measurements (model/kaus2d/measure.py, benches/post.py)."""
+import math
+import os
+
+import numpy as np
+import pytest
+
+import post
+from kaus2d.measure import (MeasureError, func_error, held_reads, mean_between, read_wrdata,
+                            settle_error, settle_time, thd_dbc, wake_time)
+
+T = 1e-6       # clock period
+VDD = 3.3
+
+
+def clocked(n_periods, dt=1e-9, hold_from=0.5):
+    """A time axis and a ph2 that is high in the second half of each period (hold)."""
+    t = np.arange(0, n_periods * T + dt / 2, dt)
+    ph2 = np.where((t % T) >= hold_from * T, VDD, 0.0)
+    return t, ph2
+
+
+def write(path, cols):
+    names = list(cols)
+    with open(path, "w") as f:
+        f.write(" ".join(names) + "\n")
+        for row in zip(*cols.values()):
+            f.write(" ".join(f"{x:.12e}" for x in row) + "\n")
+
+
+# ---- reading waveforms --------------------------------------------------------------------------
+
+def test_read_wrdata_by_name(tmp_path):
+    p = tmp_path / "w.txt"
+    write(p, {"time": [0, 1, 2], "b": [4, 5, 6], "a": [7, 8, 9]})
+    w = read_wrdata(p, ["a", "b"])
+    assert list(w["a"]) == [7, 8, 9] and list(w["b"]) == [4, 5, 6]
+
+
+@pytest.mark.parametrize("body", [
+    "",                                            # empty
+    "time a\n0 1\n",                               # too short
+    "time b\n0 1\n1 2\n2 3\n",                     # column a missing
+    "time a\n0 1\n1 x\n2 3\n",                     # garbled number
+    "time a\n0 1\n1\n2 3\n",                       # short row
+    "time a\n0 1\n0 2\n1 3\n",                     # time does not rise
+    "time a\n0 1\n1 nan\n2 3\n",                   # not finite
+])
+def test_read_wrdata_refuses_bad_files(tmp_path, body):
+    p = tmp_path / "w.txt"
+    p.write_text(body)
+    with pytest.raises(MeasureError):
+        read_wrdata(p, ["a"])
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        read_wrdata(tmp_path / "none.txt", ["a"])
+
+
+# ---- held values --------------------------------------------------------------------------------
+
+def test_held_reads_use_the_rising_edge():
+    t, ph2 = clocked(4)
+    # Held value 0.3 V during each hold, 0 in each sample phase: a read 450 ns after a falling edge
+    # (a swapped edge) would see 0.
+    vd = np.where(ph2 > 0, 0.3, 0.0)
+    edges, reads = held_reads(t, ph2, VDD / 2)
+    assert np.allclose(edges, [0.5e-6, 1.5e-6, 2.5e-6, 3.5e-6], atol=2e-9)
+    assert np.allclose(reads, edges + 450e-9)
+    assert np.allclose(np.interp(reads, t, vd), 0.3)
+
+
+def test_held_reads_refuse_a_short_hold():
+    t, ph2 = clocked(3, hold_from=0.7)   # 300 ns holds
+    with pytest.raises(MeasureError):
+        held_reads(t, ph2, VDD / 2)
+
+
+def _func_case(gain=1.0, sign=1.0, offset=0.0):
+    levels = np.linspace(-0.8, 0.8, 9)
+    t, ph2 = clocked(10)
+    k = np.clip((t // T).astype(int) - 1, 0, 8)          # level k sampled in period k+1
+    vin = 1.5 + levels[k]
+    vcm = np.full_like(t, 1.5)
+    vd = sign * gain * (vin - vcm) + offset
+    ready = np.where(t > 0.9e-6, 1.2, 0.0)
+    return t, ph2, vd, vin, vcm, ready
+
+
+def test_func_error_exact_is_zero():
+    t, ph2, vd, vin, vcm, ready = _func_case()
+    err, reads, _ = func_error(t, ph2, vd, vin, vcm, VDD / 2, ready, 0.6)
+    assert err == pytest.approx(0.0, abs=1e-9) and len(reads) == 9
+
+
+def test_func_error_factor_of_two_and_sign():
+    t, ph2, vd, vin, vcm, ready = _func_case(gain=2.0)
+    assert func_error(t, ph2, vd, vin, vcm, VDD / 2, ready, 0.6)[0] == pytest.approx(50.0)
+    t, ph2, vd, vin, vcm, ready = _func_case(sign=-1.0)
+    assert func_error(t, ph2, vd, vin, vcm, VDD / 2, ready, 0.6)[0] == pytest.approx(100.0)
+
+
+def test_func_error_offset_and_too_few_holds():
+    t, ph2, vd, vin, vcm, ready = _func_case(offset=0.008)
+    assert func_error(t, ph2, vd, vin, vcm, VDD / 2, ready, 0.6)[0] == pytest.approx(0.5)
+    with pytest.raises(MeasureError):
+        func_error(t, ph2, vd, vin, vcm, VDD / 2, np.zeros_like(t), 0.6)
+
+
+@pytest.mark.parametrize("order", [(0.004, -0.008), (-0.008, 0.004)])
+def test_func_error_picks_the_worst_in_either_order(order):
+    t, ph2, vd, vin, vcm, ready = _func_case()
+    vd = vd.copy()
+    vd[(t > 2.5e-6) & (t < 3e-6)] += order[0]
+    vd[(t > 5.5e-6) & (t < 6e-6)] += order[1]
+    assert func_error(t, ph2, vd, vin, vcm, VDD / 2, ready, 0.6)[0] == pytest.approx(0.5)
+
+
+# ---- settling -----------------------------------------------------------------------------------
+
+def _settle_case(tau_pos, tau_neg):
+    """Two stretched holds (6 us), +0.8 V then -0.8 V, settling exponentially from 0."""
+    dt = 2e-9
+    t = np.arange(0, 16e-6, dt)
+    ph2 = np.zeros_like(t)
+    vd = np.zeros_like(t)
+    for start, target, tau in ((1e-6, 0.8, tau_pos), (9e-6, -0.8, tau_neg)):
+        m = (t >= start) & (t < start + 6e-6)
+        ph2[m] = VDD
+        vd[m] = target * (1 - np.exp(-(t[m] - start) / tau))
+    # A normal short hold between them, whose read must not count.
+    m = (t >= 7.5e-6) & (t < 8e-6)
+    ph2[m] = VDD
+    return t, ph2, vd
+
+
+def test_settle_error_known_answer():
+    tau = 50e-9
+    t, ph2, vd = _settle_case(tau, tau)
+    err, found = settle_error(t, ph2, vd, VDD / 2)
+    # The edge is found half a time step (1 ns) before the hold's first point.
+    shift = 1e-9
+    expect = 0.8 * (math.exp(-(450e-9 - shift) / tau) - math.exp(-(5e-6 - shift) / tau)) / 1.6 * 100
+    assert err == pytest.approx(expect, rel=0.005)
+    assert found["+"] < 0 < found["-"]
+
+
+@pytest.mark.parametrize("taus", [(40e-9, 80e-9), (80e-9, 40e-9)])
+def test_settle_error_worst_sign_in_either_order(taus):
+    t, ph2, vd = _settle_case(*taus)
+    err, _ = settle_error(t, ph2, vd, VDD / 2)
+    expect = 0.8 * math.exp(-(450e-9 - 1e-9) / 80e-9) / 1.6 * 100
+    assert err == pytest.approx(expect, rel=0.005)
+
+
+def test_settle_error_needs_both_signs():
+    t, ph2, vd = _settle_case(50e-9, 50e-9)
+    vd = np.abs(vd)
+    with pytest.raises(MeasureError):
+        settle_error(t, ph2, vd, VDD / 2)
+
+
+# ---- wake-up ------------------------------------------------------------------------------------
+
+def test_wake_time_known_answer():
+    reads = np.arange(1, 11) * 1e-6 + 0.95e-6
+    final = 0.7
+    values = np.array([0.0, 0.5, 0.69, 0.6995, 0.7003, 0.7, 0.7, 0.7, 0.7, 0.7])
+    t_wake, first = wake_time(0.2e-6, reads, values * 1.0 if final else values)
+    assert first == 3 and t_wake == pytest.approx(reads[3] - 0.2e-6)
+    # A tolerance twice as tight moves the answer to the next read.
+    assert wake_time(0.2e-6, reads, values, rel_tol=0.5e-3)[1] == 4
+
+
+def test_wake_time_refuses_a_record_too_short():
+    with pytest.raises(MeasureError):
+        wake_time(0.0, [1e-6, 2e-6, 3e-6, 4e-6, 5e-6], [0, 0.3, 0.5, 0.6, 0.7])
+
+
+# ---- distortion ---------------------------------------------------------------------------------
+
+def test_thd_known_answer():
+    n, k = 64, 29
+    i = np.arange(n)
+    ph = 2 * np.pi * k * i / n
+    x = 0.8 * np.sin(ph) + 0.008 * np.sin(2 * ph + 0.3) + 0.8 * 10 ** (-50 / 20) * np.sin(3 * ph)
+    assert thd_dbc(x, k) == pytest.approx(10 * math.log10(1e-4 + 1e-5), abs=0.01)
+    # A harmonic twice as large reads 6 dB higher.
+    y = 0.8 * np.sin(ph) + 0.016 * np.sin(2 * ph)
+    assert thd_dbc(y, k) == pytest.approx(-40 + 20 * math.log10(2), abs=0.01)
+
+
+def test_thd_refuses_bad_records():
+    x = np.sin(2 * np.pi * 29 * np.arange(64) / 64)
+    with pytest.raises(MeasureError):
+        thd_dbc(x, 16)          # not coherent
+    x[5] = np.nan
+    with pytest.raises(MeasureError):
+        thd_dbc(x, 29)
+    with pytest.raises(MeasureError):
+        thd_dbc([0.1, 0.2], 1)
+
+
+# ---- start-up and currents ----------------------------------------------------------------------
+
+def test_settle_time_known_answer():
+    t = np.linspace(0, 10e-6, 20001)
+    tau = 0.2e-6
+    y = np.where(t < 1e-6, 0.0, 80e-6 * (1 - np.exp(-(t - 1e-6) / tau)))
+    ts, final = settle_time(t, y, 1e-6)
+    assert final == pytest.approx(80e-6, rel=1e-4)
+    assert ts == pytest.approx(tau * math.log(100), rel=0.01)
+    assert settle_time(t, y, 1e-6, rel_tol=0.02)[0] == pytest.approx(tau * math.log(50), rel=0.01)
+
+
+def test_settle_time_refuses():
+    t = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError):
+        settle_time(t, np.zeros_like(t), 0.5e-6)      # final zero
+    with pytest.raises(MeasureError):
+        settle_time(t, t + 1e-9, 2e-6)                # t0 outside
+
+
+def test_mean_between():
+    t = np.linspace(0, 4e-6, 401)
+    assert mean_between(t, 2 * t, 1e-6, 3e-6) == pytest.approx(4e-6)
+    with pytest.raises(MeasureError):
+        mean_between(t, t, 3e-6, 5e-6)
+
+
+# ---- the post script end to end -----------------------------------------------------------------
+
+def _func_files(tmp_path, monkeypatch, garble=False):
+    t, ph2, vd, vin, vcm, ready = _func_case(offset=0.0016)
+    write(tmp_path / "func.txt", {"time": t, "vd": vd, "vcmo": vcm + 0.01, "ph2": ph2, "vin": vin,
+                                  "vcm": vcm, "ready": ready})
+    if garble:
+        text = (tmp_path / "func.txt").read_text().splitlines()
+        text[100] = "1.0 garbled"
+        (tmp_path / "func.txt").write_text("\n".join(text))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+
+
+def test_post_func_prints_figures(tmp_path, monkeypatch, capsys):
+    _func_files(tmp_path, monkeypatch)
+    assert post.main(["func"]) == 0
+    out = capsys.readouterr().out
+    assert "err_pct = 0.1\n" in out and "vcm_out_mv = 10\n" in out
+
+
+def test_post_func_fails_on_garbled_or_missing(tmp_path, monkeypatch, capsys):
+    _func_files(tmp_path, monkeypatch, garble=True)
+    assert post.main(["func"]) == 1
+    os.remove(tmp_path / "func.txt")
+    assert post.main(["func"]) == 1
+    assert "err_pct" not in capsys.readouterr().out
