@@ -1,0 +1,71 @@
+kaus2d bias: operating point of kaus2d_bias with its OTA/CMFB-sized gate load, and its power-down current
+* Figures (schematic): the four bias outputs, the bias cell's supply current, the current of one
+* cascoded PMOS and one cascoded NMOS unit of the load (the unit current I_U as the OTA sees it) and
+* the unit drain voltages that VBPC and VBNC set (shared bias convention: 0.65-0.9 V below AVDD,
+* 0.55-0.8 V above VSS). Power-down current from a transient with PD high (not from .op).
+
+* Bench load of a bias output set: ~40 MPU, ~10 MPC, ~20 MNU, ~10 MNC gates and the CMFB reference
+* switch. One group of 10 cascoded units on each side has its drain held at VCM through an ammeter.
+.subckt bench_bias_load VBP VBPC VBNC VCMREF AVDD VSS
+VHP HP VSS 1.5
+VHN HN VSS 1.5
+XLPU PA VBP AVDD AVDD sg13_hv_pmos w=4u l=2u ng=1 m=10
+XLPC PO VBPC PA AVDD sg13_hv_pmos w=4u l=1u ng=1 m=10
+VIP PO HP 0
+XLPT HP VBP AVDD AVDD sg13_hv_pmos w=4u l=2u ng=1 m=30
+VIN HN NO 0
+XLNC NO VBNC NNA VSS sg13_hv_nmos w=2u l=1u ng=1 m=10
+XLNU NNA VCMREF VSS VSS sg13_hv_nmos w=2u l=2u ng=1 m=10
+XLNT HN VCMREF VSS VSS sg13_hv_nmos w=2u l=2u ng=1 m=10
+XLSW VCMREF AVDD CS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+XLCS CS VSS cap_cmim w=6u l=6u m=1
+.ends
+
+VDD avdd 0 {vdd}
+* active instance
+VIOP avdd avb1 0
+RPD1 0 pd1 100
+RPDB1 avdd pdb1 100
+XB1 pd1 pdb1 vbp1 vbpc1 vbnc1 vcmref1 avb1 0 kaus2d_bias
+XL1 vbp1 vbpc1 vbnc1 vcmref1 avdd 0 bench_bias_load
+* power-down instance: PD high, PDB low
+VIPD avdd avb2 0
+RPD2 avdd pd2 100
+RPDB2 0 pdb2 100
+XB2 pd2 pdb2 vbp2 vbpc2 vbnc2 vcmref2 avb2 0 kaus2d_bias
+XL2 vbp2 vbpc2 vbnc2 vcmref2 avdd 0 bench_bias_load
+.options method=gear reltol=1e-4
+.control
+op
+let vbp = v(vbp1)
+let vbpc = v(vbpc1)
+let vbnc = v(vbnc1)
+let vcmref = v(vcmref1)
+let idd = i(viop)*1e6
+let iup = i(v.xl1.vip)*1e5
+let iun = i(v.xl1.vin)*1e5
+let dropp = v(avdd) - v(xl1.pa)
+let dropn = v(xl1.nna)
+echo "vbp_v = $&vbp"
+echo "vbpc_v = $&vbpc"
+echo "vbnc_v = $&vbnc"
+echo "vcmref_v = $&vcmref"
+echo "idd_ua = $&idd"
+echo "iunit_p_ua = $&iup"
+echo "iunit_n_ua = $&iun"
+echo "mpu_drop_v = $&dropp"
+echo "mnu_drain_v = $&dropn"
+tran 10n 3u
+meas tran ipdavg avg i(vipd) from=2u to=3u
+let ipd = ipdavg*1e6
+echo "ipd_ua = $&ipd"
+let offp = v(avdd) - v(vbp2)
+let offpc = v(avdd) - v(vbpc2)
+let offn = v(vcmref2)
+let offnc = v(vbnc2)
+meas tran pdoffp max offp from=2u to=3u
+meas tran pdoffpc max offpc from=2u to=3u
+meas tran pdoffn max offn from=2u to=3u
+meas tran pdoffnc max offnc from=2u to=3u
+.endc
+.end

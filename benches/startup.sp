@@ -1,0 +1,72 @@
+kaus2d bias: start-up of kaus2d_bias from power-down release and from a 10 us supply ramp
+* Two instances in one transient of 14 us, each with its OTA/CMFB-sized gate load; the supply current
+* of each bias cell (0 V source in series with its AVDD pin) is written to the run folder:
+*   startup_pd.txt    i(vipd):   case 1, AVDD = {vdd}, PD released at t0 = 2 us (2 ns edges, 100 ohm)
+*   startup_ramp.txt  i(viramp): case 2, PD low, AVDD 0 -> {vdd} from 0 to 10 us, t0 = 10 us
+* Record length 14 us each (0 to 14 us). The locked figure t_settle_us is computed from those files by
+* the project's post script; the est_* lines below are the deck's own estimate (last time the current
+* is outside 1% of its mean over 13.3-14 us, less t0). Each file also carries the same current under the
+* name ibias, the post script's default vector.
+
+* Bench load of a bias output set: ~40 MPU, ~10 MPC, ~20 MNU, ~10 MNC gates and the CMFB reference switch.
+.subckt bench_bias_load VBP VBPC VBNC VCMREF AVDD VSS
+VHP HP VSS 1.5
+VHN HN VSS 1.5
+XLPU PA VBP AVDD AVDD sg13_hv_pmos w=4u l=2u ng=1 m=10
+XLPC PO VBPC PA AVDD sg13_hv_pmos w=4u l=1u ng=1 m=10
+VIP PO HP 0
+XLPT HP VBP AVDD AVDD sg13_hv_pmos w=4u l=2u ng=1 m=30
+VIN HN NO 0
+XLNC NO VBNC NNA VSS sg13_hv_nmos w=2u l=1u ng=1 m=10
+XLNU NNA VCMREF VSS VSS sg13_hv_nmos w=2u l=2u ng=1 m=10
+XLNT HN VCMREF VSS VSS sg13_hv_nmos w=2u l=2u ng=1 m=10
+XLSW VCMREF AVDD CS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+XLCS CS VSS cap_cmim w=6u l=6u m=1
+.ends
+
+* case 1: power-down release
+VDD1 avdd1 0 {vdd}
+VIPD avdd1 avb1 0
+VPD1 pd1s 0 PULSE({vdd} 0 2u 2n 2n 1 2)
+VPDB1 pdb1s 0 PULSE(0 {vdd} 2u 2n 2n 1 2)
+RPD1 pd1s pd1 100
+RPDB1 pdb1s pdb1 100
+XB1 pd1 pdb1 vbp1 vbpc1 vbnc1 vcmref1 avb1 0 kaus2d_bias
+XL1 vbp1 vbpc1 vbnc1 vcmref1 avdd1 0 bench_bias_load
+
+* case 2: supply ramp with PD low (PDB follows AVDD, as from the level shifter)
+VDD2 avdd2 0 PWL(0 0 10u {vdd})
+VIRAMP avdd2 avb2 0
+RPD2 0 pd2 100
+RPDB2 avdd2 pdb2 100
+XB2 pd2 pdb2 vbp2 vbpc2 vbnc2 vcmref2 avb2 0 kaus2d_bias
+XL2 vbp2 vbpc2 vbnc2 vcmref2 avdd2 0 bench_bias_load
+
+.options method=gear reltol=1e-4
+.control
+tran 2n 14u 0 5n
+set wr_vecnames
+set wr_singlescale
+let ibias = i(vipd)
+wrdata startup_pd.txt i(vipd) ibias
+let ibias = i(viramp)
+wrdata startup_ramp.txt i(viramp) ibias
+meas tran ipdfin avg i(vipd) from=13.3u to=14u
+meas tran irampfin avg i(viramp) from=13.3u to=14u
+meas tran ipdoff avg i(vipd) from=1u to=1.9u
+let epd = abs(i(vipd) - ipdfin) / abs(ipdfin)
+let eramp = abs(i(viramp) - irampfin) / abs(irampfin)
+meas tran tpd when epd=0.01 cross=LAST
+meas tran tramp when eramp=0.01 cross=LAST
+let a = ipdfin*1e6
+let b = irampfin*1e6
+let c = ipdoff*1e6
+let d = ((tpd - 2u) + abs(tpd - 2u))/2*1e6
+let e = ((tramp - 10u) + abs(tramp - 10u))/2*1e6
+echo "ifinal_pd_ua = $&a"
+echo "ifinal_ramp_ua = $&b"
+echo "ipd_before_release_ua = $&c"
+echo "est_settle_pd_us = $&d"
+echo "est_settle_ramp_us = $&e"
+.endc
+.end

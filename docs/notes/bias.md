@@ -1,0 +1,105 @@
+# kaus2d_bias: design notes
+
+Cell: `xschem/kaus2d_bias.sch`, ports `PD PDB VBP VBPC VBNC VCMREF AVDD VSS`. Benches:
+`benches/bias_op.sp` (operating point, unit currents, power-down current) and `benches/startup.sp`
+(PD release and 10 us supply ramp). Every figure below is from the schematic netlist
+(`make build/xschem/kaus2d_bias.spice`, with its wire-load estimates), run with `signoff sim` on a
+scratch configuration listing `kaus2d_bias` alone; the load is the bench's gate load (40 MPU, 10 MPC,
+20 MNU, 10 MNC units and a CMFB reference switch with 54 fF), not yet the real OTA and CMFB.
+Run times: bias_op about 5 s, startup about 6 s a corner.
+
+## Circuit and sizes
+- Core: a beta multiplier, K = 4. MN1 is one MNU unit (w=2u l=2u) as a diode; MN2A-D are four
+  separate units (their own mismatch draws) over R1; MP1/MP2 are MPU units (w=4u l=2u) 1:1.
+  R1 = rppd w=1u l=72u (18.7 kohm, body to VSS) gives 10 uA a unit at tt. The core draws 2 I_U.
+- Outputs come from replica stacks of the convention's unit devices, each fed I_U by a unit mirror:
+  - VCMREF: MPA sources I_U into MNCA (MNC replica, gate VBNC) over MNUA (MNU replica) with its gate
+    at the MNCA drain, so VCMREF is the gate of a cascoded unit sink at I_U, as in the OTA.
+  - VBNC: MPV sources I_U into MNCV (MNC replica diode) over MNX (w=20u l=1u ng=2, a wide diode near
+    threshold). The OTA's MNU drains sit at V(ND) = Vgs(MNX).
+  - VBP: MNUB with cascode MNCB sinks I_U from MPUB (MPU replica) under MPCB (MPC replica, gate
+    VBPC), with VBP taken at the MPCB drain (low-voltage cascode diode).
+  - VBPC: MNUE sinks I_U from MPY (w=24u l=1u ng=2, wide PMOS diode) and MPCE (MPC replica diode,
+    bulk at AVDD). The OTA's MPU drains sit at AVDD - Vsg(MPY). MNUE has no cascode: VBPC is only
+    0.69 V at ss_cold.
+  Total: 6 I_U, 60 uA at tt.
+- Start-up: SU is charged to AVDD in power-down (MS2, gate PDB) and follows an AVDD ramp through
+  CSU (200 fF MIM, top plate on SU). While SU is high MS1 injects from NP into NA (through MSW, which
+  is open in power-down). Once NA rises, MS3 discharges SU and holds it at VSS: nothing then pulls
+  SU up, so the start-up draws no static current (SU sits at 2 nV at tt, 1 uV at ff_hot).
+- Power-down: MPD1 (NP), MPD2 (VBP), MPD3 (VBPC) to AVDD; MND1 (NA), MND2 (VCMREF), MND3
+  (VBNC) to VSS. No path from AVDD is left on: the only leak is through MS1 and the open MSW.
+- CVCM: 1 pF MIM on VCMREF against the CMFB reference switch's charge kicks. It adds about 10 ns to
+  start-up (0.164 us without it, 0.175 us with it, tt).
+- Wire loads: 20 fF cparasitic on each output line.
+
+## Figures (schematic, bench load)
+bias_op.sp:
+
+| figure | tt (3.3 V, 27 C) | ss_cold (3.0 V, -40 C, wcs) | ff_hot (3.6 V, 125 C, bcs) |
+|---|---|---|---|
+| VBP (V) | 2.058 | 1.777 | 2.257 |
+| VBPC (V) | 1.133 | 0.695 | 1.546 |
+| VBNC (V) | 1.770 | 1.873 | 1.689 |
+| VCMREF (V) | 1.058 | 1.054 | 1.140 |
+| bias supply current idd_ua | 60.4 | 43.9 | 94.0 |
+| load PMOS unit current iunit_p_ua | 9.95 | 7.27 | 15.3 |
+| load NMOS unit current iunit_n_ua | 10.10 | 7.36 | 15.7 |
+| MPU drain below AVDD, mpu_drop_v (0.65-0.9) | 0.789 | 0.869 | 0.699 |
+| MNU drain above VSS, mnu_drain_v (0.55-0.8) | 0.687 | 0.758 | 0.599 |
+| power-down current ipd_ua (transient) | 0.00023 | 0.00000004 | 0.00068 |
+
+In power-down, every output is within 0.3 uV of its rail (ff_hot).
+
+startup.sp (deck's own estimate, not the locked figure):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| est_settle_pd_us (after PD release) | 0.175 | 0.206 | 0.155 |
+| est_settle_ramp_us (after AVDD reaches vdd) | 0 | 0 | 0 |
+| final current, both cases (uA) | 60.4 | 43.9 | 94.0 |
+
+The project's post script, run by hand on those run folders with
+`--t0-pd 2e-6 --t0-ramp 10e-6 --i-typ 60e-6`, gives t_settle_us = 0.177 (tt), 0.209 (ss_cold) and
+0.157 (ff_hot). With MS1 and MSW removed it prints 12 (the run length after t0 = 2 us) at tt.
+Each record runs 0 to 14 us. Each file holds the current both as i(vipd) / i(viramp) and as ibias,
+the post script's default vector.
+
+In the ramp case the current is already within 1% of its final value before AVDD stops rising
+(from 9.05 to 9.27 us of the 10 us ramp), so the figure is 0 (never negative).
+
+## Start-up removed (scratch copies under /tmp, not in the project)
+Run at tt (and one variant at ff_hot) with the startup bench:
+- MS1 and MSW removed: the PD-release case stays dead (0.2 nA); the ramp case stays dead at tt
+  (7.6 nA at 14 us, falling), but at ff_hot the core starts by itself during the ramp (94 uA,
+  settled at t0).
+- MS1 removed, MSW kept: PD release dead (2.4 pA); ramp case starts by itself about 1.8 us after t0.
+- MS1 gate tied to VSS: PD release dead; ramp case starts by itself about 1.7 us after t0.
+So the ramp case does NOT reliably stay at zero without the start-up. A beta multiplier with K > 1
+has a loop gain near K at very low current, so its zero state holds only while leakage outweighs
+the growth. The ramp's displacement currents can seed that growth; the forced rails at PD release
+cannot. A start-up fault is caught by the PD-release case, whose dead bias makes the post script
+print the run length (14 us).
+
+## Design failures met, with cause and fix
+1. Cascode drops out of the window with a resistor replica. First cut: VBNC and VBPC from a diode
+   replica over an rppd carrying I_U (drop = I_U R). The drop followed I_U * R, which spans 1.8x over
+   the corners (I_U 7.2 to 15.7 uA). Figures: MNU drain 0.54 / 0.68 / 0.96 V and MPU drop
+   0.60 / 0.77 / 1.10 V (ss_cold / tt / ff_hot), outside 0.55-0.8 and 0.65-0.9. Fix: wide diodes
+   near threshold (MNX, MPY) in place of the resistors. Their Vgs at I_U falls with temperature while
+   I_U rises, and the two nearly cancel: 0.60-0.76 V and 0.70-0.87 V.
+2. First value of R1 (96 um, 25 kohm, from a square-law estimate) gave 6.2 uA at tt. Cause: body
+   effect on MN2 and moderate inversion. Fix: R1 set from the simulated core, 72 um gives 10 uA.
+3. A check of the start-up fault first read "starts anyway" in both cases. Cause: in my scratch deck
+   an include path resolved to the full cell, so nothing was removed. Fix: absolute paths. The
+   results above come from the corrected runs.
+
+## Open problems
+- I_U is not 10 uA at every corner. A constant-gm core sets gm, not current: a unit carries 7.3 uA
+  at ss_cold and 15.5 uA at ff_hot (10.0 at tt). The bias cell draws 94 uA at ff_hot (row <= 120,
+  aim <= 80 uA at tt: met). The OTA's slew at ss_cold and its current at ff_hot follow the same
+  spread. A flatter current needs a CTAT term (for example a resistor across MN1); that was not tried.
+- The load is a bench stand-in. The real OTA/CMFB load and the CMFB switch kicks on VCMREF are not
+  yet simulated. No mismatch run, no supply crossing (ss with 3.6 V, ff with 3.0 V) and no PSRR run yet.
+- The NMOS and PMOS unit currents differ by 1.5% (tt) to 3% (ff_hot), from the unequal Vds of the
+  uncascoded core mirrors.
