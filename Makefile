@@ -10,7 +10,7 @@ BUILD := build
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists rtl test pytest signoff clean
+.PHONY: all netlists rtl test sim clean
 all: netlists rtl
 
 netlists: $(NETLISTS)
@@ -30,6 +30,17 @@ $(BUILD)/rtl/kaus2d_seq.json: rtl/kaus2d_seq.sv rtl/kaus2d_seq.tcl
 	TMPDIR=/tmp yosys -q -l $(BUILD)/rtl/yosys.log -c rtl/kaus2d_seq.tcl
 $(BUILD)/rtl/kaus2d_seq.spice: $(BUILD)/rtl/kaus2d_seq.json rtl/netlist_spice.py
 	$(PYTHON) rtl/netlist_spice.py $< kaus2d_seq $(STDCELL_SPICE) $@
+
+# CI: build, the measurement tests, then the sign-off, whole, on each configuration in signoff/.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+test: all
+	$(PYTHON) -m pytest -q tests
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+# One bench at the typical corner while working, e.g. `make sim BENCH=func`.
+sim: all
+	signoff sim signoff/kaus2d.toml $(BENCH) --corner $(or $(CORNER),tt)
 
 clean:
 	rm -rf $(BUILD)

@@ -3,7 +3,7 @@
 print its figures as "name = number" for signoff. Any waveform that is missing, short or garbled ends
 the script with an error (exit 1), never with a figure.
 
-Usage: python3 benches/post.py BENCH [options]   (BENCH: func settle wake thd offset power startup)
+Usage: python3 benches/post.py BENCH [options]   (BENCH: func settle wake powerup thd offset power startup)
 """
 import argparse
 import os
@@ -77,6 +77,19 @@ def post_wake(args):
     emit("vcm_wake_mv", cm * 1e3)
 
 
+def post_powerup(args):
+    w = load("powerup.txt", ["vd", "ph2", "ready"])
+    t = w["time"]
+    edges, reads = held_reads(t, w["ph2"], env_float("SIGNOFF_VDD") / 2, READ_DELAY)
+    valid = at(t, w["ready"], edges) > env_float("SIGNOFF_VDDD") / 2
+    if valid.sum() < 3:
+        raise MeasureError(f"{valid.sum()} holds with READY high, need 3")
+    values = at(t, w["vd"], reads[valid])
+    print(f"# first READY hold at {reads[valid][0] * 1e6:.3f} us: {values[0] * 1e3:.3f} mV; "
+          f"last {values[-1] * 1e3:.3f} mV")
+    emit("first_ready_err_pct", abs(values[0] - values[-1]) / abs(values[-1]) * 100)
+
+
 def post_thd(args):
     w = load("thd.txt", ["vd", "ph2"])
     _, reads = held_reads(w["time"], w["ph2"], env_float("SIGNOFF_VDD") / 2, READ_DELAY)
@@ -143,6 +156,7 @@ def main(argv):
         s.add_argument("--skip", type=int, default=skip, help="holds dropped at the start")
         if name == "thd":
             s.add_argument("--bin", type=int, default=29)
+    sub.add_parser("powerup")
     s = sub.add_parser("power")
     s.add_argument("--pd-start", type=float, required=True)
     s = sub.add_parser("startup")
