@@ -1,0 +1,108 @@
+kaus2d clk: level shifter + three-phase clock generator driving the switch network and the CMFB switch gates
+* CLK: DVDD pulse, 1 MHz 50% (500 ns at its 50% points), 2 ns edges, through 100 ohm; INB from a kit
+* inverter sg13g2_inv_1 on DVDD, as in kaus2d_core. SEN (AVDD level, from the bench through 100 ohm,
+* 2 ns edges) rises just after a CLK rise (0.52 us); five clock rises; SEN falls just after the last rise
+* (4.52 us) and CLK stops low after 5.0 us, so 5.5-7.5 us is the stopped state.
+* Load: kaus2d_swnet (all its TGs and capacitors) with 2 pF cap_cmim on each output, plus 8 kaus2d_tg
+* units on PH1/PH1B and 8 on PH2/PH2B for the CMFB's switches (their channels at VCM).
+* Timing at AVDD/2 crossings in the third period (CLK rise at 2.5 us, fall at 3.0 us, rise at 3.5 us).
+* AVDD current of lsup + clkgen alone (the swnet's AVDD pin, PMOS bodies only, has its own source):
+* average over the 2nd to 4th periods (1.5-4.5 us), and over 6.5-7.5 us with SEN low and CLK stopped.
+.param tper=1u
+* supplies (and VCM, VIN) ramp up in 0.1 us from zero: the transient starts from an all-zero
+* operating point, which always converges (a cold .op of the latches failed at ss -40 C, 3.6 V)
+Vavdd avdd 0 PWL(0 0 0.1u {vdd})
+Vavsw avsw 0 PWL(0 0 0.1u {vdd})
+Vdvdd dvdd 0 PWL(0 0 0.1u {vddd})
+Vss vss 0 0
+
+* clock: DVDD-level PWL, rises at 0.5, 1.5, 2.5, 3.5, 4.5 us; the 2 ns edges centred on those times
+Vclk clks 0 PWL(0 0 0.499u 0 0.501u {vddd} 0.999u {vddd} 1.001u 0
++ 1.499u 0 1.501u {vddd} 1.999u {vddd} 2.001u 0
++ 2.499u 0 2.501u {vddd} 2.999u {vddd} 3.001u 0
++ 3.499u 0 3.501u {vddd} 3.999u {vddd} 4.001u 0
++ 4.499u 0 4.501u {vddd} 4.999u {vddd} 5.001u 0)
+Rclk clks clk 100
+xinv clkb clk dvdd vss sg13g2_inv_1
+
+* sample enable, AVDD level, static between its edges
+Vsen sens 0 PWL(0 0 0.519u 0 0.521u {vdd} 4.519u {vdd} 4.521u 0)
+Rsen sens sen 100
+
+* common mode and input through their source impedances
+Vvcm vcms 0 PWL(0 0 0.1u 1.5)
+Rvcm vcms vcm 100
+Vvin vins 0 PWL(0 0 0.1u 1.8)
+Rvin vins vin 1k
+
+XLS clk clkb clkh clkhb avdd vss kaus2d_lsup
+XCG clkh sen ph1 ph1b ph1e ph1eb ph2 ph2b avdd vss kaus2d_clkgen
+* the shifter's unused complement sees one clock-generator input's worth of load
+XCLB clkhb vss cparasitic C=10f
+
+.include spice/kaus2d_swnet.spice
+XSW vin vcm gn gp outp outn ph1 ph1b ph1e ph1eb ph2 ph2b avsw vss kaus2d_swnet
+XCLP outp vss cap_cmim w=36.5e-6 l=36.5e-6 m=1
+XCLN outn vss cap_cmim w=36.5e-6 l=36.5e-6 m=1
+* bench-only DC paths for the nodes that the OTA would hold (no OTA here): 1 Gohm to VCM
+Rgp gp vcm 1G
+Rgn gn vcm 1G
+Rop outp vcm 1G
+Ron outn vcm 1G
+
+* CMFB switch gates: 8 units on each phase pair
+XM10 vcm vcm ph1 ph1b avsw vss kaus2d_tg
+XM11 vcm vcm ph1 ph1b avsw vss kaus2d_tg
+XM12 vcm vcm ph1 ph1b avsw vss kaus2d_tg
+XM13 vcm vcm ph1 ph1b avsw vss kaus2d_tg
+XM14 vcm vcm ph1 ph1b avsw vss kaus2d_tg
+XM15 vcm vcm ph1 ph1b avsw vss kaus2d_tg
+XM16 vcm vcm ph1 ph1b avsw vss kaus2d_tg
+XM17 vcm vcm ph1 ph1b avsw vss kaus2d_tg
+XM20 vcm vcm ph2 ph2b avsw vss kaus2d_tg
+XM21 vcm vcm ph2 ph2b avsw vss kaus2d_tg
+XM22 vcm vcm ph2 ph2b avsw vss kaus2d_tg
+XM23 vcm vcm ph2 ph2b avsw vss kaus2d_tg
+XM24 vcm vcm ph2 ph2b avsw vss kaus2d_tg
+XM25 vcm vcm ph2 ph2b avsw vss kaus2d_tg
+XM26 vcm vcm ph2 ph2b avsw vss kaus2d_tg
+XM27 vcm vcm ph2 ph2b avsw vss kaus2d_tg
+
+.options method=gear reltol=1e-4
+.tran 1n 7.5u
+.save v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph2) v(ph2b) v(clk) v(clkh) i(Vavdd)
+
+.param vh={vdd/2}
+* third period: ph1 and ph1e fall after the CLK fall at 3.0 us; ph2 high until after the rise at 3.5 us
+.meas tran tph1e_f when v(ph1e)=vh fall=1 td=2.9u
+.meas tran tph1_f when v(ph1)=vh fall=1 td=2.9u
+.meas tran tph2_r when v(ph2)=vh rise=1 td=2.9u
+.meas tran tph2_f when v(ph2)=vh fall=1 td=3.4u
+.meas tran tph1_r when v(ph1)=vh rise=1 td=3.4u
+.meas tran tph1e_r when v(ph1e)=vh rise=1 td=3.4u
+* complements
+.meas tran tph1b_r when v(ph1b)=vh rise=1 td=2.9u
+.meas tran tph2b_f when v(ph2b)=vh fall=1 td=2.9u
+.meas tran tclk_f when v(clk)={vddd/2} fall=1 td=2.9u
+.meas tran tclk_r when v(clk)={vddd/2} rise=1 td=2.4u
+.meas tran tclkh_f when v(clkh)=vh fall=1 td=2.9u
+.meas tran tclkh_r when v(clkh)=vh rise=1 td=2.4u
+.meas tran hold_ns param='(tph2_f - tph2_r)*1e9'
+.meas tran t_e_ns param='(tph1_f - tph1e_f)*1e9'
+.meas tran t_12_ns param='(tph2_r - tph1_f)*1e9'
+.meas tran t_21_ns param='(min(tph1_r, tph1e_r) - tph2_f)*1e9'
+.meas tran t_e_rise_ns param='(tph1_r - tph1e_r)*1e9'
+.meas tran skew1_ns param='(tph1_f - tph1b_r)*1e9'
+.meas tran skew2_ns param='(tph2b_f - tph2_r)*1e9'
+* shifter: CLKH low time minus CLK low time (what the shifter's skew takes from the hold)
+.meas tran lsup_skew_ns param='((tclk_f - tclk_r) - (tclkh_f - tclkh_r))*1e9'
+.meas tran lsup_delay_ns param='(tclkh_r - tclk_r)*1e9'
+.meas tran delay_clk_ph1_ns param='(tph1_f - tclk_f)*1e9'
+.meas tran iavg avg i(Vavdd) from=1.5u to=4.5u
+.meas tran ioff avg i(Vavdd) from=6.5u to=7.5u
+.meas tran iavdd_clk_ua param='-iavg*1e6'
+.meas tran iavdd_off_na param='-ioff*1e9'
+* phases while stopped (must be low, complements high)
+.meas tran ph1_off_v max v(ph1) from=6.5u to=7.5u
+.meas tran ph2_off_v max v(ph2) from=6.5u to=7.5u
+.end

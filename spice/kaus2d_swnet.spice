@@ -1,0 +1,76 @@
+* kaus2d_swnet: switch network and capacitors of the single-ended to differential S/H.
+* Bottom-plate sampling, C_I = C_F = 1 pF; the two input capacitors are shorted in hold (S4).
+*   ph1  (sample): S1p VIN->xp, S1n VCM->xn, S3 OUTP-OUTN short
+*   ph1e (early) : S2 gp->VCM, gn->VCM (opens first: the sample is taken on g)
+*   ph2  (hold)  : S4 xp-xn short
+* INN is the summing node gp, INP is gn (the OTA inputs of those names).
+* Switches are kaus2d_tg units (NMOS w=2u, PMOS w=10u, L=0.45u), paralleled as separate instances.
+* MIM orientation: C_I bottom plate (c1, the one with more parasitic) on x, top plate (c0) on g;
+* C_F top plate on g, bottom plate on the output.
+* Parasitics (kit cparasitic), estimated:
+*   MIM bottom plate (Metal5, 25.8 x 25.8 um = 666 um2) to substrate: about 0.01 fF/um2 area plus
+*   the perimeter fringe, about 7 fF; MIM top plate (TopMetal1 lead only) about 1 fF.
+*   Wiring: about 0.04 fF/um of minimum-width lower metal, so 3-5 fF for the 80-120 um runs of each
+*   net between the switches, the capacitors and the OTA. Switch junctions are in the MOS models.
+.subckt kaus2d_swnet VIN VCM INP INN OUTP OUTN PH1 PH1B PH1E PH1EB PH2 PH2B AVDD VSS
+
+* S1p (ph1), VIN -> xp: 12 units = NMOS 24u / PMOS 120u: Ron <= 140 ohm, variation <= 62 ohm over
+* 0.7-2.3 V at AVDD 3.0 V at the three corners (and <= 90 ohm at ss 125 C, where 10 units gave 104),
+* so the tracking delay distortion stays near -70 dBc.
+XS1p0 VIN xp PH1 PH1B AVDD VSS kaus2d_tg
+XS1p1 VIN xp PH1 PH1B AVDD VSS kaus2d_tg
+XS1p2 VIN xp PH1 PH1B AVDD VSS kaus2d_tg
+XS1p3 VIN xp PH1 PH1B AVDD VSS kaus2d_tg
+XS1p4 VIN xp PH1 PH1B AVDD VSS kaus2d_tg
+XS1p5 VIN xp PH1 PH1B AVDD VSS kaus2d_tg
+XS1p6 VIN xp PH1 PH1B AVDD VSS kaus2d_tg
+XS1p7 VIN xp PH1 PH1B AVDD VSS kaus2d_tg
+XS1p8 VIN xp PH1 PH1B AVDD VSS kaus2d_tg
+XS1p9 VIN xp PH1 PH1B AVDD VSS kaus2d_tg
+XS1p10 VIN xp PH1 PH1B AVDD VSS kaus2d_tg
+XS1p11 VIN xp PH1 PH1B AVDD VSS kaus2d_tg
+
+* S1n (ph1), VCM -> xn: 4 units (Ron about 0.35 kohm at 1.5 V, tau with C_I 0.35 ns): xn sits at a
+* fixed VCM, so it needs no linearity; its injection lands on x after g floats and cancels.
+XS1n0 VCM xn PH1 PH1B AVDD VSS kaus2d_tg
+XS1n1 VCM xn PH1 PH1B AVDD VSS kaus2d_tg
+XS1n2 VCM xn PH1 PH1B AVDD VSS kaus2d_tg
+XS1n3 VCM xn PH1 PH1B AVDD VSS kaus2d_tg
+
+* S2 (ph1e), gp -> VCM and gn -> VCM: one unit each, the smallest switch: its charge injection on the
+* floating g nodes is what reaches the output, and only its mismatch is differential.
+* Ron about 1.5 kohm at 1.5 V: tau about 3 ns with C_I + C_F, against a 490 ns sample phase.
+XS2p INN VCM PH1E PH1EB AVDD VSS kaus2d_tg
+XS2n INP VCM PH1E PH1EB AVDD VSS kaus2d_tg
+
+* S3 (ph1), OUTP - OUTN short: 2 units (Ron about 0.7 kohm near VCM): clears the differential charge of
+* C_F and the 2 pF loads (tau about 0.7 ns differential) in the sample phase.
+XS30 OUTP OUTN PH1 PH1B AVDD VSS kaus2d_tg
+XS31 OUTP OUTN PH1 PH1B AVDD VSS kaus2d_tg
+
+* S4 (ph2), xp - xn short: 4 units (Ron <= 0.4 kohm over 1.1-1.9 V): in series with C_I/2 inside the
+* hold loop its pole sits above 1 GHz, far above the OTA's 15 MHz GBW.
+XS40 xp xn PH2 PH2B AVDD VSS kaus2d_tg
+XS41 xp xn PH2 PH2B AVDD VSS kaus2d_tg
+XS42 xp xn PH2 PH2B AVDD VSS kaus2d_tg
+XS43 xp xn PH2 PH2B AVDD VSS kaus2d_tg
+
+* Capacitors, 1 pF MIM each (1.5 fF/um2, 25.8 x 25.8 um). Top plate (PLUS, c0) on g.
+XCIp INN xp cap_cmim w=25.8e-6 l=25.8e-6 m=1
+XCIn INP xn cap_cmim w=25.8e-6 l=25.8e-6 m=1
+XCFp INN OUTP cap_cmim w=25.8e-6 l=25.8e-6 m=1
+XCFn INP OUTN cap_cmim w=25.8e-6 l=25.8e-6 m=1
+
+* Estimated parasitics to substrate.
+* x: C_I bottom plate 7 fF + 3 fF of wire to S1 and S4.
+XCPxp xp VSS cparasitic C=10f
+XCPxn xn VSS cparasitic C=10f
+* g: two MIM top plates 2 x 1 fF + 4 fF of wire to S2 and the OTA gate.
+XCPgp INN VSS cparasitic C=6f
+XCPgn INP VSS cparasitic C=6f
+* out: C_F bottom plate 7 fF + 5 fF of wire to S3 and the output pin.
+XCPop OUTP VSS cparasitic C=12f
+XCPon OUTN VSS cparasitic C=12f
+* VIN: 3 fF of wire from the pin to S1p.
+XCPvin VIN VSS cparasitic C=3f
+.ends kaus2d_swnet

@@ -1,0 +1,143 @@
+# Switches, switch network, level shifter and clock generator: design notes
+
+Blocks: kaus2d_tg (xschem/kaus2d_tg.sch), kaus2d_swnet (spice/kaus2d_swnet.spice), kaus2d_lsup
+(xschem/kaus2d_lsup.sch), kaus2d_clkgen (xschem/kaus2d_clkgen.sch). Benches: benches/tg_ron.sp,
+benches/clk.sp. Every figure below is from the schematic (xschem netlists with junction areas from
+the models and estimated wire loads as cparasitic), simulated in ngspice through `signoff sim` on a
+scratch configuration listing kaus2d_tg, kaus2d_lsup and kaus2d_clkgen.
+
+## Sizes and why
+
+kaus2d_tg, the unit switch: hv NMOS w=2u, hv PMOS w=10u, both L=0.45u (the hv minimum: least
+R_on x C). The 1:5 ratio flattens R_on over 0.7-2.3 V: at AVDD 3.0 V the NMOS carries the low half
+and is off above about 2 V (body effect), and the hv PMOS is weak, most of all at ss -40 C. One unit
+is 0.8-1.6 kohm over the range (ss -40 C, tt, ff 125 C; scratch DC sweep).
+
+kaus2d_swnet, units per switch (separate instances, so each draws its own mismatch):
+- S1p (ph1, VIN to xp): 12 units, for the tracking row (R_on <= 300 ohm, variation <= 100 ohm).
+- S1n (ph1, VCM to xn): 4 units (about 0.33 kohm at 1.5 V). xn stays at VCM, so it needs no
+  linearity, and its injection lands on x after g floats.
+- S2 (ph1e, gp and gn to VCM): 1 unit each (about 1.3 kohm, tau about 3 ns against a 490 ns
+  sample). It is the smallest switch because only its injection reaches the held output.
+- S3 (ph1, OUTP-OUTN short): 2 units (about 0.65 kohm near VCM).
+- S4 (ph2, xp-xn short): 4 units (<= 0.4 kohm over 1.1-1.9 V). Its pole with C_I/2 sits above 1 GHz,
+  far above the OTA's GBW.
+- Capacitors: four 1 pF cap_cmim (w=l=25.8u). C_I has its bottom plate (c1) on x and its top plate
+  on g. C_F has its top plate on g and its bottom plate on the output.
+- Parasitics (cparasitic, estimated): MIM bottom plate about 7 fF each (Metal5 plate of 666 um2 at
+  about 0.01 fF/um2, plus fringe), top plate lead about 1 fF, and wire about 0.04 fF/um. That gives
+  x 10 fF, g 6 fF, outputs 12 fF and VIN 3 fF.
+- Gate load on the clocks (swnet only): PH1/PH1B 18 units, PH1E/PH1EB 2, PH2/PH2B 4.
+
+kaus2d_lsup: cross-coupled hv PMOS w=0.5u l=1u, hv NMOS pull-downs w=6u l=0.45u. The NMOS is 27x the
+PMOS in W/L (the brief asks >= 6x). At ss -40 C with 1.08 V of gate drive, the NMOS carries about
+200 uA, against about 37 uA in the PMOS at Vsg = 3.6 V (scratch DC run). The output inverters
+(N 2u / P 5u) are each driven by one internal node, so n1 and n2 see equal loads. OUT = not n1 (= IN)
+and OUTB = not n2. The cell draws no static current. Wire loads are 2 fF inside and 5 fF on each output.
+
+kaus2d_clkgen (L=0.45u logic unless noted):
+- CLKH and SEN inverters (1u/2.5u).
+- NOR3 latch NA/NB: N 1u in parallel, P 3u in series. Its third input, senb, forces every phase
+  low while SEN is low.
+- ph1 side: a -> en (inverter). From en, ph1e is e = not en. ph1 is p1 = NAND(en, edn), where edn
+  is en delayed by two inverters D1/D2 (0.5u/1.25u, L=2.5u). So ph1 rises with ph1e (one gate after
+  en in both chains) and falls t_e later.
+- Outputs: each complement is one stage from z (PHxB = not z), each true phase two stages
+  (PHx = not not z).
+- Drivers, sized to the gate load: PH1B 4u/10u (about 0.6 pF), PH1 2u/5u (about 0.15 pF),
+  PH2B 2u/5u (about 0.3 pF), PH2 1u/2.5u, PH1EB 1u/2.5u, PH1E 0.5u/1.25u.
+- Feedback: PH1 -> F1/F2 -> NB and PH2 -> G1/G2 -> NA, two inverters 0.5u/1.25u with L=3.5u. They
+  set the non-overlap gaps (>= 3 ns at the fastest case).
+- The ph2 side has the same gate depth as the ph1 side.
+- Clock-line wire loads: 20 fF on PH1/PH1B, 15 fF on PH2/PH2B, 10 fF on PH1E/PH1EB.
+
+## Benches
+
+- tg_ron.sp: 12 kaus2d_tg units in parallel, as S1p is built, gates on. AVDD is held at 3.0 V (the
+  least gate drive) at every corner. It applies 1 mV across the switch and sweeps the input over
+  0.7-2.3 V, and prints ron_max_ohm, ron_min_ohm and ron_var_ohm. ron_max_vdd_ohm is the maximum
+  at the corner's own vdd. Run time: a few seconds.
+- clk.sp: CLK is a DVDD PWL (1 MHz, 50%, 2 ns edges) through 100 ohm. INB comes from a kit
+  sg13g2_inv_1 on DVDD. The chain is kaus2d_lsup, then kaus2d_clkgen, then kaus2d_swnet (2 pF
+  cap_cmim on each output, bench-only 1 Gohm DC paths on g and the outputs), plus 8 kaus2d_tg units
+  on PH1/PH1B and 8 on PH2/PH2B for the CMFB's switch gates. That load is heavier than the CMFB
+  schematic now in progress, which has 4 N 1u / P 2u switches per phase.
+  - SEN rises just after the first CLK rise. SEN falls just after the last (fifth) rise, and CLK
+    then stays low.
+  - Timing is measured at AVDD/2 in the third period.
+  - iavdd_clk_ua is the average AVDD current of lsup + clkgen over 1.5-4.5 us. The swnet's AVDD pin,
+    which feeds PMOS bodies only, has its own source.
+  - iavdd_off_na is that current over 6.5-7.5 us, with SEN low and CLK stopped.
+  - Run time: 25-30 s at tt.
+
+## Figures (schematic)
+
+tg_ron (AVDD = 3.0 V; limit R_on <= 300 ohm, variation <= 100 ohm):
+
+| corner | ron_max_ohm | ron_min_ohm | ron_var_ohm | ron_max_vdd_ohm |
+|---|---|---|---|---|
+| tt (27 C) | 115.5 | 71.7 | 43.8 | 98.4 |
+| ss_cold (ss, -40 C) | 104.8 | 66.1 | 38.7 | 104.8 |
+| ff_hot (ff, 125 C) | 135.3 | 73.7 | 61.5 | 106.9 |
+| crossing ss, 125 C | 186.0 | 99.1 | 86.9 | 186.0 |
+
+The hardest case is hot, not ss_cold: the PMOS loses mobility at 125 C.
+
+clk (limits: t_e 1-3 ns, t_12 and t_21 >= 2 ns, hold >= 480 ns, clocks + shifters <= 50 uA):
+
+| case | hold_ns | t_e_ns | t_12_ns | t_21_ns | t_e_rise_ns | lsup_skew_ns | iavdd_clk_ua | iavdd_off_na |
+|---|---|---|---|---|---|---|---|---|
+| tt (3.3 V, 1.2 V, 27 C) | 492.83 | 2.01 | 4.35 | 4.35 | 0.26 | -0.79 | 4.32 | 0.02 |
+| ss_cold (3.0 V, 1.08 V, -40 C) | 492.96 | 1.81 | 4.19 | 4.18 | 0.27 | -0.99 | 3.67 | -0.01 |
+| ff_hot (3.6 V, 1.32 V, 125 C) | 491.70 | 2.40 | 4.96 | 4.98 | 0.27 | -0.94 | 5.17 | 7.63 |
+| R6 crossing: ss, -40 C, AVDD 3.6 V, DVDD 1.08 V | 494.10 | 1.56 | 3.48 | 3.47 | 0.24 | -0.86 | 4.60 | -0.01 |
+| fastest: ff, -40 C, 3.6 V, 1.32 V | 495.10 | 1.37 | 3.07 | 3.07 | 0.19 | -0.48 | 4.91 | 0.07 |
+
+How to read the table:
+- The two crossings are ss_cold with `--at vdd=3.6` and ff_hot with `--at temp=-40`.
+- t_e_rise_ns is ph1 rise minus ph1e rise ("rises with").
+- lsup_skew_ns is CLK low time minus CLKH low time, so a negative value means the shifter lengthens
+  the hold.
+- The complements cross AVDD/2 within 0.05 ns of their phases (skew1_ns, skew2_ns).
+- In the stopped state PH1 and PH2 stay below 1 uV.
+- In a scratch rerun of the ff_hot deck, PH1B had 10-90% edges of 0.53 ns (rise) and 0.47 ns (fall),
+  and PH1 fell in 0.38 ns.
+- The shifter flips at the R6 crossing with a 1.27 ns delay.
+- The fastest case for the delays is cold, not ff_hot: hot slows the gates more than the ff process
+  speeds them up.
+
+## Design failures, causes and fixes
+
+1. **Placeholder kaus2d_tg.**
+   - Cause: the scratch cell held only an NMOS, with no PMOS on ENB, so it could not pass the upper
+     half of the range.
+   - Fix: the cell was replaced by the complementary unit above.
+2. **S1p sized with one wide device.**
+   - Cause: a single NMOS 20u / PMOS 100u device read 153 ohm at ss -40 C, against 126 ohm for 10
+     separate 2u/10u units (narrow-width behaviour of the model).
+   - Fix: S1p is built from units, and tg_ron measures the units as built.
+3. **S1p of 10 units missed the variation limit.**
+   - Cause: it read ron_var 104 ohm at the ss, 125 C crossing (74 ohm at ff_hot).
+   - Fix: 12 units, which read 87 ohm there and 62 ohm at ff_hot.
+4. **First delay stages too short.**
+   - Cause: D1/D2 and F/G with L=1u gave t_e = 0.64 ns and t_12 = t_21 = 1.1 ns at tt, against
+     1-3 ns and >= 2 ns.
+   - Fix: L=2.5u (t_e) and L=3.5u (feedback). The fastest case, ff -40 C, then reads t_e 1.37 ns and
+     t_12 3.07 ns.
+5. **clk bench over its time budget.**
+   - Cause: a 0.05 ns maximum step over 9.5 us took 6 minutes at tt.
+   - Fix: the step was left to ngspice (`.tran 1n 7.5u`), which brought the run to 28 s with the same
+     figures (within 0.01 ns).
+6. **clk bench operating point failed at ss -40 C, AVDD 3.6 V.**
+   - Cause: the cold .op of the two latches did not converge (gmin and source stepping both
+     failed).
+   - Fix: the supplies, VCM and VIN ramp up from zero over 0.1 us, so the transient starts from the
+     all-zero point. That point always converges, and SEN low then sets the state.
+
+## Open points
+
+- The CMFB switch load in clk.sp is a stand-in of 8 units a phase. The real CMFB gate load should
+  replace it once that schematic is final. The present CMFB draft is lighter, so the figures above
+  should only get faster.
+- The power-down figure here covers the clock blocks alone. The whole circuit's ipd row is the power
+  bench's.
