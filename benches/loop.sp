@@ -15,6 +15,9 @@ kaus2d loop: OTA + CMFB in hold, loop broken at the OTA outputs (Tian), differen
 * more than 50 mV from VCM, OTA gain under 60 dB (a saturated OTA), or an .op that did not converge.
 
 .param cmim1_w=25.8u cload_w=36.5u
+* more DC iterations and a 10 Tohm shunt on every node: without them the state-2 .op at ss_cold
+* fell back to a transient op (the shunt moves the 1 Gohm-held nodes by about 0.1 mV)
+.options itl1=1000 rshunt=1e13
 Vavdd avdd 0 {vdd}
 Vss vss 0 0
 * the OTA's own supply, to read its current

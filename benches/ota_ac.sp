@@ -12,13 +12,13 @@ kaus2d ota_ac: open-loop OTA with its CMFB, gain over the output range, GBW, sle
 * 2 v(out)/v(in,diff), worst over outputs at VCM +/- 0.4 V and +/- 0.5 V), gbw_mhz, slew (a 0.6 V
 * differential input step, open loop; differential output rate between -0.5 V and +0.5 V, and half of
 * it per output), iavdd_ua (OTA alone), and the input-referred offset sigma of each device group from
-* the kit's Pelgrom numbers (hv NMOS 7 mV.um / 0.5 %.um, hv PMOS 4.5 mV.um / 0.4 %.um, per separate
-* instance) and the operating point's gm: sig_pair_mv, sig_sink_mv, sig_load_mv, sig_ota_mv.
+* the kit's mismatch numbers (hv NMOS 7 mV.um / 0.5 %.um, hv PMOS 4.5 mV.um / 0.4 %.um, and 3 nm
+* width and length draws, per separate instance) and the operating point's gm and current: sig_pair_mv, sig_sink_mv, sig_load_mv, sig_ota_mv.
 * vos_in_mv is the input-referred offset of this run (non-zero only in a mismatch sample).
 
 .param cmim1_w=25.8u cload_w=36.5u
 .param dvp=0
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=1000
 Vavdd avdd 0 {vdd}
 Vss vss 0 0
 Vota avdd avdd_ota 0
@@ -101,27 +101,34 @@ let gs = @n.xota.xmsp1.nsg13_hv_nmos[gm]
 let ids = @n.xota.xmsp1.nsg13_hv_nmos[ids]
 let gl = @n.xota.xmlp1.nsg13_hv_pmos[gm]
 let idl = @n.xota.xmlp1.nsg13_hv_pmos[ids]
-* device counts and areas (per separate instance) as drawn in kaus2d_ota
+* device counts and sizes (per separate instance) as drawn in kaus2d_ota
 let npair = 2
-let apair = 40*0.5
+let wpair = 40
+let lpair = 0.5
 let nsink = 10
-let asink = 2*2
+let wsink = 2
+let lsink = 2
 let nload = 5
-let aload = 4*2
-* per side: the group's equivalent gate-referred sigma (separate units average), then both sides
-let sp_vt = 4.5e-3/sqrt(apair*npair)
-let sp_b = (idp/gp)*0.004/sqrt(apair*npair)
+let wload = 4
+let lload = 2
+* per instance: Vth sigma A_vt/sqrt(WL); current-factor sigma from A_beta/sqrt(WL) and the kit's
+* 3 nm width and length draws (3n/W, 3n/L); separate units of a group average, both sides differ
+let bp = sqrt((0.4/100)^2/(wpair*lpair) + (3e-3/wpair)^2 + (3e-3/lpair)^2)
+let sp_vt = 4.5e-3/sqrt(wpair*lpair*npair)
+let sp_b = (idp/gp)*bp/sqrt(npair)
 let sig_pair_mv = 1000*sqrt(2)*sqrt(sp_vt^2 + sp_b^2)
-let ss_vt = 7e-3/sqrt(asink)/sqrt(nsink)
-let ss_b = (ids/gs)*0.005/sqrt(asink)/sqrt(nsink)
+let bs = sqrt((0.5/100)^2/(wsink*lsink) + (3e-3/wsink)^2 + (3e-3/lsink)^2)
+let ss_vt = 7e-3/sqrt(wsink*lsink)/sqrt(nsink)
+let ss_b = (ids/gs)*bs/sqrt(nsink)
 let sig_sink_mv = 1000*sqrt(2)*sqrt(ss_vt^2 + ss_b^2)*(nsink*gs/gp)
-let sl_vt = 4.5e-3/sqrt(aload)/sqrt(nload)
-let sl_b = (idl/gl)*0.004/sqrt(aload)/sqrt(nload)
+let bl = sqrt((0.4/100)^2/(wload*lload) + (3e-3/wload)^2 + (3e-3/lload)^2)
+let sl_vt = 4.5e-3/sqrt(wload*lload)/sqrt(nload)
+let sl_b = (idl/gl)*bl/sqrt(nload)
 let sig_load_mv = 1000*sqrt(2)*sqrt(sl_vt^2 + sl_b^2)*(nload*gl/gp)
 let sig_ota_mv = sqrt(sig_pair_mv^2 + sig_sink_mv^2 + sig_load_mv^2)
 let gmid_pair = gp/idp
 let gm_pair_us = 1e6*gp
-echo "pair gm $&gm_pair_us uS a side, gm/Id $&gmid_pair; sink unit gm/Id $&gs $&ids; load unit $&gl $&idl"
+echo "pair gm $&gm_pair_us uS a side, gm/Id $&gmid_pair; sink unit gm $&gs S at $&ids A; load unit gm $&gl S at $&idl A"
 * ---- open-loop AC at VCM and over the output range ----
 foreach dv 0 0.4 -0.4 0.5 -0.5
   alterparam dvp = $dv

@@ -105,121 +105,121 @@ C {devices/lab_pin.sym} 420 210 0 1 {name=l57 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 420 270 0 1 {name=l58 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 240 0 0 {name=l59 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 420 240 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {folding sink MNU unit 1 of 10 on VBN: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 3 of 10 on CMC set the CMFB gain} 490 230 0 0 0.2 0.2 {}
+T {folding sink MNU unit 1 of 10 on VBN: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 4 of 10 on CMC set the CMFB gain} 490 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 360 0 0 {name=MSP2 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l61 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 420 390 0 1 {name=l62 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 360 0 0 {name=l63 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 420 360 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {folding sink MNU unit 2 of 10 on VBN: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 3 of 10 on CMC set the CMFB gain} 490 350 0 0 0.2 0.2 {}
+T {folding sink MNU unit 2 of 10 on VBN: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 4 of 10 on CMC set the CMFB gain} 490 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 480 0 0 {name=MSP3 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 450 0 1 {name=l65 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 420 510 0 1 {name=l66 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 480 0 0 {name=l67 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 420 480 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {folding sink MNU unit 3 of 10 on VBN: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 3 of 10 on CMC set the CMFB gain} 490 470 0 0 0.2 0.2 {}
+T {folding sink MNU unit 3 of 10 on VBN: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 4 of 10 on CMC set the CMFB gain} 490 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=MSP4 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 570 0 1 {name=l69 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l70 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l71 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {folding sink MNU unit 4 of 10 on VBN: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 3 of 10 on CMC set the CMFB gain} 490 590 0 0 0.2 0.2 {}
+T {folding sink MNU unit 4 of 10 on VBN: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 4 of 10 on CMC set the CMFB gain} 490 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 720 0 0 {name=MSP5 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 690 0 1 {name=l73 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 420 750 0 1 {name=l74 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 720 0 0 {name=l75 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 420 720 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {folding sink MNU unit 5 of 10 on VBN: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 3 of 10 on CMC set the CMFB gain} 490 710 0 0 0.2 0.2 {}
+T {folding sink MNU unit 5 of 10 on VBN: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 4 of 10 on CMC set the CMFB gain} 490 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 840 0 0 {name=MSP6 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 810 0 1 {name=l77 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 420 870 0 1 {name=l78 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 840 0 0 {name=l79 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 420 840 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {folding sink MNU unit 6 of 10 on VBN: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 3 of 10 on CMC set the CMFB gain} 490 830 0 0 0.2 0.2 {}
+T {folding sink MNU unit 6 of 10 on VBN: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 4 of 10 on CMC set the CMFB gain} 490 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 960 0 0 {name=MSP7 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 930 0 1 {name=l81 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 420 990 0 1 {name=l82 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 380 960 0 0 {name=l83 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 380 960 0 0 {name=l83 sig_type=std_logic lab=CMC}
 C {devices/lab_pin.sym} 420 960 0 1 {name=l84 sig_type=std_logic lab=VSS}
-T {folding sink MNU unit 7 of 10 on VBN: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 3 of 10 on CMC set the CMFB gain} 490 950 0 0 0.2 0.2 {}
+T {folding sink MNU unit 7 of 10 on CMC: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 4 of 10 on CMC set the CMFB gain} 490 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 1080 0 0 {name=MSP8 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 1050 0 1 {name=l85 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 420 1110 0 1 {name=l86 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 1080 0 0 {name=l87 sig_type=std_logic lab=CMC}
 C {devices/lab_pin.sym} 420 1080 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {folding sink MNU unit 8 of 10 on CMC: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 3 of 10 on CMC set the CMFB gain} 490 1070 0 0 0.2 0.2 {}
+T {folding sink MNU unit 8 of 10 on CMC: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 4 of 10 on CMC set the CMFB gain} 490 1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 1200 0 0 {name=MSP9 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 1170 0 1 {name=l89 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 420 1230 0 1 {name=l90 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l91 sig_type=std_logic lab=CMC}
 C {devices/lab_pin.sym} 420 1200 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {folding sink MNU unit 9 of 10 on CMC: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 3 of 10 on CMC set the CMFB gain} 490 1190 0 0 0.2 0.2 {}
+T {folding sink MNU unit 9 of 10 on CMC: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 4 of 10 on CMC set the CMFB gain} 490 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 1320 0 0 {name=MSP10 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 1290 0 1 {name=l93 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 420 1350 0 1 {name=l94 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 1320 0 0 {name=l95 sig_type=std_logic lab=CMC}
 C {devices/lab_pin.sym} 420 1320 0 1 {name=l96 sig_type=std_logic lab=VSS}
-T {folding sink MNU unit 10 of 10 on CMC: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 3 of 10 on CMC set the CMFB gain} 490 1310 0 0 0.2 0.2 {}
+T {folding sink MNU unit 10 of 10 on CMC: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 4 of 10 on CMC set the CMFB gain} 490 1310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MSN1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l97 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l98 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l99 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {folding sink MNU unit 1 of 10 on VBN: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 3 of 10 on CMC set the CMFB gain} 890 -10 0 0 0.2 0.2 {}
+T {folding sink MNU unit 1 of 10 on VBN: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 4 of 10 on CMC set the CMFB gain} 890 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 120 0 0 {name=MSN2 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 90 0 1 {name=l101 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 820 150 0 1 {name=l102 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 120 0 0 {name=l103 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 820 120 0 1 {name=l104 sig_type=std_logic lab=VSS}
-T {folding sink MNU unit 2 of 10 on VBN: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 3 of 10 on CMC set the CMFB gain} 890 110 0 0 0.2 0.2 {}
+T {folding sink MNU unit 2 of 10 on VBN: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 4 of 10 on CMC set the CMFB gain} 890 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 240 0 0 {name=MSN3 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 210 0 1 {name=l105 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 820 270 0 1 {name=l106 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 240 0 0 {name=l107 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 820 240 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {folding sink MNU unit 3 of 10 on VBN: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 3 of 10 on CMC set the CMFB gain} 890 230 0 0 0.2 0.2 {}
+T {folding sink MNU unit 3 of 10 on VBN: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 4 of 10 on CMC set the CMFB gain} 890 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 360 0 0 {name=MSN4 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l109 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 820 390 0 1 {name=l110 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 360 0 0 {name=l111 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 820 360 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {folding sink MNU unit 4 of 10 on VBN: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 3 of 10 on CMC set the CMFB gain} 890 350 0 0 0.2 0.2 {}
+T {folding sink MNU unit 4 of 10 on VBN: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 4 of 10 on CMC set the CMFB gain} 890 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 480 0 0 {name=MSN5 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 450 0 1 {name=l113 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 820 510 0 1 {name=l114 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 480 0 0 {name=l115 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 820 480 0 1 {name=l116 sig_type=std_logic lab=VSS}
-T {folding sink MNU unit 5 of 10 on VBN: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 3 of 10 on CMC set the CMFB gain} 890 470 0 0 0.2 0.2 {}
+T {folding sink MNU unit 5 of 10 on VBN: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 4 of 10 on CMC set the CMFB gain} 890 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=MSN6 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 570 0 1 {name=l117 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l118 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l119 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {folding sink MNU unit 6 of 10 on VBN: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 3 of 10 on CMC set the CMFB gain} 890 590 0 0 0.2 0.2 {}
+T {folding sink MNU unit 6 of 10 on VBN: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 4 of 10 on CMC set the CMFB gain} 890 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 720 0 0 {name=MSN7 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 690 0 1 {name=l121 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 820 750 0 1 {name=l122 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 780 720 0 0 {name=l123 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 780 720 0 0 {name=l123 sig_type=std_logic lab=CMC}
 C {devices/lab_pin.sym} 820 720 0 1 {name=l124 sig_type=std_logic lab=VSS}
-T {folding sink MNU unit 7 of 10 on VBN: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 3 of 10 on CMC set the CMFB gain} 890 710 0 0 0.2 0.2 {}
+T {folding sink MNU unit 7 of 10 on CMC: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 4 of 10 on CMC set the CMFB gain} 890 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 840 0 0 {name=MSN8 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 810 0 1 {name=l125 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 820 870 0 1 {name=l126 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 840 0 0 {name=l127 sig_type=std_logic lab=CMC}
 C {devices/lab_pin.sym} 820 840 0 1 {name=l128 sig_type=std_logic lab=VSS}
-T {folding sink MNU unit 8 of 10 on CMC: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 3 of 10 on CMC set the CMFB gain} 890 830 0 0 0.2 0.2 {}
+T {folding sink MNU unit 8 of 10 on CMC: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 4 of 10 on CMC set the CMFB gain} 890 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 960 0 0 {name=MSN9 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 930 0 1 {name=l129 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 820 990 0 1 {name=l130 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 960 0 0 {name=l131 sig_type=std_logic lab=CMC}
 C {devices/lab_pin.sym} 820 960 0 1 {name=l132 sig_type=std_logic lab=VSS}
-T {folding sink MNU unit 9 of 10 on CMC: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 3 of 10 on CMC set the CMFB gain} 890 950 0 0 0.2 0.2 {}
+T {folding sink MNU unit 9 of 10 on CMC: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 4 of 10 on CMC set the CMFB gain} 890 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 1080 0 0 {name=MSN10 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 1050 0 1 {name=l133 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 820 1110 0 1 {name=l134 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 1080 0 0 {name=l135 sig_type=std_logic lab=CMC}
 C {devices/lab_pin.sym} 820 1080 0 1 {name=l136 sig_type=std_logic lab=VSS}
-T {folding sink MNU unit 10 of 10 on CMC: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 3 of 10 on CMC set the CMFB gain} 890 1070 0 0 0.2 0.2 {}
+T {folding sink MNU unit 10 of 10 on CMC: 100 uA = 50 pair + 50 branch; separate 4 um2 units (sigma 1.3 mV in all); 4 of 10 on CMC set the CMFB gain} 890 1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 1200 0 0 {name=MCP1 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 1170 0 1 {name=l137 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 820 1230 0 1 {name=l138 sig_type=std_logic lab=FP}
