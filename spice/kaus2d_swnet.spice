@@ -39,7 +39,7 @@ XS1n3 VCM xn PH1 PH1B AVDD VSS kaus2d_tg
 
 * S2 (ph1e), gp -> VCM and gn -> VCM: one unit each, the smallest switch: its charge injection on the
 * floating g nodes is what reaches the output, and only its mismatch is differential.
-* Ron about 1.5 kohm at 1.5 V: tau about 3 ns with C_I + C_F, against a 490 ns sample phase.
+* Ron about 1.3 kohm at 1.5 V: tau about 3 ns with C_I + C_F, against a 490 ns sample phase.
 XS2p INN VCM PH1E PH1EB AVDD VSS kaus2d_tg
 XS2n INP VCM PH1E PH1EB AVDD VSS kaus2d_tg
 

@@ -98,7 +98,7 @@ How to read the table:
 - t_e_rise_ns is ph1 rise minus ph1e rise ("rises with").
 - lsup_skew_ns is CLK low time minus CLKH low time, so a negative value means the shifter lengthens
   the hold.
-- The complements cross AVDD/2 within 0.05 ns of their phases (skew1_ns, skew2_ns).
+- The complements cross AVDD/2 within 0.08 ns of their phases (skew1_ns, skew2_ns, all five cases).
 - In the stopped state PH1 and PH2 stay below 1 uV.
 - In a scratch rerun of the ff_hot deck, PH1B had 10-90% edges of 0.53 ns (rise) and 0.47 ns (fall),
   and PH1 fell in 0.38 ns.
@@ -126,8 +126,9 @@ How to read the table:
      t_12 3.07 ns.
 5. **clk bench over its time budget.**
    - Cause: a 0.05 ns maximum step over 9.5 us took 6 minutes at tt.
-   - Fix: the step was left to ngspice (`.tran 1n 7.5u`), which brought the run to 28 s with the same
-     figures (within 0.01 ns).
+   - Fix: the step was left to ngspice (`.tran 1n 7.5u`), which brought the run to 28 s.
+   - Check: a scratch rerun of the final tt deck with a 0.05 ns maximum step gave hold, t_e, t_12
+     and t_21 within 0.005 ns of the default-step figures.
 6. **clk bench operating point failed at ss -40 C, AVDD 3.6 V.**
    - Cause: the cold .op of the two latches did not converge (gmin and source stepping both
      failed).
