@@ -9,7 +9,8 @@ kaus2d ota_ac: open-loop OTA with its CMFB, gain over the output range, GBW, sle
 * The CMFB's CMC gets its DC from 1 Gohm across each C_C in series with a bench source VCM - VCMREF
 * (review R3), so CMC = VCMREF + (output CM - VCM) at DC.
 * Figures: gain_db (differential, outputs at VCM), gain_min_db (each output's own gain,
-* 2 v(out)/v(in,diff), worst over outputs at VCM +/- 0.4 V and +/- 0.5 V), gbw_mhz, slew (a 0.6 V
+* 2 v(out)/v(in,diff), worst over outputs at VCM +/- 0.4 V and +/- 0.5 V; gain_min04_db the worst
+* at VCM +/- 0.4 V alone), gbw_mhz, slew (a 0.6 V
 * differential input step, open loop; differential output rate between -0.5 V and +0.5 V, and half of
 * it per output), iavdd_ua (OTA alone), and the input-referred offset sigma of each device group from
 * the kit's mismatch numbers (hv NMOS 7 mV.um / 0.5 %.um, hv PMOS 4.5 mV.um / 0.4 %.um, and 3 nm
@@ -79,6 +80,7 @@ Rcn ccn cmc 1G
 set noaskquit
 let gain_db = 0
 let gain_min_db = 999
+let gain_min04_db = 999
 let gbw_mhz = 0
 let iavdd_ua = 0
 let vos_in_mv = 0
@@ -151,6 +153,9 @@ foreach dv 0 0.4 -0.4 0.5 -0.5
     let gain_db = ad_db
   else
     let gain_min_db = min(gain_min_db, min(ap_db, an_db))
+    if k < 3
+      let gain_min04_db = min(gain_min04_db, min(ap_db, an_db))
+    end
   end
   let k = k + 1
 end
@@ -171,6 +176,7 @@ let slew_out_vus = slew_diff_vus/2
 echo "differential slew: rising $&sr_r V/us, falling $&sr_f V/us"
 echo "gain_db = $&gain_db"
 echo "gain_min_db = $&gain_min_db"
+echo "gain_min04_db = $&gain_min04_db"
 echo "gbw_mhz = $&gbw_mhz"
 echo "slew_diff_vus = $&slew_diff_vus"
 echo "slew_out_vus = $&slew_out_vus"

@@ -14,7 +14,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import numpy as np  # noqa: E402
 
 from kaus2d.measure import (MeasureError, at, func_error, held_reads, mean_between,  # noqa: E402
-                            read_wrdata, settle_error, settle_time, thd_dbc, wake_time)
+                            read_wrdata, rising_edges, settle_error, settle_time, thd_dbc,
+                            wake_time)
 
 READ_DELAY = 450e-9  # held values are read 450 ns after each ph2 rising edge
 FS = 1.6             # differential full scale, V
@@ -114,7 +115,8 @@ def post_power(args):
     t = w["time"]
     if args.pd_start + 2e-6 > t[-1]:
         raise MeasureError("the record ends before 2 us of power-down")
-    rises = held_reads(t, w["ph2"], env_float("SIGNOFF_VDD") / 2, READ_DELAY)[0]
+    # Clock periods from the ph2 rising edges (EN falling ends the last hold early, so no held read).
+    rises = rising_edges(t, w["ph2"], env_float("SIGNOFF_VDD") / 2)
     active = rises[rises < args.pd_start]
     if active.size < 5:
         raise MeasureError(f"{active.size} clock periods before power-down, need 5")

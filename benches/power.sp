@@ -1,7 +1,8 @@
 * power: the whole kaus2d, sampling at 1 MS/s after wake-up, then EN low. The AVDD current is read through
 * a 0 V source. Figures (benches/post.py power): iavdd_ua = mean over the last 4 clock periods before EN
 * falls at 9.3 us; ipd_ua = mean over the last 2 us of power-down (12.3 - 14.3 us). CLK keeps running in
-* power-down, as it does in the chip (review finding R8).
+* power-down, as it does in the chip (review finding R8). VIN is a DC level (VCM + 0.4 V): a moving input
+* would push its junctions' displacement current through AVDD and hide the power-down leakage.
 * Supplies, VCM and VIN rise from 0 in the first 0.1 us, so the operating point at t = 0 is the trivial
 * all-off one (the latches' operating point does not converge reliably; docs/design-notes.md).
 .include spice/kaus2d.spice
@@ -14,7 +15,7 @@ VEN en0 0 PWL(0 0 0.2u 0 0.202u {vddd} 9.3u {vddd} 9.302u 0)
 REN en0 en 100
 VVCM vcm0 0 PWL(0 0 0.1u 1.5)
 RVCM vcm0 vcm 100
-VVIN vin0 0 SIN(1.5 0.8 453.125k 0 0 0)
+VVIN vin0 0 PWL(0 0 0.1u 1.9)
 RVIN vin0 vin 1k
 XCLP outp 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 XCLN outn 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1

@@ -257,3 +257,29 @@ def test_post_func_fails_on_garbled_or_missing(tmp_path, monkeypatch, capsys):
     os.remove(tmp_path / "func.txt")
     assert post.main(["func"]) == 1
     assert "err_pct" not in capsys.readouterr().out
+
+
+def test_post_power_known_answer(tmp_path, monkeypatch, capsys):
+    # 12 clock periods; EN falls at 9.3 us, cutting the hold that began at 9.0 us short. Active current
+    # 100 uA plus 50 uA during each sample phase (mean 125 uA); 0.5 uA in power-down.
+    t, ph2 = clocked(12)
+    ph2 = np.where(t < 9.3e-6, ph2, 0.0)
+    i = np.where(t < 9.3e-6, 100e-6 + np.where(ph2 > 0, 0.0, 50e-6), 0.5e-6)
+    write(tmp_path / "power.txt", {"time": t, "iavdd": i, "ph2": ph2})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    assert post.main(["power", "--pd-start", "9.3e-6"]) == 0
+    out = capsys.readouterr().out
+    assert "iavdd_ua = 125\n" in out and "ipd_ua = 0.5\n" in out
+
+
+def test_post_powerup_first_ready_hold(tmp_path, monkeypatch, capsys):
+    # The first hold with READY high reads 0.7007 V, the last 0.7 V: 0.1 %.
+    t, ph2 = clocked(8)
+    ready = np.where(t > 2.9e-6, 1.2, 0.0)
+    vd = np.where(t < 4e-6, 0.7007, 0.7)
+    write(tmp_path / "powerup.txt", {"time": t, "vd": vd, "ph2": ph2, "ready": ready})
+    for k, v in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "3.3"), ("SIGNOFF_VDDD", "1.2")):
+        monkeypatch.setenv(k, v)
+    assert post.main(["powerup"]) == 0
+    assert "first_ready_err_pct = 0.1\n" in capsys.readouterr().out
