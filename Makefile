@@ -10,7 +10,7 @@ BUILD := build
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists rtl test sim clean
+.PHONY: all netlists rtl test demo sim clean
 all: netlists rtl
 
 netlists: $(NETLISTS)
@@ -37,6 +37,11 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+# The main job: the whole S/H (sequencer included) at the typical corner, printing its held outputs.
+demo: all
+	signoff sim signoff/kaus2d.toml func --corner tt
+	@cat $(BUILD)/signoff/kaus2d.sim.func/spec/func/tt/post.log
 
 # One bench at the typical corner while working, e.g. `make sim BENCH=func`.
 sim: all
