@@ -1,8 +1,9 @@
 kaus2d bias: operating point of kaus2d_bias with its OTA/CMFB-sized gate load, and its power-down current
 * Figures (schematic): the four bias outputs, the bias cell's supply current, the current of one
 * cascoded PMOS and one cascoded NMOS unit of the load (the unit current I_U as the OTA sees it) and
-* the unit drain voltages that VBPC and VBNC set (shared bias convention: 0.65-0.9 V below AVDD,
-* 0.55-0.8 V above VSS). Power-down current from a transient with PD high (not from .op).
+* the unit drain voltages that VBPC and VBNC set (shared bias convention: 0.65-0.9 V below AVDD;
+* the NMOS window lowered from 0.55-0.8 V in the tuning, for the OTA's low output edge:
+* 0.50-0.75 V above VSS). Power-down current from a transient with PD high (not from .op).
 
 * Bench load of a bias output set: ~40 MPU, ~10 MPC, ~20 MNU, ~10 MNC gates and the CMFB reference
 * switch. One group of 10 cascoded units on each side has its drain held at VCM through an ammeter.

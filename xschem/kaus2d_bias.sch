@@ -90,12 +90,12 @@ C {devices/lab_pin.sym} -20 600 0 0 {name=l48 sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l49 sig_type=std_logic lab=ND}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l50 sig_type=std_logic lab=VSS}
 T {MNCV: MNC replica diode: VBNC = Vgs(MNC at I_U, same Vsb) + V(ND)} -60 660 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=MNX w=20u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=MNX w=40u l=0.5u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 570 0 1 {name=l51 sig_type=std_logic lab=ND}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l52 sig_type=std_logic lab=ND}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l53 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l54 sig_type=std_logic lab=VSS}
-T {MNX: wide diode near threshold: V(ND) = MNU drain, 0.60 ff_hot .. 0.76 ss_cold} 340 660 0 0 0.15 0.15 {}
+T {MNX: wide short diode near threshold (W/L 80): V(ND) = MNU drain 0.51 ff_hot .. 0.63 tt .. 0.72 ss_cold, ~60 mV lower than W/L 20 for the OTA's low output edge} 340 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 600 0 0 {name=MPUB w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 570 0 1 {name=l55 sig_type=std_logic lab=AVDD}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l56 sig_type=std_logic lab=VBP}
@@ -116,10 +116,10 @@ C {devices/lab_pin.sym} 1620 600 0 1 {name=l66 sig_type=std_logic lab=VSS}
 T {MNCB: cascode of the I_U sink: keeps MNUB at the OTA unit Vds} 1540 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 600 0 0 {name=MNUB w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 570 0 1 {name=l67 sig_type=std_logic lab=NB2}
-C {devices/lab_pin.sym} 1980 600 0 0 {name=l68 sig_type=std_logic lab=NA}
+C {devices/lab_pin.sym} 1980 600 0 0 {name=l68 sig_type=std_logic lab=VCMREF}
 C {devices/lab_pin.sym} 2020 630 0 1 {name=l69 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2020 600 0 1 {name=l70 sig_type=std_logic lab=VSS}
-T {MNUB: unit sink of I_U (mirror of MN1)} 1940 660 0 0 0.15 0.15 {}
+T {MNUB: unit sink of I_U, gate on VCMREF and cascoded as MNUA: copies the PMOS-mirrored I_U exactly (P and N units within 0.3%)} 1940 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MPY w=24u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l71 sig_type=std_logic lab=AVDD}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l72 sig_type=std_logic lab=NE}
@@ -134,10 +134,10 @@ C {devices/lab_pin.sym} 420 900 0 1 {name=l78 sig_type=std_logic lab=AVDD}
 T {MPCE: MPC replica diode, bulk at AVDD as in the OTA: VBPC} 340 960 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 900 0 0 {name=MNUE w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 870 0 1 {name=l79 sig_type=std_logic lab=VBPC}
-C {devices/lab_pin.sym} 780 900 0 0 {name=l80 sig_type=std_logic lab=NA}
+C {devices/lab_pin.sym} 780 900 0 0 {name=l80 sig_type=std_logic lab=VCMREF}
 C {devices/lab_pin.sym} 820 930 0 1 {name=l81 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 900 0 1 {name=l82 sig_type=std_logic lab=VSS}
-T {MNUE: unit sink of I_U; no cascode (VBPC is only ~0.8 V at ss_cold, 3.0 V)} 740 960 0 0 0.15 0.15 {}
+T {MNUE: unit sink of I_U, gate on VCMREF; no cascode (VBPC is only ~0.7 V at ss_cold, 3.0 V)} 740 960 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 900 0 0 {name=MS2 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 870 0 1 {name=l83 sig_type=std_logic lab=AVDD}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l84 sig_type=std_logic lab=PDB}

@@ -103,3 +103,48 @@ print the run length (14 us).
   yet simulated. No mismatch run, no supply crossing (ss with 3.6 V, ff with 3.0 V) and no PSRR run yet.
 - The NMOS and PMOS unit currents differ by 1.5% (tt) to 3% (ff_hot), from the unequal Vds of the
   uncascoded core mirrors.
+
+## Tuning (2026-12-24, helper D)
+All figures from the schematic netlists (`make build/xschem/kaus2d_bias.spice`), `signoff sim` on a
+scratch configuration listing `kaus2d_ota`, `kaus2d_cmfb`, `kaus2d_bias`, options
+`reltol=1e-4 method=gear`; bias_op with its bench load, startup with its post script
+(`--t0-pd 2e-6 --t0-ramp 10e-6 --i-typ 60e-6`; the typical current is still 60.7 uA).
+
+What changed, and why:
+- MNX: w=20u l=1u ng=2 to w=40u l=0.5u ng=4 (W/L 20 to 80). V(ND), the MNU drain the VBNC stack
+  sets, falls about 60-90 mV, VBNC 77-117 mV: room for the OTA's NMOS cascode at its low output edge.
+- MNUB and MNUE: gates from NA to VCMREF. MNUB is now cascoded exactly as MNUA, so the VBP stack
+  copies the PMOS-mirrored I_U and not the core diode's current (which saw the uncascoded core
+  mirror's Vds error). P and N unit currents now agree within 0.3% at every corner (1.5-3% before),
+  and the OTA's output CM in the loop bench moved to 1.8 mV (tt) and 14 mV (ff_hot) from VCM.
+- NMOS drain window of the shared convention: 0.55-0.8 V becomes 0.50-0.75 V (bias_op.sp and the
+  MNX comment say so; the OTA's MNU drains sit 60-110 mV above the replica, as before).
+
+| figure (bench) | tt before / after | ss_cold before / after | ff_hot before / after |
+|---|---|---|---|
+| VBNC (bias_op, V) | 1.770 / 1.693 | 1.873 / 1.824 | 1.689 / 1.572 |
+| mnu_drain_v (bias_op, V) | 0.687 / 0.625 | 0.758 / 0.718 | 0.599 / 0.506 |
+| mpu_drop_v (bias_op, V) | 0.789 / 0.792 | 0.869 / 0.870 | 0.699 / 0.712 |
+| VCMREF (bias_op, V) | 1.058 / 1.059 | 1.054 / 1.054 | 1.140 / 1.147 |
+| iunit_p_ua / iunit_n_ua (bias_op) | 9.95, 10.10 / 10.10, 10.10 | 7.27, 7.36 / 7.36, 7.36 | 15.3, 15.7 / 15.79, 15.75 |
+| idd_ua (bias_op) | 60.4 / 60.7 | 43.9 / 44.1 | 94.0 / 95.4 |
+| ipd_ua (bias_op) | 0.00023 / 0.00023 | 4e-8 / 4e-8 | 0.00068 / 0.00068 |
+| t_settle_us (startup, post script) | 0.177 / 0.314 | 0.209 / 0.406 | 0.157 / 0.252 |
+| est_settle_ramp_us (startup) | 0 / 0 | 0 / 0 | 0 / 0 |
+
+Start-up is slower because VBP now follows VCMREF, whose 1 pF CVCM charges from one unit source:
+still well under 2 us. The ramp case is still settled before AVDD stops rising.
+
+Tried and not kept (scratch netlists under /tmp, bias_op at all three corners):
+- A CTAT part from an rppd across MN1 (NA to VSS, 1000 um and 600 um at w=1u, R1 unchanged): the
+  .op of bias_op landed in the dead state (0.0-1.2 uA a unit, all corners). The resistor holds NA
+  low at small current, so the zero state is stable and only the transient start-up leaves it;
+  every bench that starts from an .op (ota_ac, loop and the whole-circuit benches) would see a dead
+  bias. Not pursued further in this round.
+- K = 8 (four more MN2 units, R1 = 93 um): units 7.67 / 10.47 / 16.27 uA, the same 0.73 / 1 / 1.55
+  spread as K = 4. The spread is set by the resistor corner and mobility over temperature, not K.
+- MNX w=40u l=1u ng=4: mnu_drain_v 0.646 (tt), 0.725 (ss_cold), 0.542 (ff_hot); a half step.
+
+Still open: I_U spreads 7.4 / 10.1 / 15.8 uA (ss_cold / tt / ff_hot). V(ND) falls with temperature
+while the MNU Vdsat it must clear rises (0.36 V tt, 0.50 V ff_hot in the OTA), so ff_hot has the
+least margin: a VBNC stack whose drop tracks Vdsat (or a flatter I_U) is the next step.

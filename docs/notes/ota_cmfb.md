@@ -130,3 +130,38 @@ loop.sp (hold, loop broken at the OTA outputs, Tian):
 - PM is about 88 degrees on both loops at every corner: room to lower the current if needed.
 - Not run yet: the CMFB switched in a transient (phases toggling), the PRE preset and release, noise,
   and the layout.
+
+## Tuning (2026-12-24, helper D)
+No device of `kaus2d_ota` or `kaus2d_cmfb` changed. The bias block changed (docs/notes/bias.md,
+"Tuning"): VBNC 77-117 mV lower (MNX W/L 80) and the VBP/VBPC stacks fed from VCMREF, so the
+P and N unit currents agree. ota_ac.sp now also prints `gain_min04_db`, the worst single-output
+gain at VCM +/- 0.4 V alone (`gain_min_db` still covers +/- 0.4 V and +/- 0.5 V).
+Figures from the schematic netlists, `signoff sim` with a scratch configuration listing
+`kaus2d_ota`, `kaus2d_cmfb`, `kaus2d_bias`, options `reltol=1e-4 method=gear`.
+
+| figure (bench) | tt before / after | ss_cold before / after | ff_hot before / after |
+|---|---|---|---|
+| gain_db, outputs at VCM (ota_ac) | 76.7 / 76.5 | 78.0 / 78.0 | 69.7 / 66.6 |
+| gain_min04_db, VCM +/- 0.4 V (ota_ac) | 72.6 / 73.9 | 73.5 / 74.3 | 62.7 / 62.8 |
+| gain_min_db, VCM +/- 0.5 V (ota_ac) | 66.9 / 70.7 | 66.3 / 68.9 | 56.1 / 59.0 |
+| gbw_mhz (ota_ac) | 32.7 / 33.0 | 27.1 / 27.3 | 40.6 / 40.8 |
+| slew_out_vus (ota_ac) | 17.8 / 18.1 | 11.8 / 12.0 | 30.2 / 30.8 |
+| iavdd_ua (ota_ac) | 199 / 202 | 145 / 147 | 307 / 318 |
+| sig_ota_mv, hand sum (ota_ac) | 1.71 / 1.70 | 1.69 / 1.69 | 1.73 / 1.71 |
+| ota_pm_deg (loop) | 88.5 / 88.5 | 88.6 / 88.6 | 88.2 / 88.3 |
+| cmfb_pm_deg (loop) | 88.8 / 88.7 | 89.1 / 89.0 | 88.4 / 88.3 |
+| op_cm_dev_mv (loop) | 10.3 / 1.8 | 7.6 / 1.8 | 31.5 / 14.2 |
+
+Operating point at ff_hot before the change (scratch copy of the ota_ac deck, .op at each dv):
+MNU (folding sink) Vds 0.71 V at Vdsat 0.50 V, MPU load Vsd 0.70 V at Vdsat 0.55 V, and at the
+1.07 V output (VCM - 0.4 V, after the 31 mV CM error) the MNC Vds 0.37 V at Vdsat 0.29 V; at 0.97 V
+it is in triode (0.27 V at 0.29 V). At tt the MNU had 0.41 V of margin and the MNC 0.03 V at 0.99 V,
+which is why lowering VBNC is right at tt and ss_cold. At ff_hot the stack MNU + MNC needs
+0.50 + 0.29 V of Vdsat under a 1.1 V output: with 15.8 uA units there is no VBNC that gives both
+the centre and the edge 70 dB. Lowering VBNC traded 3 dB at the centre for 3 dB at +/- 0.5 V.
+
+Design failure (tuning): ff_hot gain below the 70 dB budget. Cause: the bias unit current is
+1.56 times tt at ff_hot (constant-gm core), so the NMOS sink and cascode Vdsat (0.50 and 0.29 V)
+leave no margin at the low output edge, and the replica's V(ND) falls with temperature where the
+Vdsat rises. Not fixed in this round: needs a flatter I_U, a VBNC stack whose drop tracks Vdsat,
+or wider (lower current density) sinks and loads at the cost of the convention's unit.
