@@ -1,10 +1,10 @@
 * powerup: the whole kaus2d from a supply ramp, under the datasheet's rule that EN stays low until AVDD
 * and DVDD are in range (second review, case 2R1). DVDD is up; AVDD ramps from 0 to {vdd} in 10 us
-* (0.5 - 10.5 us) with EN low; EN rises at 10.505 us, 5 ns after a CLK rise, as soon as AVDD is final.
+* (0 - 10 us) with EN low; EN rises at 10.505 us, 5 ns after a CLK rise, soon after AVDD is final.
 * VIN = VCM + 0.7 V. Figure (benches/post.py powerup): first_ready_err_pct = abs(first hold with READY
 * high - last hold) / abs(last hold) x 100; the project holds it to 0.1 %.
 .include spice/kaus2d.spice
-VAVDD avdd 0 PWL(0 0 0.5u 0 10.5u {vdd})
+VAVDD avdd 0 PWL(0 0 10u {vdd})
 VDVDD dvdd 0 {vddd}
 VCLK clk0 0 PULSE(0 {vddd} 0.5u 2n 2n 498n 1u)
 RCLK clk0 clk 100

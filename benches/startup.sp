@@ -1,7 +1,8 @@
 kaus2d bias: start-up of kaus2d_bias from power-down release and from a 10 us supply ramp
 * Two instances in one transient of 14 us, each with its OTA/CMFB-sized gate load; the supply current
 * of each bias cell (0 V source in series with its AVDD pin) is written to the run folder:
-*   startup_pd.txt    i(vipd):   case 1, AVDD = {vdd}, PD released at t0 = 2 us (2 ns edges, 100 ohm)
+*   startup_pd.txt    i(vipd):   case 1, AVDD = {vdd} from 0.1 us, PD released at t0 = 2 us (2 ns edges,
+*                                100 ohm)
 *   startup_ramp.txt  i(viramp): case 2, PD low, AVDD 0 -> {vdd} from 0 to 10 us, t0 = 10 us
 * Record length 14 us each (0 to 14 us). The locked figure t_settle_us is computed from those files by
 * the project's post script; the est_* lines below are the deck's own estimate (last time the current
@@ -25,10 +26,12 @@ XLCS CS VSS cap_cmim w=6u l=6u m=1
 .ends
 
 * case 1: power-down release
-VDD1 avdd1 0 {vdd}
+* AVDD (and PD with it) rises from 0 in the first 0.1 us, so the operating point at t = 0 is the
+* trivial all-off one; the bias then sits in power-down until the release at 2 us.
+VDD1 avdd1 0 PWL(0 0 0.1u {vdd})
 VIPD avdd1 avb1 0
-VPD1 pd1s 0 PULSE({vdd} 0 2u 2n 2n 1 2)
-VPDB1 pdb1s 0 PULSE(0 {vdd} 2u 2n 2n 1 2)
+VPD1 pd1s 0 PWL(0 0 0.1u {vdd} 2u {vdd} 2.002u 0)
+VPDB1 pdb1s 0 PWL(0 0 2u 0 2.002u {vdd})
 RPD1 pd1s pd1 100
 RPDB1 pdb1s pdb1 100
 XB1 pd1 pdb1 vbp1 vbpc1 vbnc1 vcmref1 avb1 0 kaus2d_bias

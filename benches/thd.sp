@@ -2,7 +2,7 @@
 * (f = 29/64 MHz = 453.125 kHz), amplitude 0.8 V about VCM. Controls from the bench, released at 1.5 us.
 * Figure: thd_dbc from the 64 held values after the first (harmonics 2-10 at their aliased bins;
 * benches/post.py thd); also amp_v, the held amplitude.
-* Supplies, VCM and VIN rise from 0 in the first 0.1 us, so the operating point at t = 0 is the trivial
+* Supplies, VCM and VIN's DC part rise from 0 in the first 0.1 us, so the operating point at t = 0 is the trivial
 * all-off one (the latches' operating point does not converge reliably; docs/design-notes.md).
 .include spice/kaus2d_core.spice
 VAVDD avdd 0 PWL(0 0 0.1u {vdd})
@@ -17,7 +17,9 @@ VSEN sen0 0 PWL(0 0 1.505u 0 1.507u {vddd})
 RSEN sen0 sen 100
 VVCM vcm0 0 PWL(0 0 0.1u 1.5)
 RVCM vcm0 vcm 100
-VVIN vin0 0 SIN(1.5 0.8 453.125k 0 0 0)
+* VIN = VCM level (rising from 0 in 0.1 us) plus a sine from 0: the operating point at t = 0 is all-off.
+VVDC vin0 vsin PWL(0 0 0.1u 1.5)
+VVIN vsin 0 SIN(0 0.8 453.125k 0 0 0)
 RVIN vin0 vin 1k
 XCLP outp 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 XCLN outn 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
