@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} 20 1220 0 1 {name=l81 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 20 1280 0 1 {name=l82 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 1250 0 0 {name=l83 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 20 1250 0 1 {name=l84 sig_type=std_logic lab=VSS}
-T {MND1: delay for t_e (ph1e falls before ph1): L 2.5u, two stages give t_e 1.4-2.4 ns over corners (1-3 ns asked)} 60 1290 0 0 0.2 0.2 {}
+T {MND1: delay for t_e (ph1e falls before ph1): L 2.5u, two stages give t_e 1.4-2.4 ns over corners (plan: 1-3 ns)} 60 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 1250 0 0 {name=MPD1 l=2.5u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 1220 0 1 {name=l85 sig_type=std_logic lab=AVDD}
 C {devices/lab_pin.sym} 620 1280 0 1 {name=l86 sig_type=std_logic lab=d1}
@@ -263,7 +263,7 @@ C {devices/lab_pin.sym} 20 2470 0 1 {name=l161 sig_type=std_logic lab=f1n}
 C {devices/lab_pin.sym} 20 2530 0 1 {name=l162 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 2500 0 0 {name=l163 sig_type=std_logic lab=PH1}
 C {devices/lab_pin.sym} 20 2500 0 1 {name=l164 sig_type=std_logic lab=VSS}
-T {MNF1: feedback delay: L 3.5u, two stages: ph2 rises >= 3 ns after ph1 falls at the fastest case, ff -40 C 3.6 V (2 ns asked)} 60 2540 0 0 0.2 0.2 {}
+T {MNF1: feedback delay: L 3.5u, two stages: ph2 rises >= 3 ns after ph1 falls at the fastest case, ff -40 C 3.6 V (plan: >= 2 ns)} 60 2540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 2500 0 0 {name=MPF1 l=3.5u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 2470 0 1 {name=l165 sig_type=std_logic lab=AVDD}
 C {devices/lab_pin.sym} 620 2530 0 1 {name=l166 sig_type=std_logic lab=f1n}

@@ -41,3 +41,80 @@ made them; all are from schematics (no block is drawn yet) unless a note says ot
   whole number of input periods), is larger than the leakage being measured.
 - Fix: VIN is a DC level in the power bench (VCM + 0.4 V); ipd then reads 0.0003 uA at tt and
   0.0068 uA at tt, 125 C.
+
+## OTA and CMFB (kaus2d_ota, kaus2d_cmfb)
+
+From the block's design notes (docs/blocks/ota_cmfb.md); figures from the schematic, runs named there.
+
+1. loop.sp: "OTA gain" read as v(out)/v(in) in Tian's voltage-injection run never crossed 1 (the
+   OTA output node is driven by the injection source there, not by the load). Fix: A = T/beta with
+   beta taken from the intact current-injection run.
+2. Bench control scripts lost their figures: ngspice vectors made after an analysis live in that
+   plot only, and `reset` drops them. Fix: every figure and accumulator is made before the first
+   analysis; other plots are named through `{$plot}.vector`.
+3. First replica bias in the benches (long diodes for VBPC and VBNC) put the MPU load drains only
+   0.54 V below AVDD (load gds 7 times the tail's). Resized it; later replaced it by `kaus2d_bias`.
+4. Gain at VCM +/- 0.5 V was 69.9 dB at tt with 4 MNC units at 10 uA a side. Fix: 8, then 10, MNC
+   units sharing the branch current (+2 dB at the edges with the replica bias).
+5. Per-output slew was 14.8 V/us: branch current 40 uA < I_tail/2 = 60 uA, so the sourcing output
+   was limited by the branch. Fix: tail 100 uA, branches 50 uA = I_tail/2 (same 200 uA).
+6. loop.sp at ss_cold, PH1 state: the .op failed silently and ngspice fell back to a transient op
+   (output CM 1.12 V, x node 0.37 V off VCM). Fix: `.options itl1=1000 rshunt=1e13`, a fresh .op
+   for each state (alterparam + reset), and a check: the x node (1 Gohm to VCM, nothing else) must
+   sit on VCM, or the figures are zeroed.
+7. loop.sp at ff_hot: op CM 60-81 mV off VCM. Causes: (a) leakage of the PMOS n-well junctions of
+   the CMC/SB switches at 125 C through the bench's 1 Gohm DC paths (18-21 mV; a bench artifact
+   since the real CMC is refreshed every period, but it also showed that PMOS on CMC is not needed),
+   and (b) the bias block's PMOS and NMOS unit currents differ by about 2.6 % at ff_hot, about 6 uA
+   a side. Fix: NMOS-only switches on CMC and SB, 4 instead of 3 of the 10 sink units on CMC: 31.5 mV.
+8. ota_ac.sp slew transient at ss_cold: "timestep too small". Fix: `.options method=gear reltol=1e-4`.
+9. The first hand offset sum (1.61 mV at tt) left out the kit's 3 nm length draw, which is 0.6 % of
+   beta per instance at L = 0.5 um; the 30-sample mismatch run read 1.95 mV. Fix: the sum includes
+   width and length draws (1.71 mV).
+
+## Bias (kaus2d_bias)
+
+From the block's design notes (docs/blocks/bias.md); figures from the schematic, runs named there.
+
+1. Cascode drops out of the window with a resistor replica. First cut: VBNC and VBPC from a diode
+   replica over an rppd carrying I_U (drop = I_U R). The drop followed I_U * R, which spans 1.8x over
+   the corners (I_U 7.2 to 15.7 uA). Figures: MNU drain 0.54 / 0.68 / 0.96 V and MPU drop
+   0.60 / 0.77 / 1.10 V (ss_cold / tt / ff_hot), outside 0.55-0.8 and 0.65-0.9. Fix: wide diodes
+   near threshold (MNX, MPY) in place of the resistors. Their Vgs at I_U falls with temperature while
+   I_U rises, and the two nearly cancel: 0.60-0.76 V and 0.70-0.87 V.
+2. First value of R1 (96 um, 25 kohm, from a square-law estimate) gave 6.2 uA at tt. Cause: body
+   effect on MN2 and moderate inversion. Fix: R1 set from the simulated core, 72 um gives 10 uA.
+3. A check of the start-up fault first read "starts anyway" in both cases. Cause: in the scratch deck
+   an include path resolved to the full cell, so nothing was removed. Fix: absolute paths. The
+   results above come from the corrected runs.
+
+## Switches, switch network, level shifter, clock generator
+
+From the block's design notes (docs/blocks/switch_clock.md); figures from the schematic, runs named there.
+
+1. **Placeholder kaus2d_tg.**
+   - Cause: the scratch cell held only an NMOS, with no PMOS on ENB, so it could not pass the upper
+     half of the range.
+   - Fix: the cell was replaced by the complementary unit above.
+2. **S1p sized with one wide device.**
+   - Cause: a single NMOS 20u / PMOS 100u device read 153 ohm at ss -40 C, against 126 ohm for 10
+     separate 2u/10u units (narrow-width behaviour of the model).
+   - Fix: S1p is built from units, and tg_ron measures the units as built.
+3. **S1p of 10 units missed the variation limit.**
+   - Cause: it read ron_var 104 ohm at the ss, 125 C crossing (74 ohm at ff_hot).
+   - Fix: 12 units, which read 87 ohm there and 62 ohm at ff_hot.
+4. **First delay stages too short.**
+   - Cause: D1/D2 and F/G with L=1u gave t_e = 0.64 ns and t_12 = t_21 = 1.1 ns at tt, against
+     1-3 ns and >= 2 ns.
+   - Fix: L=2.5u (t_e) and L=3.5u (feedback). The fastest case, ff -40 C, then reads t_e 1.37 ns and
+     t_12 3.07 ns.
+5. **clk bench over its time budget.**
+   - Cause: a 0.05 ns maximum step over 9.5 us took 6 minutes at tt.
+   - Fix: the step was left to ngspice (`.tran 1n 7.5u`), which brought the run to 28 s.
+   - Check: a scratch rerun of the final tt deck with a 0.05 ns maximum step gave hold, t_e, t_12
+     and t_21 within 0.005 ns of the default-step figures.
+6. **clk bench operating point failed at ss -40 C, AVDD 3.6 V.**
+   - Cause: the cold .op of the two latches did not converge (gmin and source stepping both
+     failed).
+   - Fix: the supplies, VCM and VIN ramp up from zero over 0.1 us, so the transient starts from the
+     all-zero point. That point always converges, and SEN low then sets the state.

@@ -83,32 +83,9 @@ loop.sp (hold, loop broken at the OTA outputs, Tian):
 | cmfb_ugf_mhz | 9.9 | 8.7 | 10.7 |
 | op_cm_dev_mv (held to 50) | 10.3 | 7.6 | 31.5 |
 
-## Design failures met (cause, fix)
-1. loop.sp: "OTA gain" read as v(out)/v(in) in Tian's voltage-injection run never crossed 1 (the
-   OTA output node is driven by the injection source there, not by the load). Fix: A = T/beta with
-   beta taken from the intact current-injection run.
-2. Bench control scripts lost their figures: ngspice vectors made after an analysis live in that
-   plot only, and `reset` drops them. Fix: every figure and accumulator is made before the first
-   analysis; other plots are named through `{$plot}.vector`.
-3. First replica bias in the benches (long diodes for VBPC and VBNC) put the MPU load drains only
-   0.54 V below AVDD (load gds 7 times the tail's). Resized it; later replaced it by `kaus2d_bias`.
-4. Gain at VCM +/- 0.5 V was 69.9 dB at tt with 4 MNC units at 10 uA a side. Fix: 8, then 10, MNC
-   units sharing the branch current (+2 dB at the edges with the replica bias).
-5. Per-output slew was 14.8 V/us: branch current 40 uA < I_tail/2 = 60 uA, so the sourcing output
-   was limited by the branch. Fix: tail 100 uA, branches 50 uA = I_tail/2 (same 200 uA).
-6. loop.sp at ss_cold, PH1 state: the .op failed silently and ngspice fell back to a transient op
-   (output CM 1.12 V, x node 0.37 V off VCM). Fix: `.options itl1=1000 rshunt=1e13`, a fresh .op
-   for each state (alterparam + reset), and a check: the x node (1 Gohm to VCM, nothing else) must
-   sit on VCM, or the figures are zeroed.
-7. loop.sp at ff_hot: op CM 60-81 mV off VCM. Causes: (a) leakage of the PMOS n-well junctions of
-   the CMC/SB switches at 125 C through the bench's 1 Gohm DC paths (18-21 mV; a bench artifact
-   since the real CMC is refreshed every period, but it also showed that PMOS on CMC is not needed),
-   and (b) the bias block's PMOS and NMOS unit currents differ by about 2.6 % at ff_hot, about 6 uA
-   a side. Fix: NMOS-only switches on CMC and SB, 4 instead of 3 of the 10 sink units on CMC: 31.5 mV.
-8. ota_ac.sp slew transient at ss_cold: "timestep too small". Fix: `.options method=gear reltol=1e-4`.
-9. The first hand offset sum (1.61 mV at tt) left out the kit's 3 nm length draw, which is 0.6 % of
-   beta per instance at L = 0.5 um; the 30-sample mismatch run read 1.95 mV. Fix: the sum includes
-   width and length draws (1.71 mV).
+## Design failures
+
+Moved to docs/design-notes.md, section "OTA and CMFB (kaus2d_ota, kaus2d_cmfb)".
 
 ## Open problems
 - Gain at each output at VCM +/- 0.5 V is 66.9 dB at tt (72.6 dB at +/- 0.4 V) with the present
@@ -131,8 +108,8 @@ loop.sp (hold, loop broken at the OTA outputs, Tian):
 - Not run yet: the CMFB switched in a transient (phases toggling), the PRE preset and release, noise,
   and the layout.
 
-## Tuning (2026-12-24, helper D)
-No device of `kaus2d_ota` or `kaus2d_cmfb` changed. The bias block changed (docs/notes/bias.md,
+## Tuning (2026-12-24)
+No device of `kaus2d_ota` or `kaus2d_cmfb` changed. The bias block changed (docs/blocks/bias.md,
 "Tuning"): VBNC 77-117 mV lower (MNX W/L 80) and the VBP/VBPC stacks fed from VCMREF, so the
 P and N unit currents agree. ota_ac.sp now also prints `gain_min04_db`, the worst single-output
 gain at VCM +/- 0.4 V alone (`gain_min_db` still covers +/- 0.4 V and +/- 0.5 V).

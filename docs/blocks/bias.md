@@ -81,18 +81,9 @@ the growth. The ramp's displacement currents can seed that growth; the forced ra
 cannot. A start-up fault is caught by the PD-release case, whose dead bias makes the post script
 print the run length (14 us).
 
-## Design failures met, with cause and fix
-1. Cascode drops out of the window with a resistor replica. First cut: VBNC and VBPC from a diode
-   replica over an rppd carrying I_U (drop = I_U R). The drop followed I_U * R, which spans 1.8x over
-   the corners (I_U 7.2 to 15.7 uA). Figures: MNU drain 0.54 / 0.68 / 0.96 V and MPU drop
-   0.60 / 0.77 / 1.10 V (ss_cold / tt / ff_hot), outside 0.55-0.8 and 0.65-0.9. Fix: wide diodes
-   near threshold (MNX, MPY) in place of the resistors. Their Vgs at I_U falls with temperature while
-   I_U rises, and the two nearly cancel: 0.60-0.76 V and 0.70-0.87 V.
-2. First value of R1 (96 um, 25 kohm, from a square-law estimate) gave 6.2 uA at tt. Cause: body
-   effect on MN2 and moderate inversion. Fix: R1 set from the simulated core, 72 um gives 10 uA.
-3. A check of the start-up fault first read "starts anyway" in both cases. Cause: in my scratch deck
-   an include path resolved to the full cell, so nothing was removed. Fix: absolute paths. The
-   results above come from the corrected runs.
+## Design failures
+
+Moved to docs/design-notes.md, section "Bias (kaus2d_bias)".
 
 ## Open problems
 - I_U is not 10 uA at every corner. A constant-gm core sets gm, not current: a unit carries 7.3 uA
@@ -104,7 +95,7 @@ print the run length (14 us).
 - The NMOS and PMOS unit currents differ by 1.5% (tt) to 3% (ff_hot), from the unequal Vds of the
   uncascoded core mirrors.
 
-## Tuning (2026-12-24, helper D)
+## Tuning (2026-12-24)
 All figures from the schematic netlists (`make build/xschem/kaus2d_bias.spice`), `signoff sim` on a
 scratch configuration listing `kaus2d_ota`, `kaus2d_cmfb`, `kaus2d_bias`, options
 `reltol=1e-4 method=gear`; bias_op with its bench load, startup with its post script

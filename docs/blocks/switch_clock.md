@@ -30,7 +30,7 @@ kaus2d_swnet, units per switch (separate instances, so each draws its own mismat
 - Gate load on the clocks (swnet only): PH1/PH1B 18 units, PH1E/PH1EB 2, PH2/PH2B 4.
 
 kaus2d_lsup: cross-coupled hv PMOS w=0.5u l=1u, hv NMOS pull-downs w=6u l=0.45u. The NMOS is 27x the
-PMOS in W/L (the brief asks >= 6x). At ss -40 C with 1.08 V of gate drive, the NMOS carries about
+PMOS in W/L (the plan asks >= 6x, review finding R6). At ss -40 C with 1.08 V of gate drive, the NMOS carries about
 200 uA, against about 37 uA in the PMOS at Vsg = 3.6 V (scratch DC run). The output inverters
 (N 2u / P 5u) are each driven by one internal node, so n1 and n2 see equal loads. OUT = not n1 (= IN)
 and OUTB = not n2. The cell draws no static current. Wire loads are 2 fF inside and 5 fF on each output.
@@ -106,34 +106,9 @@ How to read the table:
 - The fastest case for the delays is cold, not ff_hot: hot slows the gates more than the ff process
   speeds them up.
 
-## Design failures, causes and fixes
+## Design failures
 
-1. **Placeholder kaus2d_tg.**
-   - Cause: the scratch cell held only an NMOS, with no PMOS on ENB, so it could not pass the upper
-     half of the range.
-   - Fix: the cell was replaced by the complementary unit above.
-2. **S1p sized with one wide device.**
-   - Cause: a single NMOS 20u / PMOS 100u device read 153 ohm at ss -40 C, against 126 ohm for 10
-     separate 2u/10u units (narrow-width behaviour of the model).
-   - Fix: S1p is built from units, and tg_ron measures the units as built.
-3. **S1p of 10 units missed the variation limit.**
-   - Cause: it read ron_var 104 ohm at the ss, 125 C crossing (74 ohm at ff_hot).
-   - Fix: 12 units, which read 87 ohm there and 62 ohm at ff_hot.
-4. **First delay stages too short.**
-   - Cause: D1/D2 and F/G with L=1u gave t_e = 0.64 ns and t_12 = t_21 = 1.1 ns at tt, against
-     1-3 ns and >= 2 ns.
-   - Fix: L=2.5u (t_e) and L=3.5u (feedback). The fastest case, ff -40 C, then reads t_e 1.37 ns and
-     t_12 3.07 ns.
-5. **clk bench over its time budget.**
-   - Cause: a 0.05 ns maximum step over 9.5 us took 6 minutes at tt.
-   - Fix: the step was left to ngspice (`.tran 1n 7.5u`), which brought the run to 28 s.
-   - Check: a scratch rerun of the final tt deck with a 0.05 ns maximum step gave hold, t_e, t_12
-     and t_21 within 0.005 ns of the default-step figures.
-6. **clk bench operating point failed at ss -40 C, AVDD 3.6 V.**
-   - Cause: the cold .op of the two latches did not converge (gmin and source stepping both
-     failed).
-   - Fix: the supplies, VCM and VIN ramp up from zero over 0.1 us, so the transient starts from the
-     all-zero point. That point always converges, and SEN low then sets the state.
+Moved to docs/design-notes.md, section "Switches, switch network, level shifter, clock generator".
 
 ## Open points
 
