@@ -10,7 +10,7 @@ BUILD := build
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists rtl test demo sim clean
+.PHONY: all netlists rtl test demo sim crossings clean
 all: netlists rtl
 
 netlists: $(NETLISTS)
@@ -42,6 +42,13 @@ test: all
 demo: all
 	signoff sim signoff/kaus2d.toml func --corner tt
 	@cat $(BUILD)/signoff/kaus2d.sim.func/spec/func/tt/post.log
+
+# Outside CI: each block's shortest bench at the crossings of the specification's ranges; the results,
+# failures too, are gathered in docs/crossings.md. A bench with a failed row does not stop the others.
+CROSSING_BENCHES := startup loop tg_ron clk settle
+crossings: all
+	-@for b in $(CROSSING_BENCHES); do signoff sim crossings/kaus2d_crossings.toml $$b; done
+	$(PYTHON) crossings/report.py $(CROSSING_BENCHES)
 
 # One bench at the typical corner while working, e.g. `make sim BENCH=func`.
 sim: all
