@@ -91,23 +91,23 @@ def post_powerup(args):
     emit("first_ready_err_pct", abs(values[0] - values[-1]) / abs(values[-1]) * 100)
 
 
-def post_thd(args):
-    w = load("thd.txt", ["vd", "ph2"])
+def held_record(name, skip, n):
+    """The n held differential values after the first `skip` holds of waveform file `name`."""
+    w = load(name, ["vd", "ph2"])
     _, reads = held_reads(w["time"], w["ph2"], env_float("SIGNOFF_VDD") / 2, READ_DELAY)
-    if reads.size < args.skip + args.n:
-        raise MeasureError(f"{reads.size} holds, need {args.skip} + {args.n}")
-    samples = at(w["time"], w["vd"], reads[args.skip:args.skip + args.n])
+    if reads.size < skip + n:
+        raise MeasureError(f"{reads.size} holds, need {skip} + {n}")
+    return at(w["time"], w["vd"], reads[skip:skip + n])
+
+
+def post_thd(args):
+    samples = held_record("thd.txt", args.skip, args.n)
     emit("thd_dbc", thd_dbc(samples, args.bin))
     emit("amp_v", float((samples.max() - samples.min()) / 2))
 
 
 def post_offset(args):
-    w = load("offset.txt", ["vd", "ph2"])
-    _, reads = held_reads(w["time"], w["ph2"], env_float("SIGNOFF_VDD") / 2, READ_DELAY)
-    if reads.size < args.skip + args.n:
-        raise MeasureError(f"{reads.size} holds, need {args.skip} + {args.n}")
-    vals = at(w["time"], w["vd"], reads[args.skip:args.skip + args.n])
-    emit("vos_mv", float(np.mean(vals)) * 1e3)
+    emit("vos_mv", float(np.mean(held_record("offset.txt", args.skip, args.n))) * 1e3)
 
 
 def post_power(args):

@@ -283,3 +283,17 @@ def test_post_powerup_first_ready_hold(tmp_path, monkeypatch, capsys):
         monkeypatch.setenv(k, v)
     assert post.main(["powerup"]) == 0
     assert "first_ready_err_pct = 0.1\n" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("held, expect", [([0.002, 0.004, 0.006, 0.008], 5.0),
+                                          ([-0.008, -0.006, -0.004, -0.002], -5.0)])
+def test_post_offset_mean_of_holds_after_the_first(tmp_path, monkeypatch, capsys, held, expect):
+    # Hold 0 (skipped) reads 1 V; holds 1-4 read the values given; a sign error would flip the answer.
+    t, ph2 = clocked(6)
+    k = np.clip((t // T).astype(int), 0, 5)
+    vd = np.array([1.0] + held + [0.0])[k]
+    write(tmp_path / "offset.txt", {"time": t, "vd": vd, "ph2": ph2})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    assert post.main(["offset", "--n", "4", "--skip", "1"]) == 0
+    assert f"vos_mv = {expect:g}\n" in capsys.readouterr().out
