@@ -21,6 +21,8 @@ block is drawn yet). Benches are named as in signoff/kaus2d.toml.
 
 ## Second review (cases read from the plan, not simulated by the reviewer)
 
+The cases that held for the plan are described in doc/design_review.rst.
+
 | case | finding | test or run | result now |
 |---|---|---|---|
 | 2R1 | READY could rise before the bias settled when AVDD ramps with EN already high: the sequencer counts CLK edges, not the bias | Operating rule in docs/datasheet.md (EN low until AVDD and DVDD are in range); `powerup` bench (10 us AVDD ramp with EN low, EN rising 5 ns after a CLK rise once AVDD is final) and the project's row `powerup_first_ready` (first READY hold within 0.1 % of the last) | Held for the plan; fixed by the rule. Met: 0.00004-0.0012 % (run A). A design change (a supply-good detector holding the sequencer in reset) is not built |
