@@ -1,5 +1,5 @@
 kaus2d bias: start-up of kaus2d_bias from power-down release and from a 10 us supply ramp
-* Two instances in one transient of 14 us, each with its OTA/CMFB-sized gate load; the supply current
+* Two instances in one transient of 14 us, each loaded by an OTA and a CMFB; the supply current
 * of each bias cell (0 V source in series with its AVDD pin) is written to the run folder:
 *   startup_pd.txt    i(vipd):   case 1, AVDD = {vdd} from 0.1 us, PD released at t0 = 2 us (2 ns edges,
 *                                100 ohm)
@@ -9,20 +9,14 @@ kaus2d bias: start-up of kaus2d_bias from power-down release and from a 10 us su
 * is outside 1% of its mean over 13.3-14 us, less t0). Each file also carries the same current under the
 * name ibias, the post script's default vector.
 
-* Bench load of a bias output set: ~40 MPU, ~10 MPC, ~20 MNU, ~10 MNC gates and the CMFB reference switch.
-.subckt bench_bias_load VBP VBPC VBNC VCMREF AVDD VSS
-VHP HP VSS 1.5
-VHN HN VSS 1.5
-XLPU PA VBP AVDD AVDD sg13_hv_pmos w=4u l=2u ng=1 m=10
-XLPC PO VBPC PA AVDD sg13_hv_pmos w=4u l=1u ng=1 m=10
-VIP PO HP 0
-XLPT HP VBP AVDD AVDD sg13_hv_pmos w=4u l=2u ng=1 m=30
-VIN HN NO 0
-XLNC NO VBNC NNA VSS sg13_hv_nmos w=2u l=1u ng=1 m=10
-XLNU NNA VCMREF VSS VSS sg13_hv_nmos w=2u l=2u ng=1 m=10
-XLNT HN VCMREF VSS VSS sg13_hv_nmos w=2u l=2u ng=1 m=10
-XLSW VCMREF AVDD CS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-XLCS CS VSS cap_cmim w=6u l=6u m=1
+* The bias's load: the OTA and the CMFB themselves, wired as in kaus2d_core (the OTA's VBN on VCMREF),
+* in the state they hold while the bias starts in the chip: phases low (SEN low), PRE high, so the CMFB
+* holds both outputs at VCM and CMC at VCMREF; the OTA's inputs sit at VCM; 2 pF on each output.
+.subckt bench_bias_load VBP VBPC VBNC VCMREF VCM AVDD VSS
+Xota VCM VCM OUTP OUTN CMC VCMREF VBP VBPC VBNC AVDD VSS kaus2d_ota
+Xcmfb OUTP OUTN VCM VCMREF CMC VSS AVDD VSS AVDD AVDD VSS AVDD VSS kaus2d_cmfb
+XCLP OUTP VSS cap_cmim w=36.5e-6 l=36.5e-6 m=1
+XCLN OUTN VSS cap_cmim w=36.5e-6 l=36.5e-6 m=1
 .ends
 
 * case 1: power-down release
@@ -35,7 +29,9 @@ VPDB1 pdb1s 0 PWL(0 0 2u 0 2.002u {vdd})
 RPD1 pd1s pd1 100
 RPDB1 pdb1s pdb1 100
 XB1 pd1 pdb1 vbp1 vbpc1 vbnc1 vcmref1 avb1 0 kaus2d_bias
-XL1 vbp1 vbpc1 vbnc1 vcmref1 avdd1 0 bench_bias_load
+VVCM1 vcm1s 0 PWL(0 0 0.1u 1.5)
+RVCM1 vcm1s vcm1 100
+XL1 vbp1 vbpc1 vbnc1 vcmref1 vcm1 avdd1 0 bench_bias_load
 
 * case 2: supply ramp with PD low (PDB follows AVDD, as from the level shifter)
 VDD2 avdd2 0 PWL(0 0 10u {vdd})
@@ -43,7 +39,10 @@ VIRAMP avdd2 avb2 0
 RPD2 0 pd2 100
 RPDB2 avdd2 pdb2 100
 XB2 pd2 pdb2 vbp2 vbpc2 vbnc2 vcmref2 avb2 0 kaus2d_bias
-XL2 vbp2 vbpc2 vbnc2 vcmref2 avdd2 0 bench_bias_load
+* VCM ramps up with AVDD to 1.5 V, never above half of AVDD, so that no input sits above AVDD.
+VVCM2 vcm2s 0 PWL(0 0 10u {min(1.5, vdd/2)})
+RVCM2 vcm2s vcm2 100
+XL2 vbp2 vbpc2 vbnc2 vcmref2 vcm2 avdd2 0 bench_bias_load
 
 .options method=gear reltol=1e-4
 .control

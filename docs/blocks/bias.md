@@ -90,8 +90,12 @@ Moved to docs/design-notes.md, section "Bias (kaus2d_bias)".
   at ss_cold and 15.5 uA at ff_hot (10.0 at tt). The bias cell draws 94 uA at ff_hot (row <= 120,
   aim <= 80 uA at tt: met). The OTA's slew at ss_cold and its current at ff_hot follow the same
   spread. A flatter current needs a CTAT term (for example a resistor across MN1); that was not tried.
-- The load is a bench stand-in. The real OTA/CMFB load and the CMFB switch kicks on VCMREF are not
-  yet simulated. No mismatch run, no supply crossing (ss with 3.6 V, ff with 3.0 V) and no PSRR run yet.
+- The figures above were taken with a bench stand-in load. The `startup` bench now loads the bias with
+  the OTA and the CMFB themselves, in their state during start-up (phases low, PRE high): t_settle
+  0.35 us (tt), 0.47 us (ss_cold), 0.28 us (ff_hot), from `signoff sim signoff/kaus2d.toml startup`;
+  the planted fault bias_no_startup still reads 12 us (the run length) at every corner. The CMFB's
+  switch kicks on VCMREF in operation are seen only in the whole-circuit benches. No mismatch or PSRR
+  run yet; the supply crossings are in docs/crossings.md.
 - The NMOS and PMOS unit currents differ by 1.5% (tt) to 3% (ff_hot), from the unequal Vds of the
   uncascoded core mirrors.
 
