@@ -7,7 +7,7 @@ bcs; x_r6: ss, -40 C, AVDD 3.6 V, DVDD 1.08 V (review finding R6).
 
 | bench | row | unit | tt | ss_cold | ff_hot | x_ff_hot_3v0 | x_ff_hot_wcs | x_ss_cold_bcs | x_r6 |
 |---|---|---|---|---|---|---|---|---|---|
-| startup | bias_startup | us | 0.3152 | 0.4042 | 0.2515 | 0.2603 | 0.3257 | 0.298 | 0.3863 |
+| startup | bias_startup | us | 0.3513 | 0.4694 | 0.2768 | 0.2789 | 0.3919 | 0.3125 | 0.4598 |
 | loop | cmfb_phase_margin | deg | 88.71 | 88.99 | 88.27 | 88.23 | 88.83 | 88.54 | 89.05 |
 | loop | ota_phase_margin | deg | 88.46 | 88.62 | 88.27 | 88.28 | 88.58 | 88.32 | 88.61 |
 | tg_ron | switch_ron | ohm | 115.4 | 104.8 | 135.2 | 135.2 | 135.2 | 104.8 | 104.8 |
