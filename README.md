@@ -29,7 +29,7 @@ sizes are in `docs/` and beside each device.
 ## Results
 
 <!-- results: begin (docs/results.py) -->
-Run: `signoff run signoff/kaus2d.toml` on commit 0fc87df, 2026-12-24 (verdict SIGNOFF OPEN: every binding row met; the model and flow rows are not built). Every figure is from the schematic: no block is drawn or extracted yet, and no figure is from a model.
+Run: the clean-clone CI run (`bash .ci/run`, which runs `signoff run signoff/kaus2d.toml`) on commit dda453f, 2026-12-24 (verdict SIGNOFF OPEN: every binding row met; the model and flow rows are not built). Every figure is from the schematic: no block is drawn or extracted yet, and no figure is from a model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -42,7 +42,7 @@ Run: `signoff run signoff/kaus2d.toml` on commit 0fc87df, 2026-12-24 (verdict SI
 | OTA differential loop phase margin in hold (extracted once drawn) | at least 60 | 88.268 | deg | ff_hot | 88.268 | 88.619 | met on the schematic |
 | CMFB loop phase margin (extracted once drawn) | at least 55 | 88.271 | deg | ff_hot | 88.271 | 88.993 | met on the schematic |
 | Active analog supply current, sampling at 1 MS/s | at most 700 | 266.97 | uA | tt | 266.97 | 266.97 | met on the schematic |
-| Bias start-up to within 1% of its final current | at most 2 | 0.40418 | us | ss_cold | 0.2515 | 0.40418 | met on the schematic |
+| Bias start-up to within 1% of its final current | at most 2 | 0.46938 | us | ss_cold | 0.27682 | 0.46938 | met on the schematic |
 | Model against transistors, 16 DC levels, worst difference as a share of full scale | at most 0.1 |  | %FS |  |  |  | not measured |
 | Sequencer self-checking bench: failed checks | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Sequencer reset test: outputs unknown after reset | at most 0 | 0 | count | tt | 0 | 0 | met |

@@ -1,8 +1,9 @@
 # kaus2d — review table
 
 Each finding of the design review of the plan, and each case of the second review, with the test or run
-that shows it and its result now. Run A is `signoff run signoff/kaus2d.toml` on commit 0fc87df
-(2026-12-24, SIGNOFF OPEN), the run of the datasheet's table; every figure is from the schematic (no
+that shows it and its result now. Run A is the clean-clone CI run (`bash .ci/run`, which runs
+`signoff run signoff/kaus2d.toml`) on commit dda453f (2026-12-24, SIGNOFF OPEN), the run of the
+datasheet's table; every figure is from the schematic (no
 block is drawn yet). Benches are named as in signoff/kaus2d.toml.
 
 ## First review (R1-R9)
@@ -13,11 +14,11 @@ block is drawn yet). Benches are named as in signoff/kaus2d.toml.
 | R2 | Settle bench cancelled its own error | `settle` bench: one stretched hold of each sign, both reads in it; known-answer tests `test_settle_error_*` in tests/test_measure.py | Met: worst settling error 4.0e-6 % (ff_hot) against 0.05 % (run A); the OTA settles fully within the 450 ns read (loop UGF 12-18 MHz). Known-answer tests pass, including a worst-sign pick in both orders |
 | R3 | Loop bench had no DC operating point in hold | `loop` bench: bench-only 1 Gohm DC paths; own row `loop_op_cm` (output and summing-node CM within 50 mV of VCM) | Met: op CM 1.8 (tt) to 14.2 mV (ff_hot) from VCM, limit 50 mV (run A); the bench also zeroes both margins when the op is off or the OTA gain is under 60 dB |
 | R4 | CMFB preset left C_S floating | `kaus2d_cmfb`: PRE also charges C_S; `wake` bench prints `vcm_wake_mv`, the output CM at the first settled read | Printed: vcm_wake_mv, the output CM against VCM at the first settled read, +3.7 (tt), -3.1 (ss_cold), -10.8 mV (ff_hot) (run A), far inside the OTA's +/- 0.5 V window; no row holds it |
-| R5 | Start-up bench: ramp start undefined, dead bias passed | `startup` bench: t0 at AVDD final, run length printed for a dead bias (benches/post.py startup); planted no-start-up fault | Met: 0.25-0.40 us against 2 us (run A). Planted fault `bias_no_startup` (MS1 gate on VSS) is caught: bias_startup fails (run A, faults check, 2 of 2) |
+| R5 | Start-up bench: ramp start undefined, dead bias passed | `startup` bench: t0 at AVDD final, run length printed for a dead bias (benches/post.py startup); planted no-start-up fault | Met: 0.28-0.47 us against 2 us, the bias loaded by the OTA and CMFB themselves (run A). Planted fault `bias_no_startup` (MS1 gate on VSS) is caught: bias_startup fails (run A, faults check, 2 of 2) |
 | R6 | Level shifter with hv gates at 1.08 V drive | `clk` bench (shifter + clock generator) at ss, -40 C, AVDD 3.6 V, DVDD 1.08 V: hold width | Met at the crossing x_r6 (ss, -40 C, AVDD 3.6 V, DVDD 1.08 V): hold 494.1 ns, ph1e lead 1.56 ns, gaps 3.47 ns (docs/crossings.md, `make crossings`); the shifter's NMOS is 27x its PMOS in W/L |
 | R7 | Release could precede bias settling; dummy first hold | RTL: third flop on CLK rise (rtl/kaus2d_seq.sv); transistor run of the mapped sequencer; logic bench (stage 3) | Met: logic bench 0 failures (its R7 check: release >= 2 CLK periods after EN), reset test 0 unknown outputs (run A). Planted fault `seq_release_early` is caught (run A). In the transistor wake bench, release comes 3.0 us after EN |
 | R8 | Analog clock toggled in power-down | clka = clk & sen in rtl/kaus2d_seq.sv; `power` bench ipd at 125 C | Met: clka = clk & sen in the RTL; power-down current at 125 C 0.0036-0.018 uA (stretch row, run A); clock blocks with SEN low 0.02 nA at tt (clk bench) |
-| R9 | CI time at risk | offset and thd on kaus2d_core with bench controls; bench run times in docs/datasheet.md | Spec check 656 s, faults 7 s (run A); per-bench run times in docs/datasheet.md; the longest run is thd (430-500 s) |
+| R9 | CI time at risk | offset and thd on kaus2d_core with bench controls; bench run times in docs/datasheet.md | Spec check 551 s, faults 11 s (run A); per-bench run times in docs/datasheet.md; the longest run is thd (430-500 s) |
 
 ## Second review (cases read from the plan, not simulated by the reviewer)
 
