@@ -81,12 +81,12 @@ def post_wake(args):
 def post_powerup(args):
     w = load("powerup.txt", ["vd", "ph2", "ready"])
     t = w["time"]
-    edges, reads = held_reads(t, w["ph2"], env_float("SIGNOFF_VDD") / 2, READ_DELAY)
-    valid = at(t, w["ready"], edges) > env_float("SIGNOFF_VDDD") / 2
-    if valid.sum() < 3:
-        raise MeasureError(f"{valid.sum()} holds with READY high, need 3")
-    values = at(t, w["vd"], reads[valid])
-    print(f"# first READY hold at {reads[valid][0] * 1e6:.3f} us: {values[0] * 1e3:.3f} mV; "
+    _, reads = held_reads(t, w["ph2"], env_float("SIGNOFF_VDD") / 2, READ_DELAY,
+                          ready=w["ready"], ready_level=env_float("SIGNOFF_VDDD") / 2)
+    if reads.size < 3:
+        raise MeasureError(f"{reads.size} holds with READY high, need 3")
+    values = at(t, w["vd"], reads)
+    print(f"# first READY hold at {reads[0] * 1e6:.3f} us: {values[0] * 1e3:.3f} mV; "
           f"last {values[-1] * 1e3:.3f} mV")
     emit("first_ready_err_pct", abs(values[0] - values[-1]) / abs(values[-1]) * 100)
 

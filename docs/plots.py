@@ -23,13 +23,12 @@ VDD = 3.3  # the typical corner's AVDD: the plots are of tt runs
 def func_plot(spec, out):
     w = read_wrdata(os.path.join(spec, "func", "tt", "func.txt"), ["vd", "ph2", "vin", "vcm", "ready"])
     t = w["time"]
-    edges, reads = held_reads(t, w["ph2"], VDD / 2)
-    ok = at(t, w["ready"], edges) > 0.6
-    ideal = at(t, w["vin"], edges[ok]) - at(t, w["vcm"], edges[ok])
-    held = at(t, w["vd"], reads[ok])
+    edges, reads = held_reads(t, w["ph2"], VDD / 2, ready=w["ready"], ready_level=0.6)
+    ideal = at(t, w["vin"], edges) - at(t, w["vcm"], edges)
+    held = at(t, w["vd"], reads)
     fig, ax = plt.subplots(1, 2, figsize=(8, 3.2))
     ax[0].plot(t * 1e6, w["vd"], lw=0.8)
-    ax[0].plot(reads[ok] * 1e6, held, "o", ms=3)
+    ax[0].plot(reads * 1e6, held, "o", ms=3)
     ax[0].set(xlabel="time (us)", ylabel="OUTP - OUTN (V)", title="func, tt: output and held reads")
     order = np.argsort(ideal)
     ax[1].plot(ideal[order], (held - ideal)[order] * 1e3, "o-", ms=3)

@@ -70,11 +70,12 @@ def at(t, v, times):
     return np.interp(times, t, np.asarray(v, float))
 
 
-def held_reads(t, ph2, level, delay=450e-9):
+def held_reads(t, ph2, level, delay=450e-9, ready=None, ready_level=None):
     """Read times: each ph2 rising edge plus delay, for the edges whose read lies inside the record.
 
     Returns (edges, reads). A read must also come before that hold ends (ph2 falls), or the hold was
-    shorter than the delay and the value read would not be a held one.
+    shorter than the delay and the value read would not be a held one. With ready given, only the
+    holds that begin with ready above ready_level are kept (the valid ones).
     """
     if delay <= 0:
         raise MeasureError("the read delay must be positive")
@@ -90,7 +91,11 @@ def held_reads(t, ph2, level, delay=450e-9):
             raise MeasureError(f"the hold starting at {r:.4g} s ends before its read at {tr:.4g} s")
         edges.append(r)
         reads.append(tr)
-    return np.array(edges), np.array(reads)
+    edges, reads = np.array(edges), np.array(reads)
+    if ready is not None:
+        ok = at(t, ready, edges) > ready_level
+        edges, reads = edges[ok], reads[ok]
+    return edges, reads
 
 
 def func_error(t, ph2, vdiff, vin, vcm, level, ready=None, ready_level=None, delay=450e-9, fs=1.6,
@@ -100,10 +105,7 @@ def func_error(t, ph2, vdiff, vin, vcm, level, ready=None, ready_level=None, del
     The ideal is taken from the input sources at the ph2 rising edge (the sample just taken); only holds
     that begin with ready high count when ready is given. Returns (err_pct, reads, errors).
     """
-    edges, reads = held_reads(t, ph2, level, delay)
-    if ready is not None:
-        ok = at(t, ready, edges) > ready_level
-        edges, reads = edges[ok], reads[ok]
+    edges, reads = held_reads(t, ph2, level, delay, ready, ready_level)
     if len(reads) < min_reads:
         raise MeasureError(f"{len(reads)} valid holds, fewer than {min_reads}")
     ideal = at(t, vin, edges) - at(t, vcm, edges)
