@@ -1,5 +1,6 @@
 # kaus2d: build from source and run the sign-off.
 #   make            xschem netlists of the leaf cells and the mapped sequencer
+#   make layout     GDS of the drawn cells (OTA and CMFB), from their KLayout scripts
 #   make test       what CI runs: build, pytest, then `signoff run` on each configuration in signoff/
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -9,18 +10,23 @@ BUILD := build
 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+DRAWN := kaus2d_ota kaus2d_cmfb
+GDS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all netlists rtl test demo sim crossings clean
-all: netlists rtl
+.PHONY: all netlists rtl layout test demo sim crossings sweep mismatch offset-split clean
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
 # xschem needs a ~/.xschem folder (CI runs with an empty HOME); undo in memory lets several run at once.
+# Vector instances come out as XMSP[0]; they are renamed XMSP_0, because ngspice's @device[param]
+# syntax can't name a device whose name holds brackets.
 $(BUILD)/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(BUILD)/xschem "$${HOME:-/tmp}/.xschem"
 	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) \
 	  -o $(abspath $(BUILD)/xschem) $< >$(BUILD)/xschem/$*.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat $(BUILD)/xschem/$*.log; exit 1; }
+	sed -i -E 's/^(X[A-Za-z0-9_]+)\[([0-9]+)\]/\1_\2/' $@
 
 # The sequencer, mapped to the kit's standard cells, and its transistor-level SPICE (a generated file).
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -31,10 +37,19 @@ $(BUILD)/rtl/kaus2d_seq.json: rtl/kaus2d_seq.sv rtl/kaus2d_seq.tcl
 $(BUILD)/rtl/kaus2d_seq.spice: $(BUILD)/rtl/kaus2d_seq.json rtl/netlist_spice.py
 	$(PYTHON) rtl/netlist_spice.py $< kaus2d_seq $(STDCELL_SPICE) $@
 
+# Drawn cells: each script places the kit's PCells in batch mode and writes its GDS.
+layout: $(GDS)
+
+$(BUILD)/gds/%.gds: layout/%.py layout/kit.py
+	@mkdir -p $(BUILD)/gds
+	PYTHONPYCACHEPREFIX=/tmp klayout -b -r $< -rd out=$(abspath $@)
+	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
+
 # CI: build, the measurement tests, then the sign-off, whole, on each configuration in signoff/.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: all
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) layout/rules.py $(GDS)
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
@@ -49,6 +64,23 @@ CROSSING_BENCHES := startup loop tg_ron clk settle
 crossings: all
 	-@for b in $(CROSSING_BENCHES); do signoff sim crossings/kaus2d_crossings.toml $$b; done
 	$(PYTHON) crossings/report.py $(CROSSING_BENCHES)
+
+# Outside CI: the whole-circuit func bench at typical process over AVDD and temperature, one run a point
+# at the corners of sweep/kaus2d_sweep.toml (the locked three are left out). Every point, aborted or
+# not, is written to docs/sweep.md.
+sweep: netlists rtl
+	-signoff sim sweep/kaus2d_sweep.toml func -j 2 --corner $$(PYTHONPYCACHEPREFIX=/tmp $(PYTHON) sweep/report.py --corners)
+	PYTHONPYCACHEPREFIX=/tmp $(PYTHON) sweep/report.py
+
+# Outside CI: the offset bench at 200 mismatch samples, with a seed of its own (CI draws 30).
+MISMATCH_SEED := 20261
+mismatch: all
+	signoff sim signoff/kaus2d.toml offset --corner tt --samples 200 --seed $(MISMATCH_SEED) -j 2 \
+	  --out $(BUILD)/mismatch
+
+# Outside CI: the offset spread with mismatch on in one device group at a time.
+offset-split: all
+	$(PYTHON) benches/offset_split.py --samples 30 --jobs 2
 
 # One bench at the typical corner while working, e.g. `make sim BENCH=func`.
 sim: all

@@ -90,6 +90,8 @@ let cmdev_max = 0
 let pm_d = 0
 let again_db = 0
 let tdc_db = 0
+let tloop_db = 0
+let beta_cf = 0
 let ugfd_mhz = 0
 let gbw_mhz = 0
 let pm_cm_min = 999
@@ -149,9 +151,15 @@ while st <= 2
     meas ac gbw when amag=1 fall=1
     meas ac t10_d find tmag at=10
     meas ac a10 find amag at=10
+    * At 10 Hz the 1 Gohm paths, not C_F, set the feedback (beta near 1), so T there is the OTA's own
+    * gain. The loop gain at DC is taken as A(10 Hz) times beta at 10 kHz, where C_F and C_I set it.
+    let betamag = mag(beta)
+    meas ac beta10k find betamag at=1e4
+    let beta_cf = beta10k
     let pm_d = 180 + ph_d
     let again_db = 20*log10(a10)
     let tdc_db = 20*log10(t10_d)
+    let tloop_db = 20*log10(a10*beta_cf)
     let ugfd_mhz = ugf_d/1e6
     let gbw_mhz = gbw/1e6
     if again_db < 60
@@ -190,7 +198,7 @@ while st <= 2
   alter @iin[acmag] = 0
   let st = st + 1
 end
-echo "DM loop gain at 10 Hz $&tdc_db dB, loop UGF $&ugfd_mhz MHz, OTA GBW in hold $&gbw_mhz MHz"
+echo "DM return ratio at 10 Hz (bench DC paths) $&tdc_db dB, beta (C_F) $&beta_cf, loop UGF $&ugfd_mhz MHz, OTA GBW in hold $&gbw_mhz MHz"
 let ugfc_mhz = ugf_cm_min/1e6
 let valid = gain_ok*op_ok
 if cmdev_max > 50
@@ -203,7 +211,9 @@ if valid = 0
 end
 echo "op_cm_dev_mv = $&cmdev_max"
 echo "ota_gain_db = $&again_db"
-echo "ota_ugf_mhz = $&ugfd_mhz"
+echo "dm_beta = $&beta_cf"
+echo "dm_loop_gain_db = $&tloop_db"
+echo "dm_loop_ugf_mhz = $&ugfd_mhz"
 echo "ota_gbw_mhz = $&gbw_mhz"
 echo "ota_pm_deg = $&pm_d"
 echo "cmfb_ugf_mhz = $&ugfc_mhz"

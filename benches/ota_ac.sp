@@ -91,25 +91,27 @@ let sig_ota_mv = 0
 let slew_diff_vus = 0
 let slew_out_vus = 0
 let cmdev_mv = 0
+let sink_margin_v = 0
+let cmc_v = 0
 let k = 0
 * ---- operating point at the output CM, offset by group ----
 op
 let iavdd_ua = 1e6*i(vota)
 let vos_in_mv = -1000*(v(inp) - v(inn))
 let cmdev_mv = 1000*abs((v(outp) + v(outn))/2 - v(vcm))
-let gp = @n.xota.xm1a.nsg13_hv_pmos[gm] + @n.xota.xm1b.nsg13_hv_pmos[gm]
-let idp = @n.xota.xm1a.nsg13_hv_pmos[ids] + @n.xota.xm1b.nsg13_hv_pmos[ids]
-let gs = @n.xota.xmsp1.nsg13_hv_nmos[gm]
-let ids = @n.xota.xmsp1.nsg13_hv_nmos[ids]
-let gl = @n.xota.xmlp1.nsg13_hv_pmos[gm]
-let idl = @n.xota.xmlp1.nsg13_hv_pmos[ids]
+let gp = @n.xota.xm1_0.nsg13_hv_pmos[gm] + @n.xota.xm1_1.nsg13_hv_pmos[gm]
+let idp = @n.xota.xm1_0.nsg13_hv_pmos[ids] + @n.xota.xm1_1.nsg13_hv_pmos[ids]
+let gs = @n.xota.xmsp_0.nsg13_hv_nmos[gm]
+let ids = @n.xota.xmsp_0.nsg13_hv_nmos[ids]
+let gl = @n.xota.xmlp_0.nsg13_hv_pmos[gm]
+let idl = @n.xota.xmlp_0.nsg13_hv_pmos[ids]
 * device counts and sizes (per separate instance) as drawn in kaus2d_ota
 let npair = 2
 let wpair = 40
 let lpair = 0.5
 let nsink = 10
-let wsink = 2
-let lsink = 2
+let wsink = 4
+let lsink = 4
 let nload = 5
 let wload = 4
 let lload = 2
@@ -129,6 +131,13 @@ let sl_b = (idl/gl)*bl/sqrt(nload)
 let sig_load_mv = 1000*sqrt(2)*sqrt(sl_vt^2 + sl_b^2)*(nload*gl/gp)
 let sig_ota_mv = sqrt(sig_pair_mv^2 + sig_sink_mv^2 + sig_load_mv^2)
 let gmid_pair = gp/idp
+* sink headroom: Vds - Vdsat of one unit of each sink group
+let mg1 = @n.xota.xmsp_0.nsg13_hv_nmos[vds] - @n.xota.xmsp_0.nsg13_hv_nmos[vdss]
+let mg2 = @n.xota.xmsn_0.nsg13_hv_nmos[vds] - @n.xota.xmsn_0.nsg13_hv_nmos[vdss]
+let mg3 = @n.xota.xmspc_0.nsg13_hv_nmos[vds] - @n.xota.xmspc_0.nsg13_hv_nmos[vdss]
+let mg4 = @n.xota.xmsnc_0.nsg13_hv_nmos[vds] - @n.xota.xmsnc_0.nsg13_hv_nmos[vdss]
+let sink_margin_v = min(min(mg1, mg2), min(mg3, mg4))
+let cmc_v = v(cmc)
 let gm_pair_us = 1e6*gp
 echo "pair gm $&gm_pair_us uS a side, gm/Id $&gmid_pair; sink unit gm $&gs S at $&ids A; load unit gm $&gl S at $&idl A"
 * ---- open-loop AC at VCM and over the output range ----
@@ -182,6 +191,8 @@ echo "slew_diff_vus = $&slew_diff_vus"
 echo "slew_out_vus = $&slew_out_vus"
 echo "iavdd_ua = $&iavdd_ua"
 echo "cm_dev_mv = $&cmdev_mv"
+echo "sink_margin_v = $&sink_margin_v"
+echo "cmc_v = $&cmc_v"
 echo "vos_in_mv = $&vos_in_mv"
 echo "sig_pair_mv = $&sig_pair_mv"
 echo "sig_sink_mv = $&sig_sink_mv"

@@ -72,12 +72,12 @@ C {devices/lab_pin.sym} 1180 300 0 0 {name=l36 sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l37 sig_type=std_logic lab=NCA}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l38 sig_type=std_logic lab=VSS}
 T {MNCA: MNC replica: puts the MNUA drain where the OTA puts MNU drains} 1140 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 300 0 0 {name=MNUA w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 300 0 0 {name=MNUA w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 270 0 1 {name=l39 sig_type=std_logic lab=NCA}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l40 sig_type=std_logic lab=VCMREF}
 C {devices/lab_pin.sym} 1620 330 0 1 {name=l41 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1620 300 0 1 {name=l42 sig_type=std_logic lab=VSS}
-T {MNUA: MNU replica: VCMREF = unit NMOS gate at I_U, cascoded as in the OTA} 1540 360 0 0 0.15 0.15 {}
+T {MNUA: MNU replica (4u/4u, the OTA sink unit): VCMREF = unit NMOS gate at I_U, cascoded as in the OTA} 1540 360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 300 0 0 {name=MPV w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 270 0 1 {name=l43 sig_type=std_logic lab=AVDD}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l44 sig_type=std_logic lab=NP}
@@ -114,7 +114,7 @@ C {devices/lab_pin.sym} 1580 600 0 0 {name=l64 sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 1620 630 0 1 {name=l65 sig_type=std_logic lab=NB2}
 C {devices/lab_pin.sym} 1620 600 0 1 {name=l66 sig_type=std_logic lab=VSS}
 T {MNCB: cascode of the I_U sink: keeps MNUB at the OTA unit Vds} 1540 660 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 600 0 0 {name=MNUB w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 600 0 0 {name=MNUB w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 570 0 1 {name=l67 sig_type=std_logic lab=NB2}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l68 sig_type=std_logic lab=VCMREF}
 C {devices/lab_pin.sym} 2020 630 0 1 {name=l69 sig_type=std_logic lab=VSS}
@@ -132,7 +132,7 @@ C {devices/lab_pin.sym} 380 900 0 0 {name=l76 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 420 930 0 1 {name=l77 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 420 900 0 1 {name=l78 sig_type=std_logic lab=AVDD}
 T {MPCE: MPC replica diode, bulk at AVDD as in the OTA: VBPC} 340 960 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 900 0 0 {name=MNUE w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 900 0 0 {name=MNUE w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 870 0 1 {name=l79 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 780 900 0 0 {name=l80 sig_type=std_logic lab=VCMREF}
 C {devices/lab_pin.sym} 820 930 0 1 {name=l81 sig_type=std_logic lab=VSS}

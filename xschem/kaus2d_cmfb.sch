@@ -34,30 +34,6 @@ C {sg13g2_pr/cap_cmim.sym} 0 360 0 0 {name=CSN model=cap_cmim w=11.5u l=11.5u m=
 C {devices/lab_pin.sym} 0 330 0 1 {name=l7 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 0 390 0 1 {name=l8 sig_type=std_logic lab=SNA}
 T {C_S 0.2 pF: twin of CSP; top plates share SB (both go to VCMREF or CMC)} 90 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 480 0 0 {name=CBCP model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 0 450 0 1 {name=l9 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 0 510 0 1 {name=l10 sig_type=std_logic lab=VSS}
-T {C_C bottom plate to substrate, estimate} 90 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=CBCN model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 0 570 0 1 {name=l11 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 0 630 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {C_C bottom plate to substrate, estimate} 90 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 720 0 0 {name=CBSP model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 0 690 0 1 {name=l13 sig_type=std_logic lab=SPA}
-C {devices/lab_pin.sym} 0 750 0 1 {name=l14 sig_type=std_logic lab=VSS}
-T {C_S bottom plate to substrate, estimate} 90 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 840 0 0 {name=CBSN model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 0 810 0 1 {name=l15 sig_type=std_logic lab=SNA}
-C {devices/lab_pin.sym} 0 870 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {C_S bottom plate to substrate, estimate} 90 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 960 0 0 {name=CWCMC model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 0 930 0 1 {name=l17 sig_type=std_logic lab=CMC}
-C {devices/lab_pin.sym} 0 990 0 1 {name=l18 sig_type=std_logic lab=VSS}
-T {CMC wiring to the sink gates, estimate} 90 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1080 0 0 {name=CWSB model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 0 1050 0 1 {name=l19 sig_type=std_logic lab=SB}
-C {devices/lab_pin.sym} 0 1110 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {SB wiring, estimate} 90 1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MN1A l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l21 sig_type=std_logic lab=SPA}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l22 sig_type=std_logic lab=OUTP}

@@ -1,0 +1,144 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------------------------------
+# offset_split.py: output offset spread by device group
+# ----------------------------------------------------------------------------------------------------
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CELLS = ["kaus2d_ota", "kaus2d_cmfb", "kaus2d_bias", "kaus2d_tg", "kaus2d_clkgen", "kaus2d_lsup"]
+KIT_DEVICE = re.compile(r"\s(sg13_\w+|cap_cmim|rppd|rhigh|rsil)\s")
+
+# Groups: cell and instance-name pattern with mismatch on
+GROUPS = {
+    "pair":            [("kaus2d_ota", r"XM[12]_\d+$")],
+    "sinks":           [("kaus2d_ota", r"XMS[PN]C?_\d+$")],
+    "cascodes_loads":  [("kaus2d_ota", r"XM(C|P|L)[PN]_\d+$")],
+    "tail":            [("kaus2d_ota", r"XMT_\d+$")],
+    "switches_s2_s4":  [("kaus2d_tg_mm", r".*")],
+    "cmfb":            [("kaus2d_cmfb", r".*")],
+    "capacitors":      [("kaus2d_swnet", r"XC[IF][pn]$")],
+}
+SWITCHES_WITH_MISMATCH = re.compile(r"^(XS2[pn]|XS4\d+)\s")
+
+
+# ---- netlist variants ----
+def netlist_with_mismatch(text, pattern):
+    """Adds mm_ok=0 to every kit device whose instance name does not match pattern."""
+    lines = []
+    for line in text.splitlines():
+        name = line.split()[0] if line.strip() else ""
+        if line.startswith("X") and KIT_DEVICE.search(line + " ") and not (pattern and re.match(pattern, name)):
+            line += " mm_ok=0"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def write_group(group, folder):
+    os.makedirs(folder, exist_ok=True)
+    on = dict(GROUPS[group])
+
+    for cell in CELLS:
+        with open(os.path.join(ROOT, "build", "xschem", cell + ".spice")) as source:
+            text = source.read()
+        with open(os.path.join(folder, cell + ".spice"), "w") as target:
+            target.write(netlist_with_mismatch(text, on.get(cell)))
+
+    # S2 and S4 alone: a copy of the switch cell with mismatch on, used by those instances only
+    with open(os.path.join(ROOT, "build", "xschem", "kaus2d_tg.spice")) as source:
+        tg = source.read().replace(".subckt kaus2d_tg ", ".subckt kaus2d_tg_mm ")
+    with open(os.path.join(folder, "kaus2d_tg_mm.spice"), "w") as target:
+        target.write(netlist_with_mismatch(tg, on.get("kaus2d_tg_mm")))
+
+    with open(os.path.join(ROOT, "spice", "kaus2d_swnet.spice")) as source:
+        swnet = source.read()
+    swnet = netlist_with_mismatch(swnet, on.get("kaus2d_swnet"))
+    swnet_lines = []
+    for line in swnet.splitlines():
+        if SWITCHES_WITH_MISMATCH.match(line):
+            line = line.replace(" kaus2d_tg", " kaus2d_tg_mm")
+        swnet_lines.append(line)
+    tg_include = os.path.relpath(os.path.join(folder, "kaus2d_tg_mm.spice"), ROOT)
+    with open(os.path.join(folder, "kaus2d_swnet.spice"), "w") as target:
+        target.write(f".include {tg_include}\n" + "\n".join(swnet_lines) + "\n")
+
+    local = os.path.relpath(folder, ROOT)
+    with open(os.path.join(ROOT, "spice", "kaus2d_core.spice")) as source:
+        core = source.read().replace("spice/kaus2d_swnet.spice", f"{local}/kaus2d_swnet.spice")
+    with open(os.path.join(folder, "kaus2d_core.spice"), "w") as target:
+        target.write(core)
+    with open(os.path.join(ROOT, "benches", "offset.sp")) as source:
+        deck = source.read().replace("spice/kaus2d_core.spice", f"{local}/kaus2d_core.spice")
+    deck = netlist_with_mismatch(deck, None)
+    with open(os.path.join(folder, "offset.sp"), "w") as target:
+        target.write(deck)
+
+    with open(os.path.join(folder, "split.toml"), "w") as target:
+        target.write(f"""# Written by benches/offset_split.py
+include = "signoff/kaus2d.limits.toml"
+[library]
+cells = {CELLS!r}
+schematic = "{local}/{{cell}}.spice"
+[spice]
+options = "reltol=1e-4 method=gear"
+[[bench]]
+name = "offset"
+deck = "{local}/offset.sp"
+post = "python3 benches/post.py offset --n 4 --skip 1"
+""".replace("'", '"'))
+    return os.path.join(local, "split.toml")
+
+
+# ---- runs and statistics ----
+def sample_values(run_folder):
+    """The vos_mv figure of every sample's post-processing log, in sample order."""
+    runs = os.path.join(run_folder, "spec", "offset")
+    values = []
+    for name in sorted(os.listdir(runs), key=lambda n: int(n.rsplit("_", 1)[1])):
+        with open(os.path.join(runs, name, "post.log")) as log:
+            found = re.findall(r"^vos_mv = (\S+)$", log.read(), re.M)
+        if len(found) != 1:
+            raise SystemExit(f"{runs}/{name}/post.log: expected one vos_mv line, found {len(found)}")
+        values.append(float(found[0]))
+    if not values:
+        raise SystemExit(f"no samples in {runs}")
+    return values
+
+
+def spread(values):
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
+    return mean, sigma
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("groups", nargs="*", default=list(GROUPS))
+    parser.add_argument("--samples", type=int, default=30)
+    parser.add_argument("--jobs", type=int, default=4)
+    args = parser.parse_args()
+
+    results = []
+    for group in args.groups:
+        folder = os.path.join(ROOT, "build", "split", group)
+        config = write_group(group, folder)
+        run_folder = os.path.join(folder, "run")
+        command = ["signoff", "sim", config, "offset", "--corner", "tt", "--samples", str(args.samples),
+                   "-j", str(args.jobs), "--out", os.path.relpath(run_folder, ROOT)]
+        print("$", " ".join(command), flush=True)
+        if subprocess.run(command, cwd=ROOT).returncode != 0:
+            raise SystemExit(f"offset run of group {group} failed")
+        results.append((group, *spread(sample_values(run_folder))))
+
+    print(f"\n{'group':<16} {'mean mV':>8} {'sigma mV':>9} {'3 sigma mV':>11}")
+    for group, mean, sigma in results:
+        print(f"{group:<16} {mean:8.2f} {sigma:9.2f} {3 * sigma:11.2f}")
+    print(f"{'root sum':<16} {'':8} {math.sqrt(sum(s * s for _, _, s in results)):9.2f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,350 @@
+# ----------------------------------------------------------------------------------------------------
+# kaus2d_ota.py: folded-cascode OTA in rows of kit PCells
+# ----------------------------------------------------------------------------------------------------
+import os
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit  # noqa: E402
+
+# ----------------------------------------------------------------------------------------------------
+# Device groups: W, L (um), fingers
+# ----------------------------------------------------------------------------------------------------
+TAIL_SIZE     = (4.0, 2.0, 1)     # MT
+PAIR_SIZE     = (40.0, 0.5, 8)    # M1, M2 halves
+SINK_SIZE     = (4.0, 4.0, 1)     # MSP, MSPC, MSN, MSNC
+NCAS_SIZE     = (2.0, 1.0, 1)     # MCP, MCN
+PCAS_SIZE     = (4.0, 1.0, 1)     # MPP, MPN
+LOAD_SIZE     = (4.0, 2.0, 1)     # MLP, MLN
+
+# ----------------------------------------------------------------------------------------------------
+# Drawing (um)
+# ----------------------------------------------------------------------------------------------------
+GAP           = 0.3     # Activ to Activ within a row
+TRACK         = 0.36    # Metal2 track, Metal3 riser
+PITCH         = 0.8     # track to track
+GATE_ROOM     = 1.0     # Activ edge to the first track on the gate side
+PLAIN_ROOM    = 0.7     # Activ edge to the first track on the other side
+TIE_ROOM      = 1.0     # tie track to its neighbour track
+WELL_GAP      = 1.8     # TAIL well to AVDD well
+TGO_ROOM      = 0.9     # ThickGateOx of a PMOS (0.62) plus TGO.b
+STUB          = 0.16    # Metal1 down a source or drain stripe
+PAD           = (0.21, 0.29)    # Metal1 under a Via1
+VIA           = 0.19
+CONT          = 0.16
+CONT_PITCH    = 0.34
+BAR           = (0.17, 0.48)    # poly bar that joins the gates, from the Activ edge
+PIN_LENGTH    = 1.0
+COVERS        = ("ThickGateOx", "pSD", "NWell")
+
+OUT = os.path.abspath(globals().get("out") or os.path.join(os.path.dirname(os.path.abspath(__file__)),
+                                                           "..", "build", "gds", "kaus2d_ota.gds"))
+
+layout, top = kit.new_layout("kaus2d_ota")
+
+
+def box(name, x1, y1, x2, y2):
+    kit.rect(top, layout, name, x1, y1, x2, y2)
+
+
+# ----------------------------------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------------------------------
+class Unit:
+    """A PCell and what the wiring needs of it: Activ, its stripes and its gate fingers."""
+
+    cache = {}
+
+    def __init__(self, kind, w, l, ng):
+        self.cell = kit.device(layout, kind, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
+        shapes = lambda name: [s.dbbox() for s in self.cell.shapes(kit.layer(layout, name)).each()]
+        self.activ = max(shapes("Activ"), key=lambda b: b.area())
+        self.stripes = sorted(shapes("Metal1"), key=lambda b: b.left)
+        self.fingers = sorted(shapes("GatPoly"), key=lambda b: b.left)
+        self.covers = [self.cell.dbbox_per_layer(kit.layer(layout, name)) for name in COVERS]
+
+    @classmethod
+    def get(cls, kind, size, split=1, fingers=None):
+        """The unit of a group, split in parts of W / split, or cut to a number of its fingers."""
+        w, l, ng = size
+        w /= split
+        if fingers:
+            w, ng = w / ng * fingers, fingers
+        key = (kind, w, l, ng)
+        if key not in cls.cache:
+            cls.cache[key] = Unit(*key)
+        return cls.cache[key]
+
+
+# ----------------------------------------------------------------------------------------------------
+# Tracks, taps and risers
+# ----------------------------------------------------------------------------------------------------
+class Track:
+    """A Metal2 line across a row; it is drawn last, over every x that was tapped or reached."""
+
+    def __init__(self, y):
+        self.y, self.xs, self.vias = y, [], []
+
+
+tracks = {}
+
+
+def track(name, y):
+    tracks[name] = Track(y)
+    return y
+
+
+def via1(x, y):
+    box("Metal1", x - PAD[0] / 2, y - PAD[1] / 2, x + PAD[0] / 2, y + PAD[1] / 2)
+    box("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+
+def tap(x, edge, name, width=STUB):
+    """Metal1 from an Activ edge to a track, and a Via1 onto it."""
+    line = tracks[name]
+    box("Metal1", x - width / 2, line.y, x + width / 2, edge)
+    line.xs.append(x)
+    # A tap that meets another on the same track from the far side shares its via.
+    near = [other for other in line.vias if abs(other - x) < 0.45]
+    if near:
+        box("Metal1", min(x, near[0]) - PAD[0] / 2, line.y - PAD[1] / 2, max(x, near[0]) + PAD[0] / 2,
+            line.y + PAD[1] / 2)
+        return
+    via1(x, line.y)
+    line.vias.append(x)
+
+
+def riser(x, *names):
+    ys = [tracks[name].y for name in names]
+    box("Metal3", x - TRACK / 2, min(ys) - TRACK / 2, x + TRACK / 2, max(ys) + TRACK / 2)
+    for name in names:
+        box("Via2", x - VIA / 2, tracks[name].y - VIA / 2, x + VIA / 2, tracks[name].y + VIA / 2)
+        tracks[name].xs.append(x)
+
+
+# ----------------------------------------------------------------------------------------------------
+# Rows
+# ----------------------------------------------------------------------------------------------------
+def gate(fingers, edge, below, name):
+    """Poly bar across the fingers, a contact row on each finger and a stub down to the gate track."""
+    sign = -1 if below else 1
+    near, far = edge + sign * BAR[0], edge + sign * BAR[1]
+    box("GatPoly", fingers[0].left, near, fingers[-1].right, far)
+    centre = (near + far) / 2
+    for finger in fingers:
+        room = finger.width() - 2 * 0.13
+        count = max(1, int((room - CONT) / CONT_PITCH + 1e-6) + 1)
+        span = (count - 1) * CONT_PITCH + CONT
+        left = finger.center().x - span / 2
+        for k in range(count):
+            x = left + k * CONT_PITCH
+            box("Cont", x, centre - CONT / 2, x + CONT, centre + CONT / 2)
+        box("Metal1", left - 0.05, centre - CONT / 2 - 0.05, left + span + 0.05, centre + CONT / 2 + 0.05)
+        tap(finger.center().x, centre, name, PAD[0])
+
+
+def row(right, y, dummy=None, inner=None):
+    """Units from the axis outward on the right, mirrored on the left; returns the right Activ extent.
+
+    Each unit is (Unit, source track, drain track, gate track). Source stripes are the even ones,
+    so a single-gate unit has its source towards the axis. A row with an inner edge is two groups,
+    one a side, and a '*' in a track name becomes l or r with the side.
+    """
+    half = list(right) + ([dummy] if dummy else [])
+    start = GAP / 2 if inner is None else inner
+    covers = [db.DBox() for _ in COVERS]
+    for sign in (-1, 1):
+        x = start
+        if inner is not None:
+            covers = [db.DBox() for _ in COVERS]
+        for unit, *names in half:
+            source, drain, gate_name = (name.replace("*", "l" if sign < 0 else "r") for name in names)
+            w = unit.activ.width()
+            if sign < 0:
+                kit.place(top, unit.cell, -x, y, mirror=True)
+                trans = db.DCplxTrans(1, 180, True, -x, y)
+            else:
+                kit.place(top, unit.cell, x, y)
+                trans = db.DCplxTrans(1, 0, False, x, y)
+            top_edge = y + unit.activ.height()
+            for k, stripe in enumerate(sorted((trans * s for s in unit.stripes), key=lambda b: b.left)):
+                name = source if k % 2 == 0 else drain
+                tap(stripe.center().x, y + 0.1 if tracks[name].y < y else top_edge - 0.1, name)
+            below = tracks[gate_name].y < y
+            fingers = sorted((trans * f for f in unit.fingers), key=lambda b: b.left)
+            gate(fingers, y if below else top_edge, below, gate_name)
+            for k, cover in enumerate(unit.covers):
+                if not cover.empty():
+                    covers[k] += trans * cover
+            x += w + GAP
+        # One ThickGateOx, pSD and NWell over each group, so that no slit is left between units.
+        if inner is not None or sign > 0:
+            for name, cover in zip(COVERS, covers):
+                if not cover.empty():
+                    box(name, cover.left, cover.bottom, cover.right, cover.top)
+    return start, x - GAP
+
+
+def tie(kind, x1, x2, name):
+    """A tie strip under a track, with Via1s between the taps already on it."""
+    line = tracks[name]
+    height = 1.0 if kind == "ntap1" else 0.5
+    kit.place(top, kit.device(layout, kind, w=f"{x2 - x1:.2f}u", l=f"{height:g}u"), x1, line.y - height / 2)
+    x = x1 + 0.5
+    while x < x2 - 0.4:
+        if all(abs(x - other) > 0.5 for other in line.vias):
+            box("Via1", x - VIA / 2, line.y - VIA / 2, x + VIA / 2, line.y + VIA / 2)
+            line.xs.append(x)
+        x += 1.0
+
+
+# ----------------------------------------------------------------------------------------------------
+# Floorplan, bottom up: input pair and tail, folding sinks, NMOS cascodes, PMOS cascodes, loads
+# ----------------------------------------------------------------------------------------------------
+tail = Unit.get("pmosHV", TAIL_SIZE)
+pair = Unit.get("pmosHV", PAIR_SIZE)
+pair_dummy = Unit.get("pmosHV", PAIR_SIZE, fingers=2)
+sink = Unit.get("nmosHV", SINK_SIZE)
+ncas = Unit.get("nmosHV", NCAS_SIZE)
+pcas = Unit.get("pmosHV", PCAS_SIZE, split=2)
+load = Unit.get("pmosHV", LOAD_SIZE, split=2)
+
+# Track order between the rows, bottom up, chosen so that FP and FN, OUTP and OUTN, LP and LN
+# each carry about the same wiring capacitance
+PAIR_TRACKS   = ["INP.g", "INN.g", "FN.a", "FP.a"]
+SINK_TRACKS   = ["FP.s", "FN.s"]
+NCAS_TRACKS   = ["FP.c", "VBNC.g", "FN.c"]
+OUT_N_TRACKS  = ["OUTN.n", "OUTP.n"]
+OUT_P_TRACKS  = ["OUTN.p", "OUTP.p"]
+LOAD_TRACKS   = ["LP.c", "VBPC.g", "LN.c", "LN.l", "LP.l"]
+
+
+def stack(y, names):
+    """Tracks one pitch apart from y up; returns the last one's y."""
+    for name in names:
+        track(name, y)
+        y += PITCH
+    return y - PITCH
+
+
+# input pair, its TAIL tie below; the tail sources stand beside it, gates and sources up
+y = track("TAIL", 0.0)
+y_pair = y + 0.5 + TGO_ROOM
+pair_top = y_pair + pair.activ.height()
+tail_top = y_pair + tail.activ.height()
+for side in "lr":
+    track("VBP.m" + side, tail_top + GATE_ROOM)
+    track("AVDD.m" + side, tail_top + GATE_ROOM + TIE_ROOM)
+y = stack(pair_top + GATE_ROOM, PAIR_TRACKS)
+
+# folding sinks, their tie row below
+y = track("VSS.s", max(y + TIE_ROOM, tracks["AVDD.ml"].y + 2.0))
+y = stack(y + TIE_ROOM, ["CMC.g", "VBN.g"])
+y_sink = y + GATE_ROOM
+sink_top = y_sink + sink.activ.height()
+
+# NMOS cascodes, their tie row above
+y = stack(sink_top + PLAIN_ROOM, SINK_TRACKS + NCAS_TRACKS)
+y_ncas = y + GATE_ROOM
+ncas_top = y_ncas + ncas.activ.height()
+y = stack(ncas_top + PLAIN_ROOM, OUT_N_TRACKS)
+y = track("VSS.c", y + TIE_ROOM)
+
+# PMOS cascodes and loads, the AVDD tie above
+y = stack(y + TIE_ROOM, OUT_P_TRACKS)
+y_pcas = y + PLAIN_ROOM
+pcas_top = y_pcas + pcas.activ.height()
+y = stack(pcas_top + GATE_ROOM, LOAD_TRACKS)
+y_load = y + PLAIN_ROOM
+load_top = y_load + load.activ.height()
+y = track("VBP.l", load_top + GATE_ROOM)
+y = track("AVDD.l", y + TIE_ROOM)
+
+# ----------------------------------------------------------------------------------------------------
+# Rows, from the axis outward
+# ----------------------------------------------------------------------------------------------------
+# Sides alternate P N N P P N N P P N in every row and the left half mirrors the right, so each
+# side's centroid, and that of each sink bias, is on the axis.
+SIDES = "PNNPPNNPPN"
+SINK_GATES = "VBN VBN CMC CMC VBN VBN CMC CMC VBN VBN".split()
+
+# A = M1 (FN, INP), B = M2 (FP, INN): A B B A
+pair_x = row([(pair, "TAIL", "FP.a", "INN.g"), (pair, "TAIL", "FN.a", "INP.g")], y_pair,
+             dummy=(pair_dummy, "TAIL", "TAIL", "TAIL"))
+tail_x = row([(tail, "AVDD.m*", "TAIL", "VBP.m*")] * 5, y_pair, inner=pair_x[1] + 0.62 + WELL_GAP + 0.62)
+
+sink_x = row([(sink, "VSS.s", f"F{side}.s", f"{bias}.g") for side, bias in zip(SIDES, SINK_GATES)], y_sink,
+             dummy=(sink, "VSS.s", "VSS.s", "VSS.s"))
+
+ncas_x = row([(ncas, f"F{side}.c", f"OUT{side}.n", "VBNC.g") for side in SIDES], y_ncas,
+             dummy=(ncas, "VSS.c", "VSS.c", "VSS.c"))
+
+# Each PMOS cascode and load unit is drawn as two halves of W/2, so five a side still centre.
+pcas_x = row([(pcas, f"L{side}.c", f"OUT{side}.p", "VBPC.g") for side in SIDES], y_pcas)
+load_x = row([(load, "AVDD.l", f"L{side}.l", "VBP.l") for side in SIDES], y_load,
+             dummy=(load, "AVDD.l", "AVDD.l", "AVDD.l"))
+
+
+# ----------------------------------------------------------------------------------------------------
+# Ties and wells
+# ----------------------------------------------------------------------------------------------------
+def sink_ties():
+    """The substrate tie row along the folding sinks."""
+    tie("ptap1", -sink_x[1], sink_x[1], "VSS.s")
+
+
+sink_ties()
+tie("ptap1", -ncas_x[1] - 0.5, ncas_x[1] + 0.5, "VSS.c")
+tie("ntap1", -pair_x[1], pair_x[1], "TAIL")
+tie("ntap1", -tail_x[1], -tail_x[0], "AVDD.ml")
+tie("ntap1", tail_x[0], tail_x[1], "AVDD.mr")
+supply_half = max(pcas_x[1], load_x[1])
+tie("ntap1", -supply_half, supply_half, "AVDD.l")
+
+box("NWell", -pair_x[1] - 0.62, tracks["TAIL"].y - 0.74, pair_x[1] + 0.62, pair_top + 0.62)
+for sign in (-1, 1):
+    box("NWell", sign * (tail_x[0] - 0.62), y_pair - 0.62, sign * (tail_x[1] + 0.62),
+        tracks["AVDD.ml"].y + 0.74)
+box("NWell", -supply_half - 0.62, y_pcas - 0.62, supply_half + 0.62, tracks["AVDD.l"].y + 0.74)
+
+# ----------------------------------------------------------------------------------------------------
+# Risers, mirrored about the axis
+# ----------------------------------------------------------------------------------------------------
+for x in (2.0, 10.0):
+    riser(-x, "FP.a", "FP.s", "FP.c")
+    riser(x, "FN.a", "FN.s", "FN.c")
+for x in (4.0, 12.0):
+    riser(-x, "OUTP.n", "OUTP.p")
+    riser(x, "OUTN.n", "OUTN.p")
+for x in (6.0, 14.0):
+    riser(-x, "LP.c", "LP.l")
+    riser(x, "LN.c", "LN.l")
+vss_x = ncas_x[1] + 1.0
+supply_x = max(vss_x, supply_half, tail_x[1]) + 1.5
+for sign, side in ((-1, "l"), (1, "r")):
+    riser(sign * vss_x, "VSS.s", "VSS.c")
+    riser(sign * supply_x, "AVDD.m" + side, "AVDD.l")
+    riser(sign * (supply_x + 1.0), "VBP.m" + side, "VBP.l")
+
+# ----------------------------------------------------------------------------------------------------
+# Ports and tracks
+# ----------------------------------------------------------------------------------------------------
+# The input tracks end where they are, between the tail groups; the others run to the cell edge.
+PORTS = {"INP": ("INP.g", -1, False), "INN": ("INN.g", 1, False), "VBN": ("VBN.g", -1, True),
+         "CMC": ("CMC.g", 1, True), "VBNC": ("VBNC.g", -1, True), "VBPC": ("VBPC.g", -1, True),
+         "VBP": ("VBP.l", -1, True), "OUTP": ("OUTP.n", -1, True), "OUTN": ("OUTN.n", 1, True),
+         "AVDD": ("AVDD.l", -1, True), "VSS": ("VSS.s", -1, True)}
+edge = max(sink_x[1], supply_x + 1.0) + 0.5
+for net, (name, side, to_edge) in PORTS.items():
+    line = tracks[name]
+    if to_edge:
+        line.xs.append(side * edge)
+    end = min(line.xs) if side < 0 else max(line.xs)
+    kit.pin(top, layout, "Metal2", net, end, line.y - TRACK / 2, end - side * PIN_LENGTH, line.y + TRACK / 2)
+
+for line in tracks.values():
+    box("Metal2", min(line.xs) - 0.2, line.y - TRACK / 2, max(line.xs) + 0.2, line.y + TRACK / 2)
+
+kit.write(layout, OUT)
