@@ -128,11 +128,14 @@ def riser(x, *names):
 # Rows
 # ----------------------------------------------------------------------------------------------------
 def gate(fingers, edge, below, name):
-    """Poly bar across the fingers, a contact row on each finger and a stub down to the gate track."""
+    """Poly bar across the fingers, contacts on it and stubs to the gate track."""
     sign = -1 if below else 1
     near, far = edge + sign * BAR[0], edge + sign * BAR[1]
     box("GatPoly", fingers[0].left, near, fingers[-1].right, far)
     centre = (near + far) / 2
+    # A gate of many fingers gets two stubs, as the bar joins them and each stub loads the input.
+    if len(fingers) >= 4:
+        fingers = [fingers[1], fingers[-2]]
     for finger in fingers:
         room = finger.width() - 2 * 0.13
         count = max(1, int((room - CONT) / CONT_PITCH + 1e-6) + 1)
@@ -215,7 +218,7 @@ load = Unit.get("pmosHV", LOAD_SIZE, split=2)
 # each carry about the same wiring capacitance
 PAIR_TRACKS   = ["INP.g", "INN.g", "FN.a", "FP.a"]
 SINK_TRACKS   = ["FP.s", "FN.s"]
-NCAS_TRACKS   = ["FP.c", "VBNC.g", "FN.c"]
+NCAS_TRACKS   = ["FN.c", "VBNC.g", "FP.c"]
 OUT_N_TRACKS  = ["OUTN.n", "OUTP.n"]
 OUT_P_TRACKS  = ["OUTN.p", "OUTP.p"]
 LOAD_TRACKS   = ["LP.c", "VBPC.g", "LN.c", "LN.l", "LP.l"]

@@ -9,7 +9,7 @@ import pya
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 LAYER_PROPERTIES = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
-# Marker and fill layers that only cloud the picture
+# Marker layers that only cloud the picture
 HIDDEN = {(44, 0), (51, 0), (40, 0), (32, 0), (63, 0)}
 
 source = globals().get("gds")
