@@ -13,7 +13,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 DRAWN := kaus2d_ota kaus2d_cmfb
 GDS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all netlists rtl layout test demo sim crossings sweep mismatch offset-split clean
+.PHONY: all netlists rtl layout layout-plots test demo sim crossings sweep mismatch offset-split amp-schematic clean
 all: netlists rtl layout
 
 netlists: $(NETLISTS)
@@ -45,6 +45,13 @@ $(BUILD)/gds/%.gds: layout/%.py layout/kit.py
 	PYTHONPYCACHEPREFIX=/tmp klayout -b -r $< -rd out=$(abspath $@)
 	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
 
+# Pictures of the drawn cells for the datasheet (committed PNGs, written by layout/plot.py).
+layout-plots: layout
+	PYTHONPYCACHEPREFIX=/tmp klayout -zz -r layout/plot.py -rd gds=$(BUILD)/gds/kaus2d_ota.gds \
+	  -rd png=docs/plots/kaus2d_ota.png -rd width=800
+	PYTHONPYCACHEPREFIX=/tmp klayout -zz -r layout/plot.py -rd gds=$(BUILD)/gds/kaus2d_cmfb.gds \
+	  -rd png=docs/plots/kaus2d_cmfb.png -rd width=400
+
 # CI: build, the measurement tests, then the sign-off, whole, on each configuration in signoff/.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: all
@@ -68,19 +75,23 @@ crossings: all
 # Outside CI: the whole-circuit func bench at typical process over AVDD and temperature, one run a point
 # at the corners of sweep/kaus2d_sweep.toml (the locked three are left out). Every point, aborted or
 # not, is written to docs/sweep.md.
-sweep: netlists rtl
+sweep: all
 	-signoff sim sweep/kaus2d_sweep.toml func -j 2 --corner $$(PYTHONPYCACHEPREFIX=/tmp $(PYTHON) sweep/report.py --corners)
 	PYTHONPYCACHEPREFIX=/tmp $(PYTHON) sweep/report.py
 
 # Outside CI: the offset bench at 200 mismatch samples, with a seed of its own (CI draws 30).
 MISMATCH_SEED := 20261
 mismatch: all
-	signoff sim signoff/kaus2d.toml offset --corner tt --samples 200 --seed $(MISMATCH_SEED) -j 2 \
+	signoff sim signoff/kaus2d.toml offset --corner tt --samples 200 --seed $(MISMATCH_SEED) -j $(or $(JOBS),2) \
 	  --out $(BUILD)/mismatch
 
 # Outside CI: the offset spread with mismatch on in one device group at a time.
 offset-split: all
 	$(PYTHON) benches/offset_split.py --samples 30 --jobs 2
+
+# Outside CI: the OTA's open-loop bench and the hold loop on the schematics, at the three corners.
+amp-schematic: all
+	signoff sim benches/amp_schematic.toml ota_ac loop --schematic -j 2 --out $(BUILD)/amp_schematic
 
 # One bench at the typical corner while working, e.g. `make sim BENCH=func`.
 sim: all

@@ -20,6 +20,8 @@ GROUPS = {
     "cascodes_loads":  [("kaus2d_ota", r"XM(C|P|L)[PN]_\d+$")],
     "tail":            [("kaus2d_ota", r"XMT_\d+$")],
     "switches_s2_s4":  [("kaus2d_tg_mm", r".*")],
+    "switches_s1_s3":  [("kaus2d_tg", r".*")],
+    "bias_clocks":     [("kaus2d_bias", r".*"), ("kaus2d_clkgen", r".*"), ("kaus2d_lsup", r".*")],
     "cmfb":            [("kaus2d_cmfb", r".*")],
     "capacitors":      [("kaus2d_swnet", r"XC[IF][pn]$")],
 }
@@ -120,13 +122,17 @@ def main():
     parser.add_argument("groups", nargs="*", default=list(GROUPS))
     parser.add_argument("--samples", type=int, default=30)
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--table", action="store_true", help="only tabulate the runs already made")
     args = parser.parse_args()
 
     results = []
     for group in args.groups:
         folder = os.path.join(ROOT, "build", "split", group)
-        config = write_group(group, folder)
         run_folder = os.path.join(folder, "run")
+        if args.table:
+            results.append((group, *spread(sample_values(run_folder))))
+            continue
+        config = write_group(group, folder)
         command = ["signoff", "sim", config, "offset", "--corner", "tt", "--samples", str(args.samples),
                    "-j", str(args.jobs), "--out", os.path.relpath(run_folder, ROOT)]
         print("$", " ".join(command), flush=True)

@@ -7,4 +7,9 @@
 .subckt kaus2d VIN VCM OUTP OUTN CLK EN READY AVDD DVDD VSS
 Xseq CLK EN CLKA PD PRE SEN READY DVDD VSS kaus2d_seq
 Xcore VIN VCM OUTP OUTN CLKA PD PRE SEN AVDD DVDD VSS kaus2d_core
+* Estimated wire load of the CLK line from the pin to the sequencer's flip-flops (about 150 um of
+* Metal2). Keep it: with gates alone on CLK, ngspice stopped at a CLK edge at 3.6 V, -40 C.
+Xw0 CLK VSS cparasitic C=15f
+* EN is wired the same way (gates alone behind the pin), so it gets the same estimate.
+Xw1 EN VSS cparasitic C=15f
 .ends kaus2d

@@ -33,8 +33,15 @@ def abort_message(log):
     """The ngspice lines that say why a run stopped, joined; empty when it finished."""
     if not os.path.exists(log):
         return ""
+    lines = []
     with open(log, errors="replace") as f:
-        lines = [" ".join(line.split()) for line in f if ABORT.search(line)]
+        for line in f:
+            if ABORT.search(line):
+                lines.append(" ".join(line.split()))
+
+            # ngspice's complaints after the abort add nothing
+            if "aborted" in line:
+                break
     return "; ".join(dict.fromkeys(lines))
 
 
@@ -76,9 +83,10 @@ def main(run):
         status, err, vcm = point(os.path.join(ROOT, run), corner["name"], values)
         if status == "finished" and err is not None:
             verdict = "met" if err <= limit else "unmet"
+            counts[verdict] += 1
         else:
-            verdict = "unmet"
-        counts[verdict if status == "finished" else "aborted or not run"] += 1
+            verdict = "not measured"
+            counts["aborted or not run"] += 1
         cells = [f"{corner['vdd']:.1f}", f"{corner['params']['vddd']:.2f}", f"{corner['temp']:g}",
                  "" if err is None else f"{err:.4f}", "" if vcm is None else f"{vcm:.2f}",
                  status.replace("|", r"\|"), verdict]
@@ -98,25 +106,30 @@ def main(run):
         "scaled with AVDD over its range (1.08 V at 3.0 V to 1.32 V at 3.6 V). The corners are in",
         "sweep/kaus2d_sweep.toml, which is not a sign-off configuration.",
         "",
-        "The runs are on the schematic netlists. These no longer carry the estimated wire capacitance of",
-        "the OTA and the CMFB, because those two blocks are being drawn and their extracted netlists will",
-        "replace the schematics. The other blocks keep their estimated wire loads.",
+        "The drawn OTA and CMFB run as their extracted netlists, as in the sign-off (signoff/kaus2d.toml),",
+        "and the other blocks as their schematics with estimated wire loads.",
         "",
         "## 2. Results",
         "",
         f"Every point is listed below, with the figures of its run (`{os.path.relpath(os.path.join(ROOT, run), ROOT)}`).",
-        f"The function row asks for err_pct at most {limit:g} %FS. A run that ngspice gave up is marked",
-        "aborted, with the ngspice message, and a point with no run folder is marked not run.",
+        "The figure err_pct is the worst held error against VIN - VCM over the reads with READY high,",
+        "as a share of the 1.6 V differential full scale, and the function row asks for at most",
+        f"{limit:g} %FS. The figure vcm_out_mv is the worst output common mode against VCM at the same",
+        "reads, and has no row. A run that ngspice stopped is marked aborted, with the ngspice message,",
+        "and a point with no run folder is marked not run.",
         "",
         *table,
         "",
-        f"Of {total} points, {counts['met']} met the function row, {counts['unmet']} finished and missed it,",
-        f"and {counts['aborted or not run']} aborted or were not run.",
+        f"Of {total} points, {counts['met']} met the function row, {counts['unmet']} finished and missed it, and "
+        f"{counts['aborted or not run']} aborted or were not run.",
         "",
         "## 3. Aborts found",
         "",
-        "Earlier sweeps stopped with \"Timestep too small\" at CLK edges. Their causes and fixes are in",
-        "docs/design-notes.md (Integration and benches).",
+        "The first sweep stopped at one point (AVDD 3.6 V, DVDD 1.32 V, -40 C), 0.6 ns into the CLK rise",
+        "at 11.5 us, with \"Timestep too small; time = 1.15006e-05, timestep = 2.5e-21: trouble with node",
+        "clk\". The CLK net then carried nothing but the gates of the sequencer's clock inputs. It now",
+        "carries the estimated wire load of the CLK line (15 fF, spice/kaus2d.spice), and the point",
+        "finishes. The cause and the checks are in docs/design-notes.md.",
     ]
     with open(os.path.join(ROOT, "docs", "sweep.md"), "w") as f:
         f.write("\n".join(lines) + "\n")

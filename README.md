@@ -69,11 +69,27 @@ are part of the machine's image; Python packages come from PyPI):
     bash .ci/run demo     # the whole S/H at the typical corner: prints each held output and its error
     bash .ci/run          # the tests: build, pytest, then the sign-off (what CI runs: `make test`)
 
-`make` (netlists and the mapped sequencer), `make test` and `make sim BENCH=func CORNER=tt` are the pieces.
+`make` (netlists, the mapped sequencer and the GDS of the drawn cells), `make test` and
+`make sim BENCH=func CORNER=tt` are the pieces. Outside CI:
+
+| target | what it runs |
+|---|---|
+| `make layout` | the KLayout scripts of the drawn OTA and CMFB (layout/), in batch mode, into build/gds/ |
+| `make layout-plots` | the pictures of the drawn cells in docs/plots/ |
+| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and process ranges (docs/crossings.md) |
+| `make sweep` | the function bench at tt over AVDD 3.0-3.6 V and -40 to 125 C (docs/sweep.md) |
+| `make mismatch` | the offset bench at 200 mismatch samples with its own seed |
+| `make offset-split` | the offset bench with mismatch on one device group at a time |
+| `make amp-schematic` | the OTA's open-loop bench and the hold loop on the schematics |
+
+layout/rules.py is the project's own check of two of the kit's layout rules (LU.b tie distance and
+the wide-metal spacings); `make test` runs it on both drawn cells.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`): CI runs
-`signoff run` whole on each configuration in `signoff/`. Its last line is the verdict, and only
+`signoff run` whole on each configuration in `signoff/`: kaus2d.toml (the whole S/H over corners
+and mismatch, with the OTA and CMFB extracted from their layouts) and kaus2d_amp.toml (the drawn
+OTA and CMFB alone: DRC, LVS, extraction and the hold loop). Its last line is the verdict, and only
 **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`, the list of what is not met or not built yet, with its reason.

@@ -1,7 +1,8 @@
 # kaus2d — design notes
 
 Each design failure met while building kaus2d, with its cause and its fix. Figures name the run that
-made them; all are from schematics (no block is drawn yet) unless a note says otherwise.
+made them; all are from schematics unless a note says otherwise (the OTA and CMFB are drawn, and
+notes 10 to 15 of their section name extracted figures where they give them).
 
 ## Integration and benches
 
@@ -42,9 +43,27 @@ made them; all are from schematics (no block is drawn yet) unless a note says ot
 - Fix: VIN is a DC level in the power bench (VCM + 0.4 V); ipd then reads 0.0003 uA at tt and
   0.0068 uA at tt, 125 C.
 
+### Whole-circuit run stopped at a CLK edge at 3.6 V, -40 C
+- Seen: the first supply and temperature sweep (sweep/kaus2d_sweep.toml, func at tt on the
+  schematics) stopped at AVDD 3.6 V, DVDD 1.32 V, -40 C with "Timestep too small; time =
+  1.15006e-05, timestep = 2.5e-21: trouble with node "clk"". CLK was at 0.39 V, 0.6 ns into its
+  rise, where the sequencer's clock inverters begin to switch. The other 15 points finished. The
+  same deck with the drawn OTA and CMFB extracted stopped in the same way at the CLK rise at 14.5 us.
+- Cause: the CLK net had no capacitance of its own. Fed through the bench's 100 ohm, it carried only
+  the gates of the sequencer's clock inputs (an inverter, an AND gate and three flip-flops), and at
+  the inverters' switching point the solver could not place it.
+- Fix: the estimated wire load of the CLK line from the pin to the sequencer, 15 fF (cparasitic,
+  about 150 um of Metal2, as on the phase lines), in spice/kaus2d.spice, so that a user's own deck
+  gets it too. Scratch reruns of the failing deck finished with 5 fF or 20 fF on CLK, and with the
+  100 ohm removed. With the fix every sweep point finishes and meets the function row
+  (docs/sweep.md), and the extracted deck at the failing point reads err_pct 0.0175 %FS. At tt,
+  err_pct went from 0.024268 to 0.024269 %FS and vcm_out_mv from 6.580 to 6.579 mV on the
+  schematics, and from 0.016340 to 0.016331 %FS and 15.297 to 15.299 mV extracted. EN, wired the
+  same way, got the same estimate, although it never stopped a run.
+
 ## OTA and CMFB (kaus2d_ota, kaus2d_cmfb)
 
-From the block's design notes (docs/blocks/ota_cmfb.md); figures from the schematic, runs named there.
+Figures from the schematic unless a note says extracted; runs in docs/blocks/ota_cmfb.md.
 
 1. loop.sp: "OTA gain" read as v(out)/v(in) in Tian's voltage-injection run never crossed 1 (the
    OTA output node is driven by the injection source there, not by the load). Fix: A = T/beta with
@@ -71,6 +90,26 @@ From the block's design notes (docs/blocks/ota_cmfb.md); figures from the schema
 9. The first hand offset sum (1.61 mV at tt) left out the kit's 3 nm length draw, which is 0.6 % of
    beta per instance at L = 0.5 um; the 30-sample mismatch run read 1.95 mV. Fix: the sum includes
    width and length draws (1.71 mV).
+
+10. Output offset 3 sigma -16.2/+14.9 mV against +/-20 mV (CI run on dda453f), about 1.5 times
+    the hand sum, with 2u/2u sinks. Cause: the sinks' share (1.24 mV input-referred) equalled the
+    pair's. Fix: 4u/4u sink units (same W/L, four times the area) and the bias block's replica units
+    with them, which keeps CMC near VCMREF and the sinks 0.106 V out of triode at ff_hot. The
+    30-sample 3 sigma is then -12.7/+12.4 mV on the schematic and -9.2/+9.9 mV extracted.
+11. Layout, OTA: two rows tapping the TAIL track from opposite sides put their Via1s too close
+    (V1.a, V1.b). Fix: the second tap shares the first tap's via.
+12. Layout, OTA: unused gate contact pads on the pair's fingers broke the Metal1 minimum area
+    (M1.d). Fix: contacts only under the fingers that carry a gate stub.
+13. Layout, CMFB: the N-well ended 0.24 um past the ntap1 row, under the 0.62 um of NW.e1. Fix:
+    the well is drawn 0.62 um past it.
+14. Layout, both: the kit's via_stack PCell compares its via counts as integers, so a string
+    parameter raised a TypeError, and one via a level left Metal2 to Metal5 pads of 0.058 um2,
+    under the 0.144 um2 minimum (M2.d to M5.d). Fix: layout/kit.py passes integers through, and the
+    cells draw their vias as plain rectangles with 0.38 um pads.
+15. loop.sp printed "DM loop gain at 10 Hz" where the bench's 1 Gohm DC paths, not C_F, set the
+    feedback (beta near 1), so it was the OTA's gain. Fix: the loop gain is A at 10 Hz times beta
+    at 10 kHz (dm_loop_gain_db, 73.6 dB at tt extracted), and the 10 Hz figure is printed as the
+    return ratio with the bench's DC paths.
 
 ## Bias (kaus2d_bias)
 
