@@ -25,6 +25,8 @@ GROUPS = {
     "cmfb":            [("kaus2d_cmfb", r".*")],
     "capacitors":      [("kaus2d_swnet", r"XC[IF][pn]$")],
 }
+# Every group at once: the reference that the split must add up to
+GROUPS["all"] = [pair for group in list(GROUPS.values()) for pair in group]
 SWITCHES_WITH_MISMATCH = re.compile(r"^(XS2[pn]|XS4\d+)\s")
 
 
@@ -42,7 +44,9 @@ def netlist_with_mismatch(text, pattern):
 
 def write_group(group, folder):
     os.makedirs(folder, exist_ok=True)
-    on = dict(GROUPS[group])
+    on = {}
+    for cell, pattern in GROUPS[group]:
+        on[cell] = f"{on[cell]}|{pattern}" if cell in on else pattern
 
     for cell in CELLS:
         with open(os.path.join(ROOT, "build", "xschem", cell + ".spice")) as source:
@@ -143,7 +147,8 @@ def main():
     print(f"\n{'group':<16} {'mean mV':>8} {'sigma mV':>9} {'3 sigma mV':>11}")
     for group, mean, sigma in results:
         print(f"{group:<16} {mean:8.2f} {sigma:9.2f} {3 * sigma:11.2f}")
-    print(f"{'root sum':<16} {'':8} {math.sqrt(sum(s * s for _, _, s in results)):9.2f}")
+    groups = [sigma for group, _, sigma in results if group != "all"]
+    print(f"{'root sum':<16} {'':8} {math.sqrt(sum(s * s for s in groups)):9.2f}   (groups, without all)")
 
 
 if __name__ == "__main__":

@@ -60,6 +60,12 @@ notes 10 to 15 of their section name extracted figures where they give them).
   err_pct went from 0.024268 to 0.024269 %FS and vcm_out_mv from 6.580 to 6.579 mV on the
   schematics, and from 0.016340 to 0.016331 %FS and 15.297 to 15.299 mV extracted. EN, wired the
   same way, got the same estimate, although it never stopped a run.
+- Open: with the OTA and CMFB extracted (and the EN estimate), the sweep (`make sweep`) stops at two
+  other points, 3.0 V at -40 C and 3.6 V at 0 C, again at node clk 0.6-0.7 ns into a CLK rise. The
+  estimate fixed the first point but is not a fix of the cause, which is not found: scratch copies
+  pass with almost any small change (other wire loads, edges, source resistance, rshunt), and
+  rshunt=1e14 moved one abort to an earlier CLK edge. docs/sweep.md lists the checks; the points
+  stand in signoff/pending.
 
 ## OTA and CMFB (kaus2d_ota, kaus2d_cmfb)
 

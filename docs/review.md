@@ -36,10 +36,10 @@ clean-clone CI run that the datasheet's table comes from (RUN_C).
 
 | id | finding | test or run | result now |
 |---|---|---|---|
-| 3R1 | Offset margin too thin for a layout: 3 sigma -16.2/+14.9 mV, 1.5 times the hand sum | `make offset-split` (mismatch on one device group at a time, 30 samples each, schematic); 4u/4u sinks and bias replica; the offset row in CI (30 samples, extracted OTA and CMFB); `make mismatch` (200 samples, seed 20261, extracted) | Fixed. 30-sample 3 sigma about the mean -12.73/+12.44 mV on the schematic and -9.18/+9.92 mV extracted, against the +/-14 mV aim; 200 samples: MISMATCH_3S mV. Split in docs/blocks/ota_cmfb.md, section 5 |
+| 3R1 | Offset margin too thin for a layout: 3 sigma -16.2/+14.9 mV, 1.5 times the hand sum | `make offset-split` (mismatch on one device group at a time, 30 samples each, schematic); 4u/4u sinks and bias replica; the offset row in CI (30 samples, extracted OTA and CMFB); `make mismatch` (200 samples, seed 20261, extracted) | Fixed. 30-sample 3 sigma about the mean -12.73/+12.44 mV on the schematic and -9.18/+9.92 mV extracted, against the +/-14 mV aim; 200 samples (`make mismatch`, extracted): -8.02/+7.85 mV, sigma 2.65 mV. Split in docs/blocks/ota_cmfb.md, section 5 |
 | 3R2 | Loop bench printed the OTA's gain as the DM loop gain at 10 Hz | benches/loop.sp prints dm_loop_gain_db = A(10 Hz) x beta(10 kHz) and dm_beta, and names the 10 Hz figure a return ratio with the bench's DC paths | Fixed. dm_beta 0.471, dm_loop_gain_db 73.6 dB against ota_gain_db 80.1 dB at tt (run B, extracted) |
 | 3R3 | The same sizing note on each unit device of the OTA schematic | xschem/kaus2d_ota.sch: vector instances (XMT[9:0] and the like), one note a group; the netlist keeps one instance a unit (renamed XMT_0 .. XMT_9 by the Makefile) | Fixed. 74 separate instances in build/xschem/kaus2d_ota.spice, matched by LVS (run B) |
-| 3R4 | func could abort with "Timestep too small" at a CLK edge inside the ranges | `make sweep`: func at tt over AVDD 3.0-3.6 V and -40 to 125 C, DVDD scaled, 16 points (docs/sweep.md) | SWEEP_RESULT |
+| 3R4 | func could abort with "Timestep too small" at a CLK edge inside the ranges | `make sweep`: func at tt over AVDD 3.0-3.6 V and -40 to 125 C, DVDD scaled, 16 points (docs/sweep.md) | Open. The first sweep (schematics) aborted at 3.6 V, -40 C at node clk; 15 fF wire estimates on CLK and EN let it finish. With the OTA and CMFB extracted, 14 of 16 points finish and meet the function row (0.015-0.035 %FS), and 2 abort at node clk (3.0 V at -40 C, 3.6 V at 0 C); the cause is not found, and the points stand in signoff/pending |
 
 ## Review of the plan for the drawn core (4R2-4R5)
 
@@ -48,4 +48,4 @@ clean-clone CI run that the datasheet's table comes from (RUN_C).
 | 4R2 | kaus2d_amp's loop deck needs kaus2d_bias, which signoff supplies only if listed | signoff/kaus2d_amp.toml lists kaus2d_bias with its schematic and layout = "" | Fixed: the loop runs with the real bias at three corners (run B). signoff then holds ota_phase_margin open because the bias has no layout; the row itself is met, worst 87.74 deg at ff_hot, and stands in signoff/pending with a 'tool:' reason |
 | 4R3 | Offset fixes that raise overdrive move CMC and the output CM, and put the sinks in triode at ff_hot | sinks 4u/4u at the bias unit's W/L, replica units changed with them; ota_ac sink_margin_v and cmc_v, loop op_cm_dev_mv, at three corners | Met: least sink Vds - Vdsat 0.106 V at ff_hot (at least 0.1 V), CMC 1.056-1.124 V (`make amp-schematic`); op CM within 7.1 mV of VCM extracted (run B, row at most 50 mV) |
 | 4R4 | A general layout fault tests only signoff | planted fault ota_no_sink_ties: the OTA script without its sink tie row; signoff/kaus2d_amp.toml [[fault]] runs layout/rules.py on the GDS | Caught: rules.py reports LU.b for the far sinks (21.9-35.1 um from a tie) and LVS still matches (run B, faults 1 of 1) |
-| 4R5 | Crossings and --schematic runs lose the wire loads | crossings/kaus2d_crossings.toml has the same layout keys; docs that report a --schematic run say it has no wire loads in the drawn cells | CROSSINGS_RESULT |
+| 4R5 | Crossings and --schematic runs lose the wire loads | crossings/kaus2d_crossings.toml has the same layout keys; docs that report a --schematic run say it has no wire loads in the drawn cells | Fixed. `make crossings` with the OTA and CMFB extracted: every row met at all seven corners (docs/crossings.md); worst OTA margin 87.74 deg, settling error 2.4e-4 % (ff_hot), bias start-up 0.64 us (ss_cold). docs/blocks/ota_cmfb.md says which of its runs are on the schematics, which have no wire loads in the drawn cells |

@@ -10,10 +10,8 @@ levels over full scale) at typical process, with typical rppd, MIM and HBT corne
 scaled with AVDD over its range (1.08 V at 3.0 V to 1.32 V at 3.6 V). The corners are in
 sweep/kaus2d_sweep.toml, which is not a sign-off configuration.
 
-The runs are on the schematic netlists, which no longer carry the estimated wire capacitance of
-the OTA and the CMFB. Those two blocks are drawn, and their extracted netlists take the place of
-the schematics in the sign-off (signoff/kaus2d.toml). The other blocks keep their estimated wire
-loads.
+The drawn OTA and CMFB run as their extracted netlists, as in the sign-off (signoff/kaus2d.toml),
+and the other blocks as their schematics with estimated wire loads.
 
 ## 2. Results
 
@@ -26,29 +24,40 @@ and a point with no run folder is marked not run.
 
 | AVDD (V) | DVDD (V) | Temperature (C) | err_pct (%FS) | vcm_out_mv (mV) | Run | Function row |
 |---:|---:|---:|---:|---:|---|---|
-| 3.0 | 1.08 | -40 | 0.0224 | 4.58 | finished | met |
-| 3.0 | 1.08 | 0 | 0.0226 | 4.17 | finished | met |
-| 3.0 | 1.08 | 60 | 0.0258 | 3.30 | finished | met |
-| 3.0 | 1.08 | 125 | 0.0431 | 5.94 | finished | met |
-| 3.2 | 1.16 | -40 | 0.0235 | 6.29 | finished | met |
-| 3.2 | 1.16 | 0 | 0.0233 | 6.05 | finished | met |
-| 3.2 | 1.16 | 60 | 0.0255 | 5.28 | finished | met |
-| 3.2 | 1.16 | 125 | 0.0379 | 2.04 | finished | met |
-| 3.4 | 1.24 | -40 | 0.0246 | 7.57 | finished | met |
-| 3.4 | 1.24 | 0 | 0.0243 | 7.50 | finished | met |
-| 3.4 | 1.24 | 60 | 0.0262 | 6.89 | finished | met |
-| 3.4 | 1.24 | 125 | 0.0377 | 3.91 | finished | met |
-| 3.6 | 1.32 | -40 | 0.0253 | 8.63 | finished | met |
-| 3.6 | 1.32 | 0 | 0.0249 | 8.54 | finished | met |
-| 3.6 | 1.32 | 60 | 0.0267 | 8.27 | finished | met |
-| 3.6 | 1.32 | 125 | 0.0379 | 5.55 | finished | met |
+| 3.0 | 1.08 | -40 |  |  | aborted: doAnalyses: TRAN: Timestep too small; time = 5.00724e-07, timestep = 2.5e-21: trouble with node "clk"; tran simulation(s) aborted | not measured |
+| 3.0 | 1.08 | 0 | 0.0148 | 11.57 | finished | met |
+| 3.0 | 1.08 | 60 | 0.0180 | 11.00 | finished | met |
+| 3.0 | 1.08 | 125 | 0.0352 | 5.07 | finished | met |
+| 3.2 | 1.16 | -40 | 0.0155 | 15.26 | finished | met |
+| 3.2 | 1.16 | 0 | 0.0154 | 14.78 | finished | met |
+| 3.2 | 1.16 | 60 | 0.0176 | 14.03 | finished | met |
+| 3.2 | 1.16 | 125 | 0.0298 | 9.22 | finished | met |
+| 3.4 | 1.24 | -40 | 0.0167 | 16.58 | finished | met |
+| 3.4 | 1.24 | 0 | 0.0164 | 16.18 | finished | met |
+| 3.4 | 1.24 | 60 | 0.0182 | 15.70 | finished | met |
+| 3.4 | 1.24 | 125 | 0.0296 | 11.52 | finished | met |
+| 3.6 | 1.32 | -40 | 0.0175 | 17.78 | finished | met |
+| 3.6 | 1.32 | 0 |  |  | aborted: doAnalyses: TRAN: Timestep too small; time = 1.50061e-06, timestep = 2.5e-21: trouble with node "clk"; tran simulation(s) aborted | not measured |
+| 3.6 | 1.32 | 60 | 0.0188 | 17.21 | finished | met |
+| 3.6 | 1.32 | 125 | 0.0299 | 13.41 | finished | met |
 
-Of 16 points, 16 met the function row, 0 finished and missed it, and 0 aborted or were not run.
+Of 16 points, 14 met the function row, 0 finished and missed it, and 2 aborted or were not run.
 
 ## 3. Aborts found
 
-The first sweep stopped at one point (AVDD 3.6 V, DVDD 1.32 V, -40 C), 0.6 ns into the CLK rise
-at 11.5 us, with "Timestep too small; time = 1.15006e-05, timestep = 2.5e-21: trouble with node
-clk". The CLK net then carried nothing but the gates of the sequencer's clock inputs. It now
-carries the estimated wire load of the CLK line (15 fF, spice/kaus2d.spice), and the point
-finishes. The cause and the checks are in docs/design-notes.md.
+The first sweep, on the schematics, stopped at one point (AVDD 3.6 V, DVDD 1.32 V, -40 C), 0.6 ns
+into the CLK rise at 11.5 us, with "Timestep too small; time = 1.15006e-05, timestep = 2.5e-21:
+trouble with node clk". The CLK net then carried nothing but the gates of the sequencer's clock
+inputs. It now carries the estimated wire load of the CLK line (15 fF, spice/kaus2d.spice), and
+that point finishes.
+
+With the OTA and CMFB extracted, two other points stop in the same way, at node clk 0.6 to 0.7 ns
+into a CLK rise (table above). The cause is not found. In a scratch copy of the 3.0 V, -40 C deck
+run to 0.6 us, every small change lets the point pass: 5 or 50 fF on CLK in place of 15 fF, CLK
+edges of 1 or 5 ns, 1 kohm in place of the 100 ohm source, or the options rshunt=1e12,
+reltol=1e-3 or maxord=1 (itl4=100, gmin=1e-11 and bypass=0 still abort). The
+sequencer alone, with the same CLK, finishes. The Newton iteration fails even at a 2.5e-21 s step,
+so the abort is not a step-control limit alone, and a change that happens to pass one point can
+fail another (rshunt=1e14 moved the 3.6 V, 0 C abort to the CLK rise at 1.0 us). No such change
+is taken as a fix, and both points stay open in signoff/pending. The checks are in
+docs/design-notes.md.

@@ -136,18 +136,37 @@ about the mean; the design aims at +/-14 mV, to leave room for gradients that no
 
 | run | netlists | samples | mean (mV) | sigma (mV) | 3 sigma about the mean (mV) |
 |---|---|---|---|---|---|
-| CI run on dda453f, 2u/2u sinks | schematic, with wire estimates | 30 | | | -16.17 / +14.92 |
-| `signoff sim signoff/kaus2d.toml offset --samples 30`, 4u/4u sinks, before the layout keys | schematic | 30 | -0.15 | 4.19 | -12.73 / +12.44 |
+| CI run on dda453f, 2u/2u sinks | schematic, with wire estimates | 30 | -0.63 | 5.18 | -16.17 / +14.92 |
+| `signoff sim signoff/kaus2d.toml offset --samples 30`, 4u/4u sinks, schematics of 1264863 | schematic | 30 | -0.15 | 4.19 | -12.73 / +12.44 |
 | the same on ac5aa13, OTA and CMFB extracted | extracted OTA and CMFB | 30 | 0.37 | 3.18 | -9.18 / +9.92 |
-| `make mismatch` (seed 20261), OTA and CMFB extracted | extracted OTA and CMFB | 200 | MISMATCH_MEAN | MISMATCH_SIGMA | MISMATCH_3S |
+| `make mismatch` (seed 20261) on commit ac5aa13 | extracted OTA and CMFB | 200 | -0.09 | 2.65 | -8.02 / +7.85 |
 
 The split by device group (`make offset-split`, benches/offset_split.py) runs the same bench with
 the kit's mismatch switched off (mm_ok=0) on every device but one group's, 30 samples each, on the
 schematics.
 
-SPLIT_TABLE
+| group | devices with mismatch | mean (mV) | sigma (mV) | 3 sigma (mV) |
+|---|---|---|---|---|
+| pair | M1, M2 | 0.27 | 2.63 | 7.89 |
+| sinks | MSP, MSPC, MSN, MSNC | -0.07 | 1.07 | 3.20 |
+| cascodes_loads | MCP, MCN, MPP, MPN, MLP, MLN | 0.01 | 0.65 | 1.94 |
+| tail | MT | -0.08 | 0.00 | 0.00 |
+| switches_s2_s4 | S2p, S2n and the four S4 units | -0.08 | 0.04 | 0.11 |
+| switches_s1_s3 | every other transmission gate | -0.08 | 0.00 | 0.00 |
+| cmfb | kaus2d_cmfb | -0.08 | 0.00 | 0.00 |
+| capacitors | C_I and C_F | -0.09 | 0.01 | 0.03 |
+| bias_clocks | kaus2d_bias, kaus2d_clkgen, kaus2d_lsup | -0.08 | 0.00 | 0.01 |
+| all | every group at once | -0.16 | 4.19 | 12.58 |
 
-The pair and the switches S2 and S4 are the largest terms. The 4u/4u sinks took the sink term from
+The root sum of the groups' sigmas is 2.91 mV, against 4.19 mV for the run with every group on.
+That run reads the same mean and sigma as the whole schematic run above, although its single
+values differ. Each run draws its own values, so the groups cannot be added sample by sample. The
+gap is larger than the scatter of a 30-sample sigma (about 13 % at one standard error) would lead
+one to expect, and it is not explained. The 200-sample run on the extracted core (2.65 mV) lies
+near the root sum.
+
+The pair is the largest term, then the sinks. S2 and S4 inject charge onto the summing nodes and
+the shorted input plates, but their mismatch adds only 0.04 mV. The 4u/4u sinks took the sink term from
 about 1.24 to 0.60 mV input-referred (hand sum), which brought the 30-sample 3 sigma from
 -16.2/+14.9 mV to -12.7/+12.4 mV on the schematic. The extracted core reads less than the
 schematic. A likely cause, not run on its own: Magic extracts each finger of the pair as its own
