@@ -29,30 +29,30 @@ sizes are in `docs/` and beside each device.
 ## Results
 
 <!-- results: begin (docs/results.py) -->
-Run: the clean-clone CI run (`bash .ci/run`, which runs `signoff run signoff/kaus2d.toml`) on commit dda453f, 2026-12-24 (verdict SIGNOFF OPEN: every binding row met; the model and flow rows are not built). Every figure is from the schematic: no block is drawn or extracted yet, and no figure is from a model.
+Run: the clean-clone CI run (`bash .ci/run`, which runs `signoff run` on signoff/kaus2d.toml and signoff/kaus2d_amp.toml) on commit e7c3b5f, 2026-12-25, 608 s in all (verdict SIGNOFF OPEN on both: every binding row met; the model and flow rows are not built). The OTA and CMFB are extracted from their layouts in every bench; the other blocks are schematics, so signoff labels each row 'met on the schematic'. No figure is from a model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Function, typical: worst held-output error against Vin - VCM | at most 1 | 0.030306 | %FS | tt | 0.030306 | 0.030306 | met on the schematic |
-| Function, every corner: worst held-output error against Vin - VCM | at most 1 | 0.074736 | %FS | ff_hot | 0.024653 | 0.074736 | met on the schematic |
-| Settling error at the end of a 450 ns hold, 1.6 V differential step (OTA extracted once drawn) | at most 0.05 | 4.038e-06 | % | ff_hot | 2.0165e-07 | 4.038e-06 | met on the schematic |
-| Wake-up from power-down to held output within 0.1% of its final value | at most 5 | 3.9547 | us | ff_hot | 3.9537 | 3.9547 | met on the schematic |
-| THD, full-scale sine, 64-sample coherent record | at most -60 | -68.627 | dBc | ss_cold | -70.003 | -68.627 | met on the schematic |
-| Output offset before trim, mean +/- 3 sigma over a fixed-seed mismatch run, typical | at least -20, at most 20 | -16.171 | mV | tt, 3sigma of 30 samples | -16.171 | 14.92 | met on the schematic |
-| OTA differential loop phase margin in hold (extracted once drawn) | at least 60 | 88.268 | deg | ff_hot | 88.268 | 88.619 | met on the schematic |
-| CMFB loop phase margin (extracted once drawn) | at least 55 | 88.271 | deg | ff_hot | 88.271 | 88.993 | met on the schematic |
-| Active analog supply current, sampling at 1 MS/s | at most 700 | 266.97 | uA | tt | 266.97 | 266.97 | met on the schematic |
-| Bias start-up to within 1% of its final current | at most 2 | 0.46938 | us | ss_cold | 0.27682 | 0.46938 | met on the schematic |
+| Function, typical: worst held-output error against Vin - VCM | at most 1 | 0.016324 | %FS | tt | 0.016324 | 0.016324 | met on the schematic |
+| Function, every corner: worst held-output error against Vin - VCM | at most 1 | 0.045441 | %FS | ff_hot | 0.01331 | 0.045441 | met on the schematic |
+| Settling error at the end of a 450 ns hold, 1.6 V differential step (OTA extracted once drawn) | at most 0.05 | 0.0002444 | % | ff_hot | 6.794e-07 | 0.0002444 | met on the schematic |
+| Wake-up from power-down to held output within 0.1% of its final value | at most 5 | 3.9547 | us | ff_hot | 3.9538 | 3.9547 | met on the schematic |
+| THD, full-scale sine, 64-sample coherent record | at most -60 | -68.629 | dBc | ss_cold | -70.039 | -68.629 | met on the schematic |
+| Output offset before trim, mean +/- 3 sigma over a fixed-seed mismatch run, typical | at least -20, at most 20 | 9.923 | mV | tt, 3sigma of 30 samples | -9.1834 | 9.923 | met on the schematic |
+| OTA differential loop phase margin in hold (extracted once drawn) | at least 60 | 87.74 | deg | ff_hot | 87.74 | 88.378 | met on the schematic |
+| CMFB loop phase margin (extracted once drawn) | at least 55 | 87.964 | deg | ff_hot | 87.964 | 88.693 | met on the schematic |
+| Active analog supply current, sampling at 1 MS/s | at most 700 | 269.25 | uA | tt | 269.25 | 269.25 | met on the schematic |
+| Bias start-up to within 1% of its final current | at most 2 | 0.63867 | us | ss_cold | 0.39022 | 0.63867 | met on the schematic |
 | Model against transistors, 16 DC levels, worst difference as a share of full scale | at most 0.1 |  | %FS |  |  |  | not measured |
 | Sequencer self-checking bench: failed checks | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Sequencer reset test: outputs unknown after reset | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Sequencer setup slack, worst of slow and fast | at least 0 |  | ns |  |  |  | not measured |
 | Sequencer hold slack, worst of slow and fast | at least 0 |  | ns |  |  |  | not measured |
 | Sequencer routing violations: detailed-route DRC and antenna | at most 0 |  | count |  |  |  | not measured |
-| Power-down analog supply current at 125 C | at most 1 | 0.018214 | uA | ff_hot temp=125 | 0.0036045 | 0.018214 | met on the schematic (stretch) |
+| Power-down analog supply current at 125 C | at most 1 | 0.018348 | uA | ff_hot temp=125 | 0.0039697 | 0.018348 | met on the schematic (stretch) |
 | Integrated differential output noise, from .noise plus kT/C, by the model | at most 250 |  | uVrms |  |  |  | not measured (stretch) |
-| Loop bench operating point: output and summing-node CM within 50 mV of VCM (review R3) | at most 50 | 14.195 | mV | ff_hot | 1.8179 | 14.195 | met on the schematic |
-| Power-up from a 10 us AVDD ramp, EN low until AVDD is final: first READY hold within 0.1 % of the last | at most 0.1 | 0.0011793 | % | ff_hot | 3.8336e-05 | 0.0011793 | met on the schematic |
+| Loop bench operating point: output and summing-node CM within 50 mV of VCM (review R3) | at most 50 | 7.0601 | mV | tt | 1.8524 | 7.0601 | met on the schematic |
+| Power-up from a 10 us AVDD ramp, EN low until AVDD is final: first READY hold within 0.1 % of the last | at most 0.1 | 0.00010385 | % | ff_hot | 6.8855e-06 | 0.00010385 | met on the schematic |
 | Hold phase (ph2 high) at a 1 MHz, 50 % CLK, level shifter included | at least 480 | 491.7 | ns | ff_hot | 491.7 | 492.96 | met on the schematic |
 | ph1e falls before ph1 (bottom-plate sampling) | at least 1, at most 3 | 2.3983 | ns | ff_hot | 1.8135 | 2.3983 | met on the schematic |
 | Non-overlap: ph2 rises after ph1 falls | at least 2 | 4.188 | ns | ss_cold | 4.188 | 4.9639 | met on the schematic |

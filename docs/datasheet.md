@@ -38,30 +38,30 @@ least two CLK periods), READY rises at the following CLK fall; the first read is
 ## Results
 
 <!-- results: begin (docs/results.py) -->
-Run: the clean-clone CI run (`bash .ci/run`, which runs `signoff run signoff/kaus2d.toml`) on commit dda453f, 2026-12-24 (verdict SIGNOFF OPEN: every binding row met; the model and flow rows are not built). Every figure is from the schematic: no block is drawn or extracted yet, and no figure is from a model.
+Run: the clean-clone CI run (`bash .ci/run`, which runs `signoff run` on signoff/kaus2d.toml and signoff/kaus2d_amp.toml) on commit e7c3b5f, 2026-12-25, 608 s in all (verdict SIGNOFF OPEN on both: every binding row met; the model and flow rows are not built). The OTA and CMFB are extracted from their layouts in every bench; the other blocks are schematics, so signoff labels each row 'met on the schematic'. No figure is from a model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Function, typical: worst held-output error against Vin - VCM | at most 1 | 0.030306 | %FS | tt | 0.030306 | 0.030306 | met on the schematic |
-| Function, every corner: worst held-output error against Vin - VCM | at most 1 | 0.074736 | %FS | ff_hot | 0.024653 | 0.074736 | met on the schematic |
-| Settling error at the end of a 450 ns hold, 1.6 V differential step (OTA extracted once drawn) | at most 0.05 | 4.038e-06 | % | ff_hot | 2.0165e-07 | 4.038e-06 | met on the schematic |
-| Wake-up from power-down to held output within 0.1% of its final value | at most 5 | 3.9547 | us | ff_hot | 3.9537 | 3.9547 | met on the schematic |
-| THD, full-scale sine, 64-sample coherent record | at most -60 | -68.627 | dBc | ss_cold | -70.003 | -68.627 | met on the schematic |
-| Output offset before trim, mean +/- 3 sigma over a fixed-seed mismatch run, typical | at least -20, at most 20 | -16.171 | mV | tt, 3sigma of 30 samples | -16.171 | 14.92 | met on the schematic |
-| OTA differential loop phase margin in hold (extracted once drawn) | at least 60 | 88.268 | deg | ff_hot | 88.268 | 88.619 | met on the schematic |
-| CMFB loop phase margin (extracted once drawn) | at least 55 | 88.271 | deg | ff_hot | 88.271 | 88.993 | met on the schematic |
-| Active analog supply current, sampling at 1 MS/s | at most 700 | 266.97 | uA | tt | 266.97 | 266.97 | met on the schematic |
-| Bias start-up to within 1% of its final current | at most 2 | 0.46938 | us | ss_cold | 0.27682 | 0.46938 | met on the schematic |
+| Function, typical: worst held-output error against Vin - VCM | at most 1 | 0.016324 | %FS | tt | 0.016324 | 0.016324 | met on the schematic |
+| Function, every corner: worst held-output error against Vin - VCM | at most 1 | 0.045441 | %FS | ff_hot | 0.01331 | 0.045441 | met on the schematic |
+| Settling error at the end of a 450 ns hold, 1.6 V differential step (OTA extracted once drawn) | at most 0.05 | 0.0002444 | % | ff_hot | 6.794e-07 | 0.0002444 | met on the schematic |
+| Wake-up from power-down to held output within 0.1% of its final value | at most 5 | 3.9547 | us | ff_hot | 3.9538 | 3.9547 | met on the schematic |
+| THD, full-scale sine, 64-sample coherent record | at most -60 | -68.629 | dBc | ss_cold | -70.039 | -68.629 | met on the schematic |
+| Output offset before trim, mean +/- 3 sigma over a fixed-seed mismatch run, typical | at least -20, at most 20 | 9.923 | mV | tt, 3sigma of 30 samples | -9.1834 | 9.923 | met on the schematic |
+| OTA differential loop phase margin in hold (extracted once drawn) | at least 60 | 87.74 | deg | ff_hot | 87.74 | 88.378 | met on the schematic |
+| CMFB loop phase margin (extracted once drawn) | at least 55 | 87.964 | deg | ff_hot | 87.964 | 88.693 | met on the schematic |
+| Active analog supply current, sampling at 1 MS/s | at most 700 | 269.25 | uA | tt | 269.25 | 269.25 | met on the schematic |
+| Bias start-up to within 1% of its final current | at most 2 | 0.63867 | us | ss_cold | 0.39022 | 0.63867 | met on the schematic |
 | Model against transistors, 16 DC levels, worst difference as a share of full scale | at most 0.1 |  | %FS |  |  |  | not measured |
 | Sequencer self-checking bench: failed checks | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Sequencer reset test: outputs unknown after reset | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Sequencer setup slack, worst of slow and fast | at least 0 |  | ns |  |  |  | not measured |
 | Sequencer hold slack, worst of slow and fast | at least 0 |  | ns |  |  |  | not measured |
 | Sequencer routing violations: detailed-route DRC and antenna | at most 0 |  | count |  |  |  | not measured |
-| Power-down analog supply current at 125 C | at most 1 | 0.018214 | uA | ff_hot temp=125 | 0.0036045 | 0.018214 | met on the schematic (stretch) |
+| Power-down analog supply current at 125 C | at most 1 | 0.018348 | uA | ff_hot temp=125 | 0.0039697 | 0.018348 | met on the schematic (stretch) |
 | Integrated differential output noise, from .noise plus kT/C, by the model | at most 250 |  | uVrms |  |  |  | not measured (stretch) |
-| Loop bench operating point: output and summing-node CM within 50 mV of VCM (review R3) | at most 50 | 14.195 | mV | ff_hot | 1.8179 | 14.195 | met on the schematic |
-| Power-up from a 10 us AVDD ramp, EN low until AVDD is final: first READY hold within 0.1 % of the last | at most 0.1 | 0.0011793 | % | ff_hot | 3.8336e-05 | 0.0011793 | met on the schematic |
+| Loop bench operating point: output and summing-node CM within 50 mV of VCM (review R3) | at most 50 | 7.0601 | mV | tt | 1.8524 | 7.0601 | met on the schematic |
+| Power-up from a 10 us AVDD ramp, EN low until AVDD is final: first READY hold within 0.1 % of the last | at most 0.1 | 0.00010385 | % | ff_hot | 6.8855e-06 | 0.00010385 | met on the schematic |
 | Hold phase (ph2 high) at a 1 MHz, 50 % CLK, level shifter included | at least 480 | 491.7 | ns | ff_hot | 491.7 | 492.96 | met on the schematic |
 | ph1e falls before ph1 (bottom-plate sampling) | at least 1, at most 3 | 2.3983 | ns | ff_hot | 1.8135 | 2.3983 | met on the schematic |
 | Non-overlap: ph2 rises after ph1 falls | at least 2 | 4.188 | ns | ss_cold | 4.188 | 4.9639 | met on the schematic |
@@ -75,11 +75,51 @@ Corners (locked): tt = tt, 3.3 V, 27 C, DVDD 1.2 V; ss_cold = ss, 3.0 V, -40 C, 
 the mean of 30 fixed-seed mismatch samples at tt. `powerup_first_ready` and `loop_op_cm` are the
 project's own rows (second review 2R1, first review R3).
 
+## Drawn OTA and CMFB
+
+The OTA and CMFB are checked alone by `signoff run signoff/kaus2d_amp.toml` (kind analog): the
+kit's DRC deck, LVS against the schematics, capacitance extraction and the hold loop with both cells
+extracted and biased by the bias block's schematic. The table below gives the figures of that run
+in the clean-clone CI run named above. The planted fault ota_no_sink_ties (the OTA script
+without the sinks' substrate-tie row) is caught by layout/rules.py, which reports LU.b.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| OTA differential loop phase margin in hold, extracted OTA and CMFB | at least 60 | 87.74 | deg | ff_hot | 87.74 | 88.378 | met on the schematic |
+
+| check | result |
+|---|---|
+| drc, kit deck | kaus2d_ota and kaus2d_cmfb: no violation |
+| lvs | kaus2d_ota: 74 devices and 11 ports match; kaus2d_cmfb: 24 devices and 13 ports match |
+| area | kaus2d_ota 4634.4 um2, kaus2d_cmfb 1122.8 um2 |
+| layout/rules.py (LU.b, wide-metal spacing) | both cells clean |
+| fault ota_no_sink_ties | caught (1 of 1) |
+
+signoff keeps the OTA phase-margin row of this configuration open, because the loop deck also holds
+the bias block, which is not drawn; the figure itself is met at every corner. It stands in
+signoff/pending with a reason that starts with 'tool:'.
+
+## Mismatch and supply sweep
+
+Outside CI, the offset bench was run at 200 mismatch samples with the OTA and CMFB extracted
+(`make mismatch`, seed 20261, commit ac5aa13): mean -0.09 mV, sigma 2.65 mV, 3 sigma about the mean
+-8.02/+7.85 mV. The split of the spread by device group, and the 30-sample runs on the schematics
+and on the extracted core, are in docs/blocks/ota_cmfb.md (section 5).
+
+The function bench was run at tt over AVDD 3.0 to 3.6 V and -40 to 125 C, with DVDD scaled
+(`make sweep`, docs/sweep.md), with the OTA and CMFB extracted. Of its 16 points, 14 finish and meet
+the function row (0.015 to 0.035 %FS). Two abort with "Timestep too small" at node clk during a CLK
+rise (3.0 V at -40 C, 3.6 V at 0 C). The cause is not found, so a user's own simulation at such a
+point can stop in the same way; both points stand in signoff/pending.
+
+The crossings of the ranges (`make crossings`, docs/crossings.md) meet every row at all seven
+corners with the OTA and CMFB extracted.
+
 ## Plots
 
 From the tt runs of the sign-off run named above (generated by docs/plots.py):
 - `plots/func_tt.png`: the held output over the 9-level func record, and the held error against the
-  ideal VIN - VCM (the slope is the gain error, about -0.05 %).
+  ideal VIN - VCM (the slope is the gain error, about -0.03 % in this run).
 - `plots/thd_tt.png`: spectrum of the 64 held values of the thd bench.
 - `plots/wake_tt.png`: the output from power-down through wake-up.
 
@@ -95,22 +135,23 @@ of `make layout` (`make layout-plots`). Their floorplans are described in docs/b
 
 ## Benches and their run times
 
-Each bench's run time in the CI run named above (wall time of one run, with signoff running the runs
-in parallel on 8 cores, so each is slower than it would be alone); the spec check took 551 s in all,
-and the planted faults 11 s (review finding R9: CI aims at 30 minutes).
+Each bench's run time in the CI run named above (wall time of one run, from its deck to its log,
+with signoff running the runs in parallel on 8 cores, so each is slower than it would be alone).
+The OTA and CMFB are extracted in every bench. The spec check took 569 s in all, and the whole CI
+run 608 s (review finding R9: CI aims at 30 minutes).
 
 | bench | circuit | record | run time (tt / ss_cold / ff_hot) |
 |---|---|---|---|
-| func | kaus2d, 9 levels | 14.6 us | 129 / 142 / 126 s |
-| settle | kaus2d_core, two 5.2 us holds | 15.8 us | 49 / 51 / 47 s |
-| wake | kaus2d, 10 us off, then wake-up | 20.6 us | 122 / 122 / 116 s |
-| powerup | kaus2d, 10 us AVDD ramp, then wake-up | 18.6 us | 119 / 117 / 106 s |
-| thd | kaus2d_core, 65 samples | 67 us | 385 / 396 / 385 s |
-| offset | kaus2d_core, 30 mismatch samples at tt | 6.6 us each | 29-40 s each |
-| loop | OTA + CMFB + bias in hold, AC (Tian) | - | 7 / 7 / 7 s |
-| power | kaus2d, active then power-down (also at 125 C) | 14.3 us | 108 s (tt); 105 / 100 / 111 s at 125 C |
-| startup | kaus2d_bias loaded by the OTA and CMFB, PD release and supply ramp | 14 us | 11 / 10 / 11 s |
-| clk | shifter + clock generator + switch network | 7.5 us | 24 / 22 / 22 s |
+| func | kaus2d, 9 levels | 14.6 us | 133 / 141 / 123 s |
+| settle | kaus2d_core, two 5.2 us holds | 15.8 us | 50 / 53 / 46 s |
+| wake | kaus2d, 10 us off, then wake-up | 20.6 us | 123 / 137 / 125 s |
+| powerup | kaus2d, 10 us AVDD ramp, then wake-up | 18.6 us | 102 / 91 / 86 s |
+| thd | kaus2d_core, 65 samples | 67 us | 420 / 454 / 398 s |
+| offset | kaus2d_core, 30 mismatch samples at tt | 6.6 us each | 35-56 s each |
+| loop | OTA + CMFB + bias in hold, AC (Tian) | - | 7 / 8 / 6 s |
+| power | kaus2d, active then power-down (also at 125 C) | 14.3 us | 90 s (tt); 89 / 90 / 82 s at 125 C |
+| startup | kaus2d_bias loaded by the OTA and CMFB, PD release and supply ramp | 14 us | 12 / 13 / 10 s |
+| clk | shifter + clock generator + switch network | 7.5 us | 15 / 17 / 15 s |
 | tg_ron | S1p (12 units), DC sweep | - | under 1 s |
 | logic | sequencer RTL in Icarus (two benches, reset test) | - | a few seconds, once |
 

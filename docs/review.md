@@ -1,20 +1,21 @@
 # kaus2d — review table
 
-Each finding of the design review of the plan, and each case of the second review, with the test or run
-that shows it and its result now. Run A is the clean-clone CI run (`bash .ci/run`, which runs
-`signoff run signoff/kaus2d.toml`) on commit dda453f (2026-12-24, SIGNOFF OPEN), the run of the
-datasheet's table; every figure is from the schematic (no
-block is drawn yet). Benches are named as in signoff/kaus2d.toml.
+Each finding of the design reviews, with the test or run that shows it and its result. Run A is the
+clean-clone CI run on commit dda453f (2026-12-24, SIGNOFF OPEN), with every block a schematic. Run C
+is the clean-clone CI run on commit e7c3b5f (2026-12-25, SIGNOFF OPEN on signoff/kaus2d.toml and
+signoff/kaus2d_amp.toml), with the OTA and CMFB extracted from their layouts; it is the run of the
+datasheet's table. Where a result names run A only, run C meets the same row. Benches are named as in
+signoff/kaus2d.toml.
 
 ## First review (R1-R9)
 
 | id | finding | test or run | result now |
 |---|---|---|---|
-| R1 | Offset budget covered only the input pair | `offset` bench (30 fixed-seed mismatch samples, tt) and the hand sum per device group in docs/blocks.md (OTA) | Met: offset 3 sigma about the mean -16.17 .. +14.92 mV against +/-20 mV (run A). Hand sum of the OTA's input-referred sigma 1.70 mV at tt (pair 1.13, sinks 1.24, loads 0.31; docs/blocks/ota_cmfb.md) against the 2.0 mV budget |
-| R2 | Settle bench cancelled its own error | `settle` bench: one stretched hold of each sign, both reads in it; known-answer tests `test_settle_error_*` in tests/test_measure.py | Met: worst settling error 4.0e-6 % (ff_hot) against 0.05 % (run A); the OTA settles fully within the 450 ns read (loop UGF 12-18 MHz). Known-answer tests pass, including a worst-sign pick in both orders |
-| R3 | Loop bench had no DC operating point in hold | `loop` bench: bench-only 1 Gohm DC paths; own row `loop_op_cm` (output and summing-node CM within 50 mV of VCM) | Met: op CM 1.8 (tt) to 14.2 mV (ff_hot) from VCM, limit 50 mV (run A); the bench also zeroes both margins when the op is off or the OTA gain is under 60 dB |
+| R1 | Offset budget covered only the input pair | `offset` bench (30 fixed-seed mismatch samples, tt) and the hand sum per device group in docs/blocks.md (OTA) | Met: offset 3 sigma about the mean -16.17 .. +14.92 mV against +/-20 mV (run A), -9.18 .. +9.92 mV with 4u/4u sinks, extracted (run C; finding 3R1). Hand sum of the OTA's input-referred sigma 1.70 mV at tt (pair 1.13, sinks 1.24, loads 0.31; docs/blocks/ota_cmfb.md) against the 2.0 mV budget |
+| R2 | Settle bench cancelled its own error | `settle` bench: one stretched hold of each sign, both reads in it; known-answer tests `test_settle_error_*` in tests/test_measure.py | Met: worst settling error 4.0e-6 % (ff_hot) against 0.05 % (run A), 2.4e-4 % extracted (run C); the OTA settles fully within the 450 ns read (loop UGF 12-18 MHz). Known-answer tests pass, including a worst-sign pick in both orders |
+| R3 | Loop bench had no DC operating point in hold | `loop` bench: bench-only 1 Gohm DC paths; own row `loop_op_cm` (output and summing-node CM within 50 mV of VCM) | Met: op CM 1.8 (tt) to 14.2 mV (ff_hot) from VCM, limit 50 mV (run A), 1.9 to 7.1 mV extracted (run C); the bench also zeroes both margins when the op is off or the OTA gain is under 60 dB |
 | R4 | CMFB preset left C_S floating | `kaus2d_cmfb`: PRE also charges C_S; `wake` bench prints `vcm_wake_mv`, the output CM at the first settled read | Printed: vcm_wake_mv, the output CM against VCM at the first settled read, +3.7 (tt), -3.1 (ss_cold), -10.8 mV (ff_hot) (run A), far inside the OTA's +/- 0.5 V window; no row holds it |
-| R5 | Start-up bench: ramp start undefined, dead bias passed | `startup` bench: t0 at AVDD final, run length printed for a dead bias (benches/post.py startup); planted no-start-up fault | Met: 0.28-0.47 us against 2 us, the bias loaded by the OTA and CMFB themselves (run A). Planted fault `bias_no_startup` (MS1 gate on VSS) is caught: bias_startup fails (run A, faults check, 2 of 2) |
+| R5 | Start-up bench: ramp start undefined, dead bias passed | `startup` bench: t0 at AVDD final, run length printed for a dead bias (benches/post.py startup); planted no-start-up fault | Met: 0.28-0.47 us against 2 us, the bias loaded by the OTA and CMFB themselves (run A), 0.39-0.64 us with them extracted (run C). Planted fault `bias_no_startup` (MS1 gate on VSS) is caught: bias_startup fails (run A, faults check, 2 of 2) |
 | R6 | Level shifter with hv gates at 1.08 V drive | `clk` bench (shifter + clock generator) at ss, -40 C, AVDD 3.6 V, DVDD 1.08 V: hold width | Met at the crossing x_r6 (ss, -40 C, AVDD 3.6 V, DVDD 1.08 V): hold 494.1 ns, ph1e lead 1.56 ns, gaps 3.47 ns (docs/crossings.md, `make crossings`); the shifter's NMOS is 27x its PMOS in W/L |
 | R7 | Release could precede bias settling; dummy first hold | RTL: third flop on CLK rise (rtl/kaus2d_seq.sv); transistor run of the mapped sequencer; logic bench (stage 3) | Met: logic bench 0 failures (its R7 check: release >= 2 CLK periods after EN), reset test 0 unknown outputs (run A). Planted fault `seq_release_early` is caught (run A). In the transistor wake bench, release comes 3.0 us after EN |
 | R8 | Analog clock toggled in power-down | clka = clk & sen in rtl/kaus2d_seq.sv; `power` bench ipd at 125 C | Met: clka = clk & sen in the RTL; power-down current at 125 C 0.0036-0.018 uA (stretch row, run A); clock blocks with SEN low 0.02 nA at tt (clk bench) |
@@ -32,11 +33,11 @@ The cases that held for the plan are described in doc/design_review.rst.
 
 Runs named here: run B is `signoff run signoff/kaus2d_amp.toml` on commit ac5aa13 (DRC, LVS, the
 loop bench at three corners with the OTA and CMFB extracted, the layout fault); run C is the
-clean-clone CI run that the datasheet's table comes from (RUN_C).
+clean-clone CI run on commit e7c3b5f that the datasheet's table comes from (608 s, SIGNOFF OPEN on both configurations).
 
 | id | finding | test or run | result now |
 |---|---|---|---|
-| 3R1 | Offset margin too thin for a layout: 3 sigma -16.2/+14.9 mV, 1.5 times the hand sum | `make offset-split` (mismatch on one device group at a time, 30 samples each, schematic); 4u/4u sinks and bias replica; the offset row in CI (30 samples, extracted OTA and CMFB); `make mismatch` (200 samples, seed 20261, extracted) | Fixed. 30-sample 3 sigma about the mean -12.73/+12.44 mV on the schematic and -9.18/+9.92 mV extracted, against the +/-14 mV aim; 200 samples (`make mismatch`, extracted): -8.02/+7.85 mV, sigma 2.65 mV. Split in docs/blocks/ota_cmfb.md, section 5 |
+| 3R1 | Offset margin too thin for a layout: 3 sigma -16.2/+14.9 mV, 1.5 times the hand sum | `make offset-split` (mismatch on one device group at a time, 30 samples each, schematic); 4u/4u sinks and bias replica; the offset row in CI (30 samples, extracted OTA and CMFB); `make mismatch` (200 samples, seed 20261, extracted) | Fixed. 30-sample 3 sigma about the mean -12.73/+12.44 mV on the schematic and -9.18/+9.92 mV extracted (run C), against the +/-14 mV aim; 200 samples (`make mismatch`, extracted): -8.02/+7.85 mV, sigma 2.65 mV. Split in docs/blocks/ota_cmfb.md, section 5 |
 | 3R2 | Loop bench printed the OTA's gain as the DM loop gain at 10 Hz | benches/loop.sp prints dm_loop_gain_db = A(10 Hz) x beta(10 kHz) and dm_beta, and names the 10 Hz figure a return ratio with the bench's DC paths | Fixed. dm_beta 0.471, dm_loop_gain_db 73.6 dB against ota_gain_db 80.1 dB at tt (run B, extracted) |
 | 3R3 | The same sizing note on each unit device of the OTA schematic | xschem/kaus2d_ota.sch: vector instances (XMT[9:0] and the like), one note a group; the netlist keeps one instance a unit (renamed XMT_0 .. XMT_9 by the Makefile) | Fixed. 74 separate instances in build/xschem/kaus2d_ota.spice, matched by LVS (run B) |
 | 3R4 | func could abort with "Timestep too small" at a CLK edge inside the ranges | `make sweep`: func at tt over AVDD 3.0-3.6 V and -40 to 125 C, DVDD scaled, 16 points (docs/sweep.md) | Open. The first sweep (schematics) aborted at 3.6 V, -40 C at node clk; 15 fF wire estimates on CLK and EN let it finish. With the OTA and CMFB extracted, 14 of 16 points finish and meet the function row (0.015-0.035 %FS), and 2 abort at node clk (3.0 V at -40 C, 3.6 V at 0 C); the cause is not found, and the points stand in signoff/pending |
