@@ -55,9 +55,11 @@ With the OTA and CMFB extracted, two other points stop in the same way, at node 
 into a CLK rise (table above). The cause is not found. In a scratch copy of the 3.0 V, -40 C deck
 run to 0.6 us, every small change lets the point pass: 5 or 50 fF on CLK in place of 15 fF, CLK
 edges of 1 or 5 ns, 1 kohm in place of the 100 ohm source, or the options rshunt=1e12,
-reltol=1e-3 or maxord=1 (itl4=100, gmin=1e-11 and bypass=0 still abort). The
+reltol=1e-3 or maxord=1, or the KLU solver (itl4=100, gmin=1e-11 and bypass=0 still abort). The
 sequencer alone, with the same CLK, finishes. The Newton iteration fails even at a 2.5e-21 s step,
 so the abort is not a step-control limit alone, and a change that happens to pass one point can
 fail another (rshunt=1e14 moved the 3.6 V, 0 C abort to the CLK rise at 1.0 us). No such change
 is taken as a fix, and both points stay open in signoff/pending. The checks are in
-docs/design-notes.md.
+docs/design-notes.md. A similar abort, which comes and goes between machines, is
+reported on the kit's issue tracker (IHP Open PDK, "Transient simulation
+converges on one computer but not on another").
