@@ -3,14 +3,16 @@
 # offset_split.py: output offset spread by device group
 # ----------------------------------------------------------------------------------------------------
 import argparse
+import json
 import math
 import os
 import re
 import subprocess
 import sys
+import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELLS = ["kaus2d_ota", "kaus2d_cmfb", "kaus2d_bias", "kaus2d_tg", "kaus2d_clkgen", "kaus2d_lsup"]
+SIGNOFF = os.path.join(ROOT, "signoff", "kaus2d.toml")
 KIT_DEVICE = re.compile(r"\s(sg13_\w+|cap_cmim|rppd|rhigh|rsil)\s")
 
 # Groups: cell and instance-name pattern with mismatch on
@@ -31,6 +33,16 @@ SWITCHES_WITH_MISMATCH = re.compile(r"^(XS2[pn]|XS4\d+)\s")
 
 
 # ---- netlist variants ----
+def read(*parts):
+    with open(os.path.join(ROOT, *parts)) as source:
+        return source.read()
+
+
+def write(path, text):
+    with open(path, "w") as target:
+        target.write(text)
+
+
 def netlist_with_mismatch(text, pattern):
     """Adds mm_ok=0 to every kit device whose instance name does not match pattern."""
     lines = []
@@ -44,58 +56,51 @@ def netlist_with_mismatch(text, pattern):
 
 def write_group(group, folder):
     os.makedirs(folder, exist_ok=True)
+    local = os.path.relpath(folder, ROOT)
     on = {}
     for cell, pattern in GROUPS[group]:
         on[cell] = f"{on[cell]}|{pattern}" if cell in on else pattern
 
-    for cell in CELLS:
-        with open(os.path.join(ROOT, "build", "xschem", cell + ".spice")) as source:
-            text = source.read()
-        with open(os.path.join(folder, cell + ".spice"), "w") as target:
-            target.write(netlist_with_mismatch(text, on.get(cell)))
+    # The sign-off configuration's cells, options and offset bench, on the schematics
+    with open(SIGNOFF, "rb") as source:
+        signoff = tomllib.load(source)
+    cells = signoff["library"]["cells"]
+    offset = next(bench for bench in signoff["bench"] if bench["name"] == "offset")
+
+    for cell in cells:
+        write(os.path.join(folder, cell + ".spice"),
+              netlist_with_mismatch(read("build", "xschem", cell + ".spice"), on.get(cell)))
 
     # S2 and S4 alone: a copy of the switch cell with mismatch on, used by those instances only
-    with open(os.path.join(ROOT, "build", "xschem", "kaus2d_tg.spice")) as source:
-        tg = source.read().replace(".subckt kaus2d_tg ", ".subckt kaus2d_tg_mm ")
-    with open(os.path.join(folder, "kaus2d_tg_mm.spice"), "w") as target:
-        target.write(netlist_with_mismatch(tg, on.get("kaus2d_tg_mm")))
+    tg = read("build", "xschem", "kaus2d_tg.spice").replace(".subckt kaus2d_tg ", ".subckt kaus2d_tg_mm ")
+    write(os.path.join(folder, "kaus2d_tg_mm.spice"), netlist_with_mismatch(tg, on.get("kaus2d_tg_mm")))
 
-    with open(os.path.join(ROOT, "spice", "kaus2d_swnet.spice")) as source:
-        swnet = source.read()
-    swnet = netlist_with_mismatch(swnet, on.get("kaus2d_swnet"))
+    swnet = netlist_with_mismatch(read("spice", "kaus2d_swnet.spice"), on.get("kaus2d_swnet"))
     swnet_lines = []
     for line in swnet.splitlines():
         if SWITCHES_WITH_MISMATCH.match(line):
             line = line.replace(" kaus2d_tg", " kaus2d_tg_mm")
         swnet_lines.append(line)
-    tg_include = os.path.relpath(os.path.join(folder, "kaus2d_tg_mm.spice"), ROOT)
-    with open(os.path.join(folder, "kaus2d_swnet.spice"), "w") as target:
-        target.write(f".include {tg_include}\n" + "\n".join(swnet_lines) + "\n")
+    write(os.path.join(folder, "kaus2d_swnet.spice"),
+          f".include {local}/kaus2d_tg_mm.spice\n" + "\n".join(swnet_lines) + "\n")
 
-    local = os.path.relpath(folder, ROOT)
-    with open(os.path.join(ROOT, "spice", "kaus2d_core.spice")) as source:
-        core = source.read().replace("spice/kaus2d_swnet.spice", f"{local}/kaus2d_swnet.spice")
-    with open(os.path.join(folder, "kaus2d_core.spice"), "w") as target:
-        target.write(core)
-    with open(os.path.join(ROOT, "benches", "offset.sp")) as source:
-        deck = source.read().replace("spice/kaus2d_core.spice", f"{local}/kaus2d_core.spice")
-    deck = netlist_with_mismatch(deck, None)
-    with open(os.path.join(folder, "offset.sp"), "w") as target:
-        target.write(deck)
+    write(os.path.join(folder, "kaus2d_core.spice"),
+          read("spice", "kaus2d_core.spice").replace("spice/kaus2d_swnet.spice", f"{local}/kaus2d_swnet.spice"))
+    deck = read(offset["deck"]).replace("spice/kaus2d_core.spice", f"{local}/kaus2d_core.spice")
+    write(os.path.join(folder, "offset.sp"), netlist_with_mismatch(deck, None))
 
-    with open(os.path.join(folder, "split.toml"), "w") as target:
-        target.write(f"""# Written by benches/offset_split.py
-include = "signoff/kaus2d.limits.toml"
+    write(os.path.join(folder, "split.toml"), f"""# Written by benches/offset_split.py
+include = "{signoff['include']}"
 [library]
-cells = {CELLS!r}
+cells = {json.dumps(cells)}
 schematic = "{local}/{{cell}}.spice"
 [spice]
-options = "reltol=1e-4 method=gear"
+options = "{signoff['spice']['options']}"
 [[bench]]
 name = "offset"
 deck = "{local}/offset.sp"
-post = "python3 benches/post.py offset --n 4 --skip 1"
-""".replace("'", '"'))
+post = "{offset['post']}"
+""")
     return os.path.join(local, "split.toml")
 
 

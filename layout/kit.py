@@ -70,17 +70,10 @@ def device(layout, name, **params):
     return cell
 
 
-def place(top, cell, x, y, mirror=False, angle=0):
+def place(top, cell, x, y, mirror=False):
     """Place cell with its origin at (x, y) um; mirror flips about the y axis."""
-    if mirror:
-        trans = db.DCplxTrans(1.0, 180 + angle, True, x, y)
-    else:
-        trans = db.DCplxTrans(1.0, angle, False, x, y)
+    trans = db.DCplxTrans(1.0, 180, True, x, y) if mirror else db.DCplxTrans(1.0, 0, False, x, y)
     return top.insert(db.DCellInstArray(cell.cell_index(), trans))
-
-
-def bbox(cell):
-    return cell.dbbox()
 
 
 def rect(top, layout, name, x1, y1, x2, y2):

@@ -211,6 +211,12 @@ def test_wide_space_notch(tmp_path):
 # ----------------------------------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------------------------------
+def assert_not_checked(result, reason):
+    """A file that can't be checked is neither clean (0) nor in violation (1), and says why."""
+    assert result.returncode not in (0, 1)
+    assert reason in result.stderr
+
+
 def test_clean_file_passes(tmp_path):
     result = run(gds(tmp_path, tie(0, 0, 1, 1) + [(ACTIV, (2, 0, 15, 1))] + pair(METAL2, 0.4, 0.3, 2)))
     assert result.returncode == 0, result.stdout + result.stderr
@@ -221,16 +227,14 @@ def test_clean_file_passes(tmp_path):
 
 def test_missing_file_fails(tmp_path):
     result = run(str(tmp_path / "none.gds"))
-    assert result.returncode not in (0, 1)
-    assert "no such file" in result.stderr
+    assert_not_checked(result, "no such file")
 
 
 def test_unreadable_file_fails(tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(b"this is not a layout\n" * 20)
     result = run(str(path))
-    assert result.returncode not in (0, 1)
-    assert "not a readable layout" in result.stderr
+    assert_not_checked(result, "not a readable layout")
 
 
 def test_empty_layout_fails(tmp_path):
@@ -238,14 +242,12 @@ def test_empty_layout_fails(tmp_path):
     path = str(tmp_path / "empty.gds")
     layout.write(path)
     result = run(path)
-    assert result.returncode not in (0, 1)
-    assert "holds no cell" in result.stderr
+    assert_not_checked(result, "holds no cell")
 
 
 def test_empty_top_cell_fails(tmp_path):
     result = run(gds(tmp_path, []))
-    assert result.returncode not in (0, 1)
-    assert "is empty" in result.stderr
+    assert_not_checked(result, "is empty")
 
 
 def test_several_top_cells_fail(tmp_path):
@@ -255,8 +257,7 @@ def test_several_top_cells_fail(tmp_path):
     path = str(tmp_path / "two.gds")
     layout.write(path)
     result = run(path)
-    assert result.returncode not in (0, 1)
-    assert "2 top cells" in result.stderr
+    assert_not_checked(result, "2 top cells")
 
 
 def test_bad_file_among_good_ones_fails(tmp_path):
