@@ -4,7 +4,8 @@ kaus2d — second review of the plan
 
 Cases found by reading the plan and the specification, without simulation, and checked here with
 the shortest run that shows each. Only cases that held for the plan are entered. Their tests and
-results now stand in the project's review table, ``docs/review.md`` (section "Second review").
+results now stand in the project's review table, ``docs/review.md`` (section "Second review"), which
+also holds the findings on the first circuit (3R1-3R4) and on the plan for the drawn core (4R2-4R5).
 
 2R1. READY could rise before the bias settled when AVDD ramps with EN already high
 -------------------------------------------------------------------------------------
