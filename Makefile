@@ -48,9 +48,9 @@ $(BUILD)/gds/%.gds: layout/%.py layout/kit.py
 # Pictures of the drawn cells for the datasheet (committed PNGs, written by layout/plot.py).
 layout-plots: layout
 	PYTHONPYCACHEPREFIX=/tmp klayout -zz -r layout/plot.py -rd gds=$(BUILD)/gds/kaus2d_ota.gds \
-	  -rd png=docs/plots/kaus2d_ota.png -rd width=800
+	  -rd png=doc/plots/kaus2d_ota.png -rd width=800
 	PYTHONPYCACHEPREFIX=/tmp klayout -zz -r layout/plot.py -rd gds=$(BUILD)/gds/kaus2d_cmfb.gds \
-	  -rd png=docs/plots/kaus2d_cmfb.png -rd width=400
+	  -rd png=doc/plots/kaus2d_cmfb.png -rd width=400
 
 # CI: build, the measurement tests, then the sign-off, whole, on each configuration in signoff/.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -66,7 +66,7 @@ demo: all
 	@cat $(BUILD)/signoff/kaus2d.sim.func/spec/func/tt/post.log
 
 # Outside CI: each block's shortest bench at the crossings of the specification's ranges; the results,
-# failures too, are gathered in docs/crossings.md. A bench with a failed row does not stop the others.
+# failures too, are gathered in doc/crossings.md. A bench with a failed row does not stop the others.
 CROSSING_BENCHES := startup loop tg_ron clk settle
 crossings: all
 	-@for b in $(CROSSING_BENCHES); do signoff sim crossings/kaus2d_crossings.toml $$b; done
@@ -74,7 +74,7 @@ crossings: all
 
 # Outside CI: the whole-circuit func bench at typical process over AVDD and temperature, one run a point
 # at the corners of sweep/kaus2d_sweep.toml (the locked three are left out). Every point, aborted or
-# not, is written to docs/sweep.md.
+# not, is written to doc/sweep.md.
 sweep: all
 	-signoff sim sweep/kaus2d_sweep.toml func -j 2 --corner $$(PYTHONPYCACHEPREFIX=/tmp $(PYTHON) sweep/report.py --corners)
 	PYTHONPYCACHEPREFIX=/tmp $(PYTHON) sweep/report.py

@@ -4,7 +4,7 @@
 * (S1p open). Figure: err_pct = worst abs(Vdiff - (VIN - VCM)) / 1.6 V over every hold with READY high
 * (benches/post.py func); also vcm_out_mv, the worst output common mode against VCM at those reads.
 * Supplies, VCM and VIN rise from 0 in the first 0.1 us, so the operating point at t = 0 is the trivial
-* all-off one (the latches' operating point does not converge reliably; docs/design-notes.md).
+* all-off one (the latches' operating point does not converge reliably; doc/design-notes.md).
 .include spice/kaus2d.spice
 VAVDD avdd 0 PWL(0 0 0.1u {vdd})
 VDVDD dvdd 0 PWL(0 0 0.1u {vddd})

@@ -3,7 +3,7 @@
 * full wake per sample).
 * Figure: vos_mv = mean of the 4 held values after the first (benches/post.py offset).
 * Supplies, VCM and VIN rise from 0 in the first 0.1 us, so the operating point at t = 0 is the trivial
-* all-off one (the latches' operating point does not converge reliably; docs/design-notes.md).
+* all-off one (the latches' operating point does not converge reliably; doc/design-notes.md).
 .include spice/kaus2d_core.spice
 VAVDD avdd 0 PWL(0 0 0.1u {vdd})
 VDVDD dvdd 0 PWL(0 0 0.1u {vddd})

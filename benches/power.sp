@@ -4,7 +4,7 @@
 * power-down, as it does in the chip (review finding R8). VIN is a DC level (VCM + 0.4 V): a moving input
 * would push its junctions' displacement current through AVDD and hide the power-down leakage.
 * Supplies, VCM and VIN rise from 0 in the first 0.1 us, so the operating point at t = 0 is the trivial
-* all-off one (the latches' operating point does not converge reliably; docs/design-notes.md).
+* all-off one (the latches' operating point does not converge reliably; doc/design-notes.md).
 .include spice/kaus2d.spice
 VAVDD avdd_s 0 PWL(0 0 0.1u {vdd})
 VIAVDD avdd_s avdd 0

@@ -4,7 +4,7 @@
 * 10.7 us (-FS, stretched). Figure: err_pct = abs(V(ph2 + 450 ns) - V(ph2 + 5 us)), both in the same
 * stretched hold, / 1.6 V, worst sign (benches/post.py settle).
 * Supplies, VCM and VIN rise from 0 in the first 0.1 us, so the operating point at t = 0 is the trivial
-* all-off one (the latches' operating point does not converge reliably; docs/design-notes.md).
+* all-off one (the latches' operating point does not converge reliably; doc/design-notes.md).
 .include spice/kaus2d_core.spice
 VAVDD avdd 0 PWL(0 0 0.1u {vdd})
 VDVDD dvdd 0 PWL(0 0 0.1u {vddd})

@@ -3,7 +3,7 @@
 * Figure: thd_dbc from the 64 held values after the first (harmonics 2-10 at their aliased bins;
 * benches/post.py thd); also amp_v, the held amplitude.
 * Supplies, VCM and VIN's DC part rise from 0 in the first 0.1 us, so the operating point at t = 0 is the trivial
-* all-off one (the latches' operating point does not converge reliably; docs/design-notes.md).
+* all-off one (the latches' operating point does not converge reliably; doc/design-notes.md).
 .include spice/kaus2d_core.spice
 VAVDD avdd 0 PWL(0 0 0.1u {vdd})
 VDVDD dvdd 0 PWL(0 0 0.1u {vddd})

@@ -3,7 +3,7 @@
 * point, 10.506 us) to the first held read from which every held value is within 0.1 % of the last
 * (benches/post.py wake); also vcm_wake_mv, the output common mode against VCM at that read (review R4).
 * Supplies, VCM and VIN rise from 0 in the first 0.1 us, so the operating point at t = 0 is the trivial
-* all-off one (the latches' operating point does not converge reliably; docs/design-notes.md).
+* all-off one (the latches' operating point does not converge reliably; doc/design-notes.md).
 .include spice/kaus2d.spice
 VAVDD avdd 0 PWL(0 0 0.1u {vdd})
 VDVDD dvdd 0 PWL(0 0 0.1u {vddd})

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Gather the crossings runs (`make crossings`) into docs/crossings.md, a generated file.
+"""Gather the crossings runs (`make crossings`) into doc/crossings.md, a generated file.
 
 Reads build/signoff/kaus2d_crossings.sim.BENCH/spec/values.csv for each bench named on the command
 line and writes one table: a row of the specification (or of the project) per line, a corner per
@@ -37,7 +37,7 @@ def main(benches):
         for (row, unit), vals in sorted(rows.items()):
             cells = [f"{float(vals[c]):.4g}" if c in vals else "no value" for c in CORNERS]
             lines.append(f"| {bench} | {row} | {unit} | " + " | ".join(cells) + " |")
-    with open(os.path.join(ROOT, "docs", "crossings.md"), "w") as f:
+    with open(os.path.join(ROOT, "doc", "crossings.md"), "w") as f:
         f.write("\n".join(lines) + "\n")
 
 

@@ -9,7 +9,7 @@ Xseq CLK EN CLKA PD PRE SEN READY DVDD VSS kaus2d_seq
 Xcore VIN VCM OUTP OUTN CLKA PD PRE SEN AVDD DVDD VSS kaus2d_core
 * Estimated wire load of the CLK line from the pin to the sequencer's flip-flops (about 150 um of
 * Metal2). Without it the func run at 3.6 V, -40 C stopped at a CLK edge; with it, two other sweep
-* points still do (docs/sweep.md), so it is a load estimate, not a cure.
+* points still do (doc/sweep.md), so it is a load estimate, not a cure.
 Xw0 CLK VSS cparasitic C=15f
 * EN is wired the same way (gates alone behind the pin), so it gets the same estimate.
 Xw1 EN VSS cparasitic C=15f

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------------------------------
-# report.py: gather the supply and temperature sweep into docs/sweep.md
+# report.py: gather the supply and temperature sweep into doc/sweep.md
 # ----------------------------------------------------------------------------------------------------
 # Usage: python3 sweep/report.py [RUN_FOLDER]   (default build/signoff/kaus2d_sweep.sim.func)
 #        python3 sweep/report.py --corners      the sweep's corner names, for signoff sim --corner
@@ -140,11 +140,11 @@ def main(run):
         "so the abort is not a step-control limit alone, and a change that happens to pass one point can",
         "fail another (rshunt=1e14 moved the 3.6 V, 0 C abort to the CLK rise at 1.0 us). No such change",
         "is taken as a fix, and both points stay open in signoff/pending. The checks are in",
-        "docs/design-notes.md. A similar abort, which comes and goes between machines, is",
+        "doc/design-notes.md. A similar abort, which comes and goes between machines, is",
         "reported on the kit's issue tracker (IHP Open PDK, \"Transient simulation",
         "converges on one computer but not on another\").",
     ]
-    with open(os.path.join(ROOT, "docs", "sweep.md"), "w") as f:
+    with open(os.path.join(ROOT, "doc", "sweep.md"), "w") as f:
         f.write("\n".join(lines) + "\n")
 
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Copy the specification table of a sign-off run into README.md and docs/datasheet.md.
+"""Copy the specification table of a sign-off run into README.md and doc/datasheet.md.
 
-Usage: python3 docs/results.py "RUN NAME" [TABLE.md]
+Usage: python3 doc/results.py "RUN NAME" [TABLE.md]
 The table is signoff's own spec/table.md (default build/signoff/kaus2d/spec/table.md, from
 `signoff run signoff/kaus2d.toml`); it replaces the text between the results markers, under a line
 that names the run. The tables in those files are generated: this script writes them.
@@ -11,7 +11,7 @@ import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BEGIN, END = "<!-- results: begin (docs/results.py) -->", "<!-- results: end -->"
+BEGIN, END = "<!-- results: begin (doc/results.py) -->", "<!-- results: end -->"
 
 
 def main(argv):
@@ -23,7 +23,7 @@ def main(argv):
     if not table.startswith("| Row |"):
         raise SystemExit(f"{table_path} is not signoff's specification table")
     block = f"{BEGIN}\nRun: {argv[1]}.\n\n{table}\n{END}"
-    for name in ("README.md", "docs/datasheet.md"):
+    for name in ("README.md", "doc/datasheet.md"):
         path = os.path.join(ROOT, name)
         with open(path) as f:
             text = f.read()

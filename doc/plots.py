@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Make the datasheet's plots (docs/plots/*.png) from the waveforms of a sign-off run.
+"""Make the datasheet's plots (doc/plots/*.png) from the waveforms of a sign-off run.
 
-Usage: python3 docs/plots.py [RUN_SPEC_DIR]   (default build/signoff/kaus2d/spec, from `signoff run`)
+Usage: python3 doc/plots.py [RUN_SPEC_DIR]   (default build/signoff/kaus2d/spec, from `signoff run`)
 The PNGs are generated files: this script writes them; each plot's title names the bench and corner.
 """
 import os
@@ -74,7 +74,7 @@ def wake_plot(spec, out):
 
 def main(argv):
     spec = argv[1] if len(argv) > 1 else os.path.join(ROOT, "build", "signoff", "kaus2d", "spec")
-    out = os.path.join(ROOT, "docs", "plots")
+    out = os.path.join(ROOT, "doc", "plots")
     os.makedirs(out, exist_ok=True)
     for f in (func_plot, thd_plot, wake_plot):
         f(spec, out)

@@ -24,11 +24,11 @@ beta-multiplier bias with start-up and power-down (`kaus2d_bias`), transmission 
 in the switch network (`spice/kaus2d_swnet.spice`), DVDD-to-AVDD level shifter (`kaus2d_lsup`),
 three-phase non-overlapping clock generator (`kaus2d_clkgen`); above them `spice/kaus2d_core.spice`
 and `spice/kaus2d.spice`; the sequencer `rtl/kaus2d_seq.sv`. The plan, budgets and the reasons for the
-sizes are in `docs/` and beside each device.
+sizes are in `doc/` and beside each device.
 
 ## Results
 
-<!-- results: begin (docs/results.py) -->
+<!-- results: begin (doc/results.py) -->
 Run: the clean-clone CI run (`bash .ci/run`, which runs `signoff run` on signoff/kaus2d.toml and signoff/kaus2d_amp.toml) on commit e7c3b5f, 2026-12-25, 608 s in all (verdict SIGNOFF OPEN on both: every binding row met; the model and flow rows are not built). The OTA and CMFB are extracted from their layouts in every bench; the other blocks are schematics, so signoff labels each row 'met on the schematic'. No figure is from a model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -75,9 +75,9 @@ are part of the machine's image; Python packages come from PyPI):
 | target | what it runs |
 |---|---|
 | `make layout` | the KLayout scripts of the drawn OTA and CMFB (layout/), in batch mode, into build/gds/ |
-| `make layout-plots` | the pictures of the drawn cells in docs/plots/ |
-| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and process ranges (docs/crossings.md) |
-| `make sweep` | the function bench at tt over AVDD 3.0-3.6 V and -40 to 125 C (docs/sweep.md) |
+| `make layout-plots` | the pictures of the drawn cells in doc/plots/ |
+| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and process ranges (doc/crossings.md) |
+| `make sweep` | the function bench at tt over AVDD 3.0-3.6 V and -40 to 125 C (doc/sweep.md) |
 | `make mismatch` | the offset bench at 200 mismatch samples with its own seed |
 | `make offset-split` | the offset bench with mismatch on one device group at a time |
 | `make amp-schematic` | the OTA's open-loop bench and the hold loop on the schematics |

@@ -56,7 +56,7 @@ notes 10 to 15 of their section name extracted figures where they give them).
   about 150 um of Metal2, as on the phase lines), in spice/kaus2d.spice, so that a user's own deck
   gets it too. Scratch reruns of the failing deck finished with 5 fF or 20 fF on CLK, and with the
   100 ohm removed. With the fix every sweep point finishes and meets the function row
-  (docs/sweep.md), and the extracted deck at the failing point reads err_pct 0.0175 %FS. At tt,
+  (doc/sweep.md), and the extracted deck at the failing point reads err_pct 0.0175 %FS. At tt,
   err_pct went from 0.024268 to 0.024269 %FS and vcm_out_mv from 6.580 to 6.579 mV on the
   schematics, and from 0.016340 to 0.016331 %FS and 15.297 to 15.299 mV extracted. EN, wired the
   same way, got the same estimate, although it never stopped a run.
@@ -64,12 +64,12 @@ notes 10 to 15 of their section name extracted figures where they give them).
   other points, 3.0 V at -40 C and 3.6 V at 0 C, again at node clk 0.6-0.7 ns into a CLK rise. The
   estimate fixed the first point but is not a fix of the cause, which is not found: scratch copies
   pass with almost any small change (other wire loads, edges, source resistance, rshunt), and
-  rshunt=1e14 moved one abort to an earlier CLK edge. docs/sweep.md lists the checks; the points
+  rshunt=1e14 moved one abort to an earlier CLK edge. doc/sweep.md lists the checks; the points
   stand in signoff/pending.
 
 ## OTA and CMFB (kaus2d_ota, kaus2d_cmfb)
 
-Figures from the schematic unless a note says extracted; runs in docs/blocks/ota_cmfb.md.
+Figures from the schematic unless a note says extracted; runs in doc/blocks/ota_cmfb.md.
 
 1. loop.sp: "OTA gain" read as v(out)/v(in) in Tian's voltage-injection run never crossed 1 (the
    OTA output node is driven by the injection source there, not by the load). Fix: A = T/beta with
@@ -119,7 +119,7 @@ Figures from the schematic unless a note says extracted; runs in docs/blocks/ota
 
 ## Bias (kaus2d_bias)
 
-From the block's design notes (docs/blocks/bias.md); figures from the schematic, runs named there.
+From the block's design notes (doc/blocks/bias.md); figures from the schematic, runs named there.
 
 1. Cascode drops out of the window with a resistor replica. First cut: VBNC and VBPC from a diode
    replica over an rppd carrying I_U (drop = I_U R). The drop followed I_U * R, which spans 1.8x over
@@ -135,7 +135,7 @@ From the block's design notes (docs/blocks/bias.md); figures from the schematic,
 
 ## Switches, switch network, level shifter, clock generator
 
-From the block's design notes (docs/blocks/switch_clock.md); figures from the schematic, runs named there.
+From the block's design notes (doc/blocks/switch_clock.md); figures from the schematic, runs named there.
 
 1. **Placeholder kaus2d_tg.**
    - Cause: the scratch cell held only an NMOS, with no PMOS on ENB, so it could not pass the upper

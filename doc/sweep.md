@@ -60,6 +60,6 @@ sequencer alone, with the same CLK, finishes. The Newton iteration fails even at
 so the abort is not a step-control limit alone, and a change that happens to pass one point can
 fail another (rshunt=1e14 moved the 3.6 V, 0 C abort to the CLK rise at 1.0 us). No such change
 is taken as a fix, and both points stay open in signoff/pending. The checks are in
-docs/design-notes.md. A similar abort, which comes and goes between machines, is
+doc/design-notes.md. A similar abort, which comes and goes between machines, is
 reported on the kit's issue tracker (IHP Open PDK, "Transient simulation
 converges on one computer but not on another").

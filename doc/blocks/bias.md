@@ -83,7 +83,7 @@ print the run length (14 us).
 
 ## Design failures
 
-Moved to docs/design-notes.md, section "Bias (kaus2d_bias)".
+Moved to doc/design-notes.md, section "Bias (kaus2d_bias)".
 
 ## Open problems
 - I_U is not 10 uA at every corner. A constant-gm core sets gm, not current: a unit carries 7.3 uA
@@ -95,7 +95,7 @@ Moved to docs/design-notes.md, section "Bias (kaus2d_bias)".
   0.35 us (tt), 0.47 us (ss_cold), 0.28 us (ff_hot), from `signoff sim signoff/kaus2d.toml startup`;
   the planted fault bias_no_startup still reads 12 us (the run length) at every corner. The CMFB's
   switch kicks on VCMREF in operation are seen only in the whole-circuit benches. No mismatch or PSRR
-  run yet; the supply crossings are in docs/crossings.md.
+  run yet; the supply crossings are in doc/crossings.md.
 - The NMOS and PMOS unit currents differ by 1.5% (tt) to 3% (ff_hot), from the unequal Vds of the
   uncascoded core mirrors.
 

@@ -108,7 +108,7 @@ How to read the table:
 
 ## Design failures
 
-Moved to docs/design-notes.md, section "Switches, switch network, level shifter, clock generator".
+Moved to doc/design-notes.md, section "Switches, switch network, level shifter, clock generator".
 
 ## Open points
 

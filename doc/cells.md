@@ -28,7 +28,7 @@ port, VBN (marked below).
 ## Bias convention shared by the blocks
 
 Unit reference current I_U = 10 uA at tt (a constant-gm core: 7.4 uA at ss_cold, 15.8 uA at ff_hot,
-docs/blocks/bias.md). The bias block gives the gate voltages of unit devices:
+doc/blocks/bias.md). The bias block gives the gate voltages of unit devices:
 - VBP: PMOS current-source unit MPU = sg13_hv_pmos w=4u l=2u, source at AVDD.
 - VBPC: gate of the PMOS cascode units MPC = sg13_hv_pmos w=4u l=1u under MPU units; the MPU drain
   sits 0.65-0.9 V below AVDD.
