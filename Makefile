@@ -1,7 +1,6 @@
-# kaus2d: build from source and run the sign-off.
-#   make            xschem netlists of the leaf cells and the mapped sequencer
-#   make layout     GDS of the drawn cells (OTA and CMFB), from their KLayout scripts
-#   make test       what CI runs: build, pytest, then `signoff run` on each configuration in signoff/
+# ----------------------------------------------------------------------------------------------------
+# Makefile  Build, tests and sign-off of kaus2d
+# ----------------------------------------------------------------------------------------------------
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -14,7 +13,7 @@ DRAWN := kaus2d_ota kaus2d_cmfb
 GDS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 
 .PHONY: all netlists rtl layout layout-plots test demo sim crossings sweep mismatch offset-split amp-schematic clean
-all: netlists rtl layout
+all: netlists rtl layout flow
 
 netlists: $(NETLISTS)
 
@@ -37,6 +36,24 @@ $(BUILD)/rtl/kaus2d_seq.json: rtl/kaus2d_seq.sv rtl/kaus2d_seq.tcl
 $(BUILD)/rtl/kaus2d_seq.spice: $(BUILD)/rtl/kaus2d_seq.json rtl/netlist_spice.py
 	$(PYTHON) rtl/netlist_spice.py $< kaus2d_seq $(STDCELL_SPICE) $@
 
+# The sequencer through the stock OpenROAD flow (flow/run.sh, a fresh run each time), and the SPICE
+# of its routed netlist for the whole-circuit benches (a generated file).
+.PHONY: flow
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_RESULTS := $(BUILD)/flow/results/ihp-sg13g2/kaus2d_seq/base
+FLOW_SOURCES := flow/run.sh flow/config.mk flow/constraint.sdc flow/tracks.tcl flow/fastroute.tcl \
+  flow/post_cts.tcl rtl/kaus2d_seq.sv
+STDCELL_TYP_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+flow: $(BUILD)/flow/kaus2d_seq.spice
+$(FLOW_RESULTS)/6_final.v: $(FLOW_SOURCES)
+	FLOW_HOME=$(FLOW_HOME) PDK_ROOT=$(PDK_ROOT) bash flow/run.sh
+	@test -s $@ || { echo "the flow wrote no $@"; exit 1; }
+$(BUILD)/flow/kaus2d_seq.json: $(FLOW_RESULTS)/6_final.v
+	TMPDIR=/tmp yosys -q -p 'read_liberty -lib $(STDCELL_TYP_LIB); read_verilog $<; hierarchy -top kaus2d_seq; write_json $@'
+$(BUILD)/flow/kaus2d_seq.spice: $(BUILD)/flow/kaus2d_seq.json rtl/netlist_spice.py
+	$(PYTHON) rtl/netlist_spice.py $< kaus2d_seq $(STDCELL_SPICE) $@ --ports clk,en,clka,pd,pre,sen,ready \
+	  --source "the routed netlist of flow/run.sh ($(FLOW_RESULTS)/6_final.v)" --target flow
+
 # Drawn cells: each script places the kit's PCells in batch mode and writes its GDS.
 layout: $(GDS)
 
@@ -52,6 +69,18 @@ layout-plots: layout
 	PYTHONPYCACHEPREFIX=/tmp klayout -zz -r layout/plot.py -rd gds=$(BUILD)/gds/kaus2d_cmfb.gds \
 	  -rd png=doc/plots/kaus2d_cmfb.png -rd width=400
 
+# Datasheet plots, results table and run times from one sign-off run, named as the documents will
+# name it: make docs RUN=build/signoff/kaus2d RUN_NAME="the CI run on commit 1234abc"
+.PHONY: docs
+RUN ?= $(BUILD)/signoff/kaus2d
+docs:
+	@test -n "$$RUN_NAME" || { echo "name the run: make docs RUN_NAME='...'"; exit 1; }
+	$(MAKE) layout-plots
+	PYTHONPYCACHEPREFIX=/tmp $(PYTHON) doc/plots.py $(RUN)/spec
+	PYTHONPYCACHEPREFIX=/tmp $(PYTHON) doc/results.py "$$RUN_NAME" $(RUN)
+	PYTHONPYCACHEPREFIX=/tmp $(PYTHON) model/records.py --params $(RUN)/spec/model/tt/params.json \
+	  --run-name "$$RUN_NAME" --out doc/model-records.md
+
 # CI: build, the measurement tests, then the sign-off, whole, on each configuration in signoff/.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: all
@@ -65,8 +94,8 @@ demo: all
 	signoff sim signoff/kaus2d.toml func --corner tt
 	@cat $(BUILD)/signoff/kaus2d.sim.func/spec/func/tt/post.log
 
-# Outside CI: each block's shortest bench at the crossings of the specification's ranges; the results,
-# failures too, are gathered in doc/crossings.md. A bench with a failed row does not stop the others.
+# Outside CI: each block's shortest bench at the crossings of the supply, temperature and process
+# ranges, gathered in doc/crossings.md. A bench with a failed row does not stop the others.
 CROSSING_BENCHES := startup loop tg_ron clk settle
 crossings: all
 	-@for b in $(CROSSING_BENCHES); do signoff sim crossings/kaus2d_crossings.toml $$b; done
@@ -92,6 +121,19 @@ offset-split: all
 # Outside CI: the OTA's open-loop bench and the hold loop on the schematics, at the three corners.
 amp-schematic: all
 	signoff sim benches/amp_schematic.toml ota_ac loop --schematic -j 2 --out $(BUILD)/amp_schematic
+
+# Outside CI: long records of the model (1024-level transfer, 4096-sample spectra, noise budget),
+# from the parameters of one model-bench run, by default the tt run of `make model-params`.
+MODEL_PARAMS ?= $(BUILD)/signoff/kaus2d.sim.model/spec/model/tt/params.json
+.PHONY: model-params model-records model-transfer model-spectrum model-noise
+model-params: all
+	signoff sim signoff/kaus2d.toml model --corner tt -j 1
+
+model-records:
+	$(PYTHON) model/records.py --params $(MODEL_PARAMS) --out doc/model-records.md
+
+model-transfer model-spectrum model-noise:
+	$(PYTHON) model/records.py --params $(MODEL_PARAMS) --only $(@:model-%=%)
 
 # One bench at the typical corner while working, e.g. `make sim BENCH=func`.
 sim: all

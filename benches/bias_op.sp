@@ -1,12 +1,10 @@
-kaus2d bias: operating point of kaus2d_bias with its OTA/CMFB-sized gate load, and its power-down current
-* Figures (schematic): the four bias outputs, the bias cell's supply current, the current of one
-* cascoded PMOS and one cascoded NMOS unit of the load (the unit current I_U as the OTA sees it) and
-* the unit drain voltages that VBPC and VBNC set (shared bias convention: 0.65-0.9 V below AVDD;
-* the NMOS window lowered from 0.55-0.8 V in the tuning, for the OTA's low output edge:
-* 0.50-0.75 V above VSS). Power-down current from a transient with PD high (not from .op).
-
-* Bench load of a bias output set: ~40 MPU, ~10 MPC, ~20 MNU, ~10 MNC gates and the CMFB reference
-* switch. One group of 10 cascoded units on each side has its drain held at VCM through an ammeter.
+kaus2d bias_op bench
+* ----------------------------------------------------------------------------------------------
+* bias_op.sp   Bias operating point and power-down current
+* ----------------------------------------------------------------------------------------------
+* gate load of one bias output set
+* About the OTA's and CMFB's gates (40 MPU, 10 MPC, 20 MNU, 10 MNC and the CMFB reference switch).
+* One group of 10 cascoded units on each side has its drain held at VCM through an ammeter.
 .subckt bench_bias_load VBP VBPC VBNC VCMREF AVDD VSS
 VHP HP VSS 1.5
 VHN HN VSS 1.5
@@ -37,6 +35,8 @@ XB2 pd2 pdb2 vbp2 vbpc2 vbnc2 vcmref2 avb2 0 kaus2d_bias
 XL2 vbp2 vbpc2 vbnc2 vcmref2 avdd 0 bench_bias_load
 .options method=gear reltol=1e-4
 .control
+
+* operating point and unit currents
 op
 let vbp = v(vbp1)
 let vbpc = v(vbpc1)
@@ -56,6 +56,8 @@ echo "iunit_p_ua = $&iup"
 echo "iunit_n_ua = $&iun"
 echo "mpu_drop_v = $&dropp"
 echo "mnu_drain_v = $&dropn"
+
+* power-down current from a transient, because a failed .op turns silently into a transient one
 tran 10n 3u
 meas tran ipdavg avg i(vipd) from=2u to=3u
 let ipd = ipdavg*1e6

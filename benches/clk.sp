@@ -1,16 +1,11 @@
-kaus2d clk: level shifter + three-phase clock generator driving the switch network and the CMFB switch gates
-* CLK: DVDD pulse, 1 MHz 50% (500 ns at its 50% points), 2 ns edges, through 100 ohm; INB from a kit
-* inverter sg13g2_inv_1 on DVDD, as in kaus2d_core. SEN (AVDD level, from the bench through 100 ohm,
-* 2 ns edges) rises just after a CLK rise (0.52 us); five clock rises; SEN falls just after the last rise
-* (4.52 us) and CLK stops low after 5.0 us, so 5.5-7.5 us is the stopped state.
-* Load: kaus2d_swnet (all its TGs and capacitors) with 2 pF cap_cmim on each output, plus 8 kaus2d_tg
-* units on PH1/PH1B and 8 on PH2/PH2B for the CMFB's switches (their channels at VCM).
-* Timing at AVDD/2 crossings in the third period (CLK rise at 2.5 us, fall at 3.0 us, rise at 3.5 us).
-* AVDD current of lsup + clkgen alone (the swnet's AVDD pin, PMOS bodies only, has its own source):
-* average over the 2nd to 4th periods (1.5-4.5 us), and over 6.5-7.5 us with SEN low and CLK stopped.
-.param tper=1u
-* supplies (and VCM, VIN) ramp up in 0.1 us from zero: the transient starts from an all-zero
-* operating point, which always converges (a cold .op of the latches failed at ss -40 C, 3.6 V)
+kaus2d clk bench
+* ----------------------------------------------------------------------------------------------
+* clk.sp       Shifter and clock generator into the switches
+* ----------------------------------------------------------------------------------------------
+
+* supplies
+* Supplies, VCM and VIN ramp up from 0 in 0.1 us, so the run starts from the all-off state: a
+* cold operating point of the latches failed at ss, -40 C, 3.6 V.
 Vavdd avdd 0 PWL(0 0 0.1u {vdd})
 Vavsw avsw 0 PWL(0 0 0.1u {vdd})
 Vdvdd dvdd 0 PWL(0 0 0.1u {vddd})
@@ -35,11 +30,13 @@ Rvcm vcms vcm 100
 Vvin vins 0 PWL(0 0 0.1u 1.8)
 Rvin vins vin 1k
 
+* shifter and clock generator
 XLS clk clkb clkh clkhb avdd vss kaus2d_lsup
 XCG clkh sen ph1 ph1b ph1e ph1eb ph2 ph2b avdd vss kaus2d_clkgen
 * the shifter's unused complement sees one clock-generator input's worth of load
 XCLB clkhb vss cparasitic C=10f
 
+* load: switch network and next stage
 .include spice/kaus2d_swnet.spice
 XSW vin vcm gn gp outp outn ph1 ph1b ph1e ph1eb ph2 ph2b avsw vss kaus2d_swnet
 XCLP outp vss cap_cmim w=36.5e-6 l=36.5e-6 m=1
@@ -72,6 +69,7 @@ XM27 vcm vcm ph2 ph2b avsw vss kaus2d_tg
 .tran 1n 7.5u
 .save v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph2) v(ph2b) v(clk) v(clkh) i(Vavdd)
 
+* timing at AVDD/2 in the third period
 .param vh={vdd/2}
 * third period: ph1 and ph1e fall after the CLK fall at 3.0 us; ph2 high until after the rise at 3.5 us
 .meas tran tph1e_f when v(ph1e)=vh fall=1 td=2.9u
@@ -98,6 +96,8 @@ XM27 vcm vcm ph2 ph2b avsw vss kaus2d_tg
 .meas tran lsup_skew_ns param='((tclk_f - tclk_r) - (tclkh_f - tclkh_r))*1e9'
 .meas tran lsup_delay_ns param='(tclkh_r - tclk_r)*1e9'
 .meas tran delay_clk_ph1_ns param='(tph1_f - tclk_f)*1e9'
+
+* AVDD current of the shifter and clock generator, clocked and stopped
 .meas tran iavg avg i(Vavdd) from=1.5u to=4.5u
 .meas tran ioff avg i(Vavdd) from=6.5u to=7.5u
 .meas tran iavdd_clk_ua param='-iavg*1e6'

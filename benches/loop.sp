@@ -5,7 +5,7 @@ kaus2d loop: OTA + CMFB in hold, loop broken at the OTA outputs (Tian), differen
 * sources: state 1 = hold (PH2 high: C_S charging, C_C alone on the outputs), state 2 = PH1 high
 * (C_S paralleled with C_C). PRE low in both.
 * Bias: the project's bias block kaus2d_bias (beta multiplier), powered up.
-* Bench-only DC paths (review R3), corners near 160 Hz, far below crossover:
+* Bench-only DC paths, corners near 160 Hz, far below crossover:
 *   1 Gohm across each C_F; 1 Gohm from the x node to VCM (in hold x floats at (VIN+VCM)/2, here
 *   VIN = VCM); 1 Gohm across each C_C in series with a bench source of VCM - VCMREF (the charge the
 *   CMFB holds on C_C), so CMC = VCMREF + (output CM - VCM) at DC.
@@ -84,6 +84,8 @@ Rcn ccn cmc 1G
 
 .control
 set noaskquit
+set wr_vecnames
+set wr_singlescale
 save v(oxp) v(oxn) v(outp) v(outn) v(gp) v(gn) v(vcm) v(xx) v(cmc) v(vcmref) v(avdd) i(vip) i(vin) i(vota)
 * figures and accumulators are made before the first analysis, so every plot sees them
 let cmdev_max = 0
@@ -143,6 +145,7 @@ while st <= 2
     let t = -1/(1 - 1/(2*({$dmv}.ix1*vx2 - {$dmv}.vx1*ix2) + {$dmv}.vx1 + ix2))
     let tmag = mag(t)
     let tph = 180/pi*cph(t)
+    wrdata loop_dm.txt tmag tph
     * OTA gain with its real load, A = T/beta; beta from this intact (current-injection) run
     let beta = (v(gp) - v(gn))/(v(oxp) - v(oxn))
     let amag = tmag/mag(beta)
@@ -186,6 +189,11 @@ while st <= 2
   let tc = -1/(1 - 1/(2*({$cmv}.ixc1*vxc2 - {$cmv}.vxc1*ixc2) + {$cmv}.vxc1 + ixc2))
   let tcmag = mag(tc)
   let tcph = 180/pi*cph(tc)
+  if st = 1
+    wrdata loop_cm1.txt tcmag tcph
+  else
+    wrdata loop_cm2.txt tcmag tcph
+  end
   meas ac ugf_c when tcmag=1 fall=1
   meas ac ph_c find tcph at=ugf_c
   meas ac t10_c find tcmag at=10

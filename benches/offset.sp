@@ -1,12 +1,16 @@
-* offset: kaus2d_core with VIN = VCM, one mismatch sample a run (signoff draws 30 with fixed seeds).
-* Controls from the bench: PD high until 0.3 us, PRE and SEN released at 1.5 us (review finding R9: no
-* full wake per sample).
-* Figure: vos_mv = mean of the 4 held values after the first (benches/post.py offset).
-* Supplies, VCM and VIN rise from 0 in the first 0.1 us, so the operating point at t = 0 is the trivial
-* all-off one (the latches' operating point does not converge reliably; doc/design-notes.md).
+kaus2d offset bench
+* ----------------------------------------------------------------------------------------------
+* offset.sp    Core output offset, one mismatch sample
+* ----------------------------------------------------------------------------------------------
 .include spice/kaus2d_core.spice
+
+* supplies
+* Supplies, VCM and VIN ramp up from 0 in 0.1 us, so the run starts from the all-off state: a
+* cold operating point of the latches does not converge reliably.
 VAVDD avdd 0 PWL(0 0 0.1u {vdd})
 VDVDD dvdd 0 PWL(0 0 0.1u {vddd})
+
+* clock and controls
 VCLKA clka0 0 PULSE(0 {vddd} 1.5u 2n 2n 498n 1u)
 RCLKA clka0 clka 100
 VPD pd0 0 PWL(0 0 0.1u {vddd} 0.3u {vddd} 0.302u 0)
@@ -15,13 +19,20 @@ VPRE pre0 0 PWL(0 {vddd} 1.505u {vddd} 1.507u 0)
 RPRE pre0 pre 100
 VSEN sen0 0 PWL(0 0 1.505u 0 1.507u {vddd})
 RSEN sen0 sen 100
+
+* references and input
 VVCM vcm0 0 PWL(0 0 0.1u 1.5)
 RVCM vcm0 vcm 100
 VVIN vin0 0 PWL(0 0 0.1u 1.5)
 RVIN vin0 vin 1k
+
+* next stage
 XCLP outp 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 XCLN outn 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
+
+* device under test
 Xdut vin vcm outp outn clka pd pre sen avdd dvdd 0 kaus2d_core
+
 .control
 save v(outp) v(outn) v(xdut.ph2)
 tran 2n 6.6u

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------------------------------
-# offset_split.py: output offset spread by device group
+# offset_split.py  Output offset spread by device group
 # ----------------------------------------------------------------------------------------------------
 import argparse
 import json

@@ -1,22 +1,7 @@
-kaus2d ota_ac: open-loop OTA with its CMFB, gain over the output range, GBW, slew, current, offset by group
-* The OTA with the CMFB in hold (PH2 high, PRE low), each output loaded as in hold: 2 pF next stage
-* plus C_F in series with C_I (two 1 pF cap_cmim to a node held at VCM through 1 Gohm), and the
-* CMFB's C_C. Bias: the project's bias block kaus2d_bias, powered up.
-* DC operating point: each output is fed back to the opposite-sense input through a bench-only
-* 1e9 H inductor in series with a bench source dv, so at DC INP = OUTN + dv, INN = OUTP - dv and the
-* OTA sits at OUTP - OUTN = 2 dv with its input CM at the output CM (VCM). At AC the inductors are
-* open and the inputs are driven through 1 F from the AC sources: the open-loop gain.
-* The CMFB's CMC gets its DC from 1 Gohm across each C_C in series with a bench source VCM - VCMREF
-* (review R3), so CMC = VCMREF + (output CM - VCM) at DC.
-* Figures: gain_db (differential, outputs at VCM), gain_min_db (each output's own gain,
-* 2 v(out)/v(in,diff), worst over outputs at VCM +/- 0.4 V and +/- 0.5 V; gain_min04_db the worst
-* at VCM +/- 0.4 V alone), gbw_mhz, slew (a 0.6 V
-* differential input step, open loop; differential output rate between -0.5 V and +0.5 V, and half of
-* it per output), iavdd_ua (OTA alone), and the input-referred offset sigma of each device group from
-* the kit's mismatch numbers (hv NMOS 7 mV.um / 0.5 %.um, hv PMOS 4.5 mV.um / 0.4 %.um, and 3 nm
-* width and length draws, per separate instance) and the operating point's gm and current: sig_pair_mv, sig_sink_mv, sig_load_mv, sig_ota_mv.
-* vos_in_mv is the input-referred offset of this run (non-zero only in a mismatch sample).
-
+kaus2d ota_ac bench
+* ----------------------------------------------------------------------------------------------
+* ota_ac.sp    Open-loop OTA with its CMFB in hold
+* ----------------------------------------------------------------------------------------------
 .param cmim1_w=25.8u cload_w=36.5u
 .param dvp=0
 .options method=gear reltol=1e-4 itl1=1000
@@ -61,6 +46,8 @@ XPbp outp vss cparasitic C=17f
 XPbn outn vss cparasitic C=17f
 
 * ---- bench-only DC feedback (inductors) and AC drive (1 F) ----
+* Each output feeds the opposite input through 1e9 H and a source dv, so at DC the OTA sits at
+* OUTP - OUTN = 2 dv with its input CM at VCM, and at AC the loop is open.
 Vdvp outp fbp {dvp}
 Lfp fbp inn 1e9
 Vdvn fbn outn {dvp}
@@ -70,7 +57,7 @@ Cacn inn acn 1
 Vacp acp 0 dc 0 ac 0.5 pwl(0 0 20n 0 22n 0.3 320n 0.3 322n -0.3 620n -0.3 622n 0.3)
 Vacn acn 0 dc 0 ac 0.5 180 pwl(0 0 20n 0 22n -0.3 320n -0.3 322n 0.3 620n 0.3 622n -0.3)
 
-* ---- CMFB DC paths (R3) ----
+* ---- CMFB DC paths: CMC = VCMREF + (output CM - VCM) ----
 Ecp outp ccp vcm vcmref 1
 Rcp ccp cmc 1G
 Ecn outn ccn vcm vcmref 1

@@ -1,10 +1,7 @@
 #!/usr/bin/env python3
-"""Post scripts of the kaus2d benches: read the waveforms a deck wrote with wrdata in $SIGNOFF_DIR and
-print its figures as "name = number" for signoff. Any waveform that is missing, short or garbled ends
-the script with an error (exit 1), never with a figure.
-
-Usage: python3 benches/post.py BENCH [options]   (BENCH: func settle wake powerup thd offset power startup)
-"""
+# ----------------------------------------------------------------------------------------------------
+# post.py  Figures of the transient benches from their waveforms
+# ----------------------------------------------------------------------------------------------------
 import argparse
 import os
 import sys
@@ -132,7 +129,7 @@ def post_startup(args):
         t, i = w["time"], np.abs(w[args.vector])
         tail = t >= t[-1] - 0.05 * (t[-1] - t[0])
         if np.mean(i[tail]) < args.i_typ / 3:
-            # A dead bias (review finding R5): the run length stands in, so the row fails.
+            # A dead bias: the run length stands in, so the row fails.
             ts = t[-1] - t0
             print(f"# {name}: final current {np.mean(i[tail]) * 1e6:.3f} uA, under a third of "
                   f"{args.i_typ * 1e6:g} uA: the bias did not start; run length printed")
@@ -144,7 +141,7 @@ def post_startup(args):
 
 
 def main(argv):
-    p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    p = argparse.ArgumentParser(description="Figures of the kaus2d transient benches")
     sub = p.add_subparsers(dest="bench", required=True)
     s = sub.add_parser("func")
     s.add_argument("--levels", type=int, default=9)

@@ -1,17 +1,10 @@
-kaus2d bias: start-up of kaus2d_bias from power-down release and from a 10 us supply ramp
-* Two instances in one transient of 14 us, each loaded by an OTA and a CMFB; the supply current
-* of each bias cell (0 V source in series with its AVDD pin) is written to the run folder:
-*   startup_pd.txt    i(vipd):   case 1, AVDD = {vdd} from 0.1 us, PD released at t0 = 2 us (2 ns edges,
-*                                100 ohm)
-*   startup_ramp.txt  i(viramp): case 2, PD low, AVDD 0 -> {vdd} from 0 to 10 us, t0 = 10 us
-* Record length 14 us each (0 to 14 us). The locked figure t_settle_us is computed from those files by
-* the project's post script; the est_* lines below are the deck's own estimate (last time the current
-* is outside 1% of its mean over 13.3-14 us, less t0). Each file also carries the same current under the
-* name ibias, the post script's default vector.
-
-* The bias's load: the OTA and the CMFB themselves, wired as in kaus2d_core (the OTA's VBN on VCMREF),
-* in the state they hold while the bias starts in the chip: phases low (SEN low), PRE high, so the CMFB
-* holds both outputs at VCM and CMC at VCMREF; the OTA's inputs sit at VCM; 2 pF on each output.
+kaus2d startup bench
+* ----------------------------------------------------------------------------------------------
+* startup.sp   Bias start-up from PD release and ramp
+* ----------------------------------------------------------------------------------------------
+* bias load: OTA and CMFB as in kaus2d_core
+* They sit in the state that they hold while the bias starts in the chip, with the phases low and
+* PRE high, so the CMFB holds both outputs at VCM and CMC at VCMREF.
 .subckt bench_bias_load VBP VBPC VBNC VCMREF VCM AVDD VSS
 Xota VCM VCM OUTP OUTN CMC VCMREF VBP VBPC VBNC AVDD VSS kaus2d_ota
 Xcmfb OUTP OUTN VCM VCMREF CMC VSS AVDD VSS AVDD AVDD VSS AVDD VSS kaus2d_cmfb
@@ -47,12 +40,16 @@ XL2 vbp2 vbpc2 vbnc2 vcmref2 vcm2 avdd2 0 bench_bias_load
 .options method=gear reltol=1e-4
 .control
 tran 2n 14u 0 5n
+
+* supply current of each bias cell, for the post script
 set wr_vecnames
 set wr_singlescale
 let ibias = i(vipd)
 wrdata startup_pd.txt i(vipd) ibias
 let ibias = i(viramp)
 wrdata startup_ramp.txt i(viramp) ibias
+
+* the deck's own estimate, beside the post script's figure
 meas tran ipdfin avg i(vipd) from=13.3u to=14u
 meas tran irampfin avg i(viramp) from=13.3u to=14u
 meas tran ipdoff avg i(vipd) from=1u to=1.9u

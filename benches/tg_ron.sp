@@ -1,14 +1,18 @@
-kaus2d tg_ron: on-resistance of the input switch S1p (12 kaus2d_tg units in parallel) over the input range
-* As built in kaus2d_swnet: 12 separate units, gates EN = AVDD, ENB = VSS.
-* AVDD is held at 3.0 V, the low end of the supply range (the least gate drive), at every corner;
-* the corner sets process, temperature and the kit's parameters. A second figure is at the corner's {vdd}.
-* R_on = 1 mV across the switch / its current, swept over the input range 0.7-2.3 V (VCM +/- 0.8 V).
+kaus2d tg_ron bench
+* ----------------------------------------------------------------------------------------------
+* tg_ron.sp    Input switch S1p on-resistance over the input
+* ----------------------------------------------------------------------------------------------
+* supplies
+* AVDD is held at 3.0 V at every corner, the least gate drive in the range, so the corner sets only
+* process and temperature. The second sweep runs at the corner's own supply.
 .param avddlow=3.0
 Vdd avdd 0 {avddlow}
 Vss vss 0 0
 * the corner's supply, read back in .control (nothing else on it)
 Vcor avddc 0 {vdd}
 Rcor avddc 0 1meg
+
+* S1p as built in kaus2d_swnet, 12 units, 1 mV across
 Va a 0 1.5
 Vd b a 1m
 XS0 a b avdd vss avdd vss kaus2d_tg

@@ -1,11 +1,7 @@
 #!/usr/bin/env python3
-"""Gather the crossings runs (`make crossings`) into doc/crossings.md, a generated file.
-
-Reads build/signoff/kaus2d_crossings.sim.BENCH/spec/values.csv for each bench named on the command
-line and writes one table: a row of the specification (or of the project) per line, a corner per
-column. A bench whose values file is missing is written as not run, never left out.
-Usage: python3 crossings/report.py BENCH [BENCH ...]
-"""
+# ----------------------------------------------------------------------------------------------------
+# report.py  Gather the crossings runs into doc/crossings.md
+# ----------------------------------------------------------------------------------------------------
 import csv
 import os
 import sys
@@ -20,7 +16,7 @@ def main(benches):
              "corners of crossings/kaus2d_crossings.toml); the OTA and CMFB extracted from their layouts, the other",
              "cells as their schematics. x_ff_hot_3v0: ff, 125 C, 3.0 V;",
              "x_ff_hot_wcs: ff, 125 C, 3.6 V, rppd and MIM wcs; x_ss_cold_bcs: ss, -40 C, 3.0 V, rppd and MIM",
-             "bcs; x_r6: ss, -40 C, AVDD 3.6 V, DVDD 1.08 V (review finding R6).", "",
+             "bcs; x_r6: ss, -40 C, AVDD 3.6 V, DVDD 1.08 V (level shifter and clock generator).", "",
              "| bench | row | unit | " + " | ".join(CORNERS) + " |",
              "|---|---|---|" + "---|" * len(CORNERS)]
     for bench in benches:

@@ -1,24 +1,252 @@
-=======================================
-kaus2d — second review of the plan
-=======================================
+.. ------------------------------------------------------------------------------------------------
+.. design_review.rst  Review findings of kaus2d, with their tests
+.. ------------------------------------------------------------------------------------------------
 
-Cases found by reading the plan and the specification, without simulation, and checked here with
-the shortest run that shows each. Only cases that held for the plan are entered. Their tests and
-results now stand in the project's review table, ``doc/review.md`` (section "Second review"), which
-also holds the findings on the first circuit (3R1-3R4) and on the plan for the drawn core (4R2-4R5).
+=====================
+kaus2d design review
+=====================
 
-2R1. READY could rise before the bias settled when AVDD ramps with EN already high
--------------------------------------------------------------------------------------
+1. Scope
+========
 
-The sequencer counts CLK edges from EN; it cannot see the bias. If DVDD and CLK are up and EN is
-already high while AVDD ramps from 0 to 3.0 V in 10 us, the release comes about 3 us after EN and
-READY about 3.5 us, with AVDD near 1 V, while the bias can settle only after AVDD does. Holds would be
-marked valid while wrong, and the CMFB preset would be released before it could charge. No bench of
-the plan covered it: the start-up bench has no sequencer and the wake bench starts with AVDD up.
+The plan and each circuit that changed it were reviewed before design work went on. Reviewers
+worked concrete cases through the plan (headroom, range, stability and start-up at the worst
+corner, the sequencer's orderings, CPU time) and reported only faults that they could show. Every
+finding below holds its failing case, its severity, the fix or the reason for none, and the test or
+run that covers it with its result now.
 
-Fix: an operating rule, stated with the pins in ``doc/datasheet.md``: EN stays low until AVDD and
-DVDD are both in range. The ``powerup`` bench follows it on the whole circuit: AVDD ramps 0 to the
-corner's supply in 10 us with EN low, EN rises 5 ns after a CLK rise once AVDD is final, and the
-project's row ``powerup_first_ready`` holds the first hold with READY high within 0.1 % of the last.
-A circuit that would enforce the rule itself (a supply-good detector holding the sequencer in reset)
-is not built.
+The runs named in the tables are the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - run
+     - what was run
+   * - CI
+     - The clean-clone CI run (``bash .ci/run``: build, pytest, ``signoff run`` on
+       signoff/kaus2d.toml and signoff/kaus2d_amp.toml) named in section 1 of doc/datasheet.md. The
+       OTA and CMFB are extracted from their layouts in every bench, the other blocks are
+       schematics, and the sequencer is its routed gate netlist.
+   * - crossings
+     - ``make crossings``: each block's shortest bench at the crossings of the ranges
+       (doc/crossings.md), OTA and CMFB extracted.
+   * - sweep
+     - ``make sweep``: the func bench at tt over AVDD and temperature (doc/sweep.md).
+   * - mismatch
+     - ``make mismatch``: the offset bench at 200 samples, seed 20261, OTA and CMFB extracted.
+   * - split
+     - ``make offset-split``: the offset bench with mismatch on one device group at a time,
+       30 samples each, schematic.
+
+Severity is high where a binding row or CI would fail or pass falsely, medium where a row's margin
+or a mode change is at risk, and low for measurement names, CPU time and style.
+
+2. Review of the plan (R1-R9)
+=============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 22 20 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result now
+   * - R1
+     - Offset budget held only the input pair. Sinks and loads added about 2.4 and 1.1 mV
+       input-referred, so mean + 3 sigma reached about 24.7 mV against 20 mV.
+     - high
+     - Budget for each device group of the OTA (pair 1.3, sinks 1.3, loads 0.8 mV sigma). Sinks
+       4u/4u after 3R1.
+     - Row output_offset (30 samples, tt), split, mismatch.
+     - Met. CI: 3 sigma about the mean -9.18/+9.92 mV. Mismatch: sigma 2.65 mV, -8.02/+7.85 mV.
+   * - R2
+     - Every hold starts from the S3 reset, so a later hold carries the same settling error and
+       the settle figure read near 0 for a slow OTA.
+     - high
+     - One hold of each sign stretched to 5 us, both reads taken in that hold.
+     - settle bench, row settling_error; tests ``test_settle_error_*`` in tests/test_measure.py.
+     - Met. CI: worst 2.4e-4 % (ff_hot) against 0.05 %. Known-answer tests pass, worst sign
+       picked in both orders.
+   * - R3
+     - In hold the loop bench had no DC path at g, CMC and the CMFB capacitors, so the OTA could
+       saturate and Tian's margins read a false pass.
+     - high
+     - Bench-only 1 Gohm DC paths, corners near 160 Hz. The bench prints its operating point and
+       zeroes its margins when it is off.
+     - loop bench, project row loop_op_cm (at most 50 mV).
+     - Met. CI: output and summing-node CM within 1.9-7.1 mV of VCM.
+   * - R4
+     - In power-down C_S floated near 1.5 V, so at release it stepped the output CM by up to
+       0.45 V and the first valid hold sat outside the OTA's window.
+     - medium
+     - PRE also charges C_S to VCM - VCMREF.
+     - wake bench prints vcm_wake_mv, the output CM at the first settled read.
+     - Printed, no row. +3.7 (tt), -3.1 (ss_cold) and -10.8 mV (ff_hot) on the first circuit.
+   * - R5
+     - Timed from the start of a 10 us ramp a working bias read about 8 us, and a bias stuck at
+       zero current read 0 us and passed.
+     - high
+     - Ramp case timed from AVDD final. A final current under a third of the typical value prints
+       the run length.
+     - startup bench, row bias_startup; planted fault bias_no_startup.
+     - Met. CI: 0.39-0.64 us against 2 us. Fault caught (bias_startup fails).
+   * - R6
+     - At ss, -40 C, DVDD 1.08 V and AVDD 3.6 V the level shifter may not flip, or its skew eats
+       the margin between a 480 ns hold and the 450 ns read.
+     - medium
+     - Each shifter takes IN and INB from a kit inverter on DVDD, NMOS 27 times the PMOS in W/L.
+     - clk bench at the crossing x_r6 (crossings), rows clock_hold and clock_gap_*.
+     - Met. Crossings: hold 494.1 ns, ph1e lead 1.56 ns, gaps 3.47 ns.
+   * - R7
+     - EN just before a CLK rise released the core 1.5 us after EN, against the 2.0 us bias row,
+       and the first phase after release was a dummy hold.
+     - medium
+     - A third flop on CLK rise releases sen and pre, so the bias has at least 2 us and the first
+       phase is a whole sample.
+     - logic bench (release at least two periods after EN), reset test; planted fault
+       seq_release_early; wake bench on the routed sequencer.
+     - Met. CI: logic bench 0 failures, reset test 0 unknown outputs; fault caught. Wake 3.95 us.
+   * - R8
+     - The CLK shifter and clock generator toggled in power-down, 0.4-1.8 uA at 125 C against the
+       1 uA stretch row.
+     - low
+     - The sequencer gates the analog clock, clka = clk and sen, ahead of the shifter.
+     - power bench, stretch row powerdown_current.
+     - Met. CI: 0.004-0.018 uA at 125 C.
+   * - R9
+     - About 800 us of transistor transient (30 full wakes, 64-sample THD at three corners) put CI
+       past its 30-minute aim.
+     - low
+     - The offset bench runs kaus2d_core with bench controls released at 1.5 us. Bench run times
+       are recorded.
+     - Run times in section 7 of doc/datasheet.md.
+     - Met. CI total in section 1 of doc/datasheet.md. The longest bench is thd (about 7 minutes
+       a corner).
+
+3. Second review of the plan (2R1)
+==================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 22 20 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result now
+   * - 2R1
+     - With DVDD and CLK up and EN already high while AVDD ramps 0 to 3.0 V in 10 us, READY rose
+       about 3.5 us after EN with AVDD near 1 V, and holds were marked valid while wrong.
+     - high
+     - An operating rule in section 2 of doc/datasheet.md: EN stays low until AVDD and DVDD are in
+       range. A supply-good detector that enforces it is not built, because the rule sits with the
+       supply sequencing of the chip.
+     - powerup bench (10 us ramp with EN low, EN 5 ns after a CLK rise once AVDD is final), project
+       row powerup_first_ready (first READY hold within 0.1 % of the last).
+     - Met. CI: at most 1.0e-4 % (ff_hot).
+
+4. Review of the first circuit (3R1-3R4)
+========================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 22 20 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result now
+   * - 3R1
+     - 30-sample offset at -16.2/+14.9 mV (3 sigma about the mean), 1.5 times the hand sum, with
+       the layout's gradients still to come.
+     - medium
+     - Offset split by device group, sinks 4u/4u with the bias replica changed with them, aim
+       within +/-14 mV.
+     - split, row output_offset, mismatch.
+     - Fixed. Split sigma: pair 2.63, sinks 1.07, cascodes and loads 0.65 mV. CI -9.18/+9.92 mV,
+       mismatch -8.02/+7.85 mV (both extracted).
+   * - 3R2
+     - The loop bench named the OTA's gain at 10 Hz (76 dB) the DM loop gain, where its DC paths
+       set beta near 1.
+     - low
+     - The bench prints dm_beta and dm_loop_gain_db = A(10 Hz) x beta(10 kHz).
+     - loop bench.
+     - Fixed. dm_beta 0.471, loop gain 73.6 dB at tt, extracted (kaus2d_amp run).
+   * - 3R3
+     - The same sizing note stood on each of ten unit devices a group in the OTA schematic.
+     - low
+     - Vector instances with one note a group. The netlist keeps one instance a unit.
+     - LVS of the drawn OTA (kaus2d_amp, 74 devices).
+     - Fixed. LVS matches.
+   * - 3R4
+     - The func bench aborted with "Timestep too small" at a CLK edge at points inside the ranges
+       that are neither corners nor crossings.
+     - medium
+     - 15 fF wire estimates on CLK and EN cured the first abort. The cause of the others is not
+       found.
+     - sweep (16 points).
+     - Open. 14 of 16 points finish and meet the function row, 2 abort at node clk (3.0 V at
+       -40 C, 3.6 V at 0 C). Listed in signoff/pending.
+
+5. Review of the plan for the drawn core and the model (4R1-4R5)
+================================================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 22 20 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result now
+   * - 4R1
+     - The core is within 0.03-0.075 %FS of ideal, so Vout = Vin - VCM meets the 0.1 %FS agreement
+       row with no model at all, and a sign error in the gain-error term fails only at ff_hot.
+     - high
+     - The model bench also fits the core's 16 levels and prints the model's gain error and offset
+       against the core's, bounded by project rows, and a design bound on the gain error before
+       trim. The model fault names a row of the model bench.
+     - model bench, rows model_agreement, model_gain_match, model_offset_match, model_gain_error;
+       tests in tests/test_model.py; the model fault.
+     - See section 6 of doc/datasheet.md.
+   * - 4R2
+     - kaus2d_amp's loop deck instantiates kaus2d_bias, which signoff does not supply unless it is
+       listed, so every corner errors.
+     - high
+     - kaus2d_bias is listed in kaus2d_amp with its schematic and layout = "".
+     - kaus2d_amp loop bench.
+     - Runs at three corners. signoff then holds ota_phase_margin open because the bias has no
+       layout. The row is met, worst 87.74 deg (ff_hot), and stands in signoff/pending as a tool
+       item.
+   * - 4R3
+     - Sinks with more overdrive on the old replica carry half current, so CMC and the output CM
+       rise 0.25-0.3 V and the sinks reach triode at ff_hot.
+     - medium
+     - Sinks 4u/4u at the bias unit's W/L, the replica changed with them.
+     - ota_ac sink_margin_v and cmc_v (``make amp-schematic``), row loop_op_cm.
+     - Met. Sink Vds - Vdsat at least 0.106 V (ff_hot), CMC 1.056-1.124 V, op CM within 7.1 mV.
+   * - 4R4
+     - A swapped gate or a cut via is caught by LVS whatever the project's scripts hold, so such a
+       fault tests only signoff.
+     - low
+     - A slip in the OTA's own layout script: the sink tie row left out.
+     - planted fault ota_no_sink_ties, caught by layout/rules.py (LU.b).
+     - Caught. Far sinks 21.9-35.1 um from a tie, LVS still matches.
+   * - 4R5
+     - Once the estimates left the drawn cells' schematics, the crossings configuration ran loop
+       and settle with neither estimates nor extraction.
+     - low
+     - The crossings and sweep configurations take the same layout keys.
+     - crossings.
+     - Met at all seven crossings. Worst OTA margin 87.74 deg, settling 2.4e-4 % (ff_hot), bias
+       start-up 0.64 us (ss_cold).

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Make the datasheet's plots (doc/plots/*.png) from the waveforms of a sign-off run.
-
-Usage: python3 doc/plots.py [RUN_SPEC_DIR]   (default build/signoff/kaus2d/spec, from `signoff run`)
-The PNGs are generated files: this script writes them; each plot's title names the bench and corner.
-"""
+# ----------------------------------------------------------------------------------------------
+# plots.py  Datasheet plots from one sign-off run
+# ----------------------------------------------------------------------------------------------
+import argparse
+import contextlib
 import os
+import re
 import sys
+import tomllib
 
 import matplotlib
 
@@ -15,70 +17,381 @@ import numpy as np  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
-from kaus2d.measure import at, held_reads, read_wrdata  # noqa: E402
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+from kaus2d.measure import (MeasureError, at, falling_edges, harmonic_bins,  # noqa: E402
+                            held_reads, read_wrdata, rising_edges, settle_error, thd_dbc,
+                            wake_time)
+from post import FS, READ_DELAY  # noqa: E402
 
-VDD = 3.3  # the typical corner's AVDD: the plots are of tt runs
+LIMITS    = os.path.join(ROOT, "signoff", "kaus2d.limits.toml")
+DEFAULT   = os.path.join(ROOT, "build", "signoff", "kaus2d", "spec")
+OUT       = os.path.join(ROOT, "doc", "plots")
+GENERATOR = "doc/plots.py"
+DPI       = 80
+WIDE      = (10.0, 3.4)
+TALL      = (10.0, 4.6)
+FLOOR_DBC = -160.0
+HARMONICS = range(2, 11)
+WAKE_TOL  = 1e-3
 
 
-def func_plot(spec, out):
-    w = read_wrdata(os.path.join(spec, "func", "tt", "func.txt"), ["vd", "ph2", "vin", "vcm", "ready"])
-    t = w["time"]
-    edges, reads = held_reads(t, w["ph2"], VDD / 2, ready=w["ready"], ready_level=0.6)
-    ideal = at(t, w["vin"], edges) - at(t, w["vcm"], edges)
-    held = at(t, w["vd"], reads)
-    fig, ax = plt.subplots(1, 2, figsize=(8, 3.2))
-    ax[0].plot(t * 1e6, w["vd"], lw=0.8)
-    ax[0].plot(reads * 1e6, held, "o", ms=3)
-    ax[0].set(xlabel="time (us)", ylabel="OUTP - OUTN (V)", title="func, tt: output and held reads")
-    order = np.argsort(ideal)
-    ax[1].plot(ideal[order], (held - ideal)[order] * 1e3, "o-", ms=3)
-    ax[1].set(xlabel="VIN - VCM (V)", ylabel="held - ideal (mV)", title="func, tt: held error")
-    for a in ax:
+# ----------------------------------------------------------------------------------------------
+# Measurements for the plots
+# ----------------------------------------------------------------------------------------------
+
+def spectrum_dbc(samples, fund_bin):
+    """Power of each bin of a coherent record (0 .. n/2) in dB against the fundamental's bin."""
+    x = np.asarray(samples, float)
+    if x.size < 8 or not np.all(np.isfinite(x)):
+        raise MeasureError(f"a record of {x.size} finite samples is too short for a spectrum")
+    if not 0 < fund_bin < x.size // 2:
+        raise MeasureError(f"bin {fund_bin} lies outside 1 .. {x.size // 2 - 1}")
+    power = np.abs(np.fft.rfft(x - x.mean())) ** 2
+    if power[fund_bin] <= 0:
+        raise MeasureError("no fundamental")
+    return 10.0 * np.log10(np.maximum(power / power[fund_bin], 10.0 ** (FLOOR_DBC / 10.0)))
+
+
+def stretched_edge(t, ph2, vdiff, level, late, sign):
+    """The ph2 rising edge of the hold that lasts at least `late` and holds a value of that sign."""
+    rises = rising_edges(t, ph2, level)
+    falls = falling_edges(t, ph2, level)
+    for rise in rises:
+        later = falls[falls > rise]
+        end = later[0] if later.size else t[-1]
+        if end - rise < late or rise + late > t[-1]:
+            continue
+        held = at(t, vdiff, [rise + late])[0]
+        if (held > 0) == (sign == "+"):
+            return float(rise)
+    raise MeasureError(f"no hold of {late * 1e6:g} us or longer holds a value of sign {sign}")
+
+
+def crossover(freq, gain, phase):
+    """Unity-gain frequency (the first fall of the gain through 1) and the phase margin there."""
+    freq = np.asarray(freq, float)
+    gain = np.asarray(gain, float)
+    phase = np.asarray(phase, float)
+    falls = np.nonzero((gain[:-1] >= 1) & (gain[1:] < 1))[0]
+    if not falls.size:
+        raise MeasureError(f"the loop gain never falls through 1 in {freq[0]:.3g} .. "
+                           f"{freq[-1]:.3g} Hz")
+
+    # linear between points, as the bench's meas does, so the marks agree with its printed figures
+    i = falls[0]
+    share = (gain[i] - 1.0) / (gain[i] - gain[i + 1])
+    ugf = float(freq[i] + share * (freq[i + 1] - freq[i]))
+    return ugf, 180.0 + float(np.interp(ugf, freq, phase))
+
+
+# ----------------------------------------------------------------------------------------------
+# What the run recorded
+# ----------------------------------------------------------------------------------------------
+
+@contextlib.contextmanager
+def blame(path):
+    try:
+        yield
+    except MeasureError as e:
+        if str(path) in str(e):
+            raise
+        raise MeasureError(f"{path}: {e}") from e
+
+
+def read_text(path):
+    try:
+        with open(path) as f:
+            return f.read()
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e}") from e
+
+
+def limits():
+    with open(LIMITS, "rb") as f:
+        return tomllib.load(f)
+
+
+def corners():
+    return [corner["name"] for corner in limits()["corner"]]
+
+
+def limit(row, bound):
+    for entry in limits()["spec"]:
+        if entry["name"] == row and bound in entry:
+            return float(entry[bound])
+    raise MeasureError(f"{LIMITS}: row {row} has no {bound}")
+
+
+def run_folder(spec, bench, corner):
+    folder = os.path.join(spec, bench, corner)
+    if not os.path.isdir(folder):
+        raise MeasureError(f"{folder}: the run has no {bench} bench at {corner}")
+    return folder
+
+
+def supplies(folder):
+    path = os.path.join(folder, "run.sp")
+    text = read_text(path)
+    found = {}
+    for name in ("vdd", "vddd"):
+        match = re.search(rf"^\.param {name}=([-+0-9.eE]+)\s*$", text, re.M)
+        if not match:
+            raise MeasureError(f"{path}: no .param {name}")
+        found[name] = float(match.group(1))
+    return found
+
+
+def post_option(folder, name):
+    path = os.path.join(folder, "post.log.cmd")
+    match = re.search(rf"--{name}[ =]([-+0-9.eE]+)", read_text(path))
+    if not match:
+        raise MeasureError(f"{path}: no --{name} in the post command")
+    return float(match.group(1))
+
+
+def source(folder):
+    cells = read_text(os.path.join(folder, "cells.spice"))
+    drawn = re.findall(r"^\* kaus2d_(\w+), extracted", cells, re.M)
+    return "extracted " + "/".join(cell.upper() for cell in drawn) if drawn else "schematics"
+
+
+# ----------------------------------------------------------------------------------------------
+# Data of each plot
+# ----------------------------------------------------------------------------------------------
+
+def func_data(spec):
+    curves = {}
+    for corner in corners():
+        if corner != "tt" and not os.path.isdir(os.path.join(spec, "func", corner)):
+            continue
+        folder = run_folder(spec, "func", corner)
+        path = os.path.join(folder, "func.txt")
+        supply = supplies(folder)
+        levels = post_option(folder, "levels")
+        with blame(path):
+            w = read_wrdata(path, ["vd", "ph2", "vin", "vcm", "ready"])
+            t = w["time"]
+            edges, reads = held_reads(t, w["ph2"], supply["vdd"] / 2, READ_DELAY,
+                                      ready=w["ready"], ready_level=supply["vddd"] / 2)
+            if reads.size < levels:
+                raise MeasureError(f"{reads.size} holds with READY high, fewer than the levels")
+            level = at(t, w["vin"], edges) - at(t, w["vcm"], edges)
+            error = at(t, w["vd"], reads) - level
+        curves[corner] = (level, error)
+    return {"curves": curves, "source": source(run_folder(spec, "func", "tt"))}
+
+
+def thd_data(spec):
+    folder = run_folder(spec, "thd", "tt")
+    path = os.path.join(folder, "thd.txt")
+    n, skip, fund = (int(post_option(folder, name)) for name in ("n", "skip", "bin"))
+    level = supplies(folder)["vdd"] / 2
+    with blame(path):
+        w = read_wrdata(path, ["vd", "ph2"])
+        _, reads = held_reads(w["time"], w["ph2"], level, READ_DELAY)
+        if reads.size < skip + n:
+            raise MeasureError(f"{reads.size} holds, need {skip} + {n}")
+        samples = at(w["time"], w["vd"], reads[skip:skip + n])
+        dbc = spectrum_dbc(samples, fund)
+        thd = thd_dbc(samples, fund, HARMONICS)
+    return {"dbc": dbc, "fund": fund, "n": n, "thd": thd,
+            "harmonics": harmonic_bins(n, fund, HARMONICS), "source": source(folder)}
+
+
+def settle_data(spec):
+    folder = run_folder(spec, "settle", "tt")
+    path = os.path.join(folder, "settle.txt")
+    late = post_option(folder, "late")
+    level = supplies(folder)["vdd"] / 2
+    with blame(path):
+        w = read_wrdata(path, ["vd", "ph2"])
+        t, vd = w["time"], w["vd"]
+        err_pct, found = settle_error(t, w["ph2"], vd, level, early=READ_DELAY, late=late, fs=FS)
+        sign = max(found, key=lambda s: abs(found[s]))
+        edge = stretched_edge(t, w["ph2"], vd, level, late, sign)
+        final = at(t, vd, [edge + late])[0]
+        keep = (t >= edge - 0.2e-6) & (t <= edge + late)
+    return {"time": t[keep] - edge, "vd": vd[keep], "final": final, "late": late, "sign": sign,
+            "err_pct": err_pct, "limit_pct": limit("settling_error", "max"),
+            "source": source(folder)}
+
+
+def wake_data(spec):
+    folder = run_folder(spec, "wake", "tt")
+    path = os.path.join(folder, "wake.txt")
+    supply = supplies(folder)
+    t_en = post_option(folder, "t-en")
+    with blame(path):
+        w = read_wrdata(path, ["vd", "ph2", "en", "ready"])
+        t = w["time"]
+        if not rising_edges(t, w["ready"], supply["vddd"] / 2).size:
+            raise MeasureError("READY never rises")
+        _, reads = held_reads(t, w["ph2"], supply["vdd"] / 2, READ_DELAY)
+        values = at(t, w["vd"], reads)
+        t_wake, _ = wake_time(t_en, reads, values, rel_tol=WAKE_TOL)
+    keep = t >= t_en - 2e-6
+    return {"time": t[keep], "vd": w["vd"][keep], "en": w["en"][keep], "ready": w["ready"][keep],
+            "reads": reads, "values": values, "t_en": t_en, "t_wake": t_wake,
+            "source": source(folder)}
+
+
+def loop_data(spec):
+    folder = run_folder(spec, "loop", "tt")
+    curves = {}
+    for name, vectors, label in (("loop_dm.txt", ["tmag", "tph"], "differential, hold"),
+                                 ("loop_cm1.txt", ["tcmag", "tcph"], "common mode, hold"),
+                                 ("loop_cm2.txt", ["tcmag", "tcph"], "common mode, PH1 high")):
+        path = os.path.join(folder, name)
+        with blame(path):
+            w = read_wrdata(path, vectors, scale="frequency")
+            gain, phase = w[vectors[0]], w[vectors[1]]
+            ugf, margin = crossover(w["frequency"], gain, phase)
+        curves[label] = (w["frequency"], gain, phase, ugf, margin)
+    return {"curves": curves, "source": source(folder)}
+
+
+# ----------------------------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------------------------
+
+def save(fig, name, spec):
+    path = os.path.join(OUT, name)
+    fig.text(0.998, 0.004, GENERATOR, ha="right", va="bottom", fontsize=6, color="0.55")
+    metadata = {"Software": GENERATOR, "Source": os.path.relpath(spec, ROOT)}
+    fig.savefig(path, dpi=DPI, metadata=metadata)
+    plt.close(fig)
+    print(f"{os.path.relpath(path, ROOT)}: {os.path.getsize(path) / 1024:.0f} kB")
+
+
+def func_plot(data, spec):
+    fig, ax = plt.subplots(figsize=WIDE)
+    for corner, (level, error) in data["curves"].items():
+        order = np.argsort(level)
+        worst = np.max(np.abs(error)) / FS * 100.0
+        ax.plot(level[order], error[order] * 1e3, "o-", ms=4, lw=1,
+                label=f"{corner}, worst {worst:.3f} %FS")
+    ax.axhline(0, color="k", lw=0.5)
+    ax.set(xlabel="VIN - VCM at the sampling edge (V)", ylabel="held - ideal (mV)",
+           title=f"func, {', '.join(data['curves'])}: held error against level ({data['source']})")
+    ax.legend(fontsize=8)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    save(fig, "func.png", spec)
+
+
+def thd_plot(data, spec):
+    fig, ax = plt.subplots(figsize=WIDE)
+    bins = np.arange(data["dbc"].size)
+    ax.vlines(bins, FLOOR_DBC, data["dbc"], color="tab:blue", lw=1.2)
+    ax.plot(bins, data["dbc"], "o", ms=3, color="tab:blue")
+    for k, b in zip(HARMONICS, data["harmonics"]):
+        ax.plot(b, data["dbc"][b], "o", ms=6, mfc="none", color="tab:red")
+        ax.annotate(f"H{k}", (b, data["dbc"][b]), textcoords="offset points", xytext=(0, 6),
+                    ha="center", fontsize=7, color="tab:red")
+    ax.annotate("fundamental", (data["fund"], 0), textcoords="offset points", xytext=(-6, -4),
+                ha="right", fontsize=7)
+    ax.set(xlabel=f"bin ({data['n']}-point record of held values, 1 MS/s)", ylabel="dBc",
+           xlim=(-0.5, bins[-1] + 0.5), ylim=(FLOOR_DBC, 12),
+           title=f"thd, tt: spectrum of the held values, THD {data['thd']:.1f} dBc "
+                 f"({data['source']})")
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    save(fig, "thd.png", spec)
+
+
+def settle_plot(data, spec):
+    fig, (left, right) = plt.subplots(1, 2, figsize=WIDE)
+    t_ns = data["time"] * 1e9
+    read_ns = READ_DELAY * 1e9
+    left.plot(t_ns, data["vd"], lw=1)
+    left.axvline(read_ns, color="k", lw=0.7, ls="--")
+    left.set(xlabel="time from the ph2 rise (ns)", ylabel="OUTP - OUTN (V)", xlim=(-200, 1000),
+             title=f"settle, tt: output through one hold ({data['source']})")
+    after = data["time"] >= 0
+    error = np.maximum(np.abs(data["vd"][after] - data["final"]), 1e-9)
+    right.semilogy(t_ns[after], error, lw=1)
+    right.axhline(data["limit_pct"] / 100 * FS, color="tab:red", lw=0.8,
+                  label=f"{data['limit_pct']:g} % of {FS:g} V")
+    right.axvline(read_ns, color="k", lw=0.7, ls="--", label=f"read at {read_ns:g} ns")
+    right.set(xlabel="time from the ph2 rise (ns)", xlim=(0, 1000), ylim=(1e-9, 3),
+              ylabel=f"|V - V({data['late'] * 1e6:g} us)| (V)",
+              title=f"settle, tt: error, hold of sign {data['sign']}, "
+                    f"{data['err_pct']:.2g} % at the read")
+    right.legend(fontsize=8)
+    for a in (left, right):
         a.grid(alpha=0.3)
     fig.tight_layout()
-    fig.savefig(os.path.join(out, "func_tt.png"), dpi=80)
+    save(fig, "settle.png", spec)
 
 
-def thd_plot(spec, out, n=64, skip=1):
-    w = read_wrdata(os.path.join(spec, "thd", "tt", "thd.txt"), ["vd", "ph2"])
-    _, reads = held_reads(w["time"], w["ph2"], VDD / 2)
-    x = at(w["time"], w["vd"], reads[skip:skip + n])
-    p = np.abs(np.fft.rfft(x - x.mean())) ** 2
-    db = 10 * np.log10(np.maximum(p / p.max(), 1e-16))
-    fig, ax = plt.subplots(figsize=(5, 3.2))
-    ax.stem(np.arange(db.size), db, bottom=-160, basefmt=" ")
-    ax.set(xlabel="bin (64-point record, 1 MS/s)", ylabel="dBc", ylim=(-160, 5),
-           title="thd, tt: 64 held values, fundamental in bin 29")
-    ax.grid(alpha=0.3)
+def wake_plot(data, spec):
+    fig, (logic, out) = plt.subplots(2, 1, figsize=TALL, sharex=True, height_ratios=(1, 2))
+    t_us = data["time"] * 1e6
+    logic.plot(t_us, data["en"], lw=1, label="EN")
+    logic.plot(t_us, data["ready"], lw=1, label="READY")
+    logic.set(ylabel="V", title=f"wake, tt: EN, READY and the held output ({data['source']})")
+    logic.legend(fontsize=8, loc="center right")
+    out.plot(t_us, data["vd"], lw=1, label="OUTP - OUTN")
+    out.plot(data["reads"] * 1e6, data["values"], "o", ms=3, label="held reads")
+    settled = data["t_en"] + data["t_wake"]
+    for a in (logic, out):
+        a.axvline(data["t_en"] * 1e6, color="k", lw=0.7, ls="--")
+        a.axvline(settled * 1e6, color="tab:red", lw=0.7, ls="--")
+        a.grid(alpha=0.3)
+    middle = data["values"][-1] / 2
+    out.annotate("", xy=(data["t_en"] * 1e6, middle), xytext=(settled * 1e6, middle),
+                 arrowprops={"arrowstyle": "<->", "color": "tab:red", "lw": 0.8})
+    out.text((data["t_en"] + settled) / 2 * 1e6, middle, f"wake time {data['t_wake'] * 1e6:.2f} us",
+             ha="center", va="bottom", fontsize=8, color="tab:red")
+    out.set(xlabel="time (us)", ylabel="V")
+    out.legend(fontsize=8, loc="upper left")
     fig.tight_layout()
-    fig.savefig(os.path.join(out, "thd_tt.png"), dpi=80)
+    save(fig, "wake.png", spec)
 
 
-def wake_plot(spec, out):
-    w = read_wrdata(os.path.join(spec, "wake", "tt", "wake.txt"), ["vd", "vcmo", "ph2"])
-    t = w["time"]
-    _, reads = held_reads(t, w["ph2"], VDD / 2)
-    keep = t > 1e-6  # after the bench's supply ramp
-    t, w = t[keep], {k: v[keep] for k, v in w.items()}
-    fig, ax = plt.subplots(figsize=(5, 3.2))
-    ax.plot(t * 1e6, w["vd"], lw=0.8, label="OUTP - OUTN")
-    ax.plot(t * 1e6, w["vcmo"] - 1.5, lw=0.8, label="output CM - VCM")
-    ax.plot(reads * 1e6, at(t, w["vd"], reads), "o", ms=3, label="held reads")
-    ax.axvline(10.506, color="k", lw=0.6, ls="--")
-    ax.set(xlabel="time (us); EN rises at 10.506 us", ylabel="V", title="wake, tt")
-    ax.legend(fontsize=7)
-    ax.grid(alpha=0.3)
+def loop_plot(data, spec):
+    fig, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=TALL, sharex=True)
+    for label, (freq, gain, phase, ugf, margin) in data["curves"].items():
+        line, = gain_axis.semilogx(freq, 20 * np.log10(gain), lw=1,
+                                   label=f"{label}: UGF {ugf / 1e6:.1f} MHz, PM {margin:.1f} deg")
+        phase_axis.semilogx(freq, phase, lw=1, color=line.get_color())
+        gain_axis.plot(ugf, 0, "o", ms=4, color=line.get_color())
+        phase_axis.plot(ugf, margin - 180, "o", ms=4, color=line.get_color())
+    gain_axis.axhline(0, color="k", lw=0.5)
+    phase_axis.axhline(-180, color="k", lw=0.5)
+    gain_axis.set(ylabel="loop gain (dB)",
+                  title=f"loop, tt: return ratio of the hold loop ({data['source']})")
+    phase_axis.set(xlabel="frequency (Hz)", ylabel="phase (deg)", ylim=(-190, 10))
+    gain_axis.legend(fontsize=8, loc="lower left")
+    for a in (gain_axis, phase_axis):
+        a.grid(alpha=0.3, which="both")
     fig.tight_layout()
-    fig.savefig(os.path.join(out, "wake_tt.png"), dpi=80)
+    save(fig, "loop.png", spec)
 
+
+# ----------------------------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------------------------
 
 def main(argv):
-    spec = argv[1] if len(argv) > 1 else os.path.join(ROOT, "build", "signoff", "kaus2d", "spec")
-    out = os.path.join(ROOT, "doc", "plots")
-    os.makedirs(out, exist_ok=True)
-    for f in (func_plot, thd_plot, wake_plot):
-        f(spec, out)
+    parser = argparse.ArgumentParser(description="Datasheet plots from one sign-off run")
+    parser.add_argument("spec", nargs="?", default=DEFAULT, help="the run's spec folder")
+    spec = parser.parse_args(argv).spec
+
+    # every waveform is read before any plot is drawn, so a bad one leaves the old set whole
+    try:
+        data = [(func_plot, func_data(spec)), (thd_plot, thd_data(spec)),
+                (settle_plot, settle_data(spec)), (wake_plot, wake_data(spec)),
+                (loop_plot, loop_data(spec))]
+    except MeasureError as e:
+        print(f"plots: {e}", file=sys.stderr)
+        return 1
+
+    os.makedirs(OUT, exist_ok=True)
+    for draw, values in data:
+        draw(values, spec)
+    return 0
 
 
 if __name__ == "__main__":
-    main(sys.argv)
+    sys.exit(main(sys.argv[1:]))

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------------------------------
-# kaus2d_cmfb.py: switched-capacitor CMFB layout, mirrored about the pair axis
+# kaus2d_cmfb.py  Switched-capacitor CMFB layout, mirrored about the pair axis
 # ----------------------------------------------------------------------------------------------------
 import os
 import sys

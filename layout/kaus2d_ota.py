@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------------------------------
-# kaus2d_ota.py: folded-cascode OTA in rows of kit PCells
+# kaus2d_ota.py  Folded-cascode OTA in rows of kit PCells
 # ----------------------------------------------------------------------------------------------------
 import os
 import sys

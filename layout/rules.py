@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------------------------------
-# rules.py: latch-up tie distance and wide-metal spacing checks
+# rules.py  Latch-up tie distance and wide-metal spacing checks
 # ----------------------------------------------------------------------------------------------------
 import math
 import os

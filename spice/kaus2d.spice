@@ -1,8 +1,8 @@
 * kaus2d: single-ended to differential sample-and-hold, the front end of a 10-bit housekeeping ADC.
-* The wake-up sequencer kaus2d_seq (sg13g2_stdcell on DVDD, the Yosys-mapped netlist that `make rtl`
-* writes to build/rtl/kaus2d_seq.spice) drives the analog core's controls.
+* The wake-up sequencer kaus2d_seq (sg13g2_stdcell on DVDD, the routed netlist of the OpenROAD flow
+* that `make flow` writes to build/flow/kaus2d_seq.spice) drives the analog core's controls.
 .include spice/kaus2d_core.spice
-.include build/rtl/kaus2d_seq.spice
+.include build/flow/kaus2d_seq.spice
 
 .subckt kaus2d VIN VCM OUTP OUTN CLK EN READY AVDD DVDD VSS
 Xseq CLK EN CLKA PD PRE SEN READY DVDD VSS kaus2d_seq

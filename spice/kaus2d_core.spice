@@ -1,27 +1,26 @@
-* kaus2d_core: the analog core of kaus2d with its DVDD-level controls.
-* Level shifters (kaus2d_lsup) bring CLKA, PD, PRE and SEN from DVDD to AVDD; each takes IN and INB, INB from
-* a kit inverter on DVDD (review finding R6). The clock generator makes the three phases; the bias block
-* feeds the OTA and the CMFB; the switch network holds the sampling and feedback capacitors.
-* Included by the benches and by spice/kaus2d.spice; needs spice/kaus2d_swnet.spice and the leaf cells.
+* ----------------------------------------------------------------------------------------------
+* kaus2d_core.spice  Analog core with DVDD-level controls
+* ----------------------------------------------------------------------------------------------
 .include spice/kaus2d_swnet.spice
 
 .subckt kaus2d_core VIN VCM OUTP OUTN CLKA PD PRE SEN AVDD DVDD VSS
-* DVDD complements for the shifters' second input.
+* DVDD complements for the shifters
 Xiclk CLKAB CLKA DVDD VSS sg13g2_inv_1
 Xipd  PDB_L PD DVDD VSS sg13g2_inv_1
 Xipre PREB_L PRE DVDD VSS sg13g2_inv_1
 Xisen SENB_L SEN DVDD VSS sg13g2_inv_1
-* DVDD -> AVDD level shifters.
+* DVDD to AVDD level shifters (IN and INB, for the weak 1.08 V drive of hv gates)
 Xlclk CLKA CLKAB CLKH CLKHB AVDD VSS kaus2d_lsup
 Xlpd  PD PDB_L PDH PDHB AVDD VSS kaus2d_lsup
 Xlpre PRE PREB_L PREH PREHB AVDD VSS kaus2d_lsup
 Xlsen SEN SENB_L SENH SENHB AVDD VSS kaus2d_lsup
-* Three-phase non-overlapping clocks (ph1 sample, ph1e early, ph2 hold); all low while SEN is low.
+* three-phase clocks, all low while SEN is low
 Xclk CLKH SENH PH1 PH1B PH1E PH1EB PH2 PH2B AVDD VSS kaus2d_clkgen
-* Bias: gate voltages of the unit devices; PD forces them to their rails.
+* bias, PD forces every gate to its rail
 Xbias PDH PDHB VBP VBPC VBNC VCMREF AVDD VSS kaus2d_bias
-* OTA: INN is the summing node fed back from OUTP (gp), INP the one fed back from OUTN (gn);
-* its NMOS sinks' fixed part is biased at VCMREF, the CMFB's reference.
+* OTA, CMFB and switch network
+* INN is the summing node gp, fed back from OUTP. The fixed part of the OTA's NMOS sinks is biased at
+* VCMREF, the CMFB's reference.
 Xota INP INN OUTP OUTN CMC VCMREF VBP VBPC VBNC AVDD VSS kaus2d_ota
 Xcmfb OUTP OUTN VCM VCMREF CMC PH1 PH1B PH2 PH2B PREH PREHB AVDD VSS kaus2d_cmfb
 Xsw VIN VCM INP INN OUTP OUTN PH1 PH1B PH1E PH1EB PH2 PH2B AVDD VSS kaus2d_swnet

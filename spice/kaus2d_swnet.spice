@@ -1,18 +1,8 @@
-* kaus2d_swnet: switch network and capacitors of the single-ended to differential S/H.
-* Bottom-plate sampling, C_I = C_F = 1 pF; the two input capacitors are shorted in hold (S4).
-*   ph1  (sample): S1p VIN->xp, S1n VCM->xn, S3 OUTP-OUTN short
-*   ph1e (early) : S2 gp->VCM, gn->VCM (opens first: the sample is taken on g)
-*   ph2  (hold)  : S4 xp-xn short
-* INN is the summing node gp, INP is gn (the OTA inputs of those names).
-* Switches are kaus2d_tg units (NMOS w=2u, PMOS w=10u, L=0.45u), paralleled as separate instances.
-* MIM orientation: C_I bottom plate (c1, the one with more parasitic) on x, top plate (c0) on g;
-* C_F top plate on g, bottom plate on the output.
-* Parasitics (kit cparasitic), estimated:
-*   MIM bottom plate (Metal5, 25.8 x 25.8 um = 666 um2) to substrate: about 0.01 fF/um2 area plus
-*   the perimeter fringe, about 7 fF; MIM top plate (TopMetal1 lead only) about 1 fF.
-*   Wiring: about 0.04 fF/um of minimum-width lower metal, so 3-5 fF for the 80-120 um runs of each
-*   net between the switches, the capacitors and the OTA. Switch junctions are in the MOS models.
+* ----------------------------------------------------------------------------------------------
+* kaus2d_swnet.spice Switches and capacitors of the S/H
+* ----------------------------------------------------------------------------------------------
 .subckt kaus2d_swnet VIN VCM INP INN OUTP OUTN PH1 PH1B PH1E PH1EB PH2 PH2B AVDD VSS
+* INN is the summing node gp and INP is gn. Every switch is a set of separate kaus2d_tg units.
 
 * S1p (ph1), VIN -> xp: 12 units = NMOS 24u / PMOS 120u: Ron <= 140 ohm, variation <= 62 ohm over
 * 0.7-2.3 V at AVDD 3.0 V at the three corners (and <= 90 ohm at ss 125 C, where 10 units gave 104),
@@ -55,13 +45,16 @@ XS41 xp xn PH2 PH2B AVDD VSS kaus2d_tg
 XS42 xp xn PH2 PH2B AVDD VSS kaus2d_tg
 XS43 xp xn PH2 PH2B AVDD VSS kaus2d_tg
 
-* Capacitors, 1 pF MIM each (1.5 fF/um2, 25.8 x 25.8 um). Top plate (PLUS, c0) on g.
+* Capacitors, 1 pF MIM each (1.5 fF/um2, 25.8 x 25.8 um). The top plate (PLUS, c0) is on g, so the
+* bottom plate's larger parasitic lands on x and on the output, where it does not lower beta.
 XCIp INN xp cap_cmim w=25.8e-6 l=25.8e-6 m=1
 XCIn INP xn cap_cmim w=25.8e-6 l=25.8e-6 m=1
 XCFp INN OUTP cap_cmim w=25.8e-6 l=25.8e-6 m=1
 XCFn INP OUTN cap_cmim w=25.8e-6 l=25.8e-6 m=1
 
-* Estimated parasitics to substrate.
+* Estimated parasitics to substrate. A MIM bottom plate (Metal5, 666 um2) is about 7 fF with its
+* fringe, a top plate's TopMetal1 lead about 1 fF, and minimum-width wiring about 0.04 fF/um, so
+* 3-5 fF for each 80-120 um run. Switch junctions are in the MOS models.
 * x: C_I bottom plate 7 fF + 3 fF of wire to S1 and S4.
 XCPxp xp VSS cparasitic C=10f
 XCPxn xn VSS cparasitic C=10f

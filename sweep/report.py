@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------------------------------
-# report.py: gather the supply and temperature sweep into doc/sweep.md
+# report.py  Gather the supply and temperature sweep into doc/sweep.md
 # ----------------------------------------------------------------------------------------------------
-# Usage: python3 sweep/report.py [RUN_FOLDER]   (default build/signoff/kaus2d_sweep.sim.func)
-#        python3 sweep/report.py --corners      the sweep's corner names, for signoff sim --corner
 import csv
 import os
 import re

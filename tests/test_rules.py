@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------------------------------
-# test_rules.py: known-answer tests of layout/rules.py
+# test_rules.py  Known-answer tests of layout/rules.py
 # ----------------------------------------------------------------------------------------------------
 import math
 import os

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {kaus2d_tg: unit transmission gate (hv MOS). Bigger switches are several separate units in parallel.} -300 -260 0 0 0.3 0.3 {}
-T {Unit sized so that 10 units (S1p) give Ron <= 160 ohm, varying <= 75 ohm over 0.7-2.3 V at AVDD 3.0 V, ss -40 C.} -300 -230 0 0 0.2 0.2 {}
+T {Unit sized for S1p: 12 units give Ron <= 140 ohm, varying <= 62 ohm over 0.7-2.3 V at AVDD 3.0 V at the three corners.} -300 -230 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -140 0 0 {name=p1 lab=A}
 C {devices/iopin.sym} -300 -110 0 0 {name=p2 lab=B}
 C {devices/ipin.sym} -300 -80 0 0 {name=p3 lab=EN}

@@ -1,1 +1,3 @@
-"""kaus2d: measurement code of the benches and, later, the behavioural model of the S/H."""
+# ----------------------------------------------------------------------------------------------
+# __init__.py  Measurement code and held-output model of kaus2d
+# ----------------------------------------------------------------------------------------------

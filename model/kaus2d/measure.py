@@ -15,11 +15,12 @@ class MeasureError(Exception):
     """A waveform or an argument that cannot give the figure asked for."""
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time"):
     """Read an ngspice wrdata file (set wr_vecnames, set wr_singlescale) into {name: array}.
 
     Columns are found by name in the header line, so their order does not matter; every name asked for
-    must be there, every row must be numeric and complete, and time must rise strictly.
+    must be there, every row must be numeric and complete, and the scale (time, or frequency for an AC
+    file) must rise strictly.
     """
     try:
         with open(path) as f:
@@ -29,7 +30,7 @@ def read_wrdata(path, names):
     if len(lines) < 3:
         raise MeasureError(f"{path}: {len(lines)} lines, no waveform")
     header = [h.lower() for h in lines[0]]
-    want = ["time"] + [n.lower() for n in names]
+    want = [scale] + [n.lower() for n in names]
     missing = [n for n in want if n not in header]
     if missing:
         raise MeasureError(f"{path}: no column {missing} in header {header}")
@@ -41,10 +42,10 @@ def read_wrdata(path, names):
         raise MeasureError(f"{path}: rows do not all have {len(header)} columns")
     if not np.all(np.isfinite(rows)):
         raise MeasureError(f"{path}: a value is not finite")
-    t = rows[:, header.index("time")]
+    t = rows[:, header.index(scale)]
     if np.any(np.diff(t) <= 0):
-        raise MeasureError(f"{path}: time does not rise strictly")
-    return {n: rows[:, header.index(n.lower())] for n in ["time"] + list(names)}
+        raise MeasureError(f"{path}: {scale} does not rise strictly")
+    return {n: rows[:, header.index(n.lower())] for n in [scale] + list(names)}
 
 
 def rising_edges(t, v, level):
@@ -114,7 +115,7 @@ def func_error(t, ph2, vdiff, vin, vcm, level, ready=None, ready_level=None, del
 
 
 def settle_error(t, ph2, vdiff, level, early=450e-9, late=5e-6, fs=1.6):
-    """Settling error of the stretched holds (review finding R2), in percent of the 1.6 V step.
+    """Settling error of the stretched holds, in percent of the 1.6 V step.
 
     For each hold that lasts longer than `late`, the error is V(edge + early) - V(edge + late), both read
     in that same hold. There must be one stretched hold of each sign of the held value; the figure is the

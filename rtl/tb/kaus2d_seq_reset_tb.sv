@@ -1,7 +1,6 @@
-// Reset test of kaus2d_seq: from power-up, with every flop unknown and CLK running, EN low must put
-// every output at a known level (pd = 1, pre = 1, sen = 0, ready = 0, clka = 0) within 5 ns, and keep
-// them known for ten CLK periods. Counts each output sample that is X or Z; prints
-// "unknown_outputs = N".
+// ----------------------------------------------------------------------------------------------
+// kaus2d_seq_reset_tb.sv  Reset test of kaus2d_seq from unknown flops
+// ----------------------------------------------------------------------------------------------
 `timescale 1ns / 1ps
 module kaus2d_seq_reset_tb;
   logic clk = 1'b0, en;
@@ -9,6 +8,7 @@ module kaus2d_seq_reset_tb;
   kaus2d_seq dut (.clk(clk), .en(en), .clka(clka), .pd(pd), .pre(pre), .sen(sen), .ready(ready));
   always #500 clk = ~clk;
 
+  // Every output must be known and at its reset level 5 ns after EN falls, for ten periods
   int unknown = 0, wrong = 0;
   wire [4:0] outs = {clka, pd, pre, sen, ready};
   initial begin

@@ -1,23 +1,22 @@
-// Self-checking bench of kaus2d_seq, around a cycle model of the sequencer written from the plan
-// (architecture section 4), not from the RTL. CLK is 1 MHz; EN toggles at fixed-seed random times, some
-// within a few ns of a CLK edge. Every 10 ns the outputs are compared with the model; each release is
-// also checked to come at least two whole CLK periods after EN rose (review finding R7). Prints
-// "failures = N" (and "checks = N"); exits through $finish.
+// ----------------------------------------------------------------------------------------------
+// kaus2d_seq_tb.sv  Self-checking testbench of kaus2d_seq
+// ----------------------------------------------------------------------------------------------
 `timescale 1ns / 1ps
 module kaus2d_seq_tb;
   parameter int unsigned WAIT_CYCLES = 0;
   parameter int SEED = 20261224;
   localparam real PERIOD = 1000.0;
 
-  logic clk = 1'b0, en = 1'bx;  // EN from unknown to low at 1 ns: the power-up reset
+  // EN goes from unknown to low at 1 ns, as at power-up
+  logic clk = 1'b0, en = 1'bx;
   wire clka, pd, pre, sen, ready;
   kaus2d_seq #(.WAIT_CYCLES(WAIT_CYCLES)) dut (
       .clk(clk), .en(en), .clka(clka), .pd(pd), .pre(pre), .sen(sen), .ready(ready));
 
   always #(PERIOD / 2) clk = ~clk;
 
-  // The model: count CLK rises seen with EN high since EN rose; release after 3 + WAIT_CYCLES of them
-  // (two to synchronise, one to release), ready at the next fall.
+  // Cycle model, independent of the RTL. Release comes on the (3 + WAIT_CYCLES)th CLK rise seen
+  // with EN high, two to synchronise and one to release, and ready at the next fall.
   int rises = 0;
   logic m_run = 1'b0, m_rdy = 1'b0;
   realtime t_en_rise = 0, t_release = 0;
@@ -29,6 +28,7 @@ module kaus2d_seq_tb;
   end
   always @(negedge clk) if (en) m_rdy = m_run;
 
+  // Comparison
   int failures = 0, checks = 0;
   task automatic expect_eq(string name, logic got, logic want);
     checks++;
@@ -38,8 +38,8 @@ module kaus2d_seq_tb;
     end
   endtask
 
-  // Compare every 10 ns on a grid offset by 5.5 ns, so that no comparison falls on a CLK or EN edge
-  // (both change on whole nanoseconds); the model updates at the edge itself.
+  // The 10 ns grid is offset by 5.5 ns so that no comparison falls on a CLK or EN edge, because
+  // both change on whole nanoseconds and the model updates at the edge itself.
   initial begin
     #5.5;
     forever begin
@@ -52,7 +52,7 @@ module kaus2d_seq_tb;
     end
   end
 
-  // R7: the release edge of sen comes >= 2 whole periods after EN rose.
+  // Release at least two whole periods after EN rose
   always @(posedge sen) begin
     checks++;
     if ($realtime - t_en_rise < 2 * PERIOD) begin
@@ -62,13 +62,14 @@ module kaus2d_seq_tb;
     end
   end
 
+  // Stimulus
   int seed = SEED;
   initial begin
     #1 en = 1'b0;
-    // EN just before and just after CLK rises (worst cases of the synchroniser), then random.
-    #(PERIOD * 3.5 - 3 - 1) en = 1'b1;   // 3 ns before a rise
+    // EN 3 ns before and 5 ns after a CLK rise, the synchroniser's worst cases, then at random
+    #(PERIOD * 3.5 - 3 - 1) en = 1'b1;
     #(PERIOD * 8) en = 1'b0;
-    #(PERIOD * 3 + 3 + 5) en = 1'b1; // 5 ns after a rise
+    #(PERIOD * 3 + 3 + 5) en = 1'b1;
     #(PERIOD * 8) en = 1'b0;
     repeat (60) begin
       #($urandom(seed) % 9000 + 7) en = ~en;

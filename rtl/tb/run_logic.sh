@@ -1,12 +1,15 @@
 #!/usr/bin/env bash
-# The sequencer's logic bench, for signoff (command bench `logic`): the self-checking bench at
-# WAIT_CYCLES 0 and 2 and the reset test, on the RTL in Icarus. Prints "failures = N" (summed) and
-# "unknown_outputs = N". Exits non-zero when a bench does not compile, does not finish or prints no
-# count, so a bench that cannot run never reads as zero failures.
+# ----------------------------------------------------------------------------------------------
+# run_logic.sh  Logic bench and reset test of kaus2d_seq in Icarus
+# ----------------------------------------------------------------------------------------------
+# A bench that does not compile, does not finish or prints no count stops the script with an
+# error, so that it never reads as zero failures.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 work=${SIGNOFF_DIR:-$(mktemp -d)}
 cd "$work"
+
+# Self-checking bench at two wait settings
 total=0
 for wait in 0 2; do
   iverilog -g2012 -P kaus2d_seq_tb.WAIT_CYCLES=$wait -o tb_$wait "$root/rtl/kaus2d_seq.sv" \
@@ -18,6 +21,8 @@ for wait in 0 2; do
   total=$((total + n))
 done
 echo "failures = $total"
+
+# Reset test
 iverilog -g2012 -o reset_tb "$root/rtl/kaus2d_seq.sv" "$root/rtl/tb/kaus2d_seq_reset_tb.sv"
 vvp -n reset_tb > reset_tb.log
 n=$(sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$/\1/p' reset_tb.log)

@@ -1,0 +1,249 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------------------------
+# model_bench.py  Model bench: block parameters, core run, comparison
+# ----------------------------------------------------------------------------------------------
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import numpy as np  # noqa: E402
+
+from kaus2d import model  # noqa: E402
+from kaus2d.measure import MeasureError, at, held_reads, read_wrdata  # noqa: E402
+
+READ_DELAY = 450e-9
+LEVELS = 16
+SKIP = 1
+STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+# ==============================================================================================
+# Decks
+# ==============================================================================================
+
+def inline_includes(text, base):
+    """Replace each `.include` of a project file by its text, as signoff does for its own decks."""
+    out = []
+    for line in text.splitlines():
+        m = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if m and not os.path.isabs(m.group(1)):
+            path = os.path.join(base, m.group(1))
+            try:
+                with open(path) as f:
+                    out.append(inline_includes(f.read(), base))
+            except OSError as e:
+                raise MeasureError(f"cannot include {path}: {e}") from e
+        else:
+            out.append(line)
+    return "\n".join(out)
+
+
+def stdcell_subckts(names):
+    """The kit's standard-cell subcircuits that the core instantiates."""
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    path = os.path.join(pdk, STDCELL)
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError as e:
+        raise MeasureError(f"cannot read the standard cells: {e}") from e
+    found = []
+    for name in names:
+        m = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S)
+        if not m:
+            raise MeasureError(f"no subcircuit {name} in {path}")
+        found.append(m.group(0))
+    return "\n".join(found)
+
+
+def write_deck(name, run_dir, header, netlist, params=None):
+    """The deck template benches/NAME.sp with the corner's header, cells and includes, in run_dir."""
+    with open(os.path.join(ROOT, "benches", name + ".sp")) as f:
+        title, body = f.read().split("\n", 1)
+    lines = [title, f".include {header}", f".include {netlist}"]
+    lines += [f".param {key}={value:.6g}" for key, value in (params or {}).items()]
+    if re.search(r"\bsg13g2_inv_1\b", body) or "kaus2d_core" in body:
+        lines.append(stdcell_subckts(["sg13g2_inv_1"]))
+    lines.append(inline_includes(body, ROOT))
+    path = os.path.join(run_dir, name + ".sp")
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    return path
+
+
+def run_deck(name, run_dir, header, netlist, params=None):
+    """Run one deck in batch mode; an ngspice error or a non-zero exit ends the bench."""
+    deck = write_deck(name, run_dir, header, netlist, params)
+    log = os.path.join(run_dir, name + ".log")
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log, "w") as f:
+        rc = subprocess.call(["ngspice", "-b", deck], cwd=run_dir, stdout=f, stderr=subprocess.STDOUT,
+                             env=env)
+    with open(log) as f:
+        text = f.read()
+    bad = [ln for ln in text.splitlines()
+           if re.search(r"\berror\b|aborted|singular matrix|timestep too small", ln, re.I)]
+    if rc != 0 or bad:
+        raise MeasureError(f"{name}: ngspice exit {rc}; {bad[:3]} (see {log})")
+    return text
+
+
+def printed(text, names, deck):
+    """Values of the named `name = number` lines of a deck's log."""
+    values = {}
+    for name in names:
+        m = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
+        if not m:
+            raise MeasureError(f"{deck}: no line '{name} = number'")
+        try:
+            values[name] = float(m[-1])
+        except ValueError as e:
+            raise MeasureError(f"{deck}: {name} = {m[-1]} is not a number") from e
+        if not np.isfinite(values[name]):
+            raise MeasureError(f"{deck}: {name} is not finite")
+    return values
+
+
+# ==============================================================================================
+# Block parameters
+# ==============================================================================================
+
+# Estimates from the design, not simulated here
+CLOAD_SIDE = 36.5     # next stage, cap_cmim side in um
+CCMFB_SIDE = 11.5     # CMFB C_C, cap_cmim side in um
+CMIM_SIDE = 25.8      # C_I and C_F, cap_cmim side in um
+C_OUT_P = 36e-15      # output wiring: 12 fF in the switch network, 24 fF in the drawn OTA
+R_SOURCE = 1e3        # VIN source resistance of the benches
+TAIL_UNITS = 10       # OTA tail, in bias units; each output slews at half of it
+
+
+def block_parameters(run_dir, header, netlist, corner):
+    """Run the block benches and gather the model's parameters."""
+    p = {"corner": corner["name"], "temp_c": corner["temp"], "vdd": corner["vdd"], "run": run_dir,
+         "r_source": R_SOURCE}
+
+    text = run_deck("model_bias", run_dir, header, netlist)
+    bias = printed(text, ["iunit_p_ua"], "model_bias")
+    p["i_unit"] = bias["iunit_p_ua"] * 1e-6
+    p["i_out"] = TAIL_UNITS / 2 * p["i_unit"]
+
+    text = run_deck("model_ota", run_dir, header, netlist)
+    ota = printed(text, ["iota_ua", "a0_db", "ugf_mhz", "cin_ff"], "model_ota")
+    dc = read_wrdata(os.path.join(run_dir, "model_ota_dc.txt"), ["vod", "vid"], scale="v-sweep")
+    order = np.argsort(dc["vod"])
+    p.update(a0_db=ota["a0_db"], ugf_hz=ota["ugf_mhz"] * 1e6, c_in=ota["cin_ff"] * 1e-15,
+             i_ota=ota["iota_ua"] * 1e-6, ota_vod=dc["vod"][order].tolist(),
+             ota_vid=dc["vid"][order].tolist())
+
+    text = run_deck("model_switch", run_dir, header, netlist, {"cin_ota": p["c_in"]})
+    sw = printed(text, ["csum_ff", "cmim_ff", "q2p_fc", "q2n_fc", "q4_fc", "gcm_hold_mv"],
+                 "model_switch")
+    ron = read_wrdata(os.path.join(run_dir, "model_ron.txt"), ["vs1", "ron"], scale="v-sweep")
+    c_mim = sw["cmim_ff"] * 1e-15
+    p.update(c_mim=c_mim, c_sum_sw=sw["csum_ff"] * 1e-15, q2p=sw["q2p_fc"] * 1e-15,
+             q2n=sw["q2n_fc"] * 1e-15, q4=sw["q4_fc"] * 1e-15, g_cm_hold=sw["gcm_hold_mv"] * 1e-3,
+             ron_v=ron["vs1"].tolist(), ron_ohm=ron["ron"].tolist(),
+             c_load=c_mim * (CLOAD_SIDE / CMIM_SIDE) ** 2,
+             c_cmfb=c_mim * (CCMFB_SIDE / CMIM_SIDE) ** 2, c_out_p=C_OUT_P)
+
+    text = run_deck("model_noise", run_dir, header, netlist)
+    printed(text, ["ota_noise_uvrms"], "model_noise")
+    noise = read_wrdata(os.path.join(run_dir, "model_noise.txt"), ["onoise"], scale="frequency")
+    p.update(noise_f=noise["frequency"].tolist(), noise_density=noise["onoise"].tolist())
+    model.check_params(p)
+    return p
+
+
+# ==============================================================================================
+# Core run
+# ==============================================================================================
+
+def core_levels(path, vdd):
+    """The 16 held differential outputs of the core and the input levels they hold."""
+    w = read_wrdata(path, ["vd", "ph2", "vinp", "vcmp"])
+    edges, reads = held_reads(w["time"], w["ph2"], vdd / 2, READ_DELAY)
+    if edges.size < SKIP + LEVELS:
+        raise MeasureError(f"{path}: {edges.size} holds, need {SKIP} + {LEVELS}")
+    edges, reads = edges[SKIP:SKIP + LEVELS], reads[SKIP:SKIP + LEVELS]
+    levels = at(w["time"], w["vinp"], edges) - at(w["time"], w["vcmp"], edges)
+    return levels, at(w["time"], w["vd"], reads)
+
+
+# ==============================================================================================
+# Figures
+# ==============================================================================================
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def compare(p, levels, core):
+    """The bench's figures: agreement, the two lines, settling, distortion and noise."""
+    held = model.held_output(p, levels)
+    for dv, c, m in zip(levels, core, held):
+        print(f"# level {dv * 1e3:+9.3f} mV: core {c * 1e3:+9.3f} mV, model {m * 1e3:+9.3f} mV")
+    gain_m, offset_m = model.fit_line(levels, held)
+    gain_c, offset_c = model.fit_line(levels, core)
+    gain_err_m, gain_err_c = (gain_m - 1) * 100, (gain_c - 1) * 100
+
+    emit("agree_pct", model.agreement(held, core))
+    emit("gain_err_pct", gain_err_m)
+    emit("offset_mv", offset_m * 1e3)
+    emit("core_gain_err_pct", gain_err_c)
+    emit("core_offset_mv", offset_c * 1e3)
+    emit("gain_err_diff_pp", gain_err_m - gain_err_c)
+    emit("offset_diff_mv", (offset_m - offset_c) * 1e3)
+    emit("settle_ns", model.settle_time(p) * 1e9)
+    emit("settle_err_pct", model.settle_error(p, READ_DELAY) * 100)
+    emit("thd_dbc", model.thd(p))
+
+    budget = model.noise_budget(p)
+    parts = ", ".join(f"{k} {v * 1e6:.1f} uVrms" for k, v in budget.items() if k != "total")
+    print(f"# noise is an estimate, because ngspice has no periodic noise analysis: {parts}")
+    emit("noise_uvrms", budget["total"] * 1e6)
+
+    print(f"# beta {model.beta(p):.4f}, A(0) {p['a0_db']:.2f} dB, OTA unity gain "
+          f"{p['ugf_hz'] / 1e6:.2f} MHz, C_in {p['c_in'] * 1e15:.1f} fF, C_p "
+          f"{model.c_p(p) * 1e15:.1f} fF, dQinj {model.injection_charge(p) * 1e15:+.4f} fC")
+
+
+def corner_from_env():
+    try:
+        return {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
+                "temp": float(os.environ["SIGNOFF_TEMP"])}
+    except (KeyError, ValueError) as e:
+        raise MeasureError("SIGNOFF_CORNER, SIGNOFF_VDD or SIGNOFF_TEMP is missing") from e
+
+
+def main(argv):
+    argparse.ArgumentParser(description="model bench of kaus2d").parse_args(argv)
+    try:
+        run_dir = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as e:
+        print(f"model bench: {e.args[0]} is not set", file=sys.stderr)
+        return 1
+    try:
+        corner = corner_from_env()
+        p = block_parameters(run_dir, header, netlist, corner)
+        with open(os.path.join(run_dir, "params.json"), "w") as f:
+            json.dump(p, f, indent=1)
+        p = model.load_params(os.path.join(run_dir, "params.json"))
+        run_deck("model_core", run_dir, header, netlist)
+        levels, core = core_levels(os.path.join(run_dir, "model_core.txt"), corner["vdd"])
+        compare(p, levels, core)
+    except MeasureError as e:
+        print(f"model bench: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

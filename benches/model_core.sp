@@ -1,0 +1,54 @@
+kaus2d model_core: the core at 16 DC levels, for the model bench
+* ----------------------------------------------------------------------------------------------
+* model_core.sp    Core held outputs at 16 DC input levels
+* ----------------------------------------------------------------------------------------------
+.include spice/kaus2d_core.spice
+
+* supplies
+* Supplies, VCM and VIN ramp up from 0 in 0.1 us, so the run starts from the all-off state: a
+* cold operating point of the latches does not converge reliably.
+VAVDD avdd 0 PWL(0 0 0.1u {vdd})
+VDVDD dvdd 0 PWL(0 0 0.1u {vddd})
+
+* clock and controls
+VCLKA clka0 0 PULSE(0 {vddd} 1.5u 2n 2n 498n 1u)
+RCLKA clka0 clka 100
+VPD pd0 0 PWL(0 0 0.1u {vddd} 0.3u {vddd} 0.302u 0)
+RPD pd0 pd 100
+VPRE pre0 0 PWL(0 {vddd} 1.505u {vddd} 1.507u 0)
+RPRE pre0 pre 100
+VSEN sen0 0 PWL(0 0 1.505u 0 1.507u {vddd})
+RSEN sen0 sen 100
+
+* references and input
+* VIN - VCM takes 16 levels evenly over -0.8..+0.8 V, alternating in sign, each from the middle of
+* a hold; the first hold after release is not read.
+VVCM vcm0 0 PWL(0 0 0.1u 1.5)
+RVCM vcm0 vcm 100
+VVIN vin0 0 PWL(0 0 0.1u 0.7 3.25u 0.7 3.252u 2.3 4.25u 2.3 4.252u 0.806667 5.25u 0.806667 5.252u
++ 2.19333 6.25u 2.19333 6.252u 0.913333 7.25u 0.913333 7.252u 2.08667 8.25u 2.08667 8.252u 1.02
++ 9.25u 1.02 9.252u 1.98 10.25u 1.98 10.252u 1.12667 11.25u 1.12667 11.252u 1.87333 12.25u 1.87333
++ 12.252u 1.23333 13.25u 1.23333 13.252u 1.76667 14.25u 1.76667 14.252u 1.34 15.25u 1.34 15.252u
++ 1.66 16.25u 1.66 16.252u 1.44667 17.25u 1.44667 17.252u 1.55333)
+RVIN vin0 vin 1k
+
+* next stage
+XCLP outp 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
+XCLN outn 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
+
+* device under test
+Xdut vin vcm outp outn clka pd pre sen avdd dvdd 0 kaus2d_core
+
+.control
+save v(outp) v(outn) v(vin0) v(vcm0) v(xdut.ph2)
+tran 2n 18.6u
+let vd = v(outp) - v(outn)
+let ph2 = v(xdut.ph2)
+* the levels from the sources: S1p's kick shows on the VIN pin for a few ns after ph1 falls
+let vinp = v(vin0)
+let vcmp = v(vcm0)
+set wr_vecnames
+set wr_singlescale
+wrdata model_core.txt vd ph2 vinp vcmp
+.endc
+.end

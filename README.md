@@ -1,11 +1,12 @@
 # kaus2d — single-ended to differential sample-and-hold, IHP SG13G2
 
-kaus2d is the front end of the 10-bit differential housekeeping ADC of a power-management chip: it
+kaus2d is the front end of the 10-bit differential housekeeping ADC of a power-management chip. It
 samples a single-ended, divided-down rail at 1 MS/s and holds it as a differential voltage for the
-converter. It uses bottom-plate sampling with C_I = C_F = 1 pF; in hold the two input capacitors are
-shorted together, so the OTA's input common mode stays at VCM while the single-ended sample appears
-differentially at the output (gain 1: VIN = VCM +/- 0.8 V gives +/- 0.8 V differential). Supply AVDD
-3.0-3.6 V (sg13_hv MOS), DVDD 1.08-1.32 V (the wake-up sequencer on sg13g2_stdcell), -40 to 125 C.
+converter. It uses bottom-plate sampling with C_I = C_F = 1 pF, and in hold the two input capacitors
+are shorted together, so the OTA's input common mode stays at VCM while the single-ended sample
+appears differentially at the output with a gain of one (VIN = VCM +/- 0.8 V gives +/- 0.8 V
+differential). AVDD is 3.0-3.6 V for the sg13_hv MOS, DVDD 1.08-1.32 V for the wake-up sequencer on
+sg13g2_stdcell, and the temperature range is -40 to 125 C.
 
 ```
             1k          S1p(ph1)  xp  C_Ip 1p  gp       C_Fp 1p
@@ -19,17 +20,25 @@ differentially at the output (gain 1: VIN = VCM +/- 0.8 V gives +/- 0.8 V differ
  CLK, EN -> kaus2d_seq (DVDD) -> level shifters -> 3-phase clock generator; bias (beta multiplier)
 ```
 
-Blocks: folded-cascode OTA (`xschem/kaus2d_ota.sch`), switched-capacitor CMFB (`kaus2d_cmfb`),
-beta-multiplier bias with start-up and power-down (`kaus2d_bias`), transmission gates (`kaus2d_tg`)
-in the switch network (`spice/kaus2d_swnet.spice`), DVDD-to-AVDD level shifter (`kaus2d_lsup`),
-three-phase non-overlapping clock generator (`kaus2d_clkgen`); above them `spice/kaus2d_core.spice`
-and `spice/kaus2d.spice`; the sequencer `rtl/kaus2d_seq.sv`. The plan, budgets and the reasons for the
-sizes are in `doc/` and beside each device.
+## 1. Blocks
 
-## Results
+The design is held in the files below. doc/datasheet.md is the datasheet, and doc/blocks/ holds a
+document for each block.
+
+| block | file | form |
+|---|---|---|
+| folded-cascode OTA | xschem/kaus2d_ota.sch, layout/kaus2d_ota.py | schematic, drawn and extracted |
+| switched-capacitor CMFB | xschem/kaus2d_cmfb.sch, layout/kaus2d_cmfb.py | schematic, drawn and extracted |
+| beta-multiplier bias | xschem/kaus2d_bias.sch | schematic |
+| transmission gate, level shifter, clock generator | xschem/kaus2d_tg.sch, kaus2d_lsup.sch, kaus2d_clkgen.sch | schematics |
+| switch network, core, top | spice/kaus2d_swnet.spice, kaus2d_core.spice, kaus2d.spice | SPICE |
+| wake-up sequencer | rtl/kaus2d_seq.sv, flow/ | SystemVerilog, routed by the stock OpenROAD flow |
+| model | model/kaus2d/model.py | Python |
+
+## 2. Results
 
 <!-- results: begin (doc/results.py) -->
-Run: the clean-clone CI run (`bash .ci/run`, which runs `signoff run` on signoff/kaus2d.toml and signoff/kaus2d_amp.toml) on commit e7c3b5f, 2026-12-25, 608 s in all (verdict SIGNOFF OPEN on both: every binding row met; the model and flow rows are not built). The OTA and CMFB are extracted from their layouts in every bench; the other blocks are schematics, so signoff labels each row 'met on the schematic'. No figure is from a model.
+Run: the clean-clone CI run (`bash .ci/run`, which runs `signoff run` on signoff/kaus2d.toml and signoff/kaus2d_amp.toml) on commit e966973, 2026-12-25 (verdict SIGNOFF OPEN on both: every binding row met; the model and flow rows are not built). The OTA and CMFB are extracted from their layouts in every bench; the other blocks are schematics, so signoff labels each row 'met on the schematic'. No figure is from a model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -61,35 +70,44 @@ Run: the clean-clone CI run (`bash .ci/run`, which runs `signoff run` on signoff
 | Input switch S1p on-resistance variation over 0.7-2.3 V at AVDD 3.0 V | at most 100 | 61.485 | ohm | ff_hot | 38.641 | 61.485 | met on the schematic |
 <!-- results: end -->
 
-## Use
+Each row's source is given in section 4 of doc/datasheet.md: the whole-circuit benches simulate the
+OTA and CMFB extracted from their layouts, the other analog blocks as schematics and the sequencer
+as the kit's transistor netlists of its routed cells. The model rows come from the Python model
+with parameters from block benches at the same corner, the logic rows from the RTL in Icarus and
+the flow rows from the routed sequencer.
 
-Two commands, each doing its own set-up on a fresh machine of this kind (the EDA tools and the IHP kit
-are part of the machine's image; Python packages come from PyPI):
+## 3. Use
 
-    bash .ci/run demo     # the whole S/H at the typical corner: prints each held output and its error
-    bash .ci/run          # the tests: build, pytest, then the sign-off (what CI runs: `make test`)
+Two commands do their own set-up on a fresh machine of this kind. The EDA tools and the IHP kit are
+part of the machine's image, and the Python packages of requirements.txt come from PyPI.
 
-`make` (netlists, the mapped sequencer and the GDS of the drawn cells), `make test` and
-`make sim BENCH=func CORNER=tt` are the pieces. Outside CI:
+    bash .ci/run demo     # the whole S/H at the typical corner, printing each held output and its error
+    bash .ci/run          # the tests: build, pytest, then the sign-off (`make test`)
+
+`make` builds the netlists, the GDS of the drawn cells and the routed sequencer, and
+`make sim BENCH=func CORNER=tt` runs one bench at one corner. The targets below run outside CI, and
+their results are recorded in doc/.
 
 | target | what it runs |
 |---|---|
-| `make layout` | the KLayout scripts of the drawn OTA and CMFB (layout/), in batch mode, into build/gds/ |
-| `make layout-plots` | the pictures of the drawn cells in doc/plots/ |
-| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and process ranges (doc/crossings.md) |
+| `make flow` | the sequencer through the stock OpenROAD flow for ihp-sg13g2, and the SPICE of its routed netlist |
+| `make layout`, `make layout-plots` | the KLayout scripts of the drawn OTA and CMFB, and their pictures in doc/plots/ |
+| `make docs RUN=... RUN_NAME=...` | the datasheet's results table, run times and plots, from one sign-off run |
+| `make model-params`, `make model-records` | the model bench at tt, and the model's long records in doc/model-records.md |
+| `make crossings` | each block's shortest bench at the crossings of the ranges (doc/crossings.md) |
 | `make sweep` | the function bench at tt over AVDD 3.0-3.6 V and -40 to 125 C (doc/sweep.md) |
 | `make mismatch` | the offset bench at 200 mismatch samples with its own seed |
 | `make offset-split` | the offset bench with mismatch on one device group at a time |
 | `make amp-schematic` | the OTA's open-loop bench and the hold loop on the schematics |
 
-layout/rules.py is the project's own check of two of the kit's layout rules (LU.b tie distance and
-the wide-metal spacings); `make test` runs it on both drawn cells.
+layout/rules.py checks two of the kit's layout rules (the LU.b tie distance and the wide-metal
+spacings) on both drawn cells, and `make test` runs it.
 
-## Sign-off
+## 4. Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine (`signoff help`): CI runs
-`signoff run` whole on each configuration in `signoff/`: kaus2d.toml (the whole S/H over corners
-and mismatch, with the OTA and CMFB extracted from their layouts) and kaus2d_amp.toml (the drawn
-OTA and CMFB alone: DRC, LVS, extraction and the hold loop). Its last line is the verdict, and only
-**SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending`, the list of what is not met or not built yet, with its reason.
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). CI runs
+`signoff run` whole on each configuration in signoff/: kaus2d.toml (the whole S/H over corners and
+mismatch, with the model, the logic and the flow) and kaus2d_amp.toml (the drawn OTA and CMFB alone,
+with DRC, LVS, extraction and the hold loop). The last line of each run is its verdict, and only
+**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands in
+signoff/pending, the list of what is not met or not built yet, each with its reason.

@@ -1,7 +1,9 @@
 # kaus2d — cells and ports
 
-The plan's table of levels and ports, as built. One change from the plan: `kaus2d_ota` has one more
-port, VBN (marked below).
+## 1. Levels and ports
+
+The design is held in the levels and cells below. Only the leaf cells are listed in the sign-off
+configurations, and the benches include the SPICE levels above them.
 
 | level | cell (file) | ports |
 |---|---|---|
@@ -14,27 +16,27 @@ port, VBN (marked below).
 | leaf, xschem | `kaus2d_tg` transmission gate | A B EN ENB AVDD VSS |
 | leaf, xschem | `kaus2d_clkgen` 3-phase non-overlap | CLKH SEN PH1 PH1B PH1E PH1EB PH2 PH2B AVDD VSS |
 | leaf, xschem | `kaus2d_lsup` DVDD -> AVDD level shifter | IN INB OUT OUTB AVDD VSS |
-| logic, SV | `kaus2d_seq` (rtl/kaus2d_seq.sv) on sg13g2_stdcell; SPICE subcircuit from `make rtl` | clk en clka pd pre sen ready, + VDD VSS in SPICE |
+| logic, SV | `kaus2d_seq` (rtl/kaus2d_seq.sv) on sg13g2_stdcell; SPICE subcircuit of its routed netlist from `make flow` | clk en clka pd pre sen ready, + VDD VSS in SPICE |
 
-- **VBN** (new): the gate of the OTA's NMOS folding sinks that the CMFB does not drive. The plan has
-  the CMFB drive "a small split" of the sinks; the rest need a fixed bias, which is VCMREF (the sinks'
-  gate voltage when the output CM is at VCM). kaus2d_core wires VBN to the bias block's VCMREF: 6 of
+- **VBN**: the gate of the OTA's NMOS folding sinks that the CMFB does not drive. The CMFB drives a
+  small split of the sinks, and the rest need a fixed bias, which is VCMREF (the sinks' gate voltage
+  when the output CM is at VCM). kaus2d_core wires VBN to the bias block's VCMREF: 6 of
   the 10 sink units a side sit on VBN, 4 on CMC.
 - Summing nodes: in `kaus2d_swnet` and `kaus2d_ota`, INN is gp (C_Ip and C_Fp, fed back from OUTP)
   and INP is gn (fed back from OUTN), so that OUTP - OUTN = A (INP - INN) closes negative feedback.
 - The level shifters take IN and INB; kaus2d_core makes each INB with a kit sg13g2_inv_1 on DVDD
-  (review finding R6). PD, PRE and SEN reach the analog blocks as PDH/PDHB, PREH/PREHB and SENH.
+  because hv gates see only 1.08 V of drive. PD, PRE and SEN reach the analog blocks as PDH/PDHB, PREH/PREHB and SENH.
 
-## Bias convention shared by the blocks
+## 2. Bias convention shared by the blocks
 
-Unit reference current I_U = 10 uA at tt (a constant-gm core: 7.4 uA at ss_cold, 15.8 uA at ff_hot,
+The unit reference current is I_U = 10 uA at tt (a constant-gm core: 7.4 uA at ss_cold, 15.8 uA at ff_hot,
 doc/blocks/bias.md). The bias block gives the gate voltages of unit devices:
 - VBP: PMOS current-source unit MPU = sg13_hv_pmos w=4u l=2u, source at AVDD.
 - VBPC: gate of the PMOS cascode units MPC = sg13_hv_pmos w=4u l=1u under MPU units; the MPU drain
   sits 0.65-0.9 V below AVDD.
-- VCMREF: NMOS sink unit MNU = sg13_hv_nmos w=2u l=2u, source at VSS; also the CMFB's reference.
+- VCMREF: NMOS sink unit MNU = sg13_hv_nmos w=4u l=4u, source at VSS; also the CMFB's reference.
 - VBNC: gate of the NMOS cascode units MNC = sg13_hv_nmos w=2u l=1u over MNU units; the MNU drain
-  sits 0.50-0.75 V above VSS (lowered from the first 0.55-0.8 V for the OTA's low output edge).
+  sits 0.50-0.75 V above VSS.
 - PD high forces VBP and VBPC to AVDD and VCMREF and VBNC to VSS.
 Blocks scale current by counts of separate unit instances, not by m=, so that each unit draws its own
 mismatch.

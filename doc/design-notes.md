@@ -4,7 +4,7 @@ Each design failure met while building kaus2d, with its cause and its fix. Figur
 made them; all are from schematics unless a note says otherwise (the OTA and CMFB are drawn, and
 notes 10 to 15 of their section name extracted figures where they give them).
 
-## Integration and benches
+## 1. Integration and benches
 
 ### The kit's flip-flops mis-simulated under large time steps
 - Seen: a transistor-level run of the mapped sequencer (`kaus2d_seq`, four sg13g2_dfrbpq_1) at tt with
@@ -67,7 +67,7 @@ notes 10 to 15 of their section name extracted figures where they give them).
   rshunt=1e14 moved one abort to an earlier CLK edge. doc/sweep.md lists the checks; the points
   stand in signoff/pending.
 
-## OTA and CMFB (kaus2d_ota, kaus2d_cmfb)
+## 2. OTA and CMFB (kaus2d_ota, kaus2d_cmfb)
 
 Figures from the schematic unless a note says extracted; runs in doc/blocks/ota_cmfb.md.
 
@@ -117,7 +117,7 @@ Figures from the schematic unless a note says extracted; runs in doc/blocks/ota_
     at 10 kHz (dm_loop_gain_db, 73.6 dB at tt extracted), and the 10 Hz figure is printed as the
     return ratio with the bench's DC paths.
 
-## Bias (kaus2d_bias)
+## 3. Bias (kaus2d_bias)
 
 From the block's design notes (doc/blocks/bias.md); figures from the schematic, runs named there.
 
@@ -133,7 +133,7 @@ From the block's design notes (doc/blocks/bias.md); figures from the schematic, 
    an include path resolved to the full cell, so nothing was removed. Fix: absolute paths. The
    results above come from the corrected runs.
 
-## Switches, switch network, level shifter, clock generator
+## 4. Switches, switch network, level shifter, clock generator
 
 From the block's design notes (doc/blocks/switch_clock.md); figures from the schematic, runs named there.
 
@@ -163,3 +163,23 @@ From the block's design notes (doc/blocks/switch_clock.md); figures from the sch
      failed).
    - Fix: the supplies, VCM and VIN ramp up from zero over 0.1 us, so the transient starts from the
      all-zero point. That point always converges, and SEN low then sets the state.
+
+## 5. Model (model/kaus2d, benches/model_bench.py)
+
+Figures from the model bench at tt, extracted OTA and CMFB, in scratch run folders.
+
+1. **Input levels read on the VIN pin.**
+   - Cause: the first reader took VIN - VCM from the pins at each ph2 rising edge. S1p's opening
+     kicks the VIN pin through the 1 kohm source by about 1 mV for a few ns, so the levels were off
+     by up to 1.4 mV and the core's line read a gain error of +0.12 % instead of -0.026 %.
+   - Fix: the levels are read from the bench sources (vin0, vcm0).
+2. **Switch deck took 90 s.**
+   - Cause: a leading .op solved the whole deck, the clock generator's latches included.
+   - Fix: no separate .op. The transient part starts from zero supplies, and the DC, AC and
+     transient analyses each find their own operating point, so the deck runs in about 4 s.
+3. **First model fault not caught.**
+   - Cause: the PMOS cascode bias diode MPY of kaus2d_bias at 2.4u instead of 24u lowered the OTA's
+     gain at +/-0.8 V from 10300 to 6150 at ss_cold, a gain error of -0.030 %, well inside the
+     0.1 % bound of model_gain_error.
+   - Fix: the planted fault is the 6 pF summing-node estimate of kaus2d_swnet, which lowers beta
+     about four times.

@@ -1,19 +1,22 @@
-# Switches, switch network, level shifter and clock generator: design notes
+# Switches, level shifter and clock generator
 
-Blocks: kaus2d_tg (xschem/kaus2d_tg.sch), kaus2d_swnet (spice/kaus2d_swnet.spice), kaus2d_lsup
-(xschem/kaus2d_lsup.sch), kaus2d_clkgen (xschem/kaus2d_clkgen.sch). Benches: benches/tg_ron.sp,
-benches/clk.sp. Every figure below is from the schematic (xschem netlists with junction areas from
-the models and estimated wire loads as cparasitic), simulated in ngspice through `signoff sim` on a
-scratch configuration listing kaus2d_tg, kaus2d_lsup and kaus2d_clkgen.
+## 1. Function
 
-## Sizes and why
+The switch network samples VIN onto C_I at its bottom plate and shorts the input capacitors in
+hold. The level shifters bring the sequencer's DVDD controls to AVDD, and the clock generator
+makes the three non-overlapping phases from CLKH. The cells are kaus2d_tg (xschem/kaus2d_tg.sch),
+kaus2d_lsup (xschem/kaus2d_lsup.sch) and kaus2d_clkgen (xschem/kaus2d_clkgen.sch), and the network
+above them is kaus2d_swnet (spice/kaus2d_swnet.spice). Their schematics carry junction areas from the
+models and estimated wire loads.
+
+## 2. Sizes
 
 kaus2d_tg, the unit switch: hv NMOS w=2u, hv PMOS w=10u, both L=0.45u (the hv minimum: least
 R_on x C). The 1:5 ratio flattens R_on over 0.7-2.3 V: at AVDD 3.0 V the NMOS carries the low half
 and is off above about 2 V (body effect), and the hv PMOS is weak, most of all at ss -40 C. One unit
 is 0.8-1.6 kohm over the range (ss -40 C, tt, ff 125 C; scratch DC sweep).
 
-kaus2d_swnet, units per switch (separate instances, so each draws its own mismatch):
+kaus2d_swnet holds each switch as separate kaus2d_tg units, so each unit draws its own mismatch.
 - S1p (ph1, VIN to xp): 12 units, for the tracking row (R_on <= 300 ohm, variation <= 100 ohm).
 - S1n (ph1, VCM to xn): 4 units (about 0.33 kohm at 1.5 V). xn stays at VCM, so it needs no
   linearity, and its injection lands on x after g floats.
@@ -51,7 +54,9 @@ kaus2d_clkgen (L=0.45u logic unless noted):
 - The ph2 side has the same gate depth as the ph1 side.
 - Clock-line wire loads: 20 fF on PH1/PH1B, 15 fF on PH2/PH2B, 10 fF on PH1E/PH1EB.
 
-## Benches
+## 3. Benches
+
+Two block benches cover these cells.
 
 - tg_ron.sp: 12 kaus2d_tg units in parallel, as S1p is built, gates on. AVDD is held at 3.0 V (the
   least gate drive) at every corner. It applies 1 mV across the switch and sweeps the input over
@@ -60,8 +65,7 @@ kaus2d_clkgen (L=0.45u logic unless noted):
 - clk.sp: CLK is a DVDD PWL (1 MHz, 50%, 2 ns edges) through 100 ohm. INB comes from a kit
   sg13g2_inv_1 on DVDD. The chain is kaus2d_lsup, then kaus2d_clkgen, then kaus2d_swnet (2 pF
   cap_cmim on each output, bench-only 1 Gohm DC paths on g and the outputs), plus 8 kaus2d_tg units
-  on PH1/PH1B and 8 on PH2/PH2B for the CMFB's switch gates. That load is heavier than the CMFB
-  schematic now in progress, which has 4 N 1u / P 2u switches per phase.
+  on PH1/PH1B and 8 on PH2/PH2B for the CMFB's switch gates, a heavier load than the CMFB's own.
   - SEN rises just after the first CLK rise. SEN falls just after the last (fifth) rise, and CLK
     then stays low.
   - Timing is measured at AVDD/2 in the third period.
@@ -70,9 +74,10 @@ kaus2d_clkgen (L=0.45u logic unless noted):
   - iavdd_off_na is that current over 6.5-7.5 us, with SEN low and CLK stopped.
   - Run time: 25-30 s at tt.
 
-## Figures (schematic)
+## 4. Figures
 
-tg_ron (AVDD = 3.0 V; limit R_on <= 300 ohm, variation <= 100 ohm):
+The figures below are from the schematics, run by `signoff sim`. The on-resistance of S1p at
+AVDD = 3.0 V is held to at most 300 ohm and a variation of at most 100 ohm.
 
 | corner | ron_max_ohm | ron_min_ohm | ron_var_ohm | ron_max_vdd_ohm |
 |---|---|---|---|---|
@@ -83,7 +88,8 @@ tg_ron (AVDD = 3.0 V; limit R_on <= 300 ohm, variation <= 100 ohm):
 
 The hardest case is hot, not ss_cold: the PMOS loses mobility at 125 C.
 
-clk (limits: t_e 1-3 ns, t_12 and t_21 >= 2 ns, hold >= 480 ns, clocks + shifters <= 50 uA):
+The clock timing is held to a t_e of 1-3 ns, gaps t_12 and t_21 of at least 2 ns, a hold of at least
+480 ns and a clock and shifter current of at most 50 uA. The table gives the clk bench's figures.
 
 | case | hold_ns | t_e_ns | t_12_ns | t_21_ns | t_e_rise_ns | lsup_skew_ns | iavdd_clk_ua | iavdd_off_na |
 |---|---|---|---|---|---|---|---|---|
@@ -106,14 +112,8 @@ How to read the table:
 - The fastest case for the delays is cold, not ff_hot: hot slows the gates more than the ff process
   speeds them up.
 
-## Design failures
+## 5. Open points
 
-Moved to doc/design-notes.md, section "Switches, switch network, level shifter, clock generator".
-
-## Open points
-
-- The CMFB switch load in clk.sp is a stand-in of 8 units a phase. The real CMFB gate load should
-  replace it once that schematic is final. The present CMFB draft is lighter, so the figures above
-  should only get faster.
-- The power-down figure here covers the clock blocks alone. The whole circuit's ipd row is the power
-  bench's.
+The CMFB switch load in clk.sp is a stand-in of 8 units a phase, heavier than the CMFB's own, so the
+figures above are slower than the circuit's. The power-down figure here covers the clock blocks
+alone, and the whole circuit's power-down current is the power bench's.

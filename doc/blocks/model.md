@@ -1,0 +1,151 @@
+# kaus2d behavioural model
+
+The model (model/kaus2d/model.py) computes the held differential output of kaus2d from the charge
+equations of the single-ended to differential S/H (R. Jacob Baker, "CMOS Mixed-Signal Circuit
+Design", chapter 2, "A Single-Ended to Differential Output S/H"), with parameters taken from block
+benches at the same corner. The command bench `model` (benches/model_bench.py) runs those block
+benches and the core's own 16-level transient at every corner, and compares the two. The drawn OTA
+and CMFB are extracted in every run, and the other blocks are schematics.
+
+## 1. Equations
+
+The symbols below are used throughout. Vout is OUTP - OUTN and Vin - VCM is the input level.
+
+| symbol | meaning |
+|---|---|
+| C_I, C_F | sampling and feedback capacitors, one 1 pF cap_cmim each |
+| C_in,ota | OTA input capacitance of one side, differential drive |
+| C_p | other capacitance of one summing node (wiring, S2 off, MIM top plate) |
+| beta | C_F / (C_F + C_I + C_in,ota + C_p) |
+| Vid(Vout) | OTA differential input that holds Vout (its DC transfer) |
+| A(Vout) | Vout / (Vid(Vout) - Vid(0)), and the slope at Vout = 0 |
+| Vos,ota | -Vid(0) |
+| dQinj | S2 charge left on gn less that left on gp |
+| I_out | OTA output current in slew, 5 bias units (half the tail) |
+| omega_u | OTA unity-gain frequency with its hold load |
+
+Held output for a DC input, solved by fixed-point iteration because A depends on Vout:
+
+    Vout    = G (Vin - VCM) + Vos,out / (1 + 1/(A(Vout) beta))
+    G       = (C_I / C_F) / (1 + 1/(A(Vout) beta))
+    Vos,out = Vos,ota / beta + dQinj / C_F
+
+S4 takes the same charge from both x nodes, because they are one node once it closes, so it moves
+only the common mode. S1 and S3 open after the summing nodes float, so their charge does not reach
+the differential output.
+
+Settling of a 1.6 V step: the output slews at 2 I_out / C_L (differential) until the remaining
+error equals SR tau, then decays as exp(-t / tau) with tau = 1 / (beta omega_u). C_L of one output
+is the 2 pF next stage, the CMFB's 0.2 pF C_C, 36 fF of wiring and C_F in series with the rest of
+the summing node.
+
+Distortion: in the sample phase x lags VIN by tau(V) = (R_source + R_on(V)) C_I, so the sample is
+Vin - tau(V) dVin/dt when ph1e falls. The held output then follows A(Vout).
+
+Noise is an estimate, because ngspice has no periodic noise analysis. Each summing node samples
+kT (C_F + C_I + C_in,ota + C_p) when S2 opens, and that charge reaches the output over C_F. The
+OTA's own noise in hold is the .noise output density integrated from 1 kHz to 1 GHz.
+
+## 2. Parameters
+
+Every parameter comes from a block bench at the corner of the run (deck templates in benches/,
+written with the corner's models and cells into the run folder), never from the core transient
+that the model is compared with.
+
+| parameter | bench | how |
+|---|---|---|
+| Vid(Vout), A(Vout), Vos,ota | model_ota.sp | DC sweep of Vout over +/-1 V, OTA and CMFB in hold with hold loads, DC feedback through inductors |
+| omega_u, C_in,ota | model_ota.sp | AC: unity-gain frequency; input admittance at 1 MHz |
+| C_I, C_F | model_switch.sp | AC current of one cap_cmim at 1 MHz |
+| C_p | model_switch.sp | AC: kaus2d_swnet in hold, driven differentially at its summing nodes, less C_I + C_F |
+| R_on(V) | model_switch.sp | 12 kaus2d_tg units, 1 mV across, input 0.7-2.3 V at the corner's supply |
+| dQinj, S4 charge | model_switch.sp | transient of kaus2d_swnet driven by kaus2d_lsup and kaus2d_clkgen, outputs held at VCM, VIN = VCM; island charges before ph1e falls and 200 ns into hold |
+| I_out | model_bias.sp | PMOS unit current of kaus2d_bias with the load of bias_op.sp |
+| OTA noise | model_noise.sp | .noise of the OTA and bias in the hold loop |
+
+The noise deck leaves the CMFB out, because its switches are fully on in hold and the kit's hv
+NMOS then reads negative thermal noise. Its C_C stays on the outputs with the DC path of loop.sp,
+and S4 is an ideal shared node. The bench's DC resistors are noiseless (noisy=0). The injection
+deck holds the outputs with ideal sources and the OTA input as a linear C_in,ota, and it carries no
+CMFB switch load on the phases.
+
+The block parameters at the three corners are listed below (run build/h-model-all, model bench,
+extracted OTA and CMFB).
+
+| parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| C_I = C_F (fF) | 1002.6 | 1102.2 | 903.1 |
+| C_p (fF) | 11.3 | 12.1 | 10.5 |
+| C_in,ota (fF) | 114.9 | 112.2 | 117.8 |
+| beta | 0.4704 | 0.4733 | 0.4668 |
+| A at Vout = 0 (dB) | 80.2 | 81.3 | 70.1 |
+| A at Vout = +/-0.8 V | 9377 | 10298 | 2821 |
+| OTA unity-gain frequency (MHz) | 33.1 | 27.3 | 41.2 |
+| I_out (uA) | 50.5 | 36.8 | 78.9 |
+| Vos,ota (uV) | 0.0 | 0.0 | 0.0 |
+| S2 charge on gp / gn (fC) | 3.824 / 3.743 | 3.800 / 3.749 | 4.140 / 4.029 |
+| S4 charge from the x node (fC) | -28.1 | -28.0 | -29.9 |
+| R_on of S1p over 0.7-2.3 V (ohm) | 74-98 | 66-105 | 71-107 |
+
+## 3. Figures
+
+The bench prints the following figures at each corner (run build/h-model-all, `signoff sim
+signoff/kaus2d.toml model --out build/h-model-all -j 1`). Rows marked core come from the extracted
+core transient, and the others from the model.
+
+| figure | source | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| agree_pct (%FS) | model against core | 0.0042 | 0.0037 | 0.0054 |
+| gain_err_pct (%) | model | -0.0220 | -0.0195 | -0.0726 |
+| core_gain_err_pct (%) | core, extracted | -0.0261 | -0.0232 | -0.0779 |
+| gain_err_diff_pp | model less core | 0.0041 | 0.0036 | 0.0053 |
+| offset_mv | model | -0.081 | -0.046 | -0.122 |
+| core_offset_mv | core, extracted | -0.056 | -0.024 | -0.090 |
+| offset_diff_mv | model less core | -0.025 | -0.023 | -0.032 |
+| settle_ns (0.05 % of 1.6 V) | model | 96.6 | 126.6 | 70.7 |
+| thd_dbc (29/64 MHz, 0.8 V) | model | -93.9 | -89.0 | -88.7 |
+| noise_uvrms (estimate) | model | 172.1 | 144.4 | 209.1 |
+
+The core's line is the least-squares fit through its 16 held values, and the model's is fitted to
+its own values at the same 16 input levels. The input levels are read from the bench sources at
+each ph2 rising edge, because S1p's opening kicks the VIN pin by about 1 mV for a few ns.
+
+The model's THD is 20 dB below the thd bench's -68.6 to -70.0 dBc on the circuit, so some
+mechanism that the model leaves out dominates the circuit's distortion. The model's THD is
+therefore not a prediction of the thd row.
+
+## 4. Project rows
+
+The model bench carries three rows of the project besides the locked model_agreement and
+output_noise rows. The bounds were set from the three corners above.
+
+| row | figure | bound | reason |
+|---|---|---|---|
+| model_gain_err_diff | gain_err_diff_pp | -0.01 to +0.01 pp | half or twice the model's gain-error term moves the difference by 0.0098 pp or more, outside the bound at every corner |
+| model_offset_diff | offset_diff_mv | -0.05 to -0.01 mV | see below |
+| model_gain_error | gain_err_pct | -0.1 to +0.1 % | one LSB of a 10-bit converter at full scale, before trim |
+
+The model's offset reads 0.023 to 0.032 mV more negative than the core's at all three corners, a
+residual that the model does not explain. The offset bound is therefore placed on that residual
+and not on zero. With half the model's offset term the difference would be +0.001 mV (ss_cold) or
+more, with twice the term -0.069 mV or less, and with its sign reversed +0.070 mV or more, so each
+of these falls outside the bound at every corner. The margins are about 0.01 mV, near the scatter
+of an offset fitted through 16 levels, so a change of the circuit that moves the residual can fail
+this row without any fault in the model.
+
+The planted fault tests/faults/swnet_summing_node_pf.patch enters the wiring estimates on both
+summing nodes of kaus2d_swnet as 6 pF instead of 6 fF. Its [[fault]] entry names
+spec:model_gain_error. Under such a slip the model and the core move together, because the model
+reads C_p from the switch network itself, so only a design bound on a model figure can catch it. On a patched copy at ff_hot (run
+build/h-model-fault2, model bench, extracted OTA and CMFB) the model's gain error read -0.275 %
+against the core's -0.279 %, so model_gain_error failed while model_agreement (0.0025 %FS) and
+model_gain_err_diff (0.0046 pp) still held. The offset residual of section 4 fell to -0.0005 mV in
+that run, so model_offset_diff failed as well.
+
+## 5. Long records
+
+The long records are made outside CI from the parameters of one model-bench run, by default the tt
+run of `make model-params`. `make model-records` writes doc/model-records.md with the 1024-level
+transfer (gain, offset, INL, step error), two 4096-sample spectra (about 10 kHz and 498 kHz) and
+the noise budget by source. `make model-transfer`, `make model-spectrum` and `make model-noise`
+print one record each. MODEL_PARAMS selects another run's params.json.
