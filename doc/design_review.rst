@@ -25,7 +25,8 @@ The runs named in the tables are the following.
      - what was run
    * - CI
      - The clean-clone CI run (``bash .ci/run``: build, pytest, ``signoff run`` on
-       signoff/kaus2d.toml and signoff/kaus2d_amp.toml) named in section 1 of doc/datasheet.md. The
+       signoff/kaus2d.toml and signoff/kaus2d_amp.toml) on commit 2bf8116, named in section 4 of
+       doc/datasheet.md. The
        OTA and CMFB are extracted from their layouts in every bench, the other blocks are
        schematics, and the sequencer is its routed gate netlist.
    * - crossings
@@ -123,9 +124,9 @@ or a mode change is at risk, and low for measurement names, CPU time and style.
      - low
      - The offset bench runs kaus2d_core with bench controls released at 1.5 us. Bench run times
        are recorded.
-     - Run times in section 7 of doc/datasheet.md.
-     - Met. CI total in section 1 of doc/datasheet.md. The longest bench is thd (about 7 minutes
-       a corner).
+     - Run times in section 9 of doc/datasheet.md.
+     - Met. CI took 993 s in all, the spec check 725 s. The longest bench is thd (403-448 s a
+       corner).
 
 3. Second review of the plan (2R1)
 ==================================
@@ -149,7 +150,7 @@ or a mode change is at risk, and low for measurement names, CPU time and style.
        supply sequencing of the chip.
      - powerup bench (10 us ramp with EN low, EN 5 ns after a CLK rise once AVDD is final), project
        row powerup_first_ready (first READY hold within 0.1 % of the last).
-     - Met. CI: at most 1.0e-4 % (ff_hot).
+     - Met. CI: at most 1.0e-4 % (tt).
 
 4. Review of the first circuit (3R1-3R4)
 ========================================
@@ -193,8 +194,10 @@ or a mode change is at risk, and low for measurement names, CPU time and style.
      - 15 fF wire estimates on CLK and EN cured the first abort. The cause of the others is not
        found.
      - sweep (16 points).
-     - Open. 14 of 16 points finish and meet the function row, 2 abort at node clk (3.0 V at
-       -40 C, 3.6 V at 0 C). Listed in signoff/pending.
+     - Open. With the routed sequencer (sweep on the netlists of commit 2bf8116) 14 of 16 points
+       finish and meet the function row (0.015-0.035 %FS), and 2 abort at a CLK rise at node vcm
+       (3.2 V at 0 C, 3.4 V at -40 C). The two points that stopped before now finish. Listed in
+       signoff/pending.
 
 5. Review of the plan for the drawn core and the model (4R1-4R5)
 ================================================================
@@ -218,7 +221,10 @@ or a mode change is at risk, and low for measurement names, CPU time and style.
        trim. The model fault names a row of the model bench.
      - model bench, rows model_agreement, model_gain_match, model_offset_match, model_gain_error;
        tests in tests/test_model.py; the model fault.
-     - See section 6 of doc/datasheet.md.
+     - Met. CI: agreement 0.0037-0.0054 %FS, gain error 0.0036-0.0053 pp and offset -0.032 to
+       -0.023 mV from the core's, model gain error -0.020 to -0.073 %. The fault
+       swnet_summing_node_pf is caught (model gain error -0.2745 % at ff_hot). The offset bound
+       sits on an unexplained residual of 0.02-0.03 mV (doc/blocks/model.md).
    * - 4R2
      - kaus2d_amp's loop deck instantiates kaus2d_bias, which signoff does not supply unless it is
        listed, so every corner errors.

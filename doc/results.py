@@ -128,6 +128,9 @@ SOURCES = {"func": CORE, "settle": CORE, "wake": CORE, "thd": CORE, "offset": CO
            "power": CORE, "powerup": CORE, "startup": CORE, "clk": "schematic", "tg_ron": "schematic",
            "model": "model, parameters from block benches", "logic": "RTL in Icarus",
            "flow": "routed netlist, OpenSTA"}
+AGAINST_CORE = "model against the extracted core"
+FIGURE_SOURCES = {"model.agree_pct": AGAINST_CORE, "model.gain_err_diff_pp": AGAINST_CORE,
+                  "model.offset_diff_mv": AGAINST_CORE}
 
 
 def row_figures():
@@ -153,7 +156,7 @@ def with_sources(table):
         bench = figures[about].split(".")[0]
         if bench not in SOURCES:
             raise ResultsError(f"no source is known for the bench {bench}")
-        out.append(line + f" {SOURCES[bench]} |")
+        out.append(line + f" {FIGURE_SOURCES.get(figures[about], SOURCES[bench])} |")
     return "\n".join(out)
 
 

@@ -77,6 +77,7 @@ def main(run):
     table = ["| AVDD (V) | DVDD (V) | Temperature (C) | err_pct (%FS) | vcm_out_mv (mV) | Run | Function row |",
              "|---:|---:|---:|---:|---:|---|---|"]
     counts = {"met": 0, "unmet": 0, "aborted or not run": 0}
+    stopped = []
     for corner in config["corner"]:
         status, err, vcm = point(os.path.join(ROOT, run), corner["name"], values)
         if status == "finished" and err is not None:
@@ -85,6 +86,11 @@ def main(run):
         else:
             verdict = "not measured"
             counts["aborted or not run"] += 1
+            node = re.search(r'trouble with node "?([\w.]+)', status)
+            time = re.search(r"time = ([0-9.e+-]+)", status)
+            stopped.append(f"{corner['vdd']:.1f} V at {corner['temp']:g} C"
+                           + (f" (node {node.group(1)}, {float(time.group(1)) * 1e6:.2f} us)"
+                              if node and time else ""))
         cells = [f"{corner['vdd']:.1f}", f"{corner['params']['vddd']:.2f}", f"{corner['temp']:g}",
                  "" if err is None else f"{err:.4f}", "" if vcm is None else f"{vcm:.2f}",
                  status.replace("|", r"\|"), verdict]
@@ -129,18 +135,25 @@ def main(run):
         "inputs. It now carries the estimated wire load of the CLK line (15 fF, spice/kaus2d.spice), and",
         "that point finishes.",
         "",
-        "With the OTA and CMFB extracted, two other points stop in the same way, at node clk 0.6 to 0.7 ns",
-        "into a CLK rise (table above). The cause is not found. In a scratch copy of the 3.0 V, -40 C deck",
-        "run to 0.6 us, every small change lets the point pass: 5 or 50 fF on CLK in place of 15 fF, CLK",
-        "edges of 1 or 5 ns, 1 kohm in place of the 100 ohm source, or the options rshunt=1e12,",
-        "reltol=1e-3 or maxord=1, or the KLU solver (itl4=100, gmin=1e-11 and bypass=0 still abort). The",
-        "sequencer alone, with the same CLK, finishes. The Newton iteration fails even at a 2.5e-21 s step,",
-        "so the abort is not a step-control limit alone, and a change that happens to pass one point can",
-        "fail another (rshunt=1e14 moved the 3.6 V, 0 C abort to the CLK rise at 1.0 us). No such change",
-        "is taken as a fix, and both points stay open in signoff/pending. The checks are in",
-        "doc/design-notes.md. A similar abort, which comes and goes between machines, is",
-        "reported on the kit's issue tracker (IHP Open PDK, \"Transient simulation",
-        "converges on one computer but not on another\").",
+        "With the OTA and CMFB extracted and the sequencer as its Yosys-mapped netlist, two other points",
+        "stopped in the same way, at node clk 0.6 to 0.7 ns into a CLK rise (3.0 V at -40 C and 3.6 V at",
+        "0 C, on commit e7c3b5f). In a scratch copy of the 3.0 V, -40 C deck run to 0.6 us, every small",
+        "change let the point pass: 5 or 50 fF on CLK in place of 15 fF, CLK edges of 1 or 5 ns, 1 kohm in",
+        "place of the 100 ohm source, or the options rshunt=1e12, reltol=1e-3 or maxord=1, or the KLU",
+        "solver (itl4=100, gmin=1e-11 and bypass=0 still aborted). The sequencer alone, with the same CLK,",
+        "finished. The Newton iteration failed even at a 2.5e-21 s step, so the abort is not a step-control",
+        "limit alone, and a change that happened to pass one point could fail another (rshunt=1e14 moved",
+        "the 3.6 V, 0 C abort to the CLK rise at 1.0 us). No such change was taken as a fix.",
+        "",
+        "The run of section 2 simulates the sequencer as its routed netlist, in which two clock buffers of",
+        "the flow (sg13g2_buf_4) are the only gates on the CLK pin. "
+        + ("Every point finishes there." if not stopped else
+           f"{len(stopped)} of the {total} points stop there, at CLK rises (0.5 us past each whole"
+           " microsecond): " + ", ".join(stopped) + "."),
+        "The cause is still not found, so no netlist change is taken as a fix, and the item stays open",
+        "in signoff/pending. The checks are in doc/design-notes.md.",
+        "A similar abort, which comes and goes between machines, is reported on the kit's issue tracker",
+        "(IHP Open PDK, \"Transient simulation converges on one computer but not on another\").",
     ]
     with open(os.path.join(ROOT, "doc", "sweep.md"), "w") as f:
         f.write("\n".join(lines) + "\n")

@@ -38,36 +38,39 @@ document for each block.
 ## 2. Results
 
 <!-- results: begin (doc/results.py) -->
-Run: the clean-clone CI run (`bash .ci/run`, which runs `signoff run` on signoff/kaus2d.toml and signoff/kaus2d_amp.toml) on commit e966973, 2026-12-25 (verdict SIGNOFF OPEN on both: every binding row met; the model and flow rows are not built). The OTA and CMFB are extracted from their layouts in every bench; the other blocks are schematics, so signoff labels each row 'met on the schematic'. No figure is from a model.
+Run: the clean-clone CI run (`bash .ci/run` with an empty HOME) on commit 2bf8116, 2026-12-25, 993 s in all, SIGNOFF PASS on signoff/kaus2d.toml and SIGNOFF OPEN on signoff/kaus2d_amp.toml (its one open row is the tool item of signoff/pending).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Function, typical: worst held-output error against Vin - VCM | at most 1 | 0.016324 | %FS | tt | 0.016324 | 0.016324 | met on the schematic |
-| Function, every corner: worst held-output error against Vin - VCM | at most 1 | 0.045441 | %FS | ff_hot | 0.01331 | 0.045441 | met on the schematic |
-| Settling error at the end of a 450 ns hold, 1.6 V differential step (OTA extracted once drawn) | at most 0.05 | 0.0002444 | % | ff_hot | 6.794e-07 | 0.0002444 | met on the schematic |
-| Wake-up from power-down to held output within 0.1% of its final value | at most 5 | 3.9547 | us | ff_hot | 3.9538 | 3.9547 | met on the schematic |
-| THD, full-scale sine, 64-sample coherent record | at most -60 | -68.629 | dBc | ss_cold | -70.039 | -68.629 | met on the schematic |
-| Output offset before trim, mean +/- 3 sigma over a fixed-seed mismatch run, typical | at least -20, at most 20 | 9.923 | mV | tt, 3sigma of 30 samples | -9.1834 | 9.923 | met on the schematic |
-| OTA differential loop phase margin in hold (extracted once drawn) | at least 60 | 87.74 | deg | ff_hot | 87.74 | 88.378 | met on the schematic |
-| CMFB loop phase margin (extracted once drawn) | at least 55 | 87.964 | deg | ff_hot | 87.964 | 88.693 | met on the schematic |
-| Active analog supply current, sampling at 1 MS/s | at most 700 | 269.25 | uA | tt | 269.25 | 269.25 | met on the schematic |
-| Bias start-up to within 1% of its final current | at most 2 | 0.63867 | us | ss_cold | 0.39022 | 0.63867 | met on the schematic |
-| Model against transistors, 16 DC levels, worst difference as a share of full scale | at most 0.1 |  | %FS |  |  |  | not measured |
-| Sequencer self-checking bench: failed checks | at most 0 | 0 | count | tt | 0 | 0 | met |
-| Sequencer reset test: outputs unknown after reset | at most 0 | 0 | count | tt | 0 | 0 | met |
-| Sequencer setup slack, worst of slow and fast | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer hold slack, worst of slow and fast | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer routing violations: detailed-route DRC and antenna | at most 0 |  | count |  |  |  | not measured |
-| Power-down analog supply current at 125 C | at most 1 | 0.018348 | uA | ff_hot temp=125 | 0.0039697 | 0.018348 | met on the schematic (stretch) |
-| Integrated differential output noise, from .noise plus kT/C, by the model | at most 250 |  | uVrms |  |  |  | not measured (stretch) |
-| Loop bench operating point: output and summing-node CM within 50 mV of VCM (review R3) | at most 50 | 7.0601 | mV | tt | 1.8524 | 7.0601 | met on the schematic |
-| Power-up from a 10 us AVDD ramp, EN low until AVDD is final: first READY hold within 0.1 % of the last | at most 0.1 | 0.00010385 | % | ff_hot | 6.8855e-06 | 0.00010385 | met on the schematic |
-| Hold phase (ph2 high) at a 1 MHz, 50 % CLK, level shifter included | at least 480 | 491.7 | ns | ff_hot | 491.7 | 492.96 | met on the schematic |
-| ph1e falls before ph1 (bottom-plate sampling) | at least 1, at most 3 | 2.3983 | ns | ff_hot | 1.8135 | 2.3983 | met on the schematic |
-| Non-overlap: ph2 rises after ph1 falls | at least 2 | 4.188 | ns | ss_cold | 4.188 | 4.9639 | met on the schematic |
-| Non-overlap: ph1 and ph1e rise after ph2 falls | at least 2 | 4.1754 | ns | ss_cold | 4.1754 | 4.9753 | met on the schematic |
-| Input switch S1p on-resistance over 0.7-2.3 V at AVDD 3.0 V | at most 300 | 135.23 | ohm | ff_hot | 104.77 | 135.23 | met on the schematic |
-| Input switch S1p on-resistance variation over 0.7-2.3 V at AVDD 3.0 V | at most 100 | 61.485 | ohm | ff_hot | 38.641 | 61.485 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| Function, typical: worst held-output error against Vin - VCM | at most 1 | 0.01632 | %FS | tt | 0.01632 | 0.01632 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
+| Function, every corner: worst held-output error against Vin - VCM | at most 1 | 0.04544 | %FS | ff_hot | 0.013309 | 0.04544 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
+| Settling error at the end of a 450 ns hold, 1.6 V differential step (OTA extracted once drawn) | at most 0.05 | 0.0002444 | % | ff_hot | 6.794e-07 | 0.0002444 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
+| Wake-up from power-down to held output within 0.1% of its final value | at most 5 | 3.9548 | us | ff_hot | 3.9539 | 3.9548 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
+| THD, full-scale sine, 64-sample coherent record | at most -60 | -68.629 | dBc | ss_cold | -70.039 | -68.629 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
+| Output offset before trim, mean +/- 3 sigma over a fixed-seed mismatch run, typical | at least -20, at most 20 | 9.923 | mV | tt, 3sigma of 30 samples | -9.1834 | 9.923 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
+| OTA differential loop phase margin in hold (extracted once drawn) | at least 60 | 87.74 | deg | ff_hot | 87.74 | 88.378 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
+| CMFB loop phase margin (extracted once drawn) | at least 55 | 87.964 | deg | ff_hot | 87.964 | 88.693 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
+| Active analog supply current, sampling at 1 MS/s | at most 700 | 269.25 | uA | tt | 269.25 | 269.25 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
+| Bias start-up to within 1% of its final current | at most 2 | 0.63867 | us | ss_cold | 0.39022 | 0.63867 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
+| Model against transistors, 16 DC levels, worst difference as a share of full scale | at most 0.1 | 0.0054273 | %FS | ff_hot | 0.0037198 | 0.0054273 | met on the schematic | model against the extracted core |
+| Sequencer self-checking bench: failed checks | at most 0 | 0 | count | tt | 0 | 0 | met | RTL in Icarus |
+| Sequencer reset test: outputs unknown after reset | at most 0 | 0 | count | tt | 0 | 0 | met | RTL in Icarus |
+| Sequencer setup slack, worst of slow and fast | at least 0 | 18.364 | ns | tt | 18.364 | 18.364 | met | routed netlist, OpenSTA |
+| Sequencer hold slack, worst of slow and fast | at least 0 | 0.0978 | ns | tt | 0.0978 | 0.0978 | met | routed netlist, OpenSTA |
+| Sequencer routing violations: detailed-route DRC and antenna | at most 0 | 0 | count | tt | 0 | 0 | met | routed netlist, OpenSTA |
+| Power-down analog supply current at 125 C | at most 1 | 0.018347 | uA | ff_hot temp=125 | 0.0039696 | 0.018347 | met on the schematic (stretch) | extracted OTA/CMFB, other blocks schematic |
+| Integrated differential output noise, from .noise plus kT/C, by the model | at most 250 | 209.11 | uVrms | ff_hot | 144.38 | 209.11 | met on the schematic (stretch) | model, parameters from block benches |
+| Loop bench operating point: output and summing-node CM within 50 mV of VCM | at most 50 | 7.0601 | mV | tt | 1.8524 | 7.0601 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
+| Power-up from a 10 us AVDD ramp, EN low until AVDD is final: first READY hold within 0.1 % of the last | at most 0.1 | 0.00010099 | % | tt | 2.4089e-05 | 0.00010099 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
+| Hold phase (ph2 high) at a 1 MHz, 50 % CLK, level shifter included | at least 480 | 491.7 | ns | ff_hot | 491.7 | 492.96 | met on the schematic | schematic |
+| ph1e falls before ph1 (bottom-plate sampling) | at least 1, at most 3 | 2.3983 | ns | ff_hot | 1.8135 | 2.3983 | met on the schematic | schematic |
+| Non-overlap: ph2 rises after ph1 falls | at least 2 | 4.188 | ns | ss_cold | 4.188 | 4.9639 | met on the schematic | schematic |
+| Non-overlap: ph1 and ph1e rise after ph2 falls | at least 2 | 4.1754 | ns | ss_cold | 4.1754 | 4.9753 | met on the schematic | schematic |
+| Input switch S1p on-resistance over 0.7-2.3 V at AVDD 3.0 V | at most 300 | 135.23 | ohm | ff_hot | 104.77 | 135.23 | met on the schematic | schematic |
+| Input switch S1p on-resistance variation over 0.7-2.3 V at AVDD 3.0 V | at most 100 | 61.485 | ohm | ff_hot | 38.641 | 61.485 | met on the schematic | schematic |
+| Model gain error less the core's, least-squares line through the 16 levels | at least -0.01, at most 0.01 | 0.0052502 | pp | ff_hot | 0.0036407 | 0.0052502 | met on the schematic | model against the extracted core |
+| Model output offset less the core's, least-squares line through the 16 levels | at least -0.05, at most -0.01 | -0.02254 | mV | ss_cold | -0.031653 | -0.02254 | met on the schematic | model against the extracted core |
+| Gain error before trim, by the model from the block benches | at least -0.1, at most 0.1 | -0.07263 | % | ff_hot | -0.07263 | -0.019532 | met on the schematic | model, parameters from block benches |
 <!-- results: end -->
 
 Each row's source is given in section 4 of doc/datasheet.md: the whole-circuit benches simulate the

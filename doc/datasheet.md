@@ -1,139 +1,287 @@
-# kaus2d — datasheet
+# kaus2d — single-ended to differential sample-and-hold
 
-Single-ended to differential sample-and-hold on IHP SG13G2, the front end of a 10-bit housekeeping ADC
-at 1 MS/s. Bottom-plate sampling with C_I = C_F = 1 pF; in hold the two input capacitors are shorted, so
-the OTA's input common mode stays at VCM and the single-ended sample appears differentially at the
-output with a gain of one.
+## 1. Description
 
-Status: stage 2 of the plan. The OTA and its CMFB are drawn in KLayout, clean in DRC and LVS, and
-every bench simulates them as their extracted netlists (capacitance only). The other blocks are
-transistor schematics (xschem leaf cells, SPICE above them) with estimated wire loads and MIM
-bottom-plate parasitics, and the Python model of the S/H is not built. Note that signoff's table
-below says "met on the schematic" for every row, because each of its benches holds at least one
-block that is not drawn; the OTA and CMFB in those runs are extracted all the same.
+kaus2d is the front end of a 10-bit differential housekeeping ADC at 1 MS/s on IHP SG13G2. It
+samples a single-ended, divided-down rail with bottom-plate sampling on C_I = 1 pF and holds it
+across C_F = 1 pF as a differential voltage. In hold the two input capacitors are shorted together,
+so the OTA's input common mode stays at VCM while the single-ended sample appears differentially at
+the output with a gain of one.
 
-## Pins
+The analog blocks are on sg13_hv MOS with cap_cmim and rppd: a folded-cascode OTA, its
+switched-capacitor CMFB, a beta-multiplier bias with start-up and power-down, transmission-gate
+switches and a three-phase non-overlapping clock generator. A wake-up sequencer on sg13g2_stdcell
+releases the core once the bias has settled. The OTA and CMFB are drawn in KLayout and every bench
+simulates them as their extracted netlists (capacitance only). The other analog blocks are xschem
+schematics with estimated wire loads, and the sequencer is simulated as the kit's transistor
+netlists of its routed gate netlist. A Python model of the S/H covers gain error, offset, settling,
+distortion and noise.
+
+Each figure in this datasheet names its source (model, schematic or extracted) and the run that
+made it. The tables of sections 4 and 9, the model's figures
+of section 6 and the plots of section 10 come from the clean-clone CI run named at the head of
+section 4, unless a table names another run.
+
+## 2. Pins and operating rules
+
+The IP has the following pins.
 
 | pin | level | function |
 |---|---|---|
-| VIN | analog, 0.70-2.30 V | single-ended input, sampled while CLK is high (through the 1 kohm source of the benches) |
-| VCM | analog, 1.50 V | common-mode reference from outside the IP (fixed, not supply-tracking) |
-| OUTP, OUTN | analog | held differential output, OUTP - OUTN = VIN - VCM, each VCM +/- 0.4 V; load 2 pF each |
-| CLK | DVDD logic | 1 MHz, 50 %: high = sample, low = hold |
-| EN | DVDD logic | high = active; low = power-down (asynchronous) |
-| READY | DVDD logic | rises at the CLK fall after release: every hold that starts with READY high is valid |
-| AVDD | 3.0-3.6 V | analog supply (sg13_hv MOS) |
-| DVDD | 1.08-1.32 V | sequencer supply (sg13g2_stdcell) |
+| VIN | analog, 0.70-2.30 V | single-ended input, sampled while CLK is high |
+| VCM | analog, 1.50 V | common-mode reference from outside the IP, fixed |
+| OUTP, OUTN | analog | held output, OUTP - OUTN = VIN - VCM, each VCM +/- 0.4 V, 2 pF load each |
+| CLK | DVDD logic | 1 MHz, 50 %, high for sample and low for hold |
+| EN | DVDD logic | high for operation, low for power-down (asynchronous) |
+| READY | DVDD logic | every hold that starts with READY high is valid |
+| AVDD | 3.0-3.6 V | analog supply |
+| DVDD | 1.08-1.32 V | sequencer supply |
 | VSS | 0 V | ground |
 
-Operating rule: **keep EN low until AVDD and DVDD are both in range.** The sequencer counts CLK
-periods from EN, not the bias: with EN high during an AVDD ramp, READY could rise before the bias has
-settled (second review, case 2R1). The `powerup` bench follows this rule from a 10 us AVDD ramp.
+EN must stay low until AVDD and DVDD are both in range. The sequencer counts CLK periods from EN and
+cannot see the bias, so with EN high during an AVDD ramp READY could rise before the bias has
+settled. The powerup bench follows this rule from a 10 us AVDD ramp.
 
-Timing: the sample is taken when ph1e falls (1-3 ns before ph1), at the CLK fall; the held value is
-valid from 450 ns after the hold begins until the next CLK rise. Wake-up: EN is synchronised on two
-CLK rises, a third CLK rise releases the sampling switches and the CMFB preset (the bias has had at
-least two CLK periods), READY rises at the following CLK fall; the first read is 450 ns later.
+VCM is taken through a 100 ohm source and VIN through 1 kohm in every bench, and CLK and EN have
+2 ns edges through 100 ohm.
 
-## Results
+## 3. Timing
+
+The sample is taken when ph1e falls, 1-3 ns before ph1, at the CLK fall. ph2 (hold) rises at least
+2 ns after ph1 falls, and ph1 and ph1e rise at least 2 ns after ph2 falls. The held value is read
+450 ns after ph2 rises and stays valid until the next CLK rise.
+
+Wake-up takes the following steps. EN is synchronised on two CLK rises while the bias starts, since
+PD follows EN at once. A third CLK rise releases the sampling switches and the CMFB preset, so the
+bias has had at least two CLK periods and the first phase after release is a whole sample. READY
+rises at the following CLK fall, and the first valid read comes 450 ns later. While the core is not
+released, no analog clock toggles (CLKA = CLK and SEN).
+
+The phase timing is measured by the clk bench on the level shifter, clock generator and switch
+network, and its rows are in section 4 (clock_hold, clock_early, clock_gap_12, clock_gap_21). The
+wake-up time from the EN rise to the first valid read is at most 3.96 us by design (EN just after
+a CLK rise), against the 5 us row.
+
+## 4. Electrical characteristics
+
+The table below holds every row of the specification and the project's own rows, with the worst
+figure over the corners named and the corner where it falls. The locked corners are tt (tt, 3.3 V,
+27 C, DVDD 1.2 V), ss_cold (ss, 3.0 V, -40 C, rppd and MIM wcs, DVDD 1.08 V) and ff_hot (ff, 3.6 V,
+125 C, rppd and MIM bcs, DVDD 1.32 V). The output offset is 3 sigma about the mean of 30 fixed-seed
+mismatch samples at tt.
 
 <!-- results: begin (doc/results.py) -->
-Run: the clean-clone CI run (`bash .ci/run`, which runs `signoff run` on signoff/kaus2d.toml and signoff/kaus2d_amp.toml) on commit e966973, 2026-12-25 (verdict SIGNOFF OPEN on both: every binding row met; the model and flow rows are not built). The OTA and CMFB are extracted from their layouts in every bench; the other blocks are schematics, so signoff labels each row 'met on the schematic'. No figure is from a model.
+Run: the clean-clone CI run (`bash .ci/run` with an empty HOME) on commit 2bf8116, 2026-12-25, 993 s in all, SIGNOFF PASS on signoff/kaus2d.toml and SIGNOFF OPEN on signoff/kaus2d_amp.toml (its one open row is the tool item of signoff/pending).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Function, typical: worst held-output error against Vin - VCM | at most 1 | 0.016324 | %FS | tt | 0.016324 | 0.016324 | met on the schematic |
-| Function, every corner: worst held-output error against Vin - VCM | at most 1 | 0.045441 | %FS | ff_hot | 0.01331 | 0.045441 | met on the schematic |
-| Settling error at the end of a 450 ns hold, 1.6 V differential step (OTA extracted once drawn) | at most 0.05 | 0.0002444 | % | ff_hot | 6.794e-07 | 0.0002444 | met on the schematic |
-| Wake-up from power-down to held output within 0.1% of its final value | at most 5 | 3.9547 | us | ff_hot | 3.9538 | 3.9547 | met on the schematic |
-| THD, full-scale sine, 64-sample coherent record | at most -60 | -68.629 | dBc | ss_cold | -70.039 | -68.629 | met on the schematic |
-| Output offset before trim, mean +/- 3 sigma over a fixed-seed mismatch run, typical | at least -20, at most 20 | 9.923 | mV | tt, 3sigma of 30 samples | -9.1834 | 9.923 | met on the schematic |
-| OTA differential loop phase margin in hold (extracted once drawn) | at least 60 | 87.74 | deg | ff_hot | 87.74 | 88.378 | met on the schematic |
-| CMFB loop phase margin (extracted once drawn) | at least 55 | 87.964 | deg | ff_hot | 87.964 | 88.693 | met on the schematic |
-| Active analog supply current, sampling at 1 MS/s | at most 700 | 269.25 | uA | tt | 269.25 | 269.25 | met on the schematic |
-| Bias start-up to within 1% of its final current | at most 2 | 0.63867 | us | ss_cold | 0.39022 | 0.63867 | met on the schematic |
-| Model against transistors, 16 DC levels, worst difference as a share of full scale | at most 0.1 |  | %FS |  |  |  | not measured |
-| Sequencer self-checking bench: failed checks | at most 0 | 0 | count | tt | 0 | 0 | met |
-| Sequencer reset test: outputs unknown after reset | at most 0 | 0 | count | tt | 0 | 0 | met |
-| Sequencer setup slack, worst of slow and fast | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer hold slack, worst of slow and fast | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer routing violations: detailed-route DRC and antenna | at most 0 |  | count |  |  |  | not measured |
-| Power-down analog supply current at 125 C | at most 1 | 0.018348 | uA | ff_hot temp=125 | 0.0039697 | 0.018348 | met on the schematic (stretch) |
-| Integrated differential output noise, from .noise plus kT/C, by the model | at most 250 |  | uVrms |  |  |  | not measured (stretch) |
-| Loop bench operating point: output and summing-node CM within 50 mV of VCM (review R3) | at most 50 | 7.0601 | mV | tt | 1.8524 | 7.0601 | met on the schematic |
-| Power-up from a 10 us AVDD ramp, EN low until AVDD is final: first READY hold within 0.1 % of the last | at most 0.1 | 0.00010385 | % | ff_hot | 6.8855e-06 | 0.00010385 | met on the schematic |
-| Hold phase (ph2 high) at a 1 MHz, 50 % CLK, level shifter included | at least 480 | 491.7 | ns | ff_hot | 491.7 | 492.96 | met on the schematic |
-| ph1e falls before ph1 (bottom-plate sampling) | at least 1, at most 3 | 2.3983 | ns | ff_hot | 1.8135 | 2.3983 | met on the schematic |
-| Non-overlap: ph2 rises after ph1 falls | at least 2 | 4.188 | ns | ss_cold | 4.188 | 4.9639 | met on the schematic |
-| Non-overlap: ph1 and ph1e rise after ph2 falls | at least 2 | 4.1754 | ns | ss_cold | 4.1754 | 4.9753 | met on the schematic |
-| Input switch S1p on-resistance over 0.7-2.3 V at AVDD 3.0 V | at most 300 | 135.23 | ohm | ff_hot | 104.77 | 135.23 | met on the schematic |
-| Input switch S1p on-resistance variation over 0.7-2.3 V at AVDD 3.0 V | at most 100 | 61.485 | ohm | ff_hot | 38.641 | 61.485 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| Function, typical: worst held-output error against Vin - VCM | at most 1 | 0.01632 | %FS | tt | 0.01632 | 0.01632 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
+| Function, every corner: worst held-output error against Vin - VCM | at most 1 | 0.04544 | %FS | ff_hot | 0.013309 | 0.04544 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
+| Settling error at the end of a 450 ns hold, 1.6 V differential step (OTA extracted once drawn) | at most 0.05 | 0.0002444 | % | ff_hot | 6.794e-07 | 0.0002444 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
+| Wake-up from power-down to held output within 0.1% of its final value | at most 5 | 3.9548 | us | ff_hot | 3.9539 | 3.9548 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
+| THD, full-scale sine, 64-sample coherent record | at most -60 | -68.629 | dBc | ss_cold | -70.039 | -68.629 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
+| Output offset before trim, mean +/- 3 sigma over a fixed-seed mismatch run, typical | at least -20, at most 20 | 9.923 | mV | tt, 3sigma of 30 samples | -9.1834 | 9.923 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
+| OTA differential loop phase margin in hold (extracted once drawn) | at least 60 | 87.74 | deg | ff_hot | 87.74 | 88.378 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
+| CMFB loop phase margin (extracted once drawn) | at least 55 | 87.964 | deg | ff_hot | 87.964 | 88.693 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
+| Active analog supply current, sampling at 1 MS/s | at most 700 | 269.25 | uA | tt | 269.25 | 269.25 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
+| Bias start-up to within 1% of its final current | at most 2 | 0.63867 | us | ss_cold | 0.39022 | 0.63867 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
+| Model against transistors, 16 DC levels, worst difference as a share of full scale | at most 0.1 | 0.0054273 | %FS | ff_hot | 0.0037198 | 0.0054273 | met on the schematic | model against the extracted core |
+| Sequencer self-checking bench: failed checks | at most 0 | 0 | count | tt | 0 | 0 | met | RTL in Icarus |
+| Sequencer reset test: outputs unknown after reset | at most 0 | 0 | count | tt | 0 | 0 | met | RTL in Icarus |
+| Sequencer setup slack, worst of slow and fast | at least 0 | 18.364 | ns | tt | 18.364 | 18.364 | met | routed netlist, OpenSTA |
+| Sequencer hold slack, worst of slow and fast | at least 0 | 0.0978 | ns | tt | 0.0978 | 0.0978 | met | routed netlist, OpenSTA |
+| Sequencer routing violations: detailed-route DRC and antenna | at most 0 | 0 | count | tt | 0 | 0 | met | routed netlist, OpenSTA |
+| Power-down analog supply current at 125 C | at most 1 | 0.018347 | uA | ff_hot temp=125 | 0.0039696 | 0.018347 | met on the schematic (stretch) | extracted OTA/CMFB, other blocks schematic |
+| Integrated differential output noise, from .noise plus kT/C, by the model | at most 250 | 209.11 | uVrms | ff_hot | 144.38 | 209.11 | met on the schematic (stretch) | model, parameters from block benches |
+| Loop bench operating point: output and summing-node CM within 50 mV of VCM | at most 50 | 7.0601 | mV | tt | 1.8524 | 7.0601 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
+| Power-up from a 10 us AVDD ramp, EN low until AVDD is final: first READY hold within 0.1 % of the last | at most 0.1 | 0.00010099 | % | tt | 2.4089e-05 | 0.00010099 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
+| Hold phase (ph2 high) at a 1 MHz, 50 % CLK, level shifter included | at least 480 | 491.7 | ns | ff_hot | 491.7 | 492.96 | met on the schematic | schematic |
+| ph1e falls before ph1 (bottom-plate sampling) | at least 1, at most 3 | 2.3983 | ns | ff_hot | 1.8135 | 2.3983 | met on the schematic | schematic |
+| Non-overlap: ph2 rises after ph1 falls | at least 2 | 4.188 | ns | ss_cold | 4.188 | 4.9639 | met on the schematic | schematic |
+| Non-overlap: ph1 and ph1e rise after ph2 falls | at least 2 | 4.1754 | ns | ss_cold | 4.1754 | 4.9753 | met on the schematic | schematic |
+| Input switch S1p on-resistance over 0.7-2.3 V at AVDD 3.0 V | at most 300 | 135.23 | ohm | ff_hot | 104.77 | 135.23 | met on the schematic | schematic |
+| Input switch S1p on-resistance variation over 0.7-2.3 V at AVDD 3.0 V | at most 100 | 61.485 | ohm | ff_hot | 38.641 | 61.485 | met on the schematic | schematic |
+| Model gain error less the core's, least-squares line through the 16 levels | at least -0.01, at most 0.01 | 0.0052502 | pp | ff_hot | 0.0036407 | 0.0052502 | met on the schematic | model against the extracted core |
+| Model output offset less the core's, least-squares line through the 16 levels | at least -0.05, at most -0.01 | -0.02254 | mV | ss_cold | -0.031653 | -0.02254 | met on the schematic | model against the extracted core |
+| Gain error before trim, by the model from the block benches | at least -0.1, at most 0.1 | -0.07263 | % | ff_hot | -0.07263 | -0.019532 | met on the schematic | model, parameters from block benches |
 <!-- results: end -->
 
-Corners (locked): tt = tt, 3.3 V, 27 C, DVDD 1.2 V; ss_cold = ss, 3.0 V, -40 C, rppd and MIM wcs, DVDD
-1.08 V; ff_hot = ff, 3.6 V, 125 C, rppd and MIM bcs, DVDD 1.32 V. The output offset is 3 sigma about
-the mean of 30 fixed-seed mismatch samples at tt. `powerup_first_ready` and `loop_op_cm` are the
-project's own rows (second review 2R1, first review R3).
+The Source column gives what each bench simulates. In every analog bench the OTA and CMFB are the
+netlists extracted from their layouts and the other analog blocks are schematics, so signoff's
+Status column reads "met on the schematic" for those rows. The sequencer enters the whole-circuit
+benches as the kit's transistor netlists of its routed cells. The model rows come from the Python
+model with its parameters from block benches at the same corner, and the agreement rows compare it
+with the extracted core's own 16-level run. The noise figure is an estimate from .noise plus kT/C,
+because ngspice has no periodic noise analysis. loop_op_cm, powerup_first_ready, the clock and
+switch rows and the model's gain and offset rows are the project's own.
 
-## Drawn OTA and CMFB
+## 5. Drawn OTA and CMFB
 
-The OTA and CMFB are checked alone by `signoff run signoff/kaus2d_amp.toml` (kind analog): the
-kit's DRC deck, LVS against the schematics, capacitance extraction and the hold loop with both cells
-extracted and biased by the bias block's schematic. The table below gives the figures of that run
-in the clean-clone CI run named above. The planted fault ota_no_sink_ties (the OTA script
-without the sinks' substrate-tie row) is caught by layout/rules.py, which reports LU.b.
+The OTA and CMFB are checked alone by `signoff run signoff/kaus2d_amp.toml` (kind analog), with
+the kit's DRC deck, LVS against the schematics, capacitance extraction and the hold loop with both
+cells extracted and biased by the bias block's schematic. The table below gives the results of that
+configuration in the CI run of section 4.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| OTA differential loop phase margin in hold, extracted OTA and CMFB | at least 60 | 87.74 | deg | ff_hot | 87.74 | 88.378 | met on the schematic |
-
-| check | result |
+| check or row | result |
 |---|---|
-| drc, kit deck | kaus2d_ota and kaus2d_cmfb: no violation |
-| lvs | kaus2d_ota: 74 devices and 11 ports match; kaus2d_cmfb: 24 devices and 13 ports match |
-| area | kaus2d_ota 4634.4 um2, kaus2d_cmfb 1122.8 um2 |
+| drc, kit deck | kaus2d_ota and kaus2d_cmfb, no violation |
+| lvs | kaus2d_ota 74 devices and 11 ports match, kaus2d_cmfb 24 devices and 13 ports match |
+| area | kaus2d_ota 4634.4 um2 (110.7 x 41.9 um), kaus2d_cmfb 1122.8 um2 (27.2 x 41.3 um) |
+| OTA phase margin in hold, extracted (at least 60 deg) | 87.74 deg worst (ff_hot), 87.74-88.38 deg, extracted OTA and CMFB with the bias schematic |
 | layout/rules.py (LU.b, wide-metal spacing) | both cells clean |
-| fault ota_no_sink_ties | caught (1 of 1) |
+| fault ota_no_sink_ties | caught, layout/rules.py reports LU.b for the far sinks |
 
-signoff keeps the OTA phase-margin row of this configuration open, because the loop deck also holds
-the bias block, which is not drawn; the figure itself is met at every corner. It stands in
-signoff/pending with a reason that starts with 'tool:'.
+signoff holds the OTA phase-margin row of this configuration open, because the loop deck also
+holds the bias block, which is not drawn. The figure itself is met at every corner, and the row
+stands in signoff/pending with a reason that starts with 'tool:'. The layouts and their floorplans
+are described in doc/blocks/ota_cmfb.md, and their pictures are in section 10.
 
-## Mismatch and supply sweep
+## 6. Model
+
+The model (model/kaus2d/model.py, doc/blocks/model.md) computes the held output from the charge
+equations of the S/H, Vout = G (Vin - VCM) + Vos,out with G = (C_I / C_F) / (1 + 1 / (A(Vout) beta))
+and Vos,out = Vos,ota / beta + dQinj / C_F. The command bench `model` takes its parameters from
+block benches of the OTA, the switches and the bias at each corner, never from the run it is
+compared with, and then runs the extracted core's own 16-level transient. The figures of the CI run
+are given below.
+
+| figure | source | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| agreement over 16 levels (%FS, at most 0.1) | model against extracted core | 0.0042 | 0.0037 | 0.0054 |
+| gain error (%) | model | -0.0220 | -0.0195 | -0.0726 |
+| gain error (%) | extracted core, 16-level fit | -0.0261 | -0.0232 | -0.0779 |
+| offset (mV) | model | -0.081 | -0.046 | -0.122 |
+| offset (mV) | extracted core, 16-level fit | -0.056 | -0.024 | -0.090 |
+| settling time to 0.05 % of 1.6 V (ns) | model | 96.6 | 126.6 | 70.7 |
+| THD at 29/64 MHz, 0.8 V (dBc) | model | -93.9 | -89.0 | -88.7 |
+| output noise, estimate (uVrms) | model | 172.1 | 144.4 | 209.1 |
+| of which S2 kT/C on the summing nodes (uVrms) | model | 132.6 | 111.1 | 161.5 |
+| of which the OTA in hold, 1 kHz to 1 GHz (uVrms) | model | 109.8 | 92.2 | 132.8 |
+
+The model's gain error is held to the core's within 0.01 pp and its offset to a band of -0.05 to
+-0.01 mV about the core's, so a sign error or a factor of 2 in either term fails at every corner. The
+offset band is not centred on zero, because the model's offset reads 0.02-0.03 mV below the core's
+at every corner for a reason not found. The planted fault swnet_summing_node_pf (6 pF instead of
+6 fF on the summing-node estimates) moves the model and the core together. It is caught by the
+model's own design bound on the gain error (model_gain_error, at most 0.1 %), which read -0.2745 %
+at ff_hot in the faults check of the CI run.
+
+The long records come from the model alone, with the tt parameters of the same run
+(`make model-records`, doc/model-records.md). They are listed below and are marked as model figures.
+
+| record | figure | value |
+|---|---|---|
+| transfer, 1024 levels | gain error, offset | -0.0218 %, -0.081 mV |
+| transfer, 1024 levels | INL against the best line, worst | 0.0042 LSB (10-bit) |
+| transfer, 1024 levels | step error, worst | 58 ppm of one step |
+| spectrum, 4096 samples, 10.0 kHz | THD, harmonics 2-10 | -106.2 dBc |
+| spectrum, 4096 samples, 497.8 kHz | THD, harmonics 2-10 | -93.1 dBc |
+| noise budget | S2 kT/C, OTA in hold, total | 132.6, 109.8, 172.1 uVrms |
+
+The model's THD is about 20 dB below the thd bench's figure on the circuit (-68.6 to -70.0 dBc),
+so the mechanism that dominates the circuit's distortion is not in the model, and the model's
+spectra do not predict the thd row. The item stands open in signoff/pending (model_distortion).
+
+## 7. Sequencer
+
+The sequencer (rtl/kaus2d_seq.sv, doc/blocks/sequencer.md) is taken through the stock OpenROAD flow
+for ihp-sg13g2 by flow/run.sh, routed, with CORNERS = slow fast (the kit's slow 1.08 V 125 C and
+fast 1.32 V -40 C Liberty) and a 5 % derate on cells and nets, early and late. The command bench
+`flow` times the routed database with its extracted parasitics, one corner at a time. Its figures
+in the CI run are given below.
+
+| figure | slow | fast | row |
+|---|---|---|---|
+| setup slack (ns), recovery of the en bound included | 18.364 | 18.933 | at least 0, worst 18.364 |
+| hold slack (ns) | 0.376 | 0.098 | at least 0, worst 0.098 |
+
+The routed block holds 26 standard cells (425 um2) and 2488 fill cells in a die of 140 x 140 um,
+with no detailed-route DRC or antenna violation (the row allows none).
+
+The whole-circuit benches simulate the flow's final gate netlist as the kit's transistor netlists
+of its cells. Every cell of that netlist (sg13g2_dfrbpq_1, buf_1, buf_4, dlygate4sd3_1, inv_1,
+and2_1, or2_1, tiehi) has a transistor netlist in the kit. The fill cells are physical only and do
+not appear in the final netlist. The self-checking testbench and the reset test run on the RTL in
+Icarus, and the planted fault seq_release_early (the release flop fed from the first synchroniser
+stage) fails the logic bench.
+
+## 8. Mismatch, sweep and crossings
 
 Outside CI, the offset bench was run at 200 mismatch samples with the OTA and CMFB extracted
-(`make mismatch`, seed 20261, commit ac5aa13): mean -0.09 mV, sigma 2.65 mV, 3 sigma about the mean
--8.02/+7.85 mV. The split of the spread by device group, and the 30-sample runs on the schematics
-and on the extracted core, are in doc/blocks/ota_cmfb.md (section 5).
+(`make mismatch`, seed 20261, on commit ac5aa13), with a mean of -0.09 mV, a sigma of 2.65 mV and
+3 sigma about the mean of -8.02/+7.85 mV. The split of the spread by device group is in
+doc/blocks/ota_cmfb.md (section 5).
 
-The function bench was run at tt over AVDD 3.0 to 3.6 V and -40 to 125 C, with DVDD scaled
-(`make sweep`, doc/sweep.md), with the OTA and CMFB extracted. Of its 16 points, 14 finish and meet
-the function row (0.015 to 0.035 %FS). Two abort with "Timestep too small" at node clk during a CLK
-rise (3.0 V at -40 C, 3.6 V at 0 C). The cause is not found, so a user's own simulation at such a
-point can stop in the same way; both points stand in signoff/pending.
+The function bench was run at tt over AVDD 3.0 to 3.6 V and -40 to 125 C, with DVDD scaled and
+the OTA and CMFB extracted (`make sweep` on the netlists of commit 2bf8116, doc/sweep.md). Of its
+16 points, 14 finish and meet the function row (0.015 to 0.035 %FS). Two abort with "Timestep too
+small" at node vcm during a CLK rise (3.2 V at 0 C, 3.4 V at -40 C). The points that abort move
+with any change of the circuit and the cause is not found, so a user's own simulation at such a
+point can stop in the same way.
 
 The crossings of the ranges (`make crossings`, doc/crossings.md) meet every row at all seven
-corners with the OTA and CMFB extracted.
+corners with the OTA and CMFB extracted, on commit e7c3b5f with the Yosys-mapped sequencer.
 
-## Plots
+## 9. Benches and run times
 
-The plots are generated by doc/plots.py from the waveforms of one run, at tt and, for func, at
-every corner that the run holds. `make docs` makes them again together with the tables above. The
-set below comes from `signoff sim signoff/kaus2d.toml func settle thd wake loop` at the three
-corners, on the working tree after commit c6080e2, with the OTA and CMFB extracted and the
-sequencer as its routed netlist. The settle, thd and loop figures of that run equal those of the CI
-run named above. The func and wake figures differ from them in the fourth or fifth digit (func at
-tt 0.016320 against 0.016324 %FS), because that CI run simulated the Yosys-mapped sequencer.
-- `plots/func.png`: the held error against the ideal VIN - VCM at each level of the func bench, one
-  curve a corner. The slope is the gain error.
-- `plots/thd.png`: the spectrum of the 64 held values of the thd bench, with harmonics 2 to 10
-  marked at the bins into which they alias.
-- `plots/settle.png`: the output through the worse of the two stretched holds of the settle bench,
-  and its distance from the value 5 us into that hold.
-- `plots/wake.png`: EN, READY and the output of the wake bench, with the wake time marked from the
-  rise of EN.
-- `plots/loop.png`: gain and phase of the hold loop in the loop bench, differential and common mode
-  (in both CMFB phase states), each with its unity-gain frequency and phase margin.
+Every bench is a plain ngspice deck (benches/) or a command, run by `signoff run` at each corner.
+CLK and EN are PULSE or PWL sources with 2 ns edges through 100 ohm, VIN comes through 1 kohm and VCM
+(1.50 V) through 100 ohm, and each output drives a 2 pF cap_cmim. Supplies, VCM and VIN ramp up from
+0 V in the first 0.1 us, so each transient starts from the all-off state. Held values are read
+450 ns after each ph2 rising edge. The benches and their figures are listed below.
+
+| bench | circuit and stimulus | figure |
+|---|---|---|
+| func | kaus2d, EN at 0.2 us, 9 levels over full scale in an order that alternates sign, VIN changing mid-hold | worst abs(Vdiff - (VIN - VCM)) / 1.6 V over the holds with READY high, and the worst output CM |
+| settle | kaus2d_core with bench controls, VIN alternating VCM -/+ 0.8 V, one hold of each sign stretched to 5.2 us | abs(V(ph2 + 450 ns) - V(ph2 + 5 us)) in one stretched hold / 1.6 V, worse sign |
+| wake | kaus2d after 10 us off, EN 5 ns after a CLK rise, VIN = VCM + 0.7 V | EN rise to the first read from which every held value is within 0.1 % of the last |
+| powerup | kaus2d, AVDD ramp of 10 us with EN low, EN 5 ns after a CLK rise once AVDD is final | first READY hold against the last |
+| thd | kaus2d_core, 0.8 V sine at 29/64 MHz, 64 samples after the first | THD of harmonics 2-10 at their aliased bins |
+| offset | kaus2d_core, VIN = VCM, controls released at 1.5 us, one mismatch sample a run | mean of 4 held values |
+| loop | OTA, CMFB and bias in hold, loop broken at the outputs (Tian), both CMFB phase states | DM and CM phase margins, loop gain, UGF and the operating point's CM |
+| power | kaus2d, sampling after wake-up, then EN low with CLK running, VIN a DC level | AVDD current over 4 periods, and over the last 2 us of power-down |
+| startup | kaus2d_bias loaded by the OTA and CMFB, PD release and a 10 us supply ramp | time to 1 % of the final bias current, from release or from AVDD final |
+| clk | level shifter, clock generator and switch network with CMFB switch loads | hold width, ph1e lead and the two non-overlap gaps in the third period |
+| tg_ron | S1p (12 kaus2d_tg units), DC sweep over 0.7-2.3 V at AVDD 3.0 V | on-resistance and its variation |
+| model | block benches of the OTA, switches and bias, and a 16-level core transient (command) | model agreement, gain error and offset against the core's, settling, noise |
+| logic | sequencer RTL in Icarus, self-checking testbench and reset test (command) | failed checks and unknown outputs |
+| flow | routed sequencer, OpenSTA at slow and fast with the 5 % derate (command) | setup and hold slack, route DRC and antenna violations |
+
+The run time of each bench in the CI run of section 4 is given below, as the wall time of one run
+from its deck to its log while signoff runs several at once.
+
+<!-- run times: begin (doc/results.py) -->
+The run times below are generated by doc/results.py from the logs of that run. The spec check took 725 s in all.
+
+| bench | analysis | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| func | transient, 14.6 us | 192 s | 213 s | 187 s |
+| settle | transient, 15.8 us | 58 s | 63 s | 57 s |
+| wake | transient, 20.6 us | 184 s | 209 s | 170 s |
+| thd | transient, 67.0 us | 403 s | 448 s | 407 s |
+| offset (mismatch samples) | transient, 6.6 us | 35-42 s each, 30 runs | - | - |
+| loop | operating point + AC | 9 s | 10 s | 8 s |
+| power | transient, 14.3 us | 147 s | - | - |
+| power (temp_125) | transient, 14.3 us | 149 s | 146 s | 132 s |
+| startup | transient, 14 us | 13 s | 13 s | 13 s |
+| powerup | transient, 18.6 us | 123 s | 144 s | 121 s |
+| logic | command | under 1 s | - | - |
+| clk | transient, 7.5 us | 20 s | 19 s | 15 s |
+| tg_ron | DC sweep | under 1 s | under 1 s | under 1 s |
+| flow | command | under 1 s | - | - |
+| model | command | 128 s | 135 s | 121 s |
+<!-- run times: end -->
+
+## 10. Plots
+
+The plots below are generated by doc/plots.py from the waveforms of the CI run of section 4
+(`make docs`). func.png holds the held error against the ideal VIN - VCM at each level of the func
+bench, one curve a corner, so its slope is the gain error. thd.png is the spectrum of the 64 held
+values of the thd bench at tt, with harmonics 2 to 10 marked at the bins into which they alias.
+settle.png is the output through the worse of the two stretched holds of the settle bench and its
+distance from the value 5 us into that hold. wake.png shows EN, READY and the output of the wake
+bench, with the wake time marked. loop.png is the gain and phase of the hold loop in the loop bench,
+differential and common mode in both CMFB phase states, with each unity-gain frequency and margin.
 
 ![func](plots/func.png)
 ![thd](plots/thd.png)
@@ -141,40 +289,26 @@ tt 0.016320 against 0.016324 %FS), because that CI run simulated the Yosys-mappe
 ![wake](plots/wake.png)
 ![loop](plots/loop.png)
 
-The drawn OTA (110.7 x 41.9 um) and CMFB (27.2 x 41.3 um), written by layout/plot.py from the GDS
-of `make layout` (`make layout-plots`). Their floorplans are described in doc/blocks/ota_cmfb.md.
+The drawn OTA (110.7 x 41.9 um) and CMFB (27.2 x 41.3 um) are pictured by layout/plot.py from the
+GDS of `make layout` (`make layout-plots`).
 
 ![kaus2d_ota](plots/kaus2d_ota.png)
 ![kaus2d_cmfb](plots/kaus2d_cmfb.png)
 
-## Benches and their run times
+## 11. Open items
 
-Each bench's run time in the CI run named above (wall time of one run, from its deck to its log,
-with signoff running the runs in parallel on 8 cores, so each is slower than it would be alone).
-The OTA and CMFB are extracted in every bench. CI aims at 30 minutes in all (review finding R9).
+The items below stand in signoff/pending, each with its figure and reason.
 
-<!-- run times: begin (doc/results.py) -->
-The run times below are generated by doc/results.py from the logs of that run. The spec check took 463 s in all.
+| item | figure | reason |
+|---|---|---|
+| kaus2d_amp:spec:ota_phase_margin | met, worst 87.74 deg (ff_hot) | tool: signoff holds the row to a layout of every listed cell, and the bias block in the loop deck is not drawn |
+| sweep | 14 of 16 points met, 2 abort | "Timestep too small" at a CLK rise, cause not found (section 8) |
+| model_distortion | model -88.7 to -93.9 dBc against -68.6 to -70.0 dBc on the circuit | the mechanism that dominates the circuit's THD is not in the model (section 6) |
 
-| bench | analysis | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| func | transient, 14.6 us | 132 s | 142 s | 126 s |
-| settle | transient, 15.8 us | 48 s | 53 s | 46 s |
-| wake | transient, 20.6 us | 112 s | 128 s | 108 s |
-| thd | transient, 67.0 us | 325 s | 346 s | 309 s |
-| offset (mismatch samples) | transient, 6.6 us | 24-38 s each, 30 runs | - | - |
-| loop | operating point + AC | 6 s | 7 s | 5 s |
-| power | transient, 14.3 us | 71 s | - | - |
-| power (temp_125) | transient, 14.3 us | 71 s | 73 s | 75 s |
-| startup | transient, 14 us | 9 s | 9 s | 9 s |
-| powerup | transient, 18.6 us | 78 s | 83 s | 71 s |
-| logic | command | under 1 s | - | - |
-| clk | transient, 7.5 us | 15 s | 15 s | 14 s |
-| tg_ron | DC sweep | under 1 s | under 1 s | under 1 s |
-<!-- run times: end -->
+The bias block, switches, level shifter and clock generator are not drawn, so their figures are
+from schematics with estimated wire loads.
 
-## Not built yet
-
-The Python model (gain error, offset, settling, distortion, noise) and its rows (model agreement,
-output noise), with its planted fault, and the sequencer's OpenROAD flow and slack rows. Both stand
-in `signoff/pending`. The bias block, switches, level shifter and clock generator are not drawn.
+`signoff run --release` was tried on both configurations in the project, on the design of commit
+2bf8116. On signoff/kaus2d.toml it ends in SIGNOFF PASS, with the lock, spec and faults checks
+passed. On signoff/kaus2d_amp.toml it ends in SIGNOFF FAIL, because a release allows no open row
+and ota_phase_margin is held open while the bias block in its loop deck has no layout.

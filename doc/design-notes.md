@@ -66,6 +66,10 @@ notes 10 to 15 of their section name extracted figures where they give them).
   pass with almost any small change (other wire loads, edges, source resistance, rshunt), and
   rshunt=1e14 moved one abort to an earlier CLK edge. doc/sweep.md lists the checks; the points
   stand in signoff/pending.
+- Since: with the sequencer as its routed netlist (two clock buffers on the CLK pin), those two
+  points finish, and two others stop at a CLK rise, now at node vcm (3.2 V at 0 C, 3.4 V at -40 C,
+  `make sweep` on the netlists of commit 2bf8116). The abort moves with any change of the circuit,
+  so it is still open.
 
 ## 2. OTA and CMFB (kaus2d_ota, kaus2d_cmfb)
 

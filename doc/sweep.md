@@ -24,22 +24,22 @@ and a point with no run folder is marked not run.
 
 | AVDD (V) | DVDD (V) | Temperature (C) | err_pct (%FS) | vcm_out_mv (mV) | Run | Function row |
 |---:|---:|---:|---:|---:|---|---|
-| 3.0 | 1.08 | -40 |  |  | aborted: doAnalyses: TRAN: Timestep too small; time = 5.00724e-07, timestep = 2.5e-21: trouble with node "clk"; tran simulation(s) aborted | not measured |
-| 3.0 | 1.08 | 0 | 0.0148 | 11.57 | finished | met |
-| 3.0 | 1.08 | 60 | 0.0180 | 11.00 | finished | met |
-| 3.0 | 1.08 | 125 | 0.0352 | 5.07 | finished | met |
-| 3.2 | 1.16 | -40 | 0.0155 | 15.26 | finished | met |
-| 3.2 | 1.16 | 0 | 0.0154 | 14.78 | finished | met |
-| 3.2 | 1.16 | 60 | 0.0176 | 14.03 | finished | met |
-| 3.2 | 1.16 | 125 | 0.0298 | 9.22 | finished | met |
-| 3.4 | 1.24 | -40 | 0.0167 | 16.58 | finished | met |
-| 3.4 | 1.24 | 0 | 0.0164 | 16.18 | finished | met |
-| 3.4 | 1.24 | 60 | 0.0182 | 15.70 | finished | met |
-| 3.4 | 1.24 | 125 | 0.0296 | 11.52 | finished | met |
-| 3.6 | 1.32 | -40 | 0.0175 | 17.78 | finished | met |
-| 3.6 | 1.32 | 0 |  |  | aborted: doAnalyses: TRAN: Timestep too small; time = 1.50061e-06, timestep = 2.5e-21: trouble with node "clk"; tran simulation(s) aborted | not measured |
-| 3.6 | 1.32 | 60 | 0.0188 | 17.21 | finished | met |
-| 3.6 | 1.32 | 125 | 0.0299 | 13.41 | finished | met |
+| 3.0 | 1.08 | -40 | 0.0145 | 12.87 | finished | met |
+| 3.0 | 1.08 | 0 | 0.0148 | 11.98 | finished | met |
+| 3.0 | 1.08 | 60 | 0.0180 | 10.92 | finished | met |
+| 3.0 | 1.08 | 125 | 0.0352 | 4.97 | finished | met |
+| 3.2 | 1.16 | -40 | 0.0156 | 15.32 | finished | met |
+| 3.2 | 1.16 | 0 |  |  | aborted: doAnalyses: TRAN: Timestep too small; time = 1.45008e-05, timestep = 2.5e-21: trouble with node "vcm"; tran simulation(s) aborted | not measured |
+| 3.2 | 1.16 | 60 | 0.0176 | 14.08 | finished | met |
+| 3.2 | 1.16 | 125 | 0.0299 | 9.21 | finished | met |
+| 3.4 | 1.24 | -40 |  |  | aborted: doAnalyses: TRAN: Timestep too small; time = 1.35009e-05, timestep = 2.5e-21: trouble with node "vcm"; tran simulation(s) aborted | not measured |
+| 3.4 | 1.24 | 0 | 0.0164 | 16.27 | finished | met |
+| 3.4 | 1.24 | 60 | 0.0182 | 15.80 | finished | met |
+| 3.4 | 1.24 | 125 | 0.0296 | 11.55 | finished | met |
+| 3.6 | 1.32 | -40 | 0.0174 | 17.85 | finished | met |
+| 3.6 | 1.32 | 0 | 0.0170 | 17.59 | finished | met |
+| 3.6 | 1.32 | 60 | 0.0188 | 17.34 | finished | met |
+| 3.6 | 1.32 | 125 | 0.0299 | 13.47 | finished | met |
 
 Of 16 points, 14 met the function row, 0 finished and missed it, and 2 aborted or were not run.
 
@@ -51,15 +51,19 @@ trouble with node clk". The CLK net then carried nothing but the gates of the se
 inputs. It now carries the estimated wire load of the CLK line (15 fF, spice/kaus2d.spice), and
 that point finishes.
 
-With the OTA and CMFB extracted, two other points stop in the same way, at node clk 0.6 to 0.7 ns
-into a CLK rise (table above). The cause is not found. In a scratch copy of the 3.0 V, -40 C deck
-run to 0.6 us, every small change lets the point pass: 5 or 50 fF on CLK in place of 15 fF, CLK
-edges of 1 or 5 ns, 1 kohm in place of the 100 ohm source, or the options rshunt=1e12,
-reltol=1e-3 or maxord=1, or the KLU solver (itl4=100, gmin=1e-11 and bypass=0 still abort). The
-sequencer alone, with the same CLK, finishes. The Newton iteration fails even at a 2.5e-21 s step,
-so the abort is not a step-control limit alone, and a change that happens to pass one point can
-fail another (rshunt=1e14 moved the 3.6 V, 0 C abort to the CLK rise at 1.0 us). No such change
-is taken as a fix, and both points stay open in signoff/pending. The checks are in
-doc/design-notes.md. A similar abort, which comes and goes between machines, is
-reported on the kit's issue tracker (IHP Open PDK, "Transient simulation
-converges on one computer but not on another").
+With the OTA and CMFB extracted and the sequencer as its Yosys-mapped netlist, two other points
+stopped in the same way, at node clk 0.6 to 0.7 ns into a CLK rise (3.0 V at -40 C and 3.6 V at
+0 C, on commit e7c3b5f). In a scratch copy of the 3.0 V, -40 C deck run to 0.6 us, every small
+change let the point pass: 5 or 50 fF on CLK in place of 15 fF, CLK edges of 1 or 5 ns, 1 kohm in
+place of the 100 ohm source, or the options rshunt=1e12, reltol=1e-3 or maxord=1, or the KLU
+solver (itl4=100, gmin=1e-11 and bypass=0 still aborted). The sequencer alone, with the same CLK,
+finished. The Newton iteration failed even at a 2.5e-21 s step, so the abort is not a step-control
+limit alone, and a change that happened to pass one point could fail another (rshunt=1e14 moved
+the 3.6 V, 0 C abort to the CLK rise at 1.0 us). No such change was taken as a fix.
+
+The run of section 2 simulates the sequencer as its routed netlist, in which two clock buffers of
+the flow (sg13g2_buf_4) are the only gates on the CLK pin. 2 of the 16 points stop there, at CLK rises (0.5 us past each whole microsecond): 3.2 V at 0 C (node vcm, 14.50 us), 3.4 V at -40 C (node vcm, 13.50 us).
+The cause is still not found, so no netlist change is taken as a fix, and the item stays open
+in signoff/pending. The checks are in doc/design-notes.md.
+A similar abort, which comes and goes between machines, is reported on the kit's issue tracker
+(IHP Open PDK, "Transient simulation converges on one computer but not on another").

@@ -69,8 +69,8 @@ and S4 is an ideal shared node. The bench's DC resistors are noiseless (noisy=0)
 deck holds the outputs with ideal sources and the OTA input as a linear C_in,ota, and it carries no
 CMFB switch load on the phases.
 
-The block parameters at the three corners are listed below (run build/h-model-all, model bench,
-extracted OTA and CMFB).
+The block parameters at the three corners are listed below (the model bench in the clean-clone CI
+run on commit 2bf8116, extracted OTA and CMFB).
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -89,8 +89,8 @@ extracted OTA and CMFB).
 
 ## 3. Figures
 
-The bench prints the following figures at each corner (run build/h-model-all, `signoff sim
-signoff/kaus2d.toml model --out build/h-model-all -j 1`). Rows marked core come from the extracted
+The bench prints the following figures at each corner (the same CI run, whose figures equal those
+of `signoff sim signoff/kaus2d.toml model` on the same tree). Rows marked core come from the extracted
 core transient, and the others from the model.
 
 | figure | source | tt | ss_cold | ff_hot |
@@ -136,11 +136,12 @@ this row without any fault in the model.
 The planted fault tests/faults/swnet_summing_node_pf.patch enters the wiring estimates on both
 summing nodes of kaus2d_swnet as 6 pF instead of 6 fF. Its [[fault]] entry names
 spec:model_gain_error. Under such a slip the model and the core move together, because the model
-reads C_p from the switch network itself, so only a design bound on a model figure can catch it. On a patched copy at ff_hot (run
-build/h-model-fault2, model bench, extracted OTA and CMFB) the model's gain error read -0.275 %
-against the core's -0.279 %, so model_gain_error failed while model_agreement (0.0025 %FS) and
-model_gain_err_diff (0.0046 pp) still held. The offset residual of section 4 fell to -0.0005 mV in
-that run, so model_offset_diff failed as well.
+reads C_p from the switch network itself, so only a design bound on a model figure can catch it.
+In the faults check of the CI run the model's gain error read -0.2745 % at ff_hot, outside the
+bound, and -0.075 % or less in magnitude at the other two corners. A run of the model bench on a
+patched copy at ff_hot gave a core gain error of -0.279 %, with model_agreement (0.0025 %FS) and
+model_gain_err_diff (0.0046 pp) still met. The offset residual of this section fell to -0.0005 mV
+in that run, so model_offset_diff failed as well.
 
 ## 5. Long records
 
