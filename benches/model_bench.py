@@ -94,6 +94,20 @@ def run_deck(name, run_dir, header, netlist, params=None):
     return text
 
 
+def level_table(text, name, deck):
+    """The (level, value) lines `name level value` of a deck's log, as two arrays."""
+    rows = re.findall(rf"^{name}\s+(\S+)\s+(\S+)\s*$", text, re.M)
+    if not rows:
+        raise MeasureError(f"{deck}: no line '{name} level value'")
+    try:
+        table = np.array([[float(a), float(b)] for a, b in rows])
+    except ValueError as e:
+        raise MeasureError(f"{deck}: a '{name}' line is not numeric ({e})") from e
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{deck}: a '{name}' value is not finite")
+    return table[:, 0], table[:, 1]
+
+
 def printed(text, names, deck):
     """Values of the named `name = number` lines of a deck's log."""
     values = {}
@@ -145,10 +159,12 @@ def block_parameters(run_dir, header, netlist, corner):
     sw = printed(text, ["csum_ff", "cmim_ff", "q2p_fc", "q2n_fc", "q4_fc", "gcm_hold_mv"],
                  "model_switch")
     ron = read_wrdata(os.path.join(run_dir, "model_ron.txt"), ["vs1", "ron"], scale="v-sweep")
+    cvin_v, cvin_ff = level_table(text, "cvin_level", "model_switch")
     c_mim = sw["cmim_ff"] * 1e-15
     p.update(c_mim=c_mim, c_sum_sw=sw["csum_ff"] * 1e-15, q2p=sw["q2p_fc"] * 1e-15,
              q2n=sw["q2n_fc"] * 1e-15, q4=sw["q4_fc"] * 1e-15, g_cm_hold=sw["gcm_hold_mv"] * 1e-3,
              ron_v=ron["vs1"].tolist(), ron_ohm=ron["ron"].tolist(),
+             cvin_v=cvin_v.tolist(), c_vin=(cvin_ff * 1e-15).tolist(),
              c_load=c_mim * (CLOAD_SIDE / CMIM_SIDE) ** 2,
              c_cmfb=c_mim * (CCMFB_SIDE / CMIM_SIDE) ** 2, c_out_p=C_OUT_P)
 

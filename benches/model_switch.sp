@@ -2,13 +2,8 @@ kaus2d model_switch: switch and capacitor parameters of the model bench
 * ----------------------------------------------------------------------------------------------
 * model_switch.sp    Switch R_on, node capacitances and S2/S4 injection
 * ----------------------------------------------------------------------------------------------
-* Three parts, each on its own instances:
-*   S1p R_on over 0.7-2.3 V at the corner's supply (12 kaus2d_tg units, as built);
-*   the summing-node capacitance of the switch network in hold, and one 1 pF cap_cmim, at 1 MHz;
-*   a transient of the switch network driven by the level shifter and the clock generator, with the
-*   outputs held at VCM and VIN = VCM, giving the charge that S2 leaves on each summing node and the
-*   charge that S4 takes from the x nodes.
-* cin_ota is the OTA's input capacitance from model_ota.sp, written in by the model bench.
+* Each part has instances of its own. cin_ota is the OTA's input capacitance from model_ota.sp,
+* written in by the model bench.
 
 .include spice/kaus2d_swnet.spice
 .options itl1=1000 rshunt=1e13
@@ -46,6 +41,19 @@ Ihgp 0 hgp dc 0 ac 1u
 Ihgn 0 hgn dc 0 ac 1u 180
 Vcm1 cm1 0 dc 1.5 ac 1
 XCmim cm1 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
+
+* ---- VIN pin capacitance in the sample phase ----
+* The pin is driven directly at each DC level. S1p's channel charge moves with the level, and the
+* 1 kohm source must carry it, so this capacitance sets most of the tracking distortion.
+Vsv sv 0 dc 1.5 ac 1
+Vscm scm 0 1.5
+Vsph1 sph1 0 {vdd}
+Vsph1b sph1b 0 0
+Vsph2 sph2 0 0
+Vsph2b sph2b 0 {vdd}
+Xsamp sv scm sgn sgp scm scm sph1 sph1b sph1 sph1b sph2 sph2b avdd vss kaus2d_swnet
+CSp sgp 0 {cin_ota}
+CSn sgn 0 {cin_ota}
 
 * ---- injection transient ----
 * Supplies ramp from 0 as in the core benches. SEN is driven at the AVDD level; CLK goes through the
@@ -97,6 +105,14 @@ set csum = $&csum
 set cmim = $&cmim
 echo "csum_ff = $&csum_ff"
 echo "cmim_ff = $&cmim_ff"
+
+* VIN pin capacitance at 17 levels over 0.7-2.3 V, at 1 MHz
+foreach level 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2.0 2.1 2.2 2.3
+  alter Vsv dc = $level
+  ac lin 1 1e6 1e6
+  let cvinf = abs(imag(i(vsv)))/(2*pi*1e6)*1e15
+  echo "cvin_level $level $&cvinf"
+end
 
 * injection: the charge of each summing-node island 5 ns before ph1e falls and 200 ns into the hold
 tran 1n 1.2u

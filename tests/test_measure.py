@@ -1,4 +1,6 @@
-"""Known-answer tests of the bench measurements (model/kaus2d/measure.py, benches/post.py)."""
+# ----------------------------------------------------------------------------------------------
+# test_measure.py  Known answers of the bench measurements
+# ----------------------------------------------------------------------------------------------
 import math
 import os
 

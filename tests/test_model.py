@@ -127,6 +127,21 @@ def test_sloped_ron_second_harmonic():
     assert model.thd(p) == pytest.approx(20 * math.log10(hd2), abs=0.05)
 
 
+def test_sloped_pin_capacitance_second_harmonic():
+    # C_VIN = C0 + k (V - VCM) through the 1 kohm source: the lag R k A sin(wt) * A w cos(wt) is a
+    # second harmonic of amplitude R k A^2 w / 2.
+    k, a, f, r = 100e-15, 0.8, 29 / 64 * 1e6, 1e3
+    v = np.linspace(0.7, 2.3, 17)
+    p = case(cvin_v=v.tolist(), c_vin=(1.2e-12 + k * (v - 1.5)).tolist(), **linear_ota(1e12))
+    hd2 = r * k * a * 2 * math.pi * f / 2
+    assert model.thd(p) == pytest.approx(20 * math.log10(hd2), abs=0.05)
+
+
+def test_pin_capacitance_below_c_i_is_refused():
+    with pytest.raises(model.ModelError):
+        model.check_params(case(c_vin=[0.5e-12] * 17))
+
+
 def test_kt_over_c():
     p = case(temp_c=27.0)
     expect = math.sqrt(2 * 1.380649e-23 * 300.15 * 2.11e-12) / 1e-12

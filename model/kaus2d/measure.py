@@ -1,11 +1,6 @@
-"""Measurements of the kaus2d benches, from ngspice waveforms written with wrdata.
-
-Each function takes plain arrays and returns figures; anything it cannot measure raises MeasureError, so a
-missing, short or garbled waveform never turns into a pass or a zero.
-
-Held values: the S/H holds its sample while ph2 is high; a held value is read a fixed time (450 ns) after
-each ph2 rising edge, found at half of the phase's swing.
-"""
+# ----------------------------------------------------------------------------------------------
+# measure.py  Held values, settling, THD and wake time from waveforms
+# ----------------------------------------------------------------------------------------------
 import math
 
 import numpy as np

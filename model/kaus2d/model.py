@@ -16,8 +16,8 @@ F_CLK = 1e6
 # Parameter file: every key a model bench run writes, with the least length of its list
 SCALARS = ["c_mim", "c_sum_sw", "c_in", "c_load", "c_cmfb", "c_out_p", "i_out", "ugf_hz", "q2p",
            "q2n", "q4", "r_source", "temp_c"]
-TABLES = {"ota_vod": 21, "ota_vid": 21, "ron_v": 11, "ron_ohm": 11, "noise_f": 11,
-          "noise_density": 11}
+TABLES = {"ota_vod": 21, "ota_vid": 21, "ron_v": 11, "ron_ohm": 11, "cvin_v": 11, "c_vin": 11,
+          "noise_f": 11, "noise_density": 11}
 
 
 class ModelError(MeasureError):
@@ -45,7 +45,8 @@ def check_params(p):
             raise ModelError(f"table {key} is missing or not numeric") from e
         if out[key].ndim != 1 or out[key].size < least or not np.all(np.isfinite(out[key])):
             raise ModelError(f"table {key} needs at least {least} finite values")
-    for x, y in (("ota_vod", "ota_vid"), ("ron_v", "ron_ohm"), ("noise_f", "noise_density")):
+    for x, y in (("ota_vod", "ota_vid"), ("ron_v", "ron_ohm"), ("cvin_v", "c_vin"),
+                 ("noise_f", "noise_density")):
         if out[x].size != out[y].size:
             raise ModelError(f"tables {x} and {y} differ in length")
         if np.any(np.diff(out[x]) <= 0):
@@ -53,6 +54,8 @@ def check_params(p):
     for key in ("c_mim", "c_sum_sw", "c_in", "c_load", "i_out", "ugf_hz", "r_source"):
         if out[key] <= 0:
             raise ModelError(f"parameter {key} must be positive")
+    if np.any(out["c_vin"] < out["c_mim"]):
+        raise ModelError("the VIN pin capacitance is less than C_I")
     if out["c_sum_sw"] < 2 * out["c_mim"]:
         raise ModelError("the summing-node capacitance is less than C_I + C_F")
     if np.any(np.diff(out["ota_vid"]) <= 0):
@@ -208,9 +211,17 @@ def switch_resistance(p, v):
     return np.interp(v, p["ron_v"], p["ron_ohm"])
 
 
+def pin_capacitance(p, v):
+    """C_VIN(V): all that the source charges in the sample phase, S1p's channel charge included."""
+    v = np.asarray(v, float)
+    if np.any(v < p["cvin_v"][0]) or np.any(v > p["cvin_v"][-1]):
+        raise ModelError("input outside the measured VIN pin capacitance range")
+    return np.interp(v, p["cvin_v"], p["c_vin"])
+
+
 def tracking_delay(p, v):
-    """tau(V) = (R_source + R_on(V)) C_I: the lag of x behind VIN in the sample phase."""
-    return (p["r_source"] + switch_resistance(p, v)) * c_i(p)
+    """tau(V) = R_source C_VIN(V) + R_on(V) C_I: the lag of x behind the source in the sample phase."""
+    return p["r_source"] * pin_capacitance(p, v) + switch_resistance(p, v) * c_i(p)
 
 
 def sampled_input(p, t, amplitude, freq):

@@ -153,7 +153,8 @@ are given below.
 | offset (mV) | model | -0.081 | -0.046 | -0.122 |
 | offset (mV) | extracted core, 16-level fit | -0.056 | -0.024 | -0.090 |
 | settling time to 0.05 % of 1.6 V (ns) | model | 96.6 | 126.6 | 70.7 |
-| THD at 29/64 MHz, 0.8 V (dBc) | model | -93.9 | -89.0 | -88.7 |
+| THD at 29/64 MHz, 0.8 V (dBc) | model | -69.7 | -69.2 | -70.4 |
+| THD at 29/64 MHz, 0.8 V (dBc) | thd bench, extracted OTA and CMFB | -69.3 | -68.6 | -70.0 |
 | output noise, estimate (uVrms) | model | 172.1 | 144.4 | 209.1 |
 | of which S2 kT/C on the summing nodes (uVrms) | model | 132.6 | 111.1 | 161.5 |
 | of which the OTA in hold, 1 kHz to 1 GHz (uVrms) | model | 109.8 | 92.2 | 132.8 |
@@ -178,9 +179,10 @@ The long records come from the model alone, with the tt parameters of the same r
 | spectrum, 4096 samples, 497.8 kHz | THD, harmonics 2-10 | -93.1 dBc |
 | noise budget | S2 kT/C, OTA in hold, total | 132.6, 109.8, 172.1 uVrms |
 
-The model's THD is about 20 dB below the thd bench's figure on the circuit (-68.6 to -70.0 dBc),
-so the mechanism that dominates the circuit's distortion is not in the model, and the model's
-spectra do not predict the thd row. The item stands open in signoff/pending (model_distortion).
+The model's THD lies within 0.6 dB of the thd bench's at every corner. Almost all of it is
+second harmonic, because S1p's PMOS turns on between 1.1 and 1.5 V and the capacitance that the
+1 kohm source charges at the VIN pin steps from 1.21 to 1.49 pF (tt). The thd row is met with
+8.6 dB to spare, so the switch is kept as it is.
 
 ## 7. Sequencer
 
@@ -303,7 +305,6 @@ The items below stand in signoff/pending, each with its figure and reason.
 |---|---|---|
 | kaus2d_amp:spec:ota_phase_margin | met, worst 87.74 deg (ff_hot) | tool: signoff holds the row to a layout of every listed cell, and the bias block in the loop deck is not drawn |
 | sweep | 14 of 16 points met, 2 abort | "Timestep too small" at a CLK rise, cause not found (section 8) |
-| model_distortion | model -88.7 to -93.9 dBc against -68.6 to -70.0 dBc on the circuit | the mechanism that dominates the circuit's THD is not in the model (section 6) |
 
 The bias block, switches, level shifter and clock generator are not drawn, so their figures are
 from schematics with estimated wire loads.

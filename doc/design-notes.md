@@ -187,3 +187,17 @@ Figures from the model bench at tt, extracted OTA and CMFB, in scratch run folde
      0.1 % bound of model_gain_error.
    - Fix: the planted fault is the 6 pF summing-node estimate of kaus2d_swnet, which lowers beta
      about four times.
+4. **Model distortion 20 dB below the circuit's.**
+   - Seen: the model gave -88.7 to -93.9 dBc at 29/64 MHz against the thd bench's -68.6 to -70.0 dBc
+     (CI run on commit 2bf8116). The circuit's THD is almost all second harmonic (-70.4 dBc at tt).
+   - Checks: scratch copies of the thd bench at tt gave -91.3 dBc with a 10 ohm source in place of
+     the 1 kohm, and -88.4 dBc at 3/64 MHz, so the distortion follows the input slope through the
+     source.
+   - Cause: the model's lag was (R_source + R_on(V)) C_I. The 1 kohm source also charges S1p's
+     channel and junctions, and the PMOS of the 12 units turns on between 1.1 and 1.5 V, so the
+     capacitance at the VIN pin steps from 1.21 to 1.49 pF (tt). Its lag through the source moves
+     by 0.28 ns over the range.
+   - Fix: model_switch.sp measures the VIN pin capacitance C_VIN(V) in the sample phase at 17
+     levels, and the lag is R_source C_VIN(V) + R_on(V) C_I. The model then gives -69.7 dBc at tt
+     against -69.3 dBc on the circuit. The circuit is unchanged, because the thd row is met with
+     8.6 dB to spare.

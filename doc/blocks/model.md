@@ -39,8 +39,10 @@ error equals SR tau, then decays as exp(-t / tau) with tau = 1 / (beta omega_u).
 is the 2 pF next stage, the CMFB's 0.2 pF C_C, 36 fF of wiring and C_F in series with the rest of
 the summing node.
 
-Distortion: in the sample phase x lags VIN by tau(V) = (R_source + R_on(V)) C_I, so the sample is
-Vin - tau(V) dVin/dt when ph1e falls. The held output then follows A(Vout).
+Distortion: in the sample phase x lags the source by tau(V) = R_source C_VIN(V) + R_on(V) C_I, so
+the sample is Vin - tau(V) dVin/dt when ph1e falls. C_VIN(V) is all that the source charges at the
+VIN pin, C_I with S1p's channel and junctions, and it steps up where the PMOS of S1p turns on. The
+held output then follows A(Vout).
 
 Noise is an estimate, because ngspice has no periodic noise analysis. Each summing node samples
 kT (C_F + C_I + C_in,ota + C_p) when S2 opens, and that charge reaches the output over C_F. The
@@ -59,6 +61,7 @@ that the model is compared with.
 | C_I, C_F | model_switch.sp | AC current of one cap_cmim at 1 MHz |
 | C_p | model_switch.sp | AC: kaus2d_swnet in hold, driven differentially at its summing nodes, less C_I + C_F |
 | R_on(V) | model_switch.sp | 12 kaus2d_tg units, 1 mV across, input 0.7-2.3 V at the corner's supply |
+| C_VIN(V) | model_switch.sp | kaus2d_swnet in the sample phase, AC current of the VIN pin at 1 MHz, 17 levels over 0.7-2.3 V |
 | dQinj, S4 charge | model_switch.sp | transient of kaus2d_swnet driven by kaus2d_lsup and kaus2d_clkgen, outputs held at VCM, VIN = VCM; island charges before ph1e falls and 200 ns into hold |
 | I_out | model_bias.sp | PMOS unit current of kaus2d_bias with the load of bias_op.sp |
 | OTA noise | model_noise.sp | .noise of the OTA and bias in the hold loop |
@@ -86,6 +89,7 @@ run on commit 2bf8116, extracted OTA and CMFB).
 | S2 charge on gp / gn (fC) | 3.824 / 3.743 | 3.800 / 3.749 | 4.140 / 4.029 |
 | S4 charge from the x node (fC) | -28.1 | -28.0 | -29.9 |
 | R_on of S1p over 0.7-2.3 V (ohm) | 74-98 | 66-105 | 71-107 |
+| C_VIN over 0.7-2.3 V (fF) | 1210-1490 | 1314-1582 | 1107-1398 |
 
 ## 3. Figures
 
@@ -103,16 +107,17 @@ core transient, and the others from the model.
 | core_offset_mv | core, extracted | -0.056 | -0.024 | -0.090 |
 | offset_diff_mv | model less core | -0.025 | -0.023 | -0.032 |
 | settle_ns (0.05 % of 1.6 V) | model | 96.6 | 126.6 | 70.7 |
-| thd_dbc (29/64 MHz, 0.8 V) | model | -93.9 | -89.0 | -88.7 |
+| thd_dbc (29/64 MHz, 0.8 V) | model | -69.7 | -69.2 | -70.4 |
+| thd_dbc of the thd bench, for comparison | circuit, extracted OTA and CMFB | -69.3 | -68.6 | -70.0 |
 | noise_uvrms (estimate) | model | 172.1 | 144.4 | 209.1 |
 
 The core's line is the least-squares fit through its 16 held values, and the model's is fitted to
 its own values at the same 16 input levels. The input levels are read from the bench sources at
 each ph2 rising edge, because S1p's opening kicks the VIN pin by about 1 mV for a few ns.
 
-The model's THD is 20 dB below the thd bench's -68.6 to -70.0 dBc on the circuit, so some
-mechanism that the model leaves out dominates the circuit's distortion. The model's THD is
-therefore not a prediction of the thd row.
+The model's THD is within 0.6 dB of the thd bench's on the circuit at every corner. Almost all of
+it is second harmonic from the step of C_VIN, which the 1 kohm source must charge at the input's
+slope. With R_on(V) C_I alone the model gave -88.7 to -93.9 dBc (doc/design-notes.md, section 5).
 
 ## 4. Project rows
 

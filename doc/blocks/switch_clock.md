@@ -33,7 +33,7 @@ kaus2d_swnet holds each switch as separate kaus2d_tg units, so each unit draws i
 - Gate load on the clocks (swnet only): PH1/PH1B 18 units, PH1E/PH1EB 2, PH2/PH2B 4.
 
 kaus2d_lsup: cross-coupled hv PMOS w=0.5u l=1u, hv NMOS pull-downs w=6u l=0.45u. The NMOS is 27x the
-PMOS in W/L (the plan asks >= 6x, review finding R6). At ss -40 C with 1.08 V of gate drive, the NMOS carries about
+PMOS in W/L, against a least ratio of 6. At ss -40 C with 1.08 V of gate drive, the NMOS carries about
 200 uA, against about 37 uA in the PMOS at Vsg = 3.6 V (scratch DC run). The output inverters
 (N 2u / P 5u) are each driven by one internal node, so n1 and n2 see equal loads. OUT = not n1 (= IN)
 and OUTB = not n2. The cell draws no static current. Wire loads are 2 fF inside and 5 fF on each output.
