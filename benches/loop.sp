@@ -1,18 +1,10 @@
-kaus2d loop: OTA + CMFB in hold, loop broken at the OTA outputs (Tian), differential and common mode
-* The blocks as in hold: C_F (1 pF) from each output back to its summing node (OUTP -> gp = INN,
-* OUTN -> gn = INP), C_I (1 pF) from each summing node to the shorted x node, 2 pF cap_cmim next
-* stage on each output, and the switched-capacitor CMFB with its phases set statically by bench
-* sources: state 1 = hold (PH2 high: C_S charging, C_C alone on the outputs), state 2 = PH1 high
-* (C_S paralleled with C_C). PRE low in both.
-* Bias: the project's bias block kaus2d_bias (beta multiplier), powered up.
-* Bench-only DC paths, corners near 160 Hz, far below crossover:
-*   1 Gohm across each C_F; 1 Gohm from the x node to VCM (in hold x floats at (VIN+VCM)/2, here
-*   VIN = VCM); 1 Gohm across each C_C in series with a bench source of VCM - VCMREF (the charge the
-*   CMFB holds on C_C), so CMC = VCMREF + (output CM - VCM) at DC.
-* Tian's double injection at each OTA output: a series voltage source (OTA side +) and a shunt
-* current source into the OTA side; differential (+1/-1) and common mode (+1/+1) runs.
-* The figures are zeroed (a fail) when the .op is not a valid hold point: output or summing-node CM
-* more than 50 mV from VCM, OTA gain under 60 dB (a saturated OTA), or an .op that did not converge.
+kaus2d loop bench
+* ----------------------------------------------------------------------------------------------
+* loop.sp      Hold loop of the OTA and CMFB, broken by Tian
+* ----------------------------------------------------------------------------------------------
+* Bench-only 1 Gohm DC paths give the floating hold nodes their DC, with corners near 160 Hz, far
+* below crossover. The figures are zeroed when the .op is not a valid hold point, so a saturated
+* OTA can never pass.
 
 .param cmim1_w=25.8u cload_w=36.5u
 * more DC iterations and a 10 Tohm shunt on every node: without them the state-2 .op at ss_cold

@@ -25,7 +25,7 @@ The runs named in the tables are the following.
      - what was run
    * - CI
      - The clean-clone CI run (``bash .ci/run``: build, pytest, ``signoff run`` on
-       signoff/kaus2d.toml and signoff/kaus2d_amp.toml) on commit 2bf8116, named in section 4 of
+       signoff/kaus2d.toml and signoff/kaus2d_amp.toml) on commit c4db777, named in section 4 of
        doc/datasheet.md. The
        OTA and CMFB are extracted from their layouts in every bench, the other blocks are
        schematics, and the sequencer is its routed gate netlist.
@@ -125,7 +125,7 @@ or a mode change is at risk, and low for measurement names, CPU time and style.
      - The offset bench runs kaus2d_core with bench controls released at 1.5 us. Bench run times
        are recorded.
      - Run times in section 9 of doc/datasheet.md.
-     - Met. CI took 993 s in all, the spec check 725 s. The longest bench is thd (403-448 s a
+     - Met. CI took 1027 s in all, the spec check 742 s. The longest bench is thd (420-464 s a
        corner).
 
 3. Second review of the plan (2R1)

@@ -38,7 +38,7 @@ document for each block.
 ## 2. Results
 
 <!-- results: begin (doc/results.py) -->
-Run: the clean-clone CI run (`bash .ci/run` with an empty HOME) on commit 2bf8116, 2026-12-25, 993 s in all, SIGNOFF PASS on signoff/kaus2d.toml and SIGNOFF OPEN on signoff/kaus2d_amp.toml (its one open row is the tool item of signoff/pending).
+Run: the clean-clone CI run (`bash .ci/run` with an empty HOME) on commit c4db777, 2026-12-25, 1027 s in all, SIGNOFF PASS on signoff/kaus2d.toml and SIGNOFF OPEN on signoff/kaus2d_amp.toml (its one open row is the tool item of signoff/pending).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|

@@ -73,7 +73,7 @@ deck holds the outputs with ideal sources and the OTA input as a linear C_in,ota
 CMFB switch load on the phases.
 
 The block parameters at the three corners are listed below (the model bench in the clean-clone CI
-run on commit 2bf8116, extracted OTA and CMFB).
+run on commit c4db777, extracted OTA and CMFB).
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
