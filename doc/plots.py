@@ -18,8 +18,8 @@ import numpy as np  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-from kaus2d.measure import (MeasureError, at, falling_edges, harmonic_bins,  # noqa: E402
-                            held_reads, read_wrdata, rising_edges, settle_error, thd_dbc,
+from kaus2d.measure import (MeasureError, at, harmonic_bins, held_reads,  # noqa: E402
+                            read_wrdata, rising_edges, settle_error, stretched_holds, thd_dbc,
                             wake_time)
 from post import FS, READ_DELAY  # noqa: E402
 
@@ -54,17 +54,10 @@ def spectrum_dbc(samples, fund_bin):
 
 def stretched_edge(t, ph2, vdiff, level, late, sign):
     """The ph2 rising edge of the hold that lasts at least `late` and holds a value of that sign."""
-    rises = rising_edges(t, ph2, level)
-    falls = falling_edges(t, ph2, level)
-    for rise in rises:
-        later = falls[falls > rise]
-        end = later[0] if later.size else t[-1]
-        if end - rise < late or rise + late > t[-1]:
-            continue
-        held = at(t, vdiff, [rise + late])[0]
-        if (held > 0) == (sign == "+"):
-            return float(rise)
-    raise MeasureError(f"no hold of {late * 1e6:g} us or longer holds a value of sign {sign}")
+    edges = stretched_holds(t, ph2, vdiff, level, late)
+    if sign not in edges:
+        raise MeasureError(f"no hold of {late * 1e6:g} us or longer holds a value of sign {sign}")
+    return edges[sign]
 
 
 def crossover(freq, gain, phase):

@@ -109,6 +109,24 @@ def func_error(t, ph2, vdiff, vin, vcm, level, ready=None, ready_level=None, del
     return float(np.max(np.abs(errors)) / fs * 100.0), reads, errors
 
 
+def stretched_holds(t, ph2, vdiff, level, late):
+    """ph2 rising edges of the holds that last at least `late`, by the sign of the value held at
+    edge + late. Two such holds of one sign are refused."""
+    rises = rising_edges(t, ph2, level)
+    falls = falling_edges(t, ph2, level)
+    found = {}
+    for r in rises:
+        later = falls[falls > r]
+        end = later[0] if later.size else t[-1]
+        if end - r < late:
+            continue
+        sign = "+" if at(t, vdiff, [r + late])[0] > 0 else "-"
+        if sign in found:
+            raise MeasureError(f"two stretched holds of sign {sign}")
+        found[sign] = float(r)
+    return found
+
+
 def settle_error(t, ph2, vdiff, level, early=450e-9, late=5e-6, fs=1.6):
     """Settling error of the stretched holds, in percent of the 1.6 V step.
 
@@ -118,21 +136,13 @@ def settle_error(t, ph2, vdiff, level, early=450e-9, late=5e-6, fs=1.6):
     """
     if not 0 < early < late:
         raise MeasureError("need 0 < early < late")
-    rises = rising_edges(t, ph2, level)
-    falls = falling_edges(t, ph2, level)
+    edges = stretched_holds(t, ph2, vdiff, level, late)
+    if set(edges) != {"+", "-"}:
+        raise MeasureError(f"stretched holds found for signs {sorted(edges)}, need one of each")
     found = {}
-    for r in rises:
-        later = falls[falls > r]
-        end = later[0] if later.size else t[-1]
-        if end - r < late:
-            continue
+    for sign, r in edges.items():
         v_early, v_late = at(t, vdiff, [r + early, r + late])
-        sign = "+" if v_late > 0 else "-"
-        if sign in found:
-            raise MeasureError(f"two stretched holds of sign {sign}")
         found[sign] = v_early - v_late
-    if set(found) != {"+", "-"}:
-        raise MeasureError(f"stretched holds found for signs {sorted(found)}, need one of each")
     worst = max(found.values(), key=abs)
     return float(abs(worst) / fs * 100.0), found
 

@@ -102,12 +102,17 @@ def beta(p):
 # OTA
 # ==============================================================================================
 
+def lookup(p, x_key, y_key, x, what):
+    """Table y_key at x, read linearly in x_key; x outside the table is refused."""
+    x = np.asarray(x, float)
+    if np.any(x < p[x_key][0]) or np.any(x > p[x_key][-1]):
+        raise ModelError(f"{what} outside the measured range")
+    return np.interp(x, p[x_key], p[y_key])
+
+
 def ota_input(p, vout):
     """Differential input the OTA needs to hold vout (its DC transfer, read backwards)."""
-    vout = np.asarray(vout, float)
-    if np.any(vout < p["ota_vod"][0]) or np.any(vout > p["ota_vod"][-1]):
-        raise ModelError("output outside the OTA's measured transfer")
-    return np.interp(vout, p["ota_vod"], p["ota_vid"])
+    return lookup(p, "ota_vod", "ota_vid", vout, "output of the OTA's transfer")
 
 
 def ota_offset(p):
@@ -205,18 +210,12 @@ def settle_error(p, t, step=FS):
 # ==============================================================================================
 
 def switch_resistance(p, v):
-    v = np.asarray(v, float)
-    if np.any(v < p["ron_v"][0]) or np.any(v > p["ron_v"][-1]):
-        raise ModelError("input outside the measured R_on range")
-    return np.interp(v, p["ron_v"], p["ron_ohm"])
+    return lookup(p, "ron_v", "ron_ohm", v, "input of R_on")
 
 
 def pin_capacitance(p, v):
     """C_VIN(V): all that the source charges in the sample phase, S1p's channel charge included."""
-    v = np.asarray(v, float)
-    if np.any(v < p["cvin_v"][0]) or np.any(v > p["cvin_v"][-1]):
-        raise ModelError("input outside the measured VIN pin capacitance range")
-    return np.interp(v, p["cvin_v"], p["c_vin"])
+    return lookup(p, "cvin_v", "c_vin", v, "input of the VIN pin capacitance")
 
 
 def tracking_delay(p, v):
