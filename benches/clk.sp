@@ -36,9 +36,9 @@ XCG clkh sen ph1 ph1b ph1e ph1eb ph2 ph2b avdd vss kaus2d_clkgen
 * the shifter's unused complement sees one clock-generator input's worth of load
 XCLB clkhb vss cparasitic C=10f
 
-* load: switch network and next stage
+* load: switch network and next stage, single-ended: VINN on the VCM pin net
 .include spice/kaus2d_swnet.spice
-XSW vin vcm gn gp outp outn ph1 ph1b ph1e ph1eb ph2 ph2b avsw vss kaus2d_swnet
+XSW vin vcm vcm gn gp outp outn ph1 ph1b ph1e ph1eb ph2 ph2b avsw vss kaus2d_swnet
 XCLP outp vss cap_cmim w=36.5e-6 l=36.5e-6 m=1
 XCLN outn vss cap_cmim w=36.5e-6 l=36.5e-6 m=1
 * bench-only DC paths for the nodes that the OTA would hold (no OTA here): 1 Gohm to VCM

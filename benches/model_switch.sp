@@ -2,8 +2,8 @@ kaus2d model_switch: switch and capacitor parameters of the model bench
 * ----------------------------------------------------------------------------------------------
 * model_switch.sp    Switch R_on, node capacitances and S2/S4 injection
 * ----------------------------------------------------------------------------------------------
-* Each part has instances of its own. cin_ota is the OTA's input capacitance from model_ota.sp,
-* written in by the model bench.
+* Each part has instances of its own, with VINN on its VCM net as in single-ended use. cin_ota is
+* the OTA's input capacitance from model_ota.sp, written in by the model bench.
 
 .include spice/kaus2d_swnet.spice
 .options itl1=1000 rshunt=1e13
@@ -34,7 +34,7 @@ Vhph1 hph1 0 0
 Vhph1b hph1b 0 {vdd}
 Vhph2 hph2 0 {vdd}
 Vhph2b hph2b 0 0
-Xhold hcm hcm hgn hgp hcm hcm hph1 hph1b hph1 hph1b hph2 hph2b avdd vss kaus2d_swnet
+Xhold hcm hcm hcm hgn hgp hcm hcm hph1 hph1b hph1 hph1b hph2 hph2b avdd vss kaus2d_swnet
 Rhgp hgp hcm 1G
 Rhgn hgn hcm 1G
 Ihgp 0 hgp dc 0 ac 1u
@@ -51,7 +51,7 @@ Vsph1 sph1 0 {vdd}
 Vsph1b sph1b 0 0
 Vsph2 sph2 0 0
 Vsph2b sph2b 0 {vdd}
-Xsamp sv scm sgn sgp scm scm sph1 sph1b sph1 sph1b sph2 sph2b avdd vss kaus2d_swnet
+Xsamp sv scm scm sgn sgp scm scm sph1 sph1b sph1 sph1b sph2 sph2b avdd vss kaus2d_swnet
 CSp sgp 0 {cin_ota}
 CSn sgn 0 {cin_ota}
 
@@ -78,7 +78,7 @@ VTVIN tvin0 0 PWL(0 0 0.1u 1.5)
 RTVIN tvin0 tvin 1k
 VTOP top tvcm 0
 VTON ton tvcm 0
-Xsw tvin tvcm tgn tgp top ton ph1 ph1b ph1e ph1eb ph2 ph2b tavdd 0 kaus2d_swnet
+Xsw tvin tvcm tvcm tgn tgp top ton ph1 ph1b ph1e ph1eb ph2 ph2b tavdd 0 kaus2d_swnet
 CINp tgp 0 {cin_ota}
 CINn tgn 0 {cin_ota}
 

@@ -27,8 +27,8 @@ RVIN vin0 vin 1k
 XCLP outp 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 XCLN outn 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 
-* device under test
-Xdut vin vcm outp outn clk en ready avdd dvdd 0 kaus2d
+* device under test, single-ended: VINN on the VCM pin net
+Xdut vin vcm vcm outp outn clk en ready avdd dvdd 0 kaus2d
 
 .control
 save v(outp) v(outn) v(xdut.xcore.ph2) v(vcm0) v(en) v(ready)

@@ -4,9 +4,9 @@
 .include spice/kaus2d_core.spice
 .include build/flow/kaus2d_seq.spice
 
-.subckt kaus2d VIN VCM OUTP OUTN CLK EN READY AVDD DVDD VSS
+.subckt kaus2d VIN VINN VCM OUTP OUTN CLK EN READY AVDD DVDD VSS
 Xseq CLK EN CLKA PD PRE SEN READY DVDD VSS kaus2d_seq
-Xcore VIN VCM OUTP OUTN CLKA PD PRE SEN AVDD DVDD VSS kaus2d_core
+Xcore VIN VINN VCM OUTP OUTN CLKA PD PRE SEN AVDD DVDD VSS kaus2d_core
 * Estimated wire load of the CLK line from the pin to the sequencer's flip-flops (about 150 um of
 * Metal2). Without it the func run at 3.6 V, -40 C stopped at a CLK edge; with it, two other sweep
 * points still do (doc/sweep.md), so it is a load estimate, not a cure.

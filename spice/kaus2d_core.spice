@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------------------------
 .include spice/kaus2d_swnet.spice
 
-.subckt kaus2d_core VIN VCM OUTP OUTN CLKA PD PRE SEN AVDD DVDD VSS
+.subckt kaus2d_core VIN VINN VCM OUTP OUTN CLKA PD PRE SEN AVDD DVDD VSS
 * DVDD complements for the shifters
 Xiclk CLKAB CLKA DVDD VSS sg13g2_inv_1
 Xipd  PDB_L PD DVDD VSS sg13g2_inv_1
@@ -23,7 +23,7 @@ Xbias PDH PDHB VBP VBPC VBNC VCMREF AVDD VSS kaus2d_bias
 * VCMREF, the CMFB's reference.
 Xota INP INN OUTP OUTN CMC VCMREF VBP VBPC VBNC AVDD VSS kaus2d_ota
 Xcmfb OUTP OUTN VCM VCMREF CMC PH1 PH1B PH2 PH2B PREH PREHB AVDD VSS kaus2d_cmfb
-Xsw VIN VCM INP INN OUTP OUTN PH1 PH1B PH1E PH1EB PH2 PH2B AVDD VSS kaus2d_swnet
+Xsw VIN VINN VCM INP INN OUTP OUTN PH1 PH1B PH1E PH1EB PH2 PH2B AVDD VSS kaus2d_swnet
 * Estimated wire loads of the phase lines from the clock generator to the switches (about 150 um of
 * Metal2 each, near 0.1 fF/um) and of the bias lines to the OTA and CMFB (about 100 um each).
 Xw1 PH1 VSS cparasitic C=15f

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------------------------
 * kaus2d_swnet.spice Switches and capacitors of the S/H
 * ----------------------------------------------------------------------------------------------
-.subckt kaus2d_swnet VIN VCM INP INN OUTP OUTN PH1 PH1B PH1E PH1EB PH2 PH2B AVDD VSS
+.subckt kaus2d_swnet VIN VINN VCM INP INN OUTP OUTN PH1 PH1B PH1E PH1EB PH2 PH2B AVDD VSS
 * INN is the summing node gp and INP is gn. Every switch is a set of separate kaus2d_tg units.
 
 * S1p (ph1), VIN -> xp: 12 units = NMOS 24u / PMOS 120u: Ron <= 140 ohm, variation <= 62 ohm over
@@ -20,12 +20,21 @@ XS1p9 VIN xp PH1 PH1B AVDD VSS kaus2d_tg
 XS1p10 VIN xp PH1 PH1B AVDD VSS kaus2d_tg
 XS1p11 VIN xp PH1 PH1B AVDD VSS kaus2d_tg
 
-* S1n (ph1), VCM -> xn: 4 units (Ron about 0.35 kohm at 1.5 V, tau with C_I 0.35 ns): xn sits at a
-* fixed VCM, so it needs no linearity; its injection lands on x after g floats and cancels.
-XS1n0 VCM xn PH1 PH1B AVDD VSS kaus2d_tg
-XS1n1 VCM xn PH1 PH1B AVDD VSS kaus2d_tg
-XS1n2 VCM xn PH1 PH1B AVDD VSS kaus2d_tg
-XS1n3 VCM xn PH1 PH1B AVDD VSS kaus2d_tg
+* S1n (ph1), VINN -> xn: the same 12 units as S1p, for the same tracking limits, because VINN moves
+* in differential use. Tied to VCM outside the IP for single-ended use, it adds about 3x the old
+* 4-unit charge kick on VCM at each ph1 edge, settled through the 100 ohm long before ph1e falls.
+XS1n0 VINN xn PH1 PH1B AVDD VSS kaus2d_tg
+XS1n1 VINN xn PH1 PH1B AVDD VSS kaus2d_tg
+XS1n2 VINN xn PH1 PH1B AVDD VSS kaus2d_tg
+XS1n3 VINN xn PH1 PH1B AVDD VSS kaus2d_tg
+XS1n4 VINN xn PH1 PH1B AVDD VSS kaus2d_tg
+XS1n5 VINN xn PH1 PH1B AVDD VSS kaus2d_tg
+XS1n6 VINN xn PH1 PH1B AVDD VSS kaus2d_tg
+XS1n7 VINN xn PH1 PH1B AVDD VSS kaus2d_tg
+XS1n8 VINN xn PH1 PH1B AVDD VSS kaus2d_tg
+XS1n9 VINN xn PH1 PH1B AVDD VSS kaus2d_tg
+XS1n10 VINN xn PH1 PH1B AVDD VSS kaus2d_tg
+XS1n11 VINN xn PH1 PH1B AVDD VSS kaus2d_tg
 
 * S2 (ph1e), gp -> VCM and gn -> VCM: one unit each, the smallest switch: its charge injection on the
 * floating g nodes is what reaches the output, and only its mismatch is differential.
@@ -64,6 +73,7 @@ XCPgn INP VSS cparasitic C=6f
 * out: C_F bottom plate 7 fF + 5 fF of wire to S3 and the output pin.
 XCPop OUTP VSS cparasitic C=12f
 XCPon OUTN VSS cparasitic C=12f
-* VIN: 3 fF of wire from the pin to S1p.
+* VIN and VINN: 3 fF of wire from each pin to its S1 bank.
 XCPvin VIN VSS cparasitic C=3f
+XCPvinn VINN VSS cparasitic C=3f
 .ends kaus2d_swnet
