@@ -10,9 +10,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 import numpy as np  # noqa: E402
 
-from kaus2d.measure import (MeasureError, at, func_error, held_reads, mean_between,  # noqa: E402
-                            read_wrdata, rising_edges, settle_error, settle_time, thd_dbc,
-                            wake_time)
+from kaus2d.measure import (MeasureError, at, cm_step_error, func_error, held_reads,  # noqa: E402
+                            held_transfer, mean_between, read_wrdata, rising_edges, settle_error,
+                            settle_time, thd_dbc, wake_time)
 
 READ_DELAY = 450e-9  # held values are read 450 ns after each ph2 rising edge
 FS = 1.6             # differential full scale, V
@@ -51,6 +51,32 @@ def post_func(args):
         print(f"# held at {tr * 1e6:.3f} us: error {e * 1e3:+.3f} mV")
     emit("err_pct", err)
     emit("vcm_out_mv", float(np.max(np.abs(vcm_out)) * 1e3))
+
+
+def post_func_diff(args):
+    w = load("func_diff.txt", ["vd", "ph2", "vinp", "vinn", "vcm", "gcm"])
+    t = w["time"]
+    reads, difference, cm, held = held_transfer(t, w["ph2"], w["vd"], w["vinp"], w["vinn"],
+                                                env_float("SIGNOFF_VDD") / 2, delay=READ_DELAY,
+                                                skip=args.skip, min_reads=args.levels)
+    errors = held - difference
+    for tr, d, c, e in zip(reads, difference, cm, errors):
+        print(f"# held at {tr * 1e6:.3f} us: VIN - VINN {d:+.3f} V at CM {c:.2f} V, "
+              f"error {e * 1e3:+.3f} mV")
+    for level in (float(x) for x in args.cms.split(",")):
+        here = np.abs(cm - level) <= 1e-3
+        if not here.any():
+            raise MeasureError(f"no hold at an input CM of {level:g} V")
+        print(f"# input CM {level:g} V: worst error {np.max(np.abs(errors[here])) * 1e3:.3f} mV "
+              f"over {int(here.sum())} holds")
+    cm_pct, steps = cm_step_error(difference, cm, held, args.cm_step, fs=FS)
+    for i, change in steps:
+        print(f"# CM step {cm[i]:.2f} to {cm[i + 1]:.2f} V at zero difference: held output moves "
+              f"{change * 1e3:+.4f} mV")
+    ota_cm = at(t, w["gcm"], reads) - at(t, w["vcm"], reads)
+    emit("err_pct", float(np.max(np.abs(errors)) / FS * 100.0))
+    emit("cm_step_pct", cm_pct)
+    emit("ota_cm_mv", float(np.max(np.abs(ota_cm)) * 1e3))
 
 
 def post_settle(args):
@@ -98,7 +124,7 @@ def held_record(name, skip, n):
 
 
 def post_thd(args):
-    samples = held_record("thd.txt", args.skip, args.n)
+    samples = held_record(f"{args.bench}.txt", args.skip, args.n)
     emit("thd_dbc", thd_dbc(samples, args.bin))
     emit("amp_v", float((samples.max() - samples.min()) / 2))
 
@@ -149,11 +175,16 @@ def main(argv):
     s.add_argument("--late", type=float, default=5e-6)
     s = sub.add_parser("wake")
     s.add_argument("--t-en", type=float, required=True)
-    for name, n, skip in (("thd", 64, 1), ("offset", 4, 1)):
+    s = sub.add_parser("func_diff")
+    s.add_argument("--levels", type=int, default=15)
+    s.add_argument("--skip", type=int, default=1, help="holds dropped at the start")
+    s.add_argument("--cms", default="1.1,1.5,1.9", help="input CMs that must each be held, V")
+    s.add_argument("--cm-step", type=float, default=0.8, help="input-CM step at zero difference, V")
+    for name, n, skip in (("thd", 64, 1), ("thd_diff", 64, 1), ("offset", 4, 1)):
         s = sub.add_parser(name)
         s.add_argument("--n", type=int, default=n)
         s.add_argument("--skip", type=int, default=skip, help="holds dropped at the start")
-        if name == "thd":
+        if name.startswith("thd"):
             s.add_argument("--bin", type=int, default=29)
     sub.add_parser("powerup")
     s = sub.add_parser("power")
@@ -164,8 +195,9 @@ def main(argv):
     s.add_argument("--i-typ", type=float, required=True)
     s.add_argument("--vector", default="ibias")
     args = p.parse_args(argv)
+    handler = "post_thd" if args.bench == "thd_diff" else "post_" + args.bench
     try:
-        globals()["post_" + args.bench](args)
+        globals()[handler](args)
     except MeasureError as e:
         print(f"post {args.bench}: {e}", file=sys.stderr)
         return 1

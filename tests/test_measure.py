@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 import post
-from kaus2d.measure import (MeasureError, func_error, held_reads, mean_between, read_wrdata,
-                            settle_error, settle_time, thd_dbc, wake_time)
+from kaus2d.measure import (MeasureError, cm_step_error, func_error, held_reads, held_transfer,
+                            mean_between, read_wrdata, settle_error, settle_time, thd_dbc, wake_time)
 
 T = 1e-6       # clock period
 VDD = 3.3
@@ -117,6 +117,82 @@ def test_func_error_picks_the_worst_in_either_order(order):
     vd[(t > 2.5e-6) & (t < 3e-6)] += order[0]
     vd[(t > 5.5e-6) & (t < 6e-6)] += order[1]
     assert func_error(t, ph2, vd, vin, vcm, VDD / 2, ready, 0.6)[0] == pytest.approx(0.5)
+
+
+# ---- differential input ------------------------------------------------------------------------
+
+DIFF_LEVELS = [(1.5, 0.8), (1.5, -0.8), (1.5, 0.4), (1.5, -0.4), (1.5, 0.0),
+               (1.1, 0.8), (1.1, -0.8), (1.1, 0.4), (1.1, -0.4), (1.1, 0.0),
+               (1.9, 0.0), (1.9, 0.8), (1.9, -0.8), (1.9, 0.4), (1.9, -0.4)]
+
+
+def _diff_case(gain=1.0, sign=1.0, cm_gain=0.0):
+    """The func_diff sequence: level k sampled in period k+2, after one skipped hold."""
+    t, ph2 = clocked(len(DIFF_LEVELS) + 3)
+    k = np.clip((t // T).astype(int) - 2, 0, len(DIFF_LEVELS) - 1)
+    cm = np.array([c for c, _ in DIFF_LEVELS])[k]
+    difference = np.array([d for _, d in DIFF_LEVELS])[k]
+    vinp, vinn = cm + difference / 2, cm - difference / 2
+    vd = sign * gain * difference + cm_gain * (cm - 1.5)
+    return t, ph2, vd, vinp, vinn
+
+
+def test_held_transfer_reads_difference_and_cm():
+    t, ph2, vd, vinp, vinn = _diff_case()
+    reads, difference, cm, held = held_transfer(t, ph2, vd, vinp, vinn, VDD / 2, skip=2)
+    assert reads.size == len(DIFF_LEVELS) + 1
+    assert np.allclose(difference[:15], [d for _, d in DIFF_LEVELS])
+    assert np.allclose(cm[:15], [c for c, _ in DIFF_LEVELS])
+    assert np.allclose(held, difference)
+
+
+def test_held_transfer_catches_gain_and_sign():
+    t, ph2, vd, vinp, vinn = _diff_case(gain=0.5)
+    _, difference, _, held = held_transfer(t, ph2, vd, vinp, vinn, VDD / 2, skip=2)
+    assert np.max(np.abs(held - difference)) == pytest.approx(0.4)
+    # VINP and VINN swapped: every error is twice the level
+    t, ph2, vd, vinp, vinn = _diff_case()
+    _, difference, _, held = held_transfer(t, ph2, vd, vinn, vinp, VDD / 2, skip=2)
+    assert np.max(np.abs(held - difference)) == pytest.approx(1.6)
+
+
+def test_held_transfer_skip_and_too_few_holds():
+    t, ph2, vd, vinp, vinn = _diff_case()
+    first = held_transfer(t, ph2, vd, vinp, vinn, VDD / 2, skip=0)[0][0]
+    assert held_transfer(t, ph2, vd, vinp, vinn, VDD / 2, skip=2)[0][0] == pytest.approx(first + 2 * T)
+    with pytest.raises(MeasureError):
+        held_transfer(t, ph2, vd, vinp, vinn, VDD / 2, skip=2, min_reads=30)
+
+
+def test_cm_step_error_known_answer():
+    # 0.2 mV of held change per volt of input CM: 0.16 mV for the 0.8 V step, 0.01 %FS
+    t, ph2, vd, vinp, vinn = _diff_case(cm_gain=0.2e-3)
+    _, difference, cm, held = held_transfer(t, ph2, vd, vinp, vinn, VDD / 2, skip=2)
+    err, steps = cm_step_error(difference, cm, held, 0.8)
+    assert err == pytest.approx(0.01)
+    assert [i for i, _ in steps] == [9] and steps[0][1] == pytest.approx(0.16e-3)
+    # a change of the other sign reads the same magnitude
+    assert cm_step_error(difference, cm, -held, 0.8)[0] == pytest.approx(0.01)
+
+
+@pytest.mark.parametrize("changes", [(0.16e-3, -0.32e-3), (-0.32e-3, 0.16e-3)])
+def test_cm_step_error_picks_the_worst_in_either_order(changes):
+    # two 0.8 V steps at zero difference; the 0.4 V steps between them do not count
+    difference = np.zeros(5)
+    cm = np.array([1.1, 1.9, 1.5, 1.1, 1.9])
+    held = np.array([0.0, changes[0], 0.01, 0.0, changes[1]])
+    err, steps = cm_step_error(difference, cm, held, 0.8)
+    assert [i for i, _ in steps] == [0, 3]
+    assert err == pytest.approx(0.32e-3 / 1.6 * 100)
+
+
+def test_cm_step_error_refuses_without_a_step():
+    difference = np.array([0.0, 0.0, 0.8, 0.0])
+    cm = np.array([1.5, 1.1, 1.1, 1.9])       # 0.4 V at zero difference; 0.8 V across a non-zero one
+    with pytest.raises(MeasureError):
+        cm_step_error(difference, cm, np.zeros(4), 0.8)
+    with pytest.raises(MeasureError):
+        cm_step_error(difference, cm[:3], np.zeros(4), 0.4)
 
 
 # ---- settling -----------------------------------------------------------------------------------
@@ -299,3 +375,57 @@ def test_post_offset_mean_of_holds_after_the_first(tmp_path, monkeypatch, capsys
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     assert post.main(["offset", "--n", "4", "--skip", "1"]) == 0
     assert f"vos_mv = {expect:g}\n" in capsys.readouterr().out
+
+
+def _diff_files(tmp_path, monkeypatch, gain=1.0):
+    t, ph2, vd, vinp, vinn = _diff_case(gain=gain, cm_gain=0.2e-3)
+    vd = vd + 0.0016
+    vcm = np.full_like(t, 1.5)
+    write(tmp_path / "func_diff.txt", {"time": t, "vd": vd, "ph2": ph2, "vinp": vinp, "vinn": vinn,
+                                       "vcm": vcm, "gcm": vcm + 0.002})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+
+
+def test_post_func_diff_prints_figures(tmp_path, monkeypatch, capsys):
+    # 1.6 mV of offset plus 0.2 mV/V of input CM: the worst error is 1.68 mV at the 1.9 V CM
+    _diff_files(tmp_path, monkeypatch)
+    assert post.main(["func_diff", "--levels", "15", "--skip", "2"]) == 0
+    out = capsys.readouterr().out
+    assert "err_pct = 0.105\n" in out and "cm_step_pct = 0.01\n" in out and "ota_cm_mv = 2\n" in out
+
+
+def test_post_func_diff_catches_half_gain(tmp_path, monkeypatch, capsys):
+    _diff_files(tmp_path, monkeypatch, gain=0.5)
+    assert post.main(["func_diff", "--levels", "15", "--skip", "2"]) == 0
+    assert "err_pct = 25.1" in capsys.readouterr().out
+
+
+def test_post_func_diff_fails_on_garbled_missing_or_short(tmp_path, monkeypatch, capsys):
+    _diff_files(tmp_path, monkeypatch)
+    assert post.main(["func_diff", "--levels", "15", "--skip", "2", "--cms", "1.1,1.3"]) == 1
+    assert post.main(["func_diff", "--levels", "40", "--skip", "2"]) == 1
+    text = (tmp_path / "func_diff.txt").read_text().splitlines()
+    text[200] = "2.0e-7 garbled"
+    (tmp_path / "func_diff.txt").write_text("\n".join(text))
+    assert post.main(["func_diff", "--levels", "15", "--skip", "2"]) == 1
+    os.remove(tmp_path / "func_diff.txt")
+    assert post.main(["func_diff", "--levels", "15", "--skip", "2"]) == 1
+    assert "err_pct" not in capsys.readouterr().out
+
+
+def test_post_thd_diff_reads_its_own_record(tmp_path, monkeypatch, capsys):
+    # 66 holds of a 0.8 V sine at bin 29 with a -50 dBc third harmonic; thd.txt is not read
+    n, fund = 64, 29
+    t, ph2 = clocked(n + 2)
+    k = np.clip((t // T).astype(int) - 1, 0, n + 1)
+    phase = 2 * np.pi * fund * (k - 1) / n
+    vd = 0.8 * np.sin(phase) + 0.8 * 10 ** (-50 / 20) * np.sin(3 * phase)
+    write(tmp_path / "thd_diff.txt", {"time": t, "vd": vd, "ph2": ph2})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    assert post.main(["thd_diff", "--n", "64", "--skip", "1", "--bin", "29"]) == 0
+    out = capsys.readouterr().out
+    assert "thd_dbc = -50\n" in out
+    os.remove(tmp_path / "thd_diff.txt")
+    assert post.main(["thd_diff"]) == 1

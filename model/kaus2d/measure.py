@@ -109,6 +109,44 @@ def func_error(t, ph2, vdiff, vin, vcm, level, ready=None, ready_level=None, del
     return float(np.max(np.abs(errors)) / fs * 100.0), reads, errors
 
 
+def held_transfer(t, ph2, vdiff, vinp, vinn, level, delay=450e-9, skip=0, min_reads=1):
+    """Held differential values against the input each hold sampled, for a differential input.
+
+    The input difference VINP - VINN and the input CM (VINP + VINN) / 2 are taken from the sources at
+    each ph2 rising edge, the held value at the read. The first `skip` holds are dropped, and at least
+    min_reads must remain. Returns (reads, difference, cm, held).
+    """
+    edges, reads = held_reads(t, ph2, level, delay)
+    if skip < 0:
+        raise MeasureError("skip must not be negative")
+    edges, reads = edges[skip:], reads[skip:]
+    if reads.size < max(min_reads, 1):
+        raise MeasureError(f"{reads.size} holds after the first {skip}, fewer than {min_reads}")
+    p, n = at(t, vinp, edges), at(t, vinn, edges)
+    return reads, p - n, (p + n) / 2, at(t, vdiff, reads)
+
+
+def cm_step_error(difference, cm, held, step, fs=1.6, zero_tol=1e-3, step_tol=1e-3):
+    """Held-output change for an input-CM step at zero difference, in percent of full scale.
+
+    Consecutive holds whose input difference is zero (within zero_tol) and whose input CM differs by
+    `step` (within step_tol) form a step; at least one must be found, and the figure is the largest
+    change of the held value over them, as a magnitude. Returns (err_pct, [(index, change)]).
+    """
+    difference, cm, held = (np.asarray(a, float) for a in (difference, cm, held))
+    if not difference.size == cm.size == held.size:
+        raise MeasureError("difference, CM and held values differ in length")
+    steps = []
+    for i in range(held.size - 1):
+        if (abs(difference[i]) <= zero_tol and abs(difference[i + 1]) <= zero_tol
+                and abs(abs(cm[i + 1] - cm[i]) - step) <= step_tol):
+            steps.append((i, float(held[i + 1] - held[i])))
+    if not steps:
+        raise MeasureError(f"no two consecutive holds at zero difference with a {step:g} V CM step")
+    worst = max(abs(change) for _, change in steps)
+    return float(worst / fs * 100.0), steps
+
+
 def stretched_holds(t, ph2, vdiff, level, late):
     """ph2 rising edges of the holds that last at least `late`, by the sign of the value held at
     edge + late. Two such holds of one sign are refused."""
