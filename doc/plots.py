@@ -19,8 +19,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from kaus2d.measure import (MeasureError, at, harmonic_bins, held_reads,  # noqa: E402
-                            read_wrdata, rising_edges, settle_error, stretched_holds, thd_dbc,
-                            wake_time)
+                            held_transfer, read_wrdata, rising_edges, settle_error,
+                            stretched_holds, thd_dbc, wake_time)
 from post import FS, READ_DELAY  # noqa: E402
 
 LIMITS    = os.path.join(ROOT, "signoff", "kaus2d.limits.toml")
@@ -174,6 +174,22 @@ def func_data(spec):
     return {"curves": curves, "source": source(run_folder(spec, "func", "tt"))}
 
 
+def func_diff_data(spec):
+    folder = run_folder(spec, "func_diff", "tt")
+    path = os.path.join(folder, "func_diff.txt")
+    skip, levels = (int(post_option(folder, name)) for name in ("skip", "levels"))
+    with blame(path):
+        w = read_wrdata(path, ["vd", "ph2", "vinp", "vinn"])
+        _, difference, cm, held = held_transfer(w["time"], w["ph2"], w["vd"], w["vinp"], w["vinn"],
+                                                supplies(folder)["vdd"] / 2, delay=READ_DELAY,
+                                                skip=skip, min_reads=levels)
+    curves = {}
+    for level in sorted({round(float(c), 3) for c in cm}):
+        here = np.abs(cm - level) <= 1e-3
+        curves[level] = (difference[here], held[here])
+    return {"curves": curves, "source": source(folder)}
+
+
 def thd_data(spec):
     folder = run_folder(spec, "thd", "tt")
     path = os.path.join(folder, "thd.txt")
@@ -272,6 +288,26 @@ def func_plot(data, spec):
     save(fig, "func.png", spec)
 
 
+def func_diff_plot(data, spec):
+    fig, (transfer, error) = plt.subplots(1, 2, figsize=WIDE)
+    for level, (difference, held) in data["curves"].items():
+        order = np.argsort(difference)
+        worst = np.max(np.abs(held - difference)) / FS * 100.0
+        transfer.plot(difference[order], held[order], "o-", ms=4, lw=1, label=f"input CM {level:g} V")
+        error.plot(difference[order], (held - difference)[order] * 1e3, "o-", ms=4, lw=1,
+                   label=f"input CM {level:g} V, worst {worst:.3f} %FS")
+    transfer.set(xlabel="VIN - VINN at the sampling edge (V)", ylabel="held OUTP - OUTN (V)",
+                 title=f"func_diff, tt: differential transfer ({data['source']})")
+    error.axhline(0, color="k", lw=0.5)
+    error.set(xlabel="VIN - VINN at the sampling edge (V)", ylabel="held - (VIN - VINN) (mV)",
+              title="func_diff, tt: held error at each input CM")
+    for a in (transfer, error):
+        a.legend(fontsize=8)
+        a.grid(alpha=0.3)
+    fig.tight_layout()
+    save(fig, "func_diff.png", spec)
+
+
 def thd_plot(data, spec):
     fig, ax = plt.subplots(figsize=WIDE)
     bins = np.arange(data["dbc"].size)
@@ -366,23 +402,28 @@ def loop_plot(data, spec):
 # Main
 # ----------------------------------------------------------------------------------------------
 
+PLOTS = {"func": (func_data, func_plot), "func_diff": (func_diff_data, func_diff_plot),
+         "thd": (thd_data, thd_plot), "settle": (settle_data, settle_plot),
+         "wake": (wake_data, wake_plot), "loop": (loop_data, loop_plot)}
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="Datasheet plots from one sign-off run")
     parser.add_argument("spec", nargs="?", default=DEFAULT, help="the run's spec folder")
-    spec = parser.parse_args(argv).spec
+    parser.add_argument("--only", nargs="+", choices=list(PLOTS), default=list(PLOTS),
+                        help="draw these plots alone")
+    args = parser.parse_args(argv)
 
     # every waveform is read before any plot is drawn, so a bad one leaves the old set whole
     try:
-        data = [(func_plot, func_data(spec)), (thd_plot, thd_data(spec)),
-                (settle_plot, settle_data(spec)), (wake_plot, wake_data(spec)),
-                (loop_plot, loop_data(spec))]
+        data = [(PLOTS[name][1], PLOTS[name][0](args.spec)) for name in args.only]
     except MeasureError as e:
         print(f"plots: {e}", file=sys.stderr)
         return 1
 
     os.makedirs(OUT, exist_ok=True)
     for draw, values in data:
-        draw(values, spec)
+        draw(values, args.spec)
     return 0
 
 

@@ -1,6 +1,7 @@
 * kaus2d: single-ended to differential sample-and-hold, the front end of a 10-bit housekeeping ADC.
 * The wake-up sequencer kaus2d_seq (sg13g2_stdcell on DVDD, the routed netlist of the OpenROAD flow
 * that `make flow` writes to build/flow/kaus2d_seq.spice) drives the analog core's controls.
+* VINN is the negative input: for single-ended use it is tied to the VCM pin's net outside the IP.
 .include spice/kaus2d_core.spice
 .include build/flow/kaus2d_seq.spice
 

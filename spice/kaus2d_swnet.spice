@@ -21,8 +21,9 @@ XS1p10 VIN xp PH1 PH1B AVDD VSS kaus2d_tg
 XS1p11 VIN xp PH1 PH1B AVDD VSS kaus2d_tg
 
 * S1n (ph1), VINN -> xn: the same 12 units as S1p, for the same tracking limits, because VINN moves
-* in differential use. Tied to VCM outside the IP for single-ended use, it adds about 3x the old
-* 4-unit charge kick on VCM at each ph1 edge, settled through the 100 ohm long before ph1e falls.
+* in differential use. With VINN tied to VCM for single-ended use, xn's return to VCM at each ph1
+* rise kicks the VCM pin by up to 66 mV (tt, 36-45 mV with 4 units); through the 100 ohm it is
+* within 0.02 mV 50 ns later, long before ph1e falls.
 XS1n0 VINN xn PH1 PH1B AVDD VSS kaus2d_tg
 XS1n1 VINN xn PH1 PH1B AVDD VSS kaus2d_tg
 XS1n2 VINN xn PH1 PH1B AVDD VSS kaus2d_tg

@@ -5,18 +5,22 @@ samples a single-ended, divided-down rail at 1 MS/s and holds it as a differenti
 converter. It uses bottom-plate sampling with C_I = C_F = 1 pF, and in hold the two input capacitors
 are shorted together, so the OTA's input common mode stays at VCM while the single-ended sample
 appears differentially at the output with a gain of one (VIN = VCM +/- 0.8 V gives +/- 0.8 V
-differential). AVDD is 3.0-3.6 V for the sg13_hv MOS, DVDD 1.08-1.32 V for the wake-up sequencer on
-sg13g2_stdcell, and the temperature range is -40 to 125 C.
+differential). A second input, VINN, is sampled onto the other input capacitor, so the IP also takes
+a differential input (OUTP - OUTN = VIN - VINN, with each input inside 0.70-2.30 V), and VINN is
+tied to VCM for single-ended use. AVDD is 3.0-3.6 V for the sg13_hv MOS, DVDD 1.08-1.32 V for the
+wake-up sequencer on sg13g2_stdcell, and the temperature range is -40 to 125 C.
 
 ```
             1k          S1p(ph1)  xp  C_Ip 1p  gp       C_Fp 1p
  VIN  o--/\/\--+------------o/o----+---||---+--+-----||-----+---- OUTP --|| 2p
                                    |        |  |  +-----+   |
                               S4(ph2)   S2(ph1e)  +-|-   +|--+
-                                   |      to VCM    | OTA |       S3(ph1): OUTP-OUTN short
- VCM  o--/\/\------ S1n(ph1) -o/o--+---||---+--+-|+   -|--+       CMFB (SC) on OUTP/OUTN -> CMC
-      100 ohm                     xn  C_In 1p  gn  +-----+   |
+            1k          S1n(ph1)   |      to VCM    | OTA |       S3(ph1): OUTP-OUTN short
+ VINN o--/\/\--+------------o/o----+---||---+--+-|+   -|--+       CMFB (SC) on OUTP/OUTN -> CMC
+                                  xn  C_In 1p  gn  +-----+   |
                                                 +-----||-----+---- OUTN --|| 2p
+ VCM  o--/\/\---- S2, CMFB (VINN is tied to this net for single-ended use)
+      100 ohm
  CLK, EN -> kaus2d_seq (DVDD) -> level shifters -> 3-phase clock generator; bias (beta multiplier)
 ```
 

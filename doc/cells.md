@@ -7,9 +7,9 @@ configurations, and the benches include the SPICE levels above them.
 
 | level | cell (file) | ports |
 |---|---|---|
-| top, SPICE | `kaus2d` (spice/kaus2d.spice) | VIN VCM OUTP OUTN CLK EN READY AVDD DVDD VSS |
-| core, SPICE | `kaus2d_core` (spice/kaus2d_core.spice) | VIN VCM OUTP OUTN CLKA PD PRE SEN AVDD DVDD VSS (DVDD-level controls) |
-| SPICE | `kaus2d_swnet` (spice/kaus2d_swnet.spice): TGs + C_Ip, C_In, C_Fp, C_Fn | VIN VCM INP INN OUTP OUTN PH1 PH1B PH1E PH1EB PH2 PH2B AVDD VSS |
+| top, SPICE | `kaus2d` (spice/kaus2d.spice) | VIN VINN VCM OUTP OUTN CLK EN READY AVDD DVDD VSS |
+| core, SPICE | `kaus2d_core` (spice/kaus2d_core.spice) | VIN VINN VCM OUTP OUTN CLKA PD PRE SEN AVDD DVDD VSS (DVDD-level controls) |
+| SPICE | `kaus2d_swnet` (spice/kaus2d_swnet.spice): TGs + C_Ip, C_In, C_Fp, C_Fn | VIN VINN VCM INP INN OUTP OUTN PH1 PH1B PH1E PH1EB PH2 PH2B AVDD VSS |
 | leaf, xschem | `kaus2d_ota` folded cascode | INP INN OUTP OUTN CMC **VBN** VBP VBPC VBNC AVDD VSS |
 | leaf, xschem | `kaus2d_cmfb` switched-capacitor CMFB | OUTP OUTN VCM VCMREF CMC PH1 PH1B PH2 PH2B PRE PREB AVDD VSS |
 | leaf, xschem | `kaus2d_bias` beta multiplier, start-up, PD | PD PDB VBP VBPC VBNC VCMREF AVDD VSS |
@@ -22,6 +22,8 @@ configurations, and the benches include the SPICE levels above them.
   small split of the sinks, and the rest need a fixed bias, which is VCMREF (the sinks' gate voltage
   when the output CM is at VCM). kaus2d_core wires VBN to the bias block's VCMREF: 6 of
   the 10 sink units a side sit on VBN, 4 on CMC.
+- **VINN**: the negative input, sampled onto C_In by the S1n bank as VIN is onto C_Ip. For
+  single-ended use it is tied to the VCM pin's net outside the IP, as every single-ended bench does.
 - Summing nodes: in `kaus2d_swnet` and `kaus2d_ota`, INN is gp (C_Ip and C_Fp, fed back from OUTP)
   and INP is gn (fed back from OUTN), so that OUTP - OUTN = A (INP - INN) closes negative feedback.
 - The level shifters take IN and INB; kaus2d_core makes each INB with a kit sg13g2_inv_1 on DVDD
