@@ -22,8 +22,8 @@ XS1p11 VIN xp PH1 PH1B AVDD VSS kaus2d_tg
 
 * S1n (ph1), VINN -> xn: the same 12 units as S1p, for the same tracking limits, because VINN moves
 * in differential use. With VINN tied to VCM for single-ended use, xn's return to VCM at each ph1
-* rise kicks the VCM pin by up to 66 mV (tt, 36-45 mV with 4 units); through the 100 ohm it is
-* within 0.02 mV 50 ns later, long before ph1e falls.
+* rise kicks the VCM pin by up to 66 mV (tt, 36-45 mV with 4 units). Through the 100 ohm it is
+* under 0.06 mV 50 ns later and under 0.015 mV from 100 ns on, as with 4 units.
 XS1n0 VINN xn PH1 PH1B AVDD VSS kaus2d_tg
 XS1n1 VINN xn PH1 PH1B AVDD VSS kaus2d_tg
 XS1n2 VINN xn PH1 PH1B AVDD VSS kaus2d_tg
