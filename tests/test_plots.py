@@ -68,6 +68,34 @@ def test_read_wrdata_frequency_scale(tmp_path):
     assert list(w["frequency"]) == [1, 10, 100] and list(w["tph"]) == [-1, -45, -90]
 
 
+# ---- differential transfer -------------------------------------------------------------------
+
+def test_func_diff_data_groups_holds_by_input_cm(tmp_path):
+    folder = tmp_path / "spec" / "func_diff" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text("kaus2d func_diff bench\n.param vdd=3.3\n.param vddd=1.2\n")
+    (folder / "post.log.cmd").write_text("python3 benches/post.py func_diff --levels 6 --skip 1\n")
+    (folder / "cells.spice").write_text("* kaus2d_ota, extracted by Magic\n")
+    # holds 1-6 sample +0.8 and -0.8 V at CMs 1.1, 1.5, 1.9 V; the output holds half the difference
+    period = 1e-6
+    t = np.arange(0, 7.0e-6 + 0.5e-9, 1e-9)
+    ph2 = np.where((t % period) >= 0.5 * period, 3.3, 0.0)
+    levels = [(1.5, 0.0), (1.1, 0.8), (1.1, -0.8), (1.5, 0.8), (1.5, -0.8), (1.9, 0.8), (1.9, -0.8)]
+    k = np.clip((t // period).astype(int), 0, 6)
+    cm = np.array([c for c, _ in levels])[k]
+    difference = np.array([d for _, d in levels])[k]
+    with open(folder / "func_diff.txt", "w") as f:
+        f.write("time vd ph2 vinp vinn\n")
+        for row in zip(t, difference / 2, ph2, cm + difference / 2, cm - difference / 2):
+            f.write(" ".join(f"{x:.12e}" for x in row) + "\n")
+    data = plots.func_diff_data(str(tmp_path / "spec"))
+    assert list(data["curves"]) == [1.1, 1.5, 1.9]
+    for level, (diff, held) in data["curves"].items():
+        assert sorted(np.round(diff, 6)) == [-0.8, 0.8]
+        assert np.allclose(held, diff / 2)
+    assert data["source"] == "extracted OTA"
+
+
 # ---- missing waveforms -----------------------------------------------------------------------
 
 def test_missing_waveform_names_its_file(tmp_path):

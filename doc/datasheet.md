@@ -6,7 +6,9 @@ kaus2d is the front end of a 10-bit differential housekeeping ADC at 1 MS/s on I
 samples a single-ended, divided-down rail with bottom-plate sampling on C_I = 1 pF and holds it
 across C_F = 1 pF as a differential voltage. In hold the two input capacitors are shorted together,
 so the OTA's input common mode stays at VCM while the single-ended sample appears differentially at
-the output with a gain of one.
+the output with a gain of one. A second input, VINN, is sampled onto the other input capacitor in
+the same way, so a differential input gives OUTP - OUTN = VIN - VINN, and the OTA's input common
+mode stays at VCM whatever the input common mode.
 
 The analog blocks are on sg13_hv MOS with cap_cmim and rppd: a folded-cascode OTA, its
 switched-capacitor CMFB, a beta-multiplier bias with start-up and power-down, transmission-gate
@@ -28,9 +30,10 @@ The IP has the following pins.
 
 | pin | level | function |
 |---|---|---|
-| VIN | analog, 0.70-2.30 V | single-ended input, sampled while CLK is high |
+| VIN | analog, 0.70-2.30 V | input, sampled while CLK is high |
+| VINN | analog, 0.70-2.30 V | negative input, sampled with VIN; tied to VCM for single-ended use |
 | VCM | analog, 1.50 V | common-mode reference from outside the IP, fixed |
-| OUTP, OUTN | analog | held output, OUTP - OUTN = VIN - VCM, each VCM +/- 0.4 V, 2 pF load each |
+| OUTP, OUTN | analog | held output, OUTP - OUTN = VIN - VINN, each VCM +/- 0.4 V, 2 pF load each |
 | CLK | DVDD logic | 1 MHz, 50 %, high for sample and low for hold |
 | EN | DVDD logic | high for operation, low for power-down (asynchronous) |
 | READY | DVDD logic | every hold that starts with READY high is valid |
@@ -42,8 +45,18 @@ EN must stay low until AVDD and DVDD are both in range. The sequencer counts CLK
 cannot see the bias, so with EN high during an AVDD ramp READY could rise before the bias has
 settled. The powerup bench follows this rule from a 10 us AVDD ramp.
 
-VCM is taken through a 100 ohm source and VIN through 1 kohm in every bench, and CLK and EN have
-2 ns edges through 100 ohm.
+For single-ended use VINN is tied to the VCM pin's net outside the IP (after the reference's own
+source resistance, at the pin), and then OUTP - OUTN = VIN - VCM. The S1n bank then loads VCM at
+each ph1 edge, and the VCM source must settle that charge within the sample phase, as 100 ohm does.
+
+For differential use VIN and VINN must each stay inside 0.70-2.30 V, so a full-scale difference
+of +/- 0.8 V allows an input common mode of 1.1-1.9 V, and a smaller difference a wider one. The
+two sources should have equal impedance, because the tracking lag of each input through its
+source then cancels in the difference. The input common mode does not have to equal VCM. The
+output common mode is VCM in either use.
+
+VCM is taken through a 100 ohm source and VIN (and VINN when it is driven) through 1 kohm in every
+bench, and CLK and EN have 2 ns edges through 100 ohm.
 
 ## 3. Timing
 
@@ -114,6 +127,25 @@ model with its parameters from block benches at the same corner, and the agreeme
 with the extracted core's own 16-level run. The noise figure is an estimate from .noise plus kT/C,
 because ngspice has no periodic noise analysis. loop_op_cm, powerup_first_ready, the clock and
 switch rows and the model's gain and offset rows are the project's own.
+
+The differential input came after the CI run of the table above, and its three rows are the
+project's own. Their figures below come from `signoff sim signoff/kaus2d.toml func_diff` and
+`thd_diff` at each corner on commit b9b34e8, with the OTA and CMFB extracted and the other analog
+blocks as schematics. Both inputs come through 1 kohm, and full scale is 1.6 V differential.
+
+| row | limit | tt | ss_cold | ff_hot | unit |
+|---|---|---|---|---|---|
+| function_diff: worst held error against VIN - VINN, input CMs 1.1, 1.5 and 1.9 V | at most 1 | 0.0189 | 0.0167 | 0.0473 | %FS |
+| thd_diff: 0.4 V sine on each input in antiphase, 64-sample coherent record | at most -60 | -77.9 | -76.9 | -80.0 | dBc |
+| cm_rejection: held change for a 0.8 V input-CM step (1.1 to 1.9 V) at zero difference, magnitude | at most 0.1 | 0.0034 | 0.0027 | 0.0043 | %FS |
+
+The differential THD is 8-10 dB below the single-ended one, because the second harmonic of each
+input's tracking lag through its 1 kohm source cancels in the difference. In the held values of the
+tt runs the second harmonic is at -103.0 dBc differential against -70.4 dBc single-ended (thd
+bench), and the third, at -78.2 dBc against -78.9 dBc, is what remains. In hold the OTA's input
+common mode sits 12 to 81 mV above VCM at tt (at most 72 mV at ss_cold and 90 mV at ff_hot), and
+it rises with the input common mode. The func_diff bench reads it at each held value (ota_cm_mv),
+and it does not reach the held difference beyond the cm_rejection figure.
 
 ## 5. Drawn OTA and CMFB
 
@@ -239,6 +271,8 @@ CLK and EN are PULSE or PWL sources with 2 ns edges through 100 ohm, VIN comes t
 | wake | kaus2d after 10 us off, EN 5 ns after a CLK rise, VIN = VCM + 0.7 V | EN rise to the first read from which every held value is within 0.1 % of the last |
 | powerup | kaus2d, AVDD ramp of 10 us with EN low, EN 5 ns after a CLK rise once AVDD is final | first READY hold against the last |
 | thd | kaus2d_core, 0.8 V sine at 29/64 MHz, 64 samples after the first | THD of harmonics 2-10 at their aliased bins |
+| func_diff | kaus2d_core with bench controls, VIN and VINN in antiphase, 5 levels of VIN - VINN at input CMs of 1.5, 1.1 and 1.9 V, the 1.1 V and 1.9 V zero-difference holds one after the other | worst abs(Vdiff - (VIN - VINN)) / 1.6 V, and the held change over that 0.8 V CM step |
+| thd_diff | kaus2d_core, 0.4 V sine at 29/64 MHz on each input in antiphase, 64 samples after the first | THD of harmonics 2-10 at their aliased bins |
 | offset | kaus2d_core, VIN = VCM, controls released at 1.5 us, one mismatch sample a run | mean of 4 held values |
 | loop | OTA, CMFB and bias in hold, loop broken at the outputs (Tian), both CMFB phase states | DM and CM phase margins, loop gain, UGF and the operating point's CM |
 | power | kaus2d, sampling after wake-up, then EN low with CLK running, VIN a DC level | AVDD current over 4 periods, and over the last 2 us of power-down |
@@ -274,18 +308,29 @@ The run times below are generated by doc/results.py from the logs of that run. T
 | model | command | 131 s | 125 s | 126 s |
 <!-- run times: end -->
 
+The differential benches came after that run. Their wall times in the runs of section 4 (two runs
+at once on this machine) are below.
+
+| bench | analysis | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| func_diff | transient, 17.6 us | 112 s | 136 s | 132 s |
+| thd_diff | transient, 67.0 us | 454 s | 542 s | 510 s |
+
 ## 10. Plots
 
 The plots below are generated by doc/plots.py from the waveforms of the CI run of section 4
 (`make docs`). func.png holds the held error against the ideal VIN - VCM at each level of the func
 bench, one curve a corner, so its slope is the gain error. thd.png is the spectrum of the 64 held
 values of the thd bench at tt, with harmonics 2 to 10 marked at the bins into which they alias.
+func_diff.png is the held output of the func_diff bench at tt against VIN - VINN at the three
+input CMs, with its error beside it (from the run of section 4 on commit b9b34e8, not the CI run).
 settle.png is the output through the worse of the two stretched holds of the settle bench and its
 distance from the value 5 us into that hold. wake.png shows EN, READY and the output of the wake
 bench, with the wake time marked. loop.png is the gain and phase of the hold loop in the loop bench,
 differential and common mode in both CMFB phase states, with each unity-gain frequency and margin.
 
 ![func](plots/func.png)
+![func_diff](plots/func_diff.png)
 ![thd](plots/thd.png)
 ![settle](plots/settle.png)
 ![wake](plots/wake.png)
@@ -304,6 +349,7 @@ The items below stand in signoff/pending, each with its figure and reason.
 | item | figure | reason |
 |---|---|---|
 | kaus2d_amp:spec:ota_phase_margin | met, worst 87.74 deg (ff_hot) | tool: signoff holds the row to a layout of every listed cell, and the bias block in the loop deck is not drawn |
+| kaus2d:spec:model_offset_diff | -0.0029 mV (tt), outside -0.05 to -0.01 mV | the equal S1p and S1n banks removed most of the residual that the band was placed on (doc/design-notes.md, section 4) |
 | sweep | 14 of 16 points met, 2 abort | "Timestep too small" at a CLK rise, cause not found (section 8) |
 
 The bias block, switches, level shifter and clock generator are not drawn, so their figures are

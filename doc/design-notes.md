@@ -167,6 +167,25 @@ From the block's design notes (doc/blocks/switch_clock.md); figures from the sch
      failed).
    - Fix: the supplies, VCM and VIN ramp up from zero over 0.1 us, so the transient starts from the
      all-zero point. That point always converges, and SEN low then sets the state.
+7. **Model offset row missed once S1n became a 12-unit bank.**
+   - Seen: with the VINN pin (S1n of 12 kaus2d_tg units from VINN, tied to VCM in the bench), the
+     model bench at tt read offset_diff_mv -0.0029 mV, outside the band of model_offset_diff (-0.05
+     to -0.01 mV). The model's offset moved from -0.0808 to -0.0468 mV and the core's from -0.0562
+     to -0.0438 mV, against a run of the same bench on commit 822fc66 (`signoff sim` at tt, both
+     with the OTA and CMFB extracted). The other model figures moved by less than 0.0012 %FS or
+     0.0005 pp.
+   - Cause: the band sat on the 0.023-0.032 mV residual between model and core, placed there
+     because its cause was unknown. With equal S1 banks on both sides the residual falls to
+     0.003-0.007 mV, so most of it came with the unequal S1p and S1n banks (12 and 4 units), which the
+     model's injection bench weighs differently from the core. The path is not found.
+   - Other corners: the difference reads -0.0073 mV at ss_cold and -0.0060 mV at ff_hot, against
+     -0.023 and -0.032 mV in the CI run on c4db777. With the new figures, half the model's offset gives +0.0205, +0.0054
+     and +0.0293 mV (tt, ss_cold, ff_hot), twice it -0.0497, -0.0327 and -0.0765 mV, and its sign
+     reversed +0.0906, +0.0434 and +0.1350 mV.
+   - Fix: none yet. The band is left as it is, and the row stands in signoff/pending until a band
+     that contains zero and still fails half, double and a sign error of the model's offset at
+     every corner is derived from these figures. By the ss_cold half case, the upper bound of such
+     a band must lie between 0 and +0.0054 mV.
 
 ## 5. Model (model/kaus2d, benches/model_bench.py)
 

@@ -2,8 +2,8 @@
 
 ## 1. Function
 
-The switch network samples VIN onto C_I at its bottom plate and shorts the input capacitors in
-hold. The level shifters bring the sequencer's DVDD controls to AVDD, and the clock generator
+The switch network samples VIN and VINN onto C_Ip and C_In at their bottom plates and shorts the
+input capacitors in hold. The level shifters bring the sequencer's DVDD controls to AVDD, and the clock generator
 makes the three non-overlapping phases from CLKH. The cells are kaus2d_tg (xschem/kaus2d_tg.sch),
 kaus2d_lsup (xschem/kaus2d_lsup.sch) and kaus2d_clkgen (xschem/kaus2d_clkgen.sch), and the network
 above them is kaus2d_swnet (spice/kaus2d_swnet.spice). Their schematics carry junction areas from the
@@ -18,8 +18,10 @@ is 0.8-1.6 kohm over the range (ss -40 C, tt, ff 125 C; scratch DC sweep).
 
 kaus2d_swnet holds each switch as separate kaus2d_tg units, so each unit draws its own mismatch.
 - S1p (ph1, VIN to xp): 12 units, for the tracking row (R_on <= 300 ohm, variation <= 100 ohm).
-- S1n (ph1, VCM to xn): 4 units (about 0.33 kohm at 1.5 V). xn stays at VCM, so it needs no
-  linearity, and its injection lands on x after g floats.
+- S1n (ph1, VINN to xn): 12 units, the same bank as S1p and for the same reasons, because VINN
+  moves in differential use and its tracking must match VIN's for the lag to cancel in the
+  difference. Its injection lands on x after g floats. For single-ended use VINN is tied to VCM,
+  and the bank then kicks VCM at each ph1 edge (section 4).
 - S2 (ph1e, gp and gn to VCM): 1 unit each (about 1.3 kohm, tau about 3 ns against a 490 ns
   sample). It is the smallest switch because only its injection reaches the held output.
 - S3 (ph1, OUTP-OUTN short): 2 units (about 0.65 kohm near VCM).
@@ -29,8 +31,8 @@ kaus2d_swnet holds each switch as separate kaus2d_tg units, so each unit draws i
   on g. C_F has its top plate on g and its bottom plate on the output.
 - Parasitics (cparasitic, estimated): MIM bottom plate about 7 fF each (Metal5 plate of 666 um2 at
   about 0.01 fF/um2, plus fringe), top plate lead about 1 fF, and wire about 0.04 fF/um. That gives
-  x 10 fF, g 6 fF, outputs 12 fF and VIN 3 fF.
-- Gate load on the clocks (swnet only): PH1/PH1B 18 units, PH1E/PH1EB 2, PH2/PH2B 4.
+  x 10 fF, g 6 fF, outputs 12 fF, and VIN and VINN 3 fF each.
+- Gate load on the clocks (swnet only): PH1/PH1B 26 units, PH1E/PH1EB 2, PH2/PH2B 4.
 
 kaus2d_lsup: cross-coupled hv PMOS w=0.5u l=1u, hv NMOS pull-downs w=6u l=0.45u. The NMOS is 27x the
 PMOS in W/L, against a least ratio of 6. At ss -40 C with 1.08 V of gate drive, the NMOS carries about
@@ -111,6 +113,22 @@ How to read the table:
 - The shifter flips at the R6 crossing with a 1.27 ns delay.
 - The fastest case for the delays is cold, not ff_hot: hot slows the gates more than the ff process
   speeds them up.
+
+With VINN tied to VCM for single-ended use, the 12 units of S1n return xn to VCM at each ph1
+rise, and the VCM pin takes that charge through its 100 ohm source. Two scratch runs at tt read
+the VCM pin for it, each a copy of the offset bench's core and controls with VIN alternating
+between 0.7 and 2.3 V, a 0.5 ns maximum step and the OTA and CMFB extracted. One ran on the tree
+of commit bc0dfcb, and the other on the 4-unit S1n of commit 822fc66. The table gives the worst of
+six sample phases. The budget is 0.01 %FS (0.16 mV) left on VCM when ph1e falls.
+
+| S1n | peak at the ph1 rise | 50 ns later | from 100 ns on | 10 ns before ph1e falls |
+|---|---|---|---|---|
+| 4 units (822fc66) | 45.2 mV | 0.050 mV | 0.014 mV | under 0.01 uV |
+| 12 units | 66.2 mV | 0.053 mV | 0.015 mV | under 0.01 uV |
+
+The worst settling figures come from the first sample phase after release. The peak is about
+1.5 times larger with 12 units, and in both cases the kick has settled within the first 100 ns of
+a 490 ns sample phase.
 
 ## 5. Open points
 
