@@ -194,10 +194,12 @@ are given below.
 The model's gain error is held to the core's within 0.01 pp and its offset to a band of -0.05 to
 -0.01 mV about the core's, so a sign error or a factor of 2 in either term fails at every corner. The
 offset band is not centred on zero, because the model's offset reads 0.02-0.03 mV below the core's
-at every corner for a reason not found. The planted fault swnet_summing_node_pf (6 pF instead of
-6 fF on the summing-node estimates) moves the model and the core together. It is caught by the
-model's own design bound on the gain error (model_gain_error, at most 0.1 %), which read -0.2745 %
-at ff_hot in the faults check of the CI run.
+at every corner for a reason not found. With the 12-unit S1n bank of the VINN pin it reads only
+0.003-0.007 mV below, outside that band, so model_offset_diff is open (section 11). The planted
+fault swnet_summing_node_pf (6 pF instead of 6 fF on the summing-node estimates) moves the model
+and the core together. It is caught by the model's own design bound on the gain error
+(model_gain_error, at most 0.1 %), which read -0.2745 % at ff_hot in the faults check of the CI
+run.
 
 The long records come from the model alone, with the tt parameters of the same run
 (`make model-records`, doc/model-records.md). They are listed below and are marked as model figures.

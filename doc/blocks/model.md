@@ -138,6 +138,13 @@ of these falls outside the bound at every corner. The margins are about 0.01 mV,
 of an offset fitted through 16 levels, so a change of the circuit that moves the residual can fail
 this row without any fault in the model.
 
+That happened with the VINN pin, whose S1n bank has the 12 units of S1p where it had 4. The
+model bench on commit b9b34e8 (`signoff sim` at each corner) read offset_diff_mv -0.0029 mV (tt),
+-0.0073 mV (ss_cold) and -0.0060 mV (ff_hot). Against the CI run on c4db777 the model's offset
+moved by +0.021 to +0.052 mV and the core's by +0.006 to +0.026 mV, so most of the residual came
+with the unequal S1 banks. The row stands in signoff/pending until its band is derived again
+(doc/design-notes.md, section 4).
+
 The planted fault tests/faults/swnet_summing_node_pf.patch enters the wiring estimates on both
 summing nodes of kaus2d_swnet as 6 pF instead of 6 fF. Its [[fault]] entry names
 spec:model_gain_error. Under such a slip the model and the core move together, because the model
