@@ -12,7 +12,7 @@ Vss vss 0 0
 Vcor avddc 0 {vdd}
 Rcor avddc 0 1meg
 
-* S1p as built in kaus2d_swnet, 12 units, 1 mV across
+* S1p as built in kaus2d_swnet (S1n is the same bank), 12 units, 1 mV across
 Va a 0 1.5
 Vd b a 1m
 XS0 a b avdd vss avdd vss kaus2d_tg

@@ -60,7 +60,7 @@ kaus2d_clkgen (L=0.45u logic unless noted):
 
 Two block benches cover these cells.
 
-- tg_ron.sp: 12 kaus2d_tg units in parallel, as S1p is built, gates on. AVDD is held at 3.0 V (the
+- tg_ron.sp: 12 kaus2d_tg units in parallel, as S1p and S1n are built, gates on. AVDD is held at 3.0 V (the
   least gate drive) at every corner. It applies 1 mV across the switch and sweeps the input over
   0.7-2.3 V, and prints ron_max_ohm, ron_min_ohm and ron_var_ohm. ron_max_vdd_ohm is the maximum
   at the corner's own vdd. Run time: a few seconds.
