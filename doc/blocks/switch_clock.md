@@ -101,6 +101,11 @@ The clock timing is held to a t_e of 1-3 ns, gaps t_12 and t_21 of at least 2 ns
 | R6 crossing: ss, -40 C, AVDD 3.6 V, DVDD 1.08 V | 494.10 | 1.56 | 3.48 | 3.47 | 0.24 | -0.86 | 4.60 | -0.01 |
 | fastest: ff, -40 C, 3.6 V, 1.32 V | 495.10 | 1.37 | 3.07 | 3.07 | 0.19 | -0.48 | 4.91 | 0.07 |
 
+The table is from before the VINN pin. Its 12-unit S1n bank raises the gate load of PH1 and PH1B
+from 18 to 26 units, and at tt the clk bench then reads a hold of 492.77 ns, t_e 2.06 ns, t_12
+4.36 ns, t_21 4.35 ns and iavdd_clk_ua 4.64 uA (`signoff sim` on commit 0c0f84a, against 492.83,
+2.01, 4.35, 4.35 ns and 4.32 uA on commit 822fc66). The other corners were not rerun.
+
 How to read the table:
 - The two crossings are ss_cold with `--at vdd=3.6` and ff_hot with `--at temp=-40`.
 - t_e_rise_ns is ph1 rise minus ph1e rise ("rises with").
