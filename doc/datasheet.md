@@ -147,6 +147,15 @@ common mode sits 12 to 81 mV above VCM at tt (at most 72 mV at ss_cold and 90 mV
 it rises with the input common mode. The func_diff bench reads it at each held value (ota_cm_mv),
 and it does not reach the held difference beyond the cm_rejection figure.
 
+The planted fault s1n_units_on_vcm (tests/faults/s1n_units_on_vcm.patch) leaves the four S1n units
+that sampled VCM before the VINN pin on VCM. Every single-ended bench ties VINN to the VCM pin's
+net, so it cannot see that slip. The settle and func benches on a patched copy of commit be87ee7
+at tt read exactly the figures of the unpatched tree (3.6434e-06 % and 0.015894 %FS). With VINN
+driven, the faults check of signoff on a configuration that holds only this fault and the
+func_diff rows, on the same commit, read function_diff at 36.4-37.6 %FS and cm_rejection at
+36.7-37.5 %FS over the three corners, so both rows catch it. Its [[fault]] entry in
+signoff/kaus2d.toml names function_diff.
+
 ## 5. Drawn OTA and CMFB
 
 The OTA and CMFB are checked alone by `signoff run signoff/kaus2d_amp.toml` (kind analog), with
