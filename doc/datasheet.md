@@ -7,8 +7,9 @@ samples a single-ended, divided-down rail with bottom-plate sampling on C_I = 1 
 across C_F = 1 pF as a differential voltage. In hold the two input capacitors are shorted together,
 so the OTA's input common mode stays at VCM while the single-ended sample appears differentially at
 the output with a gain of one. A second input, VINN, is sampled onto the other input capacitor in
-the same way, so a differential input gives OUTP - OUTN = VIN - VINN, and the OTA's input common
-mode stays at VCM whatever the input common mode.
+the same way, so a differential input gives OUTP - OUTN = VIN - VINN. The input capacitors move
+only differentially in hold, so the OTA's input common mode stays near VCM whatever the input
+common mode (section 4).
 
 The analog blocks are on sg13_hv MOS with cap_cmim and rppd: a folded-cascode OTA, its
 switched-capacitor CMFB, a beta-multiplier bias with start-up and power-down, transmission-gate
@@ -145,7 +146,10 @@ tt runs the second harmonic is at -103.0 dBc differential against -70.4 dBc sing
 bench), and the third, at -78.2 dBc against -78.9 dBc, is what remains. In hold the OTA's input
 common mode sits 12 to 81 mV above VCM at tt (at most 72 mV at ss_cold and 90 mV at ff_hot), and
 it rises with the input common mode. The func_diff bench reads it at each held value (ota_cm_mv),
-and it does not reach the held difference beyond the cm_rejection figure.
+and it does not reach the held difference beyond the cm_rejection figure. The shift is not new
+with VINN. Two scratch runs of the core at tt in single-ended use, with VIN at 1.5, 0.7 and 2.3 V,
+read it at +24.7, +11.3 and +70.1 mV with the 12-unit S1n, and at +20.8, -0.6 and +75.0 mV with
+the 4-unit S1n of commit 822fc66.
 
 The planted fault s1n_units_on_vcm (tests/faults/s1n_units_on_vcm.patch) leaves the four S1n units
 that sampled VCM before the VINN pin on VCM. Every single-ended bench ties VINN to the VCM pin's
