@@ -48,7 +48,8 @@ settled. The powerup bench follows this rule from a 10 us AVDD ramp.
 
 For single-ended use VINN is tied to the VCM pin's net outside the IP (after the reference's own
 source resistance, at the pin), and then OUTP - OUTN = VIN - VCM. The S1n bank then loads VCM at
-each ph1 edge, and the VCM source must settle that charge within the sample phase, as 100 ohm does.
+each ph1 edge, and the VCM source must settle that charge within the sample phase, as 100 ohm does
+(doc/blocks/switch_clock.md, section 4).
 
 For differential use VIN and VINN must each stay inside 0.70-2.30 V, so a full-scale difference
 of +/- 0.8 V allows an input common mode of 1.1-1.9 V, and a smaller difference a wider one. The
