@@ -9,7 +9,7 @@ BUILD := build
 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
-DRAWN := kaus2d_ota kaus2d_cmfb
+DRAWN := kaus2d_ota kaus2d_cmfb kaus2d_bias
 GDS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 
 .PHONY: all netlists rtl layout layout-plots test demo sim crossings sweep mismatch offset-split amp-schematic clean
@@ -68,6 +68,8 @@ layout-plots: layout
 	  -rd png=doc/plots/kaus2d_ota.png -rd width=800
 	PYTHONPYCACHEPREFIX=/tmp klayout -zz -r layout/plot.py -rd gds=$(BUILD)/gds/kaus2d_cmfb.gds \
 	  -rd png=doc/plots/kaus2d_cmfb.png -rd width=400
+	PYTHONPYCACHEPREFIX=/tmp klayout -zz -r layout/plot.py -rd gds=$(BUILD)/gds/kaus2d_bias.gds \
+	  -rd png=doc/plots/kaus2d_bias.png -rd width=600
 
 # Datasheet plots, results table and run times from one sign-off run, named as the documents will
 # name it: make docs RUN=build/signoff/kaus2d RUN_NAME="the CI run on commit 1234abc"

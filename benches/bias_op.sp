@@ -3,19 +3,20 @@ kaus2d bias_op bench
 * bias_op.sp   Bias operating point and power-down current
 * ----------------------------------------------------------------------------------------------
 * gate load of one bias output set
-* About the OTA's and CMFB's gates (40 MPU, 10 MPC, 20 MNU, 10 MNC and the CMFB reference switch).
-* One group of 10 cascoded units on each side has its drain held at VCM through an ammeter.
+* The OTA's gates on each line: 20 MPU units (10 tail, 10 loads) on VBP, 10 MPC on VBPC, 20 MNC on
+* VBNC and 12 MNU (4u/4u, the VBN sinks) on VCMREF, and the CMFB reference switch. The 10 loads
+* under their cascodes and the 12 sinks under the 20 cascodes each have their drain held at VCM
+* through an ammeter.
 .subckt bench_bias_load VBP VBPC VBNC VCMREF AVDD VSS
 VHP HP VSS 1.5
 VHN HN VSS 1.5
 XLPU PA VBP AVDD AVDD sg13_hv_pmos w=4u l=2u ng=1 m=10
 XLPC PO VBPC PA AVDD sg13_hv_pmos w=4u l=1u ng=1 m=10
 VIP PO HP 0
-XLPT HP VBP AVDD AVDD sg13_hv_pmos w=4u l=2u ng=1 m=30
+XLPT HP VBP AVDD AVDD sg13_hv_pmos w=4u l=2u ng=1 m=10
 VIN HN NO 0
-XLNC NO VBNC NNA VSS sg13_hv_nmos w=2u l=1u ng=1 m=10
-XLNU NNA VCMREF VSS VSS sg13_hv_nmos w=2u l=2u ng=1 m=10
-XLNT HN VCMREF VSS VSS sg13_hv_nmos w=2u l=2u ng=1 m=10
+XLNC NO VBNC NNA VSS sg13_hv_nmos w=2u l=1u ng=1 m=20
+XLNU NNA VCMREF VSS VSS sg13_hv_nmos w=4u l=4u ng=1 m=12
 XLSW VCMREF AVDD CS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 XLCS CS VSS cap_cmim w=6u l=6u m=1
 .ends
@@ -44,7 +45,7 @@ let vbnc = v(vbnc1)
 let vcmref = v(vcmref1)
 let idd = i(viop)*1e6
 let iup = i(v.xl1.vip)*1e5
-let iun = i(v.xl1.vin)*1e5
+let iun = i(v.xl1.vin)*1e6/12
 let dropp = v(avdd) - v(xl1.pa)
 let dropn = v(xl1.nna)
 echo "vbp_v = $&vbp"

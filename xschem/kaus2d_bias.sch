@@ -44,10 +44,10 @@ C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=NA}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l19 sig_type=std_logic lab=NR}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {MN2D: K=4 side: unit 4 of 4} 1540 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=R1 w=1e-6 l=72e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=R1 w=1e-6 l=7.89e-6 model=rppd body=VSS spiceprefix=X b=7 m=1}
 C {devices/lab_pin.sym} 2000 -30 0 1 {name=l21 sig_type=std_logic lab=NR}
 C {devices/lab_pin.sym} 2000 30 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {R1: 18.7k (72 sq x 260 ohm): I_U*R1 = dVgs(1 vs 4 units) at 10 uA, tt} 1940 60 0 0 0.15 0.15 {}
+T {R1: 18.7k (72 sq x 260 ohm): I_U*R1 = dVgs(1 vs 4 units) at 10 uA, tt; drawn as 8 stripes of 7.89u with 7 bends, (b+1) l plus the bends = 72u} 1940 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MP1 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l23 sig_type=std_logic lab=AVDD}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l24 sig_type=std_logic lab=NP}
@@ -206,19 +206,3 @@ C {sg13g2_pr/cap_cmim.sym} 800 1500 0 0 {name=CVCM model=cap_cmim w=25.8e-6 l=25
 C {devices/lab_pin.sym} 800 1470 0 1 {name=l125 sig_type=std_logic lab=VCMREF}
 C {devices/lab_pin.sym} 800 1530 0 1 {name=l126 sig_type=std_logic lab=VSS}
 T {CVCM: 1 pF: holds VCMREF against the CMFB reference switch kicks; adds ~0.1 us to start-up} 740 1560 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 1500 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 1470 0 1 {name=l127 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 1200 1530 0 1 {name=l128 sig_type=std_logic lab=VSS}
-T {CW1: wire load estimate: VBP line to the OTA} 1140 1560 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 1500 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1600 1470 0 1 {name=l129 sig_type=std_logic lab=VBPC}
-C {devices/lab_pin.sym} 1600 1530 0 1 {name=l130 sig_type=std_logic lab=VSS}
-T {CW2: wire load estimate: VBPC line} 1540 1560 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 1500 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 2000 1470 0 1 {name=l131 sig_type=std_logic lab=VBNC}
-C {devices/lab_pin.sym} 2000 1530 0 1 {name=l132 sig_type=std_logic lab=VSS}
-T {CW3: wire load estimate: VBNC line} 1940 1560 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1800 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 0 1770 0 1 {name=l133 sig_type=std_logic lab=VCMREF}
-C {devices/lab_pin.sym} 0 1830 0 1 {name=l134 sig_type=std_logic lab=VSS}
-T {CW4: wire load estimate: VCMREF line to the OTA and CMFB} -60 1860 0 0 0.15 0.15 {}

@@ -1,0 +1,417 @@
+# ----------------------------------------------------------------------------------------------------
+# kaus2d_bias.py  Beta-multiplier bias in rows of kit PCells
+# ----------------------------------------------------------------------------------------------------
+import os
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit  # noqa: E402
+
+# ----------------------------------------------------------------------------------------------------
+# Device sizes: W, L (um), fingers
+# ----------------------------------------------------------------------------------------------------
+CORE_SIZE     = (2.0, 2.0, 1)     # MN1, MN2A-D
+SINK_SIZE     = (4.0, 4.0, 1)     # MNUA, MNUB, MNUE
+NCAS_SIZE     = (2.0, 1.0, 1)     # MNCA, MNCB, MNCV
+DIODE_N_SIZE  = (40.0, 0.5, 4)    # MNX
+MIRROR_SIZE   = (4.0, 2.0, 1)     # MP1, MP2, MPA, MPV, MPUB
+PCAS_SIZE     = (4.0, 1.0, 1)     # MPCB, MPCE
+DIODE_P_SIZE  = (24.0, 1.0, 2)    # MPY
+SWITCH_SIZE   = (1.0, 0.5, 1)     # MSW, MND1-3, MS2, MPD1-3
+INJECT_SIZE   = (1.0, 1.0, 1)     # MS1
+DISCHARGE     = (2.0, 1.0, 1)     # MS3
+
+# R1: 8 stripes of 7.9 um, about a third of the cell height. The stripe length is the PCell's l
+# and the schematic's, since the kit's model adds the bends to (b + 1) l.
+R1_W          = 1.0
+R1_L          = 7.89
+R1_BENDS      = 7
+CVCM_SIDE     = 25.8
+CSU_SIDE      = 11.5
+
+# ----------------------------------------------------------------------------------------------------
+# Drawing (um)
+# ----------------------------------------------------------------------------------------------------
+GAP           = 0.3     # Activ to Activ within a row
+GROUP_GAP     = 1.0     # between device groups in a row
+TRACK         = 0.36    # Metal2 track, Metal3 riser
+PITCH         = 0.8     # track to track
+GATE_ROOM     = 1.0     # Activ edge to the first track on the gate side
+PLAIN_ROOM    = 0.7     # Activ edge to the first track on the other side
+TIE_ROOM      = 1.0     # tie track to its neighbour track
+PTAP_ROOM     = 1.0     # tallest NMOS Activ to the ptap track that its sources reach
+NTAP_ROOM     = 1.4     # tallest PMOS Activ to the ntap track (pSD to ntap Activ)
+STUB          = 0.16    # Metal1 down a source or drain stripe
+PAD           = (0.21, 0.29)    # Metal1 under a Via1
+VIA           = 0.19
+STACK_PAD     = 0.38    # Metal2 to Metal5 around a stacked via (minimum area)
+TOP_VIA       = 0.42
+TOP_PAD_M5    = 0.62
+TOP_PAD_TM1   = 1.64
+CONT          = 0.16
+CONT_PITCH    = 0.34
+BAR           = (0.17, 0.48)    # poly bar that joins the gates, from the Activ edge
+WELL_MARGIN   = 0.62
+OXIDE_MARGIN  = 0.3
+PSD_MARGIN    = 0.4
+RIGHT_ROOM    = 2.0     # ThickGateOx to R1 and to the capacitor stacks
+PLATE_EDGE    = 0.6     # Metal5 bottom plate beyond the MIM (PCell)
+PLATE_GAP     = 1.5     # bottom plate to the top-plate stack on its left
+PIN_LENGTH    = 1.0
+PIN_ROOM      = 1.5     # outermost riser to the cell edge
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
+OUT = os.path.abspath(globals().get("out") or os.path.join(os.path.dirname(os.path.abspath(__file__)),
+                                                           "..", "build", "gds", "kaus2d_bias.gds"))
+
+layout, top = kit.new_layout("kaus2d_bias")
+
+
+def box(name, x1, y1, x2, y2):
+    kit.rect(top, layout, name, x1, y1, x2, y2)
+
+
+def square(name, x, y, side):
+    box(name, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+
+# ----------------------------------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------------------------------
+class Unit:
+    """A PCell and what the wiring needs of it: Activ, its stripes and its gate fingers."""
+
+    cache = {}
+
+    def __init__(self, kind, w, l, ng):
+        self.kind = kind
+        self.cell = kit.device(layout, kind, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
+        shapes = lambda name: [s.dbbox() for s in self.cell.shapes(kit.layer(layout, name)).each()]
+        self.activ = max(shapes("Activ"), key=lambda b: b.area())
+        self.stripes = sorted(shapes("Metal1"), key=lambda b: b.left)
+        self.fingers = sorted(shapes("GatPoly"), key=lambda b: b.left)
+        self.psd = self.cell.dbbox_per_layer(kit.layer(layout, "pSD"))
+
+    @classmethod
+    def get(cls, kind, size):
+        key = (kind,) + size
+        if key not in cls.cache:
+            cls.cache[key] = Unit(*key)
+        return cls.cache[key]
+
+
+# ----------------------------------------------------------------------------------------------------
+# Tracks, taps and risers
+# ----------------------------------------------------------------------------------------------------
+class Track:
+    """A Metal2 line across the cell; it is drawn last, over every x that was tapped or reached."""
+
+    def __init__(self, y):
+        self.y, self.xs, self.vias = y, [], []
+
+
+tracks = {}
+
+
+def stack_tracks(y, names):
+    """Tracks one pitch apart from y up; returns the last one's y."""
+    for name in names:
+        tracks[name] = Track(y)
+        y += PITCH
+    return y - PITCH
+
+
+def via1(x, y):
+    box("Metal1", x - PAD[0] / 2, y - PAD[1] / 2, x + PAD[0] / 2, y + PAD[1] / 2)
+    box("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+
+def tap(x, edge, name, width=STUB):
+    """Metal1 from an Activ edge to a track, and a Via1 onto it."""
+    line = tracks[name]
+    box("Metal1", x - width / 2, line.y, x + width / 2, edge)
+    line.xs.append(x)
+    near = [other for other in line.vias if abs(other - x) < 0.45]
+    if near:
+        box("Metal1", min(x, near[0]) - PAD[0] / 2, line.y - PAD[1] / 2, max(x, near[0]) + PAD[0] / 2,
+            line.y + PAD[1] / 2)
+        return
+    via1(x, line.y)
+    line.vias.append(x)
+
+
+def riser(x, *names):
+    ys = [tracks[name].y for name in names]
+    box("Metal3", x - TRACK / 2, min(ys) - TRACK / 2, x + TRACK / 2, max(ys) + TRACK / 2)
+    for name in names:
+        square("Via2", x, tracks[name].y, VIA)
+        tracks[name].xs.append(x)
+
+
+def stack(x, y, low, high):
+    """Stacked vias from one metal to another, with pads of each metal's minimum area."""
+    for level in range(METALS.index(low), METALS.index(high)):
+        if CUTS[level] == "TopVia1":
+            square("Metal5", x, y, TOP_PAD_M5)
+            square("TopVia1", x, y, TOP_VIA)
+            square("TopMetal1", x, y, TOP_PAD_TM1)
+        else:
+            square(METALS[level], x, y, STACK_PAD)
+            square(CUTS[level], x, y, VIA)
+            square(METALS[level + 1], x, y, STACK_PAD)
+
+
+# ----------------------------------------------------------------------------------------------------
+# Rows
+# ----------------------------------------------------------------------------------------------------
+def gate(fingers, edge, below, name):
+    """Poly bar across the fingers, contacts on it and stubs to the gate track."""
+    sign = -1 if below else 1
+    near, far = edge + sign * BAR[0], edge + sign * BAR[1]
+    box("GatPoly", fingers[0].left, near, fingers[-1].right, far)
+    centre = (near + far) / 2
+    if len(fingers) >= 4:
+        fingers = [fingers[1], fingers[-2]]
+    for finger in fingers:
+        room = finger.width() - 2 * 0.13
+        count = max(1, int((room - CONT) / CONT_PITCH + 1e-6) + 1)
+        span = (count - 1) * CONT_PITCH + CONT
+        left = finger.center().x - span / 2
+        for k in range(count):
+            x = left + k * CONT_PITCH
+            box("Cont", x, centre - CONT / 2, x + CONT, centre + CONT / 2)
+        box("Metal1", left - 0.05, centre - CONT / 2 - 0.05, left + span + 0.05, centre + CONT / 2 + 0.05)
+        tap(finger.center().x, centre, name, PAD[0])
+
+
+def row(groups, y, x=0.0):
+    """Groups of units placed left to right from x, bottoms on y; returns the Activ extent and pSD.
+
+    Each unit is (Unit, source track, drain track, gate track); source stripes are the even ones.
+    """
+    start, psd = x, db.DBox()
+    for group in groups:
+        for unit, source, drain, gate_name in group:
+            kit.place(top, unit.cell, x, y)
+            trans = db.DCplxTrans(1, 0, False, x, y)
+            top_edge = y + unit.activ.height()
+            for k, stripe in enumerate(trans * s for s in unit.stripes):
+                name = source if k % 2 == 0 else drain
+                tap(stripe.center().x, y + 0.1 if tracks[name].y < y else top_edge - 0.1, name)
+            below = tracks[gate_name].y < y
+            gate([trans * f for f in unit.fingers], y if below else top_edge, below, gate_name)
+            if not unit.psd.empty():
+                psd += trans * unit.psd
+            x += unit.activ.width() + GAP
+        x += GROUP_GAP - GAP
+    return start, x - GROUP_GAP, psd
+
+
+def tie(kind, x1, x2, name):
+    """A tie strip under a track, with Via1s between the taps already on it."""
+    line = tracks[name]
+    height = 1.0 if kind == "ntap1" else 0.5
+    kit.place(top, kit.device(layout, kind, w=f"{x2 - x1:.2f}u", l=f"{height:g}u"), x1, line.y - height / 2)
+    x = x1 + 0.5
+    while x < x2 - 0.4:
+        if all(abs(x - other) > 0.5 for other in line.vias):
+            square("Via1", x, line.y, VIA)
+            line.xs.append(x)
+        x += 1.0
+
+
+# ----------------------------------------------------------------------------------------------------
+# Units
+# ----------------------------------------------------------------------------------------------------
+core = Unit.get("nmosHV", CORE_SIZE)
+sink = Unit.get("nmosHV", SINK_SIZE)
+ncas = Unit.get("nmosHV", NCAS_SIZE)
+diode_n = Unit.get("nmosHV", DIODE_N_SIZE)
+switch_n = Unit.get("nmosHV", SWITCH_SIZE)
+inject = Unit.get("nmosHV", INJECT_SIZE)
+discharge = Unit.get("nmosHV", DISCHARGE)
+mirror = Unit.get("pmosHV", MIRROR_SIZE)
+pcas = Unit.get("pmosHV", PCAS_SIZE)
+diode_p = Unit.get("pmosHV", DIODE_P_SIZE)
+switch_p = Unit.get("pmosHV", SWITCH_SIZE)
+
+# ----------------------------------------------------------------------------------------------------
+# Floorplan, bottom up
+# ----------------------------------------------------------------------------------------------------
+# NMOS core, between its substrate tie and the tracks that it shares with the sinks above. Row B
+# taps every drain, source and gate downward, so the core's tracks sit below the sinks' tracks and
+# no Metal1 of one row runs past that of the other.
+stack_tracks(0.0, ["VSS.0"])
+y = stack_tracks(TIE_ROOM, ["NR.0"])
+y_core = y + PLAIN_ROOM
+core_top = y_core + core.activ.height()
+y = stack_tracks(core_top + GATE_ROOM,
+                 ["NA.1", "NP.1", "VCMREF.1", "VBNC.1", "NCA", "NB2", "ND", "VBPC.1", "VBP.1"])
+
+# sinks, NMOS cascodes and MNX, sources up to the second substrate tie
+y_sink = y + GATE_ROOM
+sink_top = y_sink + diode_n.activ.height()
+y = stack_tracks(sink_top + PTAP_ROOM, ["VSS.1"])
+
+# NMOS switches and start-up, every tap down
+y = stack_tracks(y + TIE_ROOM, ["NS", "PD.2", "SU.2", "NP.2", "NA.2", "VCMREF.2", "VBNC.2", "PDB.2"])
+y_switch = y + GATE_ROOM
+switch_top = y_switch + discharge.activ.height()
+
+# PMOS mirror, cascodes and MPY, sources up to the ntap; the NWell starts above these tracks
+y = stack_tracks(switch_top + PLAIN_ROOM + 2.0,
+                 ["NE", "NB1", "NP.3", "VBP.3", "VBPC.3", "NA.3", "VCMREF.3", "VBNC.3"])
+y_mirror = y + GATE_ROOM
+mirror_top = y_mirror + diode_p.activ.height()
+y = stack_tracks(mirror_top + NTAP_ROOM, ["AVDD.4"])
+
+# PMOS power-down switches, every tap down
+y = stack_tracks(y + TIE_ROOM + 0.3, ["PDB.4", "SU.4", "NP.4", "VBP.4", "VBPC.4"])
+y_pswitch = y + GATE_ROOM
+pswitch_top = y_pswitch + switch_p.activ.height()
+
+# ----------------------------------------------------------------------------------------------------
+# Rows
+# ----------------------------------------------------------------------------------------------------
+# Core pair as 2 2 1 2 2 with end dummies: the centroid of MN2A-D is on MN1.
+core_dummy = (core, "VSS.0", "VSS.0", "VSS.0")
+mn2 = (core, "NR.0", "NP.1", "NA.1")
+core_x = row([[core_dummy, mn2, mn2, (core, "VSS.0", "NA.1", "NA.1"), mn2, mn2, core_dummy]], y_core)
+
+# The three sinks on VCMREF side by side between dummies, then their cascodes in the same order.
+sink_dummy = (sink, "VSS.1", "VSS.1", "VSS.1")
+sink_x = row([
+    [sink_dummy,
+     (sink, "VSS.1", "NCA", "VCMREF.1"),            # MNUA
+     (sink, "VSS.1", "NB2", "VCMREF.1"),            # MNUB
+     (sink, "VSS.1", "VBPC.1", "VCMREF.1"),         # MNUE
+     sink_dummy],
+    [(ncas, "NCA", "VCMREF.1", "VBNC.1"),           # MNCA
+     (ncas, "NB2", "VBP.1", "VBNC.1"),              # MNCB
+     (ncas, "ND", "VBNC.1", "VBNC.1")],             # MNCV
+    [(diode_n, "VSS.1", "ND", "ND")],               # MNX
+], y_sink)
+
+switch_x = row([
+    [(switch_n, "VSS.1", "NA.2", "PD.2"),           # MND1
+     (switch_n, "VSS.1", "VCMREF.2", "PD.2"),       # MND2
+     (switch_n, "VSS.1", "VBNC.2", "PD.2")],        # MND3
+    [(discharge, "VSS.1", "SU.2", "NA.2"),          # MS3
+     (inject, "NS", "NP.2", "SU.2"),                # MS1
+     (switch_n, "NA.2", "NS", "PDB.2")],            # MSW
+], y_switch)
+
+# The core mirror pair in the centre, its copies for VCMREF and VBNC on either side, MPUB apart.
+mirror_dummy = (mirror, "AVDD.4", "AVDD.4", "AVDD.4")
+mirror_x = row([
+    [mirror_dummy,
+     (mirror, "AVDD.4", "VCMREF.3", "NP.3"),        # MPA
+     (mirror, "AVDD.4", "NA.3", "NP.3"),            # MP1
+     (mirror, "AVDD.4", "NP.3", "NP.3"),            # MP2
+     (mirror, "AVDD.4", "VBNC.3", "NP.3"),          # MPV
+     mirror_dummy],
+    [(mirror, "AVDD.4", "NB1", "VBP.3")],           # MPUB
+    [(pcas, "NB1", "VBP.3", "VBPC.3"),              # MPCB
+     (pcas, "NE", "VBPC.3", "VBPC.3")],             # MPCE
+    [(diode_p, "AVDD.4", "NE", "NE")],              # MPY
+], y_mirror)
+
+pswitch_x = row([
+    [(switch_p, "AVDD.4", "SU.4", "PDB.4"),         # MS2
+     (switch_p, "AVDD.4", "NP.4", "PDB.4"),         # MPD1
+     (switch_p, "AVDD.4", "VBP.4", "PDB.4"),        # MPD2
+     (switch_p, "AVDD.4", "VBPC.4", "PDB.4")],      # MPD3
+], y_pswitch)
+
+# ----------------------------------------------------------------------------------------------------
+# Ties, wells and implants
+# ----------------------------------------------------------------------------------------------------
+right = max(core_x[1], sink_x[1], switch_x[1], mirror_x[1], pswitch_x[1])
+tie("ptap1", -0.5, core_x[1] + 0.5, "VSS.0")
+tie("ptap1", -0.5, max(sink_x[1], switch_x[1]) + 0.5, "VSS.1")
+pmos_right = max(mirror_x[1], pswitch_x[1])
+tie("ntap1", -0.5, pmos_right + 0.5, "AVDD.4")
+
+well_left, well_right = -0.5 - WELL_MARGIN, pmos_right + 0.5 + WELL_MARGIN
+box("NWell", well_left, y_mirror - WELL_MARGIN, well_right, pswitch_top + WELL_MARGIN)
+for _, _, psd in (mirror_x, pswitch_x):
+    box("pSD", psd.left, psd.bottom, psd.right, psd.top)
+oxide_right = max(right, pmos_right + 0.5) + WELL_MARGIN + OXIDE_MARGIN
+box("ThickGateOx", well_left - OXIDE_MARGIN, tracks["VSS.0"].y - 0.25 - OXIDE_MARGIN,
+    oxide_right, pswitch_top + WELL_MARGIN + OXIDE_MARGIN)
+
+# ----------------------------------------------------------------------------------------------------
+# Risers on the left, one column a net
+# ----------------------------------------------------------------------------------------------------
+RISERS = [
+    ("VSS.0", "VSS.1"),
+    ("NA.1", "NA.2", "NA.3"),
+    ("NP.1", "NP.2", "NP.3", "NP.4"),
+    ("VCMREF.1", "VCMREF.2", "VCMREF.3"),
+    ("VBNC.1", "VBNC.2", "VBNC.3"),
+    ("VBP.1", "VBP.3", "VBP.4"),
+    ("VBPC.1", "VBPC.3", "VBPC.4"),
+    ("SU.2", "SU.4"),
+    ("PDB.2", "PDB.4"),
+]
+for k, names in enumerate(RISERS):
+    riser(-1.5 - k * PITCH, *names)
+edge = -1.5 - (len(RISERS) - 1) * PITCH - PIN_ROOM
+
+# ----------------------------------------------------------------------------------------------------
+# R1 and the capacitors, right of the transistors
+# ----------------------------------------------------------------------------------------------------
+# R1 stands on the core's tracks below CVCM: its two heads come down to NR and to the substrate tie
+# track.
+cap_x = oxide_right + RIGHT_ROOM + PLATE_GAP + TOP_PAD_TM1 + PLATE_EDGE
+resistor = kit.device(layout, "rppd", w=f"{R1_W:g}u", l=f"{R1_L:g}u", b=str(R1_BENDS))
+pins = sorted((s.dbbox() for s in resistor.shapes(layout.layer(8, 2)).each()), key=lambda b: b.left)
+r1_x = cap_x
+r1_y = tracks["NR.0"].y + 1.2 - pins[0].bottom
+kit.place(top, resistor, r1_x, r1_y)
+for pin_box, name in zip(pins, ("NR.0", "VSS.0")):
+    x = r1_x + pin_box.center().x
+    tap(x, r1_y + pin_box.top, name, PAD[0])
+
+
+# Each plate comes out on a tab to a stack on the track of its net, left of the plate.
+def capacitor(side, x, y, top_track, bottom_track):
+    kit.place(top, kit.device(layout, "cmim", w=f"{side:g}u", l=f"{side:g}u"), x, y)
+    for name in (top_track, bottom_track):
+        line = tracks[name]
+        if not y + 1.0 < line.y < y + side - 1.0:
+            raise SystemExit(f"kaus2d_bias: track {name} misses the capacitor at y {y:.2f}")
+    bottom_x = x - PLATE_EDGE - STACK_PAD / 2
+    box("Metal5", bottom_x - STACK_PAD / 2, tracks[bottom_track].y - STACK_PAD / 2, x,
+        tracks[bottom_track].y + STACK_PAD / 2)
+    stack(bottom_x, tracks[bottom_track].y, "Metal2", "Metal5")
+    tracks[bottom_track].xs.append(bottom_x)
+    top_x = x - PLATE_EDGE - PLATE_GAP - TOP_PAD_TM1 / 2
+    box("TopMetal1", top_x, tracks[top_track].y - TOP_PAD_TM1 / 2, x + 1.0, tracks[top_track].y + TOP_PAD_TM1 / 2)
+    stack(top_x, tracks[top_track].y, "Metal2", "TopMetal1")
+    tracks[top_track].xs.append(top_x)
+
+
+capacitor(CVCM_SIDE, cap_x, tracks["VSS.1"].y - 2.0, "VCMREF.2", "VSS.1")
+capacitor(CSU_SIDE, cap_x, tracks["AVDD.4"].y - 2.0, "SU.4", "AVDD.4")
+
+# ----------------------------------------------------------------------------------------------------
+# Ports and tracks
+# ----------------------------------------------------------------------------------------------------
+PORTS = {"PD": "PD.2", "PDB": "PDB.2", "VBP": "VBP.1", "VBPC": "VBPC.1", "VBNC": "VBNC.1",
+         "VCMREF": "VCMREF.1", "AVDD": "AVDD.4", "VSS": "VSS.0"}
+for net, name in PORTS.items():
+    line = tracks[name]
+    line.xs.append(edge)
+    kit.pin(top, layout, "Metal2", net, edge, line.y - TRACK / 2, edge + PIN_LENGTH, line.y + TRACK / 2)
+
+for line in tracks.values():
+    box("Metal2", min(line.xs) - 0.2, line.y - TRACK / 2, max(line.xs) + 0.2, line.y + TRACK / 2)
+
+kit.write(layout, OUT)
+bounds = top.dbbox()
+print(f"kaus2d_bias: {bounds.width():.2f} x {bounds.height():.2f} um, {bounds.width() * bounds.height():.0f} um2")
