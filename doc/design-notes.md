@@ -1,8 +1,9 @@
 # kaus2d — design notes
 
 Each design failure met while building kaus2d, with its cause and its fix. Figures name the run that
-made them; all are from schematics unless a note says otherwise (the OTA and CMFB are drawn, and
-notes 10 to 15 of their section name extracted figures where they give them).
+made them; all are from schematics unless a note says otherwise (the OTA, CMFB and bias are drawn,
+and notes 10 to 15 of the OTA's section and 4 and 5 of the bias's name extracted figures or layout
+where they give them).
 
 ## 1. Integration and benches
 
@@ -123,7 +124,8 @@ Figures from the schematic unless a note says extracted; runs in doc/blocks/ota_
 
 ## 3. Bias (kaus2d_bias)
 
-From the block's design notes (doc/blocks/bias.md); figures from the schematic, runs named there.
+From the block's design notes (doc/blocks/bias.md); figures of notes 1 to 3 from the schematic,
+runs named there.
 
 1. Cascode drops out of the window with a resistor replica. First cut: VBNC and VBPC from a diode
    replica over an rppd carrying I_U (drop = I_U R). The drop followed I_U * R, which spans 1.8x over
@@ -136,6 +138,15 @@ From the block's design notes (doc/blocks/bias.md); figures from the schematic, 
 3. A check of the start-up fault first read "starts anyway" in both cases. Cause: in the scratch deck
    an include path resolved to the full cell, so nothing was removed. Fix: absolute paths. The
    results above come from the corrected runs.
+4. The drawn R1 (8 stripes, 7 bends) extracts in Magic as one rppd of l = 78.38 um with no bend
+   count, the length of the drawn path. Simulated so, R1 would be 9 % high and I_U low. Cause: the
+   kit's model counts (b + 1) l plus the bends, while the layout reading is a plain length. Fix:
+   the schematic takes the PCell's l and b (7.89 um, 7, which the model reads as 71.99 um), and
+   the netlist that signoff simulates carries the same.
+5. The first floorplan put R1 between the transistor rows and the capacitors, 90.2 x 66.1 um
+   (5956 um2). R1 now stands below CVCM, in the capacitors' column, which gives 78.7 x 66.1 um
+   (5199 um2). The tall MNX and MPY still set the height of two rows, so the cell is larger than
+   the OTA (4634 um2).
 
 ## 4. Switches, switch network, level shifter, clock generator
 
