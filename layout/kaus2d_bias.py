@@ -56,7 +56,8 @@ BAR           = (0.17, 0.48)    # poly bar that joins the gates, from the Activ 
 WELL_MARGIN   = 0.62
 OXIDE_MARGIN  = 0.3
 PSD_MARGIN    = 0.4
-RIGHT_ROOM    = 2.0     # ThickGateOx to R1 and to the capacitor stacks
+RIGHT_ROOM    = 2.0     # ThickGateOx to R1
+CAP_INSET     = 0.58    # top-plate stacks right of the rows' left edge, clear of the risers
 PLATE_EDGE    = 0.6     # Metal5 bottom plate beyond the MIM (PCell)
 PLATE_GAP     = 1.5     # bottom plate to the top-plate stack on its left
 PIN_LENGTH    = 1.0
@@ -363,14 +364,12 @@ for k, names in enumerate(RISERS):
 edge = -1.5 - (len(RISERS) - 1) * PITCH - PIN_ROOM
 
 # ----------------------------------------------------------------------------------------------------
-# R1 and the capacitors, right of the transistors
+# R1 right of the core, the capacitors over the rows
 # ----------------------------------------------------------------------------------------------------
-# R1 stands on the core's tracks below CVCM: its two heads come down to NR and to the substrate tie
-# track.
-cap_x = oxide_right + RIGHT_ROOM + PLATE_GAP + TOP_PAD_TM1 + PLATE_EDGE
+# R1 stands on the core's tracks: its two heads come down to NR and to the substrate tie track.
 resistor = kit.device(layout, "rppd", w=f"{R1_W:g}u", l=f"{R1_L:g}u", b=str(R1_BENDS))
 pins = sorted((s.dbbox() for s in resistor.shapes(layout.layer(8, 2)).each()), key=lambda b: b.left)
-r1_x = cap_x
+r1_x = oxide_right + RIGHT_ROOM
 r1_y = tracks["NR.0"].y + 1.2 - pins[0].bottom
 kit.place(top, resistor, r1_x, r1_y)
 for pin_box, name in zip(pins, ("NR.0", "VSS.0")):
@@ -378,7 +377,8 @@ for pin_box, name in zip(pins, ("NR.0", "VSS.0")):
     tap(x, r1_y + pin_box.top, name, PAD[0])
 
 
-# Each plate comes out on a tab to a stack on the track of its net, left of the plate.
+# The wiring under the capacitors stays on Metal1 and Metal2, so CVCM's bottom plate (VSS) and
+# CSU's (AVDD) shield it. Each plate comes out on a tab to a stack on its net's track, left of it.
 def capacitor(side, x, y, top_track, bottom_track):
     kit.place(top, kit.device(layout, "cmim", w=f"{side:g}u", l=f"{side:g}u"), x, y)
     for name in (top_track, bottom_track):
@@ -396,6 +396,7 @@ def capacitor(side, x, y, top_track, bottom_track):
     tracks[top_track].xs.append(top_x)
 
 
+cap_x = PLATE_EDGE + PLATE_GAP + TOP_PAD_TM1 / 2 + CAP_INSET
 capacitor(CVCM_SIDE, cap_x, tracks["VSS.1"].y - 2.0, "VCMREF.2", "VSS.1")
 capacitor(CSU_SIDE, cap_x, tracks["AVDD.4"].y - 2.0, "SU.4", "AVDD.4")
 
