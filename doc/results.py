@@ -122,8 +122,8 @@ def spec_seconds(run):
 # Source of each row
 # ----------------------------------------------------------------------------------------------
 
-# What each bench simulates; the drawn OTA and CMFB enter every analog bench extracted
-CORE = "extracted OTA/CMFB, other blocks schematic"
+# What each bench simulates; the drawn OTA, CMFB and bias enter every analog bench extracted
+CORE = "extracted OTA/CMFB/bias, other blocks schematic"
 SOURCES = {"func": CORE, "settle": CORE, "wake": CORE, "thd": CORE, "offset": CORE, "loop": CORE,
            "power": CORE, "powerup": CORE, "startup": CORE, "clk": "schematic", "tg_ron": "schematic",
            "model": "model, parameters from block benches", "logic": "RTL in Icarus",

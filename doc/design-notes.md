@@ -143,10 +143,11 @@ runs named there.
    kit's model counts (b + 1) l plus the bends, while the layout reading is a plain length. Fix:
    the schematic takes the PCell's l and b (7.89 um, 7, which the model reads as 71.99 um), and
    the netlist that signoff simulates carries the same.
-5. The first floorplan put R1 between the transistor rows and the capacitors, 90.2 x 66.1 um
-   (5956 um2). R1 now stands below CVCM, in the capacitors' column, which gives 78.7 x 66.1 um
-   (5199 um2). The tall MNX and MPY still set the height of two rows, so the cell is larger than
-   the OTA (4634 um2).
+5. The first floorplan put R1 and both capacitors to the right of the transistor rows, 90.2 x 66.1 um
+   (5956 um2), larger than the OTA (4634 um2), because the tall MNX and MPY set the height of two
+   rows and the capacitors added a column of their own. Fix: CVCM and CSU over the rows, with the
+   wiring under them kept on Metal1 and Metal2, and R1 beside the core row: 58.0 x 66.1 um
+   (3834 um2), DRC clean and LVS matched.
 
 ## 4. Switches, switch network, level shifter, clock generator
 

@@ -50,9 +50,8 @@ current. MPD1-3 pull NP, VBP and VBPC to AVDD and MND1-3 pull NA, VCMREF and VBN
 
 ## 4. Layout
 
-The cell is 78.7 x 66.1 um (5199 um2, of which CVCM takes 697 um2). It is built from rows of the
-kit's PCells with straight wiring on Metal1 to Metal3, and the capacitors' plates come down on stacked
-vias.
+The cell is 58.0 x 66.1 um (3834 um2). It is built from rows of the kit's PCells with straight
+wiring on Metal1 to Metal3, and the two MIM capacitors lie over the rows.
 
 ![kaus2d_bias](../plots/kaus2d_bias.png)
 
@@ -71,20 +70,22 @@ Substrate ties run below the core row and between the replica and switch rows, s
 lies within 20 um of a tie (LU.b). One N-well holds both PMOS rows, with its ntap row between
 them. Nine Metal3 risers at the left join the tracks of each net, and the ports are labelled on
 Metal2 at the left edge. R1 stands to the right of the core row, with its two heads on the NR
-track and the substrate tie track. CVCM and CSU are placed to the right of the rows, each plate on a
-tab to a stack on its net's track.
+track and the substrate tie track. CVCM (1 pF) lies over the replica, switch and mirror rows and CSU
+over the PMOS switches. Under them the wiring is on Metal1 and Metal2 only, so their bottom plates
+(VSS and AVDD) shield it. Each plate comes out on a tab, left of the capacitor, to a stack of vias on
+its net's track.
 
-`signoff run signoff/kaus2d_bias.toml` on commit 61d056b and `signoff run --release
-signoff/kaus2d_amp.toml` on commit 96ff483 both find the cell clean in the kit's DRC deck, and LVS
-matches 33 devices and 8 ports (the dummies are dropped as shorted). The release run of kaus2d_amp
-passes, with the OTA phase margin in hold at 87.74-88.38 deg and every cell of its deck extracted. layout/rules.py finds no LU.b or
-wide-metal spacing violation (`make test` runs it). The extracted wiring capacitance is 186 fF in
-all (`signoff extract signoff/kaus2d_bias.toml`, capacitance only), of which the outputs carry
-the amounts listed below.
+`signoff run signoff/kaus2d_bias.toml` and `signoff run --release signoff/kaus2d_amp.toml`, both
+on commit 938e9b1, find the cell clean in the kit's DRC deck, and LVS matches 33 devices and 8 ports
+(the dummies are dropped as shorted). The release run of kaus2d_amp passes, with the OTA phase
+margin in hold at 87.74-88.38 deg and every cell of its deck extracted. layout/rules.py finds no
+LU.b or wide-metal spacing violation (`make test` runs it). The extracted wiring capacitance is
+180 fF in all (`signoff extract signoff/kaus2d_bias.toml`, capacitance only), of which the nets
+below carry the amounts listed.
 
 | net | VCMREF | VBP | VBPC | VBNC | NP | NA | SU |
 |---|---|---|---|---|---|---|---|
-| extracted wiring (fF) | 39.9 | 26.5 | 25.0 | 23.5 | 31.8 | 23.6 | 21.1 |
+| extracted wiring (fF) | 36.6 | 27.0 | 25.6 | 23.8 | 32.6 | 23.4 | 17.7 |
 
 The estimates of 20 fF on each output line (CW1-CW4) have left the schematic, because the drawn cell
 runs extracted. They stood for the lines to the OTA, so the wiring between the blocks is still
@@ -93,7 +94,7 @@ only what each cell's own extraction holds.
 ## 5. Figures
 
 The table below is from benches/bias_op.sp on the extracted bias, run by
-`signoff run signoff/kaus2d_bias.toml` on commit 61d056b (SIGNOFF PASS). The bench loads the
+`signoff run signoff/kaus2d_bias.toml` on commit 938e9b1 (SIGNOFF PASS). The bench loads the
 outputs with the OTA's gates (20 MPU units on VBP, 10 MPC on VBPC, 20 MNC on VBNC and 12 MNU of
 4u/4u on VCMREF) and a CMFB reference switch.
 
@@ -107,19 +108,19 @@ outputs with the OTA's gates (20 MPU units on VBP, 10 MPC on VBPC, 20 MNC on VBN
 | bias supply current (uA) | 60.6 | 44.1 | 94.9 |
 | MPU drain below AVDD (V) | 0.789 | 0.870 | 0.702 |
 | MNU drain above VSS (V) | 0.682 | 0.763 | 0.588 |
-| power-down current (uA, from a transient) | 0.000001 | 4e-8 | 0.00055 |
+| power-down current (uA, from a transient) | 0.000001 | 3e-8 | 0.00055 |
 
 The configuration's one row, bias_unit_current, holds the PMOS unit current between 4 and 20 uA.
 The lower bound lets each output slew over 0.4 V into 3 pF with 5 I_U within 60 ns, and the upper
 one keeps the OTA (20 I_U) within 400 uA and the bias (6 I_U) within 120 uA.
 
 Start-up and the hold loop were run with the bias extracted in the configuration of the whole S/H
-(`signoff sim signoff/kaus2d.toml startup` and `loop`, one corner a run, on commit fbda6d4's
-configuration). Their figures are listed below.
+(`signoff sim signoff/kaus2d.toml startup` and `loop`, one corner a run, on commit 938e9b1). Their
+figures are listed below.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| start-up to 1 % of the final current (us, worst of PD release and ramp) | 0.486 | 0.639 | 0.391 | at most 2 |
+| start-up to 1 % of the final current (us, worst of PD release and ramp) | 0.487 | 0.637 | 0.391 | at most 2 |
 | final bias supply current in the startup bench (uA) | 60.6 | 44.1 | 94.9 | |
 | OTA differential loop phase margin (deg) | 88.16 | 88.38 | 87.74 | at least 60 |
 | CMFB loop phase margin, worse phase state (deg) | 88.44 | 88.66 | 87.92 | at least 55 |
@@ -150,5 +151,5 @@ against a 120 uA budget. A CTAT term from an rppd across MN1 left the operating 
 state at every corner, and K = 8 gave the same spread, because the spread comes from the resistor
 corner and mobility over temperature. ff_hot has the least NMOS drain margin, because V(ND) falls
 with temperature while the MNU saturation voltage rises (0.36 V at tt, 0.50 V at ff_hot). No PSRR run
-has been made, and the bias's area is larger than it needs to be, because the tall MNX and MPY set
-the height of their rows.
+has been made. The tall MNX and MPY (10 um and 12 um fingers) set the height of their rows, so the
+cell's height follows them.
