@@ -126,6 +126,12 @@ figures are listed below.
 | CMFB loop phase margin, worse phase state (deg) | 88.44 | 88.66 | 87.92 | at least 55 |
 | loop operating point, CM off VCM (mV) | 7.06 | 6.39 | 1.86 | at most 50 |
 
+The same two benches at the four crossings of crossings/kaus2d_crossings.toml (`signoff sim
+crossings/kaus2d_crossings.toml startup` and `loop`, commit 06a0f11) stay within the figures above:
+start-up 0.40-0.61 us, OTA phase margin 87.76-88.37 deg, CMFB phase margin 87.82-88.80 deg and the
+loop's operating point 4.66-7.45 mV off VCM. doc/crossings.md has not been regenerated with the bias
+drawn.
+
 The planted fault bias_no_startup puts MS1's gate on VSS in both the schematic and the layout script,
 and its build remakes both (`make netlists layout`), so the simulated, extracted bias has no
 injector. The faulty layout is itself DRC clean and matches the faulty schematic in LVS. In the
