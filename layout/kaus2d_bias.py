@@ -36,35 +36,20 @@ CSU_SIDE      = 11.5
 # ----------------------------------------------------------------------------------------------------
 GAP           = 0.3     # Activ to Activ within a row
 GROUP_GAP     = 1.0     # between device groups in a row
-TRACK         = 0.36    # Metal2 track, Metal3 riser
 PITCH         = 0.8     # track to track
 GATE_ROOM     = 1.0     # Activ edge to the first track on the gate side
 PLAIN_ROOM    = 0.7     # Activ edge to the first track on the other side
 TIE_ROOM      = 1.0     # tie track to its neighbour track
 PTAP_ROOM     = 1.0     # tallest NMOS Activ to the ptap track that its sources reach
 NTAP_ROOM     = 1.4     # tallest PMOS Activ to the ntap track (pSD to ntap Activ)
-STUB          = 0.16    # Metal1 down a source or drain stripe
-PAD           = (0.21, 0.29)    # Metal1 under a Via1
-VIA           = 0.19
-STACK_PAD     = 0.38    # Metal2 to Metal5 around a stacked via (minimum area)
-TOP_VIA       = 0.42
-TOP_PAD_M5    = 0.62
-TOP_PAD_TM1   = 1.64
-CONT          = 0.16
-CONT_PITCH    = 0.34
-BAR           = (0.17, 0.48)    # poly bar that joins the gates, from the Activ edge
 WELL_MARGIN   = 0.62
 OXIDE_MARGIN  = 0.3
-PSD_MARGIN    = 0.4
 RIGHT_ROOM    = 2.0     # ThickGateOx to R1
 CAP_INSET     = 0.58    # top-plate stacks right of the rows' left edge, clear of the risers
 PLATE_EDGE    = 0.6     # Metal5 bottom plate beyond the MIM (PCell)
 PLATE_GAP     = 1.5     # bottom plate to the top-plate stack on its left
 PIN_LENGTH    = 1.0
 PIN_ROOM      = 1.5     # outermost riser to the cell edge
-
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 
 OUT = os.path.abspath(globals().get("out") or os.path.join(os.path.dirname(os.path.abspath(__file__)),
                                                            "..", "build", "gds", "kaus2d_bias.gds"))
@@ -76,119 +61,25 @@ def box(name, x1, y1, x2, y2):
     kit.rect(top, layout, name, x1, y1, x2, y2)
 
 
-def square(name, x, y, side):
-    box(name, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
-
-
-# ----------------------------------------------------------------------------------------------------
-# Devices
-# ----------------------------------------------------------------------------------------------------
-class Unit:
-    """A PCell and what the wiring needs of it: Activ, its stripes and its gate fingers."""
-
-    cache = {}
-
-    def __init__(self, kind, w, l, ng):
-        self.kind = kind
-        self.cell = kit.device(layout, kind, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
-        shapes = lambda name: [s.dbbox() for s in self.cell.shapes(kit.layer(layout, name)).each()]
-        self.activ = max(shapes("Activ"), key=lambda b: b.area())
-        self.stripes = sorted(shapes("Metal1"), key=lambda b: b.left)
-        self.fingers = sorted(shapes("GatPoly"), key=lambda b: b.left)
-        self.psd = self.cell.dbbox_per_layer(kit.layer(layout, "pSD"))
-
-    @classmethod
-    def get(cls, kind, size):
-        key = (kind,) + size
-        if key not in cls.cache:
-            cls.cache[key] = Unit(*key)
-        return cls.cache[key]
-
-
 # ----------------------------------------------------------------------------------------------------
 # Tracks, taps and risers
 # ----------------------------------------------------------------------------------------------------
-class Track:
-    """A Metal2 line across the cell; it is drawn last, over every x that was tapped or reached."""
-
-    def __init__(self, y):
-        self.y, self.xs, self.vias = y, [], []
-
-
-tracks = {}
+wiring = kit.Wiring(layout, top)
+tracks = wiring.tracks
+tap, riser, tie = wiring.tap, wiring.riser, wiring.tie
 
 
 def stack_tracks(y, names):
     """Tracks one pitch apart from y up; returns the last one's y."""
     for name in names:
-        tracks[name] = Track(y)
+        wiring.track(name, y)
         y += PITCH
     return y - PITCH
-
-
-def via1(x, y):
-    box("Metal1", x - PAD[0] / 2, y - PAD[1] / 2, x + PAD[0] / 2, y + PAD[1] / 2)
-    box("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-
-
-def tap(x, edge, name, width=STUB):
-    """Metal1 from an Activ edge to a track, and a Via1 onto it."""
-    line = tracks[name]
-    box("Metal1", x - width / 2, line.y, x + width / 2, edge)
-    line.xs.append(x)
-    near = [other for other in line.vias if abs(other - x) < 0.45]
-    if near:
-        box("Metal1", min(x, near[0]) - PAD[0] / 2, line.y - PAD[1] / 2, max(x, near[0]) + PAD[0] / 2,
-            line.y + PAD[1] / 2)
-        return
-    via1(x, line.y)
-    line.vias.append(x)
-
-
-def riser(x, *names):
-    ys = [tracks[name].y for name in names]
-    box("Metal3", x - TRACK / 2, min(ys) - TRACK / 2, x + TRACK / 2, max(ys) + TRACK / 2)
-    for name in names:
-        square("Via2", x, tracks[name].y, VIA)
-        tracks[name].xs.append(x)
-
-
-def stack(x, y, low, high):
-    """Stacked vias from one metal to another, with pads of each metal's minimum area."""
-    for level in range(METALS.index(low), METALS.index(high)):
-        if CUTS[level] == "TopVia1":
-            square("Metal5", x, y, TOP_PAD_M5)
-            square("TopVia1", x, y, TOP_VIA)
-            square("TopMetal1", x, y, TOP_PAD_TM1)
-        else:
-            square(METALS[level], x, y, STACK_PAD)
-            square(CUTS[level], x, y, VIA)
-            square(METALS[level + 1], x, y, STACK_PAD)
 
 
 # ----------------------------------------------------------------------------------------------------
 # Rows
 # ----------------------------------------------------------------------------------------------------
-def gate(fingers, edge, below, name):
-    """Poly bar across the fingers, contacts on it and stubs to the gate track."""
-    sign = -1 if below else 1
-    near, far = edge + sign * BAR[0], edge + sign * BAR[1]
-    box("GatPoly", fingers[0].left, near, fingers[-1].right, far)
-    centre = (near + far) / 2
-    if len(fingers) >= 4:
-        fingers = [fingers[1], fingers[-2]]
-    for finger in fingers:
-        room = finger.width() - 2 * 0.13
-        count = max(1, int((room - CONT) / CONT_PITCH + 1e-6) + 1)
-        span = (count - 1) * CONT_PITCH + CONT
-        left = finger.center().x - span / 2
-        for k in range(count):
-            x = left + k * CONT_PITCH
-            box("Cont", x, centre - CONT / 2, x + CONT, centre + CONT / 2)
-        box("Metal1", left - 0.05, centre - CONT / 2 - 0.05, left + span + 0.05, centre + CONT / 2 + 0.05)
-        tap(finger.center().x, centre, name, PAD[0])
-
-
 def row(groups, y, x=0.0):
     """Groups of units placed left to right from x, bottoms on y; returns the Activ extent and pSD.
 
@@ -204,41 +95,29 @@ def row(groups, y, x=0.0):
                 name = source if k % 2 == 0 else drain
                 tap(stripe.center().x, y + 0.1 if tracks[name].y < y else top_edge - 0.1, name)
             below = tracks[gate_name].y < y
-            gate([trans * f for f in unit.fingers], y if below else top_edge, below, gate_name)
-            if not unit.psd.empty():
-                psd += trans * unit.psd
+            wiring.gate([trans * f for f in unit.fingers], y if below else top_edge, below, gate_name)
+            cover = unit.covers[kit.COVERS.index("pSD")]
+            if not cover.empty():
+                psd += trans * cover
             x += unit.activ.width() + GAP
         x += GROUP_GAP - GAP
     return start, x - GROUP_GAP, psd
 
 
-def tie(kind, x1, x2, name):
-    """A tie strip under a track, with Via1s between the taps already on it."""
-    line = tracks[name]
-    height = 1.0 if kind == "ntap1" else 0.5
-    kit.place(top, kit.device(layout, kind, w=f"{x2 - x1:.2f}u", l=f"{height:g}u"), x1, line.y - height / 2)
-    x = x1 + 0.5
-    while x < x2 - 0.4:
-        if all(abs(x - other) > 0.5 for other in line.vias):
-            square("Via1", x, line.y, VIA)
-            line.xs.append(x)
-        x += 1.0
-
-
 # ----------------------------------------------------------------------------------------------------
 # Units
 # ----------------------------------------------------------------------------------------------------
-core = Unit.get("nmosHV", CORE_SIZE)
-sink = Unit.get("nmosHV", SINK_SIZE)
-ncas = Unit.get("nmosHV", NCAS_SIZE)
-diode_n = Unit.get("nmosHV", DIODE_N_SIZE)
-switch_n = Unit.get("nmosHV", SWITCH_SIZE)
-inject = Unit.get("nmosHV", INJECT_SIZE)
-discharge = Unit.get("nmosHV", DISCHARGE)
-mirror = Unit.get("pmosHV", MIRROR_SIZE)
-pcas = Unit.get("pmosHV", PCAS_SIZE)
-diode_p = Unit.get("pmosHV", DIODE_P_SIZE)
-switch_p = Unit.get("pmosHV", SWITCH_SIZE)
+core = kit.Unit(layout, "nmosHV", *CORE_SIZE)
+sink = kit.Unit(layout, "nmosHV", *SINK_SIZE)
+ncas = kit.Unit(layout, "nmosHV", *NCAS_SIZE)
+diode_n = kit.Unit(layout, "nmosHV", *DIODE_N_SIZE)
+switch_n = kit.Unit(layout, "nmosHV", *SWITCH_SIZE)
+inject = kit.Unit(layout, "nmosHV", *INJECT_SIZE)
+discharge = kit.Unit(layout, "nmosHV", *DISCHARGE)
+mirror = kit.Unit(layout, "pmosHV", *MIRROR_SIZE)
+pcas = kit.Unit(layout, "pmosHV", *PCAS_SIZE)
+diode_p = kit.Unit(layout, "pmosHV", *DIODE_P_SIZE)
+switch_p = kit.Unit(layout, "pmosHV", *SWITCH_SIZE)
 
 # ----------------------------------------------------------------------------------------------------
 # Floorplan, bottom up
@@ -374,7 +253,7 @@ r1_y = tracks["NR.0"].y + 1.2 - pins[0].bottom
 kit.place(top, resistor, r1_x, r1_y)
 for pin_box, name in zip(pins, ("NR.0", "VSS.0")):
     x = r1_x + pin_box.center().x
-    tap(x, r1_y + pin_box.top, name, PAD[0])
+    tap(x, r1_y + pin_box.top, name, kit.Wiring.PAD[0])
 
 
 # The wiring under the capacitors stays on Metal1 and Metal2, so CVCM's bottom plate (VSS) and
@@ -385,18 +264,18 @@ def capacitor(side, x, y, top_track, bottom_track):
         line = tracks[name]
         if not y + 1.0 < line.y < y + side - 1.0:
             raise SystemExit(f"kaus2d_bias: track {name} misses the capacitor at y {y:.2f}")
-    bottom_x = x - PLATE_EDGE - STACK_PAD / 2
-    box("Metal5", bottom_x - STACK_PAD / 2, tracks[bottom_track].y - STACK_PAD / 2, x,
-        tracks[bottom_track].y + STACK_PAD / 2)
-    stack(bottom_x, tracks[bottom_track].y, "Metal2", "Metal5")
+    bottom_x = x - PLATE_EDGE - kit.STACK_PAD / 2
+    box("Metal5", bottom_x - kit.STACK_PAD / 2, tracks[bottom_track].y - kit.STACK_PAD / 2, x,
+        tracks[bottom_track].y + kit.STACK_PAD / 2)
+    kit.stack(top, layout, bottom_x, tracks[bottom_track].y, "Metal2", "Metal5")
     tracks[bottom_track].xs.append(bottom_x)
-    top_x = x - PLATE_EDGE - PLATE_GAP - TOP_PAD_TM1 / 2
-    box("TopMetal1", top_x, tracks[top_track].y - TOP_PAD_TM1 / 2, x + 1.0, tracks[top_track].y + TOP_PAD_TM1 / 2)
-    stack(top_x, tracks[top_track].y, "Metal2", "TopMetal1")
+    top_x = x - PLATE_EDGE - PLATE_GAP - kit.TOP_PAD_TM1 / 2
+    box("TopMetal1", top_x, tracks[top_track].y - kit.TOP_PAD_TM1 / 2, x + 1.0, tracks[top_track].y + kit.TOP_PAD_TM1 / 2)
+    kit.stack(top, layout, top_x, tracks[top_track].y, "Metal2", "TopMetal1")
     tracks[top_track].xs.append(top_x)
 
 
-cap_x = PLATE_EDGE + PLATE_GAP + TOP_PAD_TM1 / 2 + CAP_INSET
+cap_x = PLATE_EDGE + PLATE_GAP + kit.TOP_PAD_TM1 / 2 + CAP_INSET
 capacitor(CVCM_SIDE, cap_x, tracks["VSS.1"].y - 2.0, "VCMREF.2", "VSS.1")
 capacitor(CSU_SIDE, cap_x, tracks["AVDD.4"].y - 2.0, "SU.4", "AVDD.4")
 
@@ -408,10 +287,10 @@ PORTS = {"PD": "PD.2", "PDB": "PDB.2", "VBP": "VBP.1", "VBPC": "VBPC.1", "VBNC":
 for net, name in PORTS.items():
     line = tracks[name]
     line.xs.append(edge)
-    kit.pin(top, layout, "Metal2", net, edge, line.y - TRACK / 2, edge + PIN_LENGTH, line.y + TRACK / 2)
+    kit.pin(top, layout, "Metal2", net, edge, line.y - kit.Wiring.TRACK / 2, edge + PIN_LENGTH,
+            line.y + kit.Wiring.TRACK / 2)
 
-for line in tracks.values():
-    box("Metal2", min(line.xs) - 0.2, line.y - TRACK / 2, max(line.xs) + 0.2, line.y + TRACK / 2)
+wiring.draw_tracks()
 
 kit.write(layout, OUT)
 bounds = top.dbbox()

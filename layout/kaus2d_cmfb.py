@@ -34,7 +34,6 @@ VIA            = 0.19
 VIA_PAD        = 0.29    # Metal1 around Via1 on a stripe or gate stub
 STACK_PAD      = 0.38    # Metal2 to Metal5 around a stacked via (minimum area 0.144 um2)
 RISER          = 0.30    # Metal3
-TOP_VIA        = 0.42
 TOP_PAD_M5     = 0.62
 TOP_PAD_TM1    = 1.64
 PLATE_JOIN     = 0.5     # TopMetal1 strap overlap onto each top plate
@@ -83,28 +82,12 @@ NMOS_GATES = ["PRE", "PH2", "PH1"]           # bottom up
 PMOS_GATES = ["PH1B", "PH2B", "PREB"]
 MIDDLE = [("SPA", "SB", "SNA"), ("VCM",), ("VCMREF",), ("OUTP", "CMC", "OUTN")]
 
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
-
 
 def main(path):
     layout, top = kit.new_layout("kaus2d_cmfb")
 
     def box(name, x, y, width, height):
         kit.rect(top, layout, name, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-    # Vias are drawn here because the kit's single via_stack leaves 0.058 um2 pads on Metal2 to
-    # Metal5, under their minimum area (M2.d).
-    def stack(x, y, low, high):
-        for level in range(METALS.index(low), METALS.index(high)):
-            if CUTS[level] == "TopVia1":
-                box("Metal5", x, y, TOP_PAD_M5, TOP_PAD_M5)
-                box("TopVia1", x, y, TOP_VIA, TOP_VIA)
-                box("TopMetal1", x, y, TOP_PAD_TM1, TOP_PAD_TM1)
-            else:
-                box(METALS[level], x, y, STACK_PAD, STACK_PAD)
-                box(CUTS[level], x, y, VIA, VIA)
-                box(METALS[level + 1], x, y, STACK_PAD, STACK_PAD)
 
     # ------------------------------------------------------------------------------------------------
     # Vertical plan
@@ -160,15 +143,15 @@ def main(path):
     kit.rect(top, layout, "TopMetal1", -TOP_PAD_TM1 / 2, sb_join, TOP_PAD_TM1 / 2, sb_y)
     kit.rect(top, layout, "TopMetal1", -join, cmc_join - TOP_PAD_TM1, join, cmc_join)
     kit.rect(top, layout, "TopMetal1", -TOP_PAD_TM1 / 2, cmc_y, TOP_PAD_TM1 / 2, cmc_join)
-    stack(0, sb_y, "Metal3", "TopMetal1")
-    stack(0, cmc_y, "Metal3", "TopMetal1")
+    kit.stack(top, layout, 0, sb_y, "Metal3", "TopMetal1")
+    kit.stack(top, layout, 0, cmc_y, "Metal3", "TopMetal1")
 
     # bottom plates taken down in their Metal5 margin, at the edge risers
     spa_y = cs_base + CAP_SIDE + CAP_EDGE / 2
     outp_y = cc_base - CAP_EDGE / 2
     for side in (-1, 1):
-        stack(side * riser_x, spa_y, "Metal3", "Metal5")
-        stack(side * riser_x, outp_y, "Metal3", "Metal5")
+        kit.stack(top, layout, side * riser_x, spa_y, "Metal3", "Metal5")
+        kit.stack(top, layout, side * riser_x, outp_y, "Metal3", "Metal5")
 
     # ------------------------------------------------------------------------------------------------
     # Ties, wells and implants

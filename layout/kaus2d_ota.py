@@ -30,14 +30,7 @@ PLAIN_ROOM    = 0.7     # Activ edge to the first track on the other side
 TIE_ROOM      = 1.0     # tie track to its neighbour track
 WELL_GAP      = 1.8     # TAIL well to AVDD well
 TGO_ROOM      = 0.9     # ThickGateOx of a PMOS (0.62) plus TGO.b
-STUB          = 0.16    # Metal1 down a source or drain stripe
-PAD           = (0.21, 0.29)    # Metal1 under a Via1
-VIA           = 0.19
-CONT          = 0.16
-CONT_PITCH    = 0.34
-BAR           = (0.17, 0.48)    # poly bar that joins the gates, from the Activ edge
 PIN_LENGTH    = 1.0
-COVERS        = ("ThickGateOx", "pSD", "NWell")
 
 OUT = os.path.abspath(globals().get("out") or os.path.join(os.path.dirname(os.path.abspath(__file__)),
                                                            "..", "build", "gds", "kaus2d_ota.gds"))
@@ -50,104 +43,31 @@ def box(name, x1, y1, x2, y2):
 
 
 # ----------------------------------------------------------------------------------------------------
-# Devices
+# Devices, tracks, taps and risers
 # ----------------------------------------------------------------------------------------------------
-class Unit:
-    """A PCell and what the wiring needs of it: Activ, its stripes and its gate fingers."""
-
-    cache = {}
-
-    def __init__(self, kind, w, l, ng):
-        self.cell = kit.device(layout, kind, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
-        shapes = lambda name: [s.dbbox() for s in self.cell.shapes(kit.layer(layout, name)).each()]
-        self.activ = max(shapes("Activ"), key=lambda b: b.area())
-        self.stripes = sorted(shapes("Metal1"), key=lambda b: b.left)
-        self.fingers = sorted(shapes("GatPoly"), key=lambda b: b.left)
-        self.covers = [self.cell.dbbox_per_layer(kit.layer(layout, name)) for name in COVERS]
-
-    @classmethod
-    def get(cls, kind, size, split=1, fingers=None):
-        """The unit of a group, split in parts of W / split, or cut to a number of its fingers."""
-        w, l, ng = size
-        w /= split
-        if fingers:
-            w, ng = w / ng * fingers, fingers
-        key = (kind, w, l, ng)
-        if key not in cls.cache:
-            cls.cache[key] = Unit(*key)
-        return cls.cache[key]
+units = {}
 
 
-# ----------------------------------------------------------------------------------------------------
-# Tracks, taps and risers
-# ----------------------------------------------------------------------------------------------------
-class Track:
-    """A Metal2 line across a row; it is drawn last, over every x that was tapped or reached."""
-
-    def __init__(self, y):
-        self.y, self.xs, self.vias = y, [], []
-
-
-tracks = {}
-
-
-def track(name, y):
-    tracks[name] = Track(y)
-    return y
+def unit(kind, size, split=1, fingers=None):
+    """The unit of a group, split in parts of W / split, or cut to a number of its fingers."""
+    w, l, ng = size
+    w /= split
+    if fingers:
+        w, ng = w / ng * fingers, fingers
+    key = (kind, w, l, ng)
+    if key not in units:
+        units[key] = kit.Unit(layout, *key)
+    return units[key]
 
 
-def via1(x, y):
-    box("Metal1", x - PAD[0] / 2, y - PAD[1] / 2, x + PAD[0] / 2, y + PAD[1] / 2)
-    box("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-
-
-def tap(x, edge, name, width=STUB):
-    """Metal1 from an Activ edge to a track, and a Via1 onto it."""
-    line = tracks[name]
-    box("Metal1", x - width / 2, line.y, x + width / 2, edge)
-    line.xs.append(x)
-    # A tap that meets another on the same track from the far side shares its via.
-    near = [other for other in line.vias if abs(other - x) < 0.45]
-    if near:
-        box("Metal1", min(x, near[0]) - PAD[0] / 2, line.y - PAD[1] / 2, max(x, near[0]) + PAD[0] / 2,
-            line.y + PAD[1] / 2)
-        return
-    via1(x, line.y)
-    line.vias.append(x)
-
-
-def riser(x, *names):
-    ys = [tracks[name].y for name in names]
-    box("Metal3", x - TRACK / 2, min(ys) - TRACK / 2, x + TRACK / 2, max(ys) + TRACK / 2)
-    for name in names:
-        box("Via2", x - VIA / 2, tracks[name].y - VIA / 2, x + VIA / 2, tracks[name].y + VIA / 2)
-        tracks[name].xs.append(x)
+wiring = kit.Wiring(layout, top)
+tracks = wiring.tracks
+track, tap, riser, gate, tie = wiring.track, wiring.tap, wiring.riser, wiring.gate, wiring.tie
 
 
 # ----------------------------------------------------------------------------------------------------
 # Rows
 # ----------------------------------------------------------------------------------------------------
-def gate(fingers, edge, below, name):
-    """Poly bar across the fingers, contacts on it and stubs to the gate track."""
-    sign = -1 if below else 1
-    near, far = edge + sign * BAR[0], edge + sign * BAR[1]
-    box("GatPoly", fingers[0].left, near, fingers[-1].right, far)
-    centre = (near + far) / 2
-    # A gate of many fingers gets two stubs, as the bar joins them and each stub loads the input.
-    if len(fingers) >= 4:
-        fingers = [fingers[1], fingers[-2]]
-    for finger in fingers:
-        room = finger.width() - 2 * 0.13
-        count = max(1, int((room - CONT) / CONT_PITCH + 1e-6) + 1)
-        span = (count - 1) * CONT_PITCH + CONT
-        left = finger.center().x - span / 2
-        for k in range(count):
-            x = left + k * CONT_PITCH
-            box("Cont", x, centre - CONT / 2, x + CONT, centre + CONT / 2)
-        box("Metal1", left - 0.05, centre - CONT / 2 - 0.05, left + span + 0.05, centre + CONT / 2 + 0.05)
-        tap(finger.center().x, centre, name, PAD[0])
-
-
 def row(right, y, dummy=None, inner=None):
     """Units from the axis outward on the right, mirrored on the left; returns the right Activ extent.
 
@@ -157,11 +77,11 @@ def row(right, y, dummy=None, inner=None):
     """
     half = list(right) + ([dummy] if dummy else [])
     start = GAP / 2 if inner is None else inner
-    covers = [db.DBox() for _ in COVERS]
+    covers = [db.DBox() for _ in kit.COVERS]
     for sign in (-1, 1):
         x = start
         if inner is not None:
-            covers = [db.DBox() for _ in COVERS]
+            covers = [db.DBox() for _ in kit.COVERS]
         for unit, *names in half:
             source, drain, gate_name = (name.replace("*", "l" if sign < 0 else "r") for name in names)
             w = unit.activ.width()
@@ -184,35 +104,22 @@ def row(right, y, dummy=None, inner=None):
             x += w + GAP
         # One ThickGateOx, pSD and NWell over each group, so that no slit is left between units.
         if inner is not None or sign > 0:
-            for name, cover in zip(COVERS, covers):
+            for name, cover in zip(kit.COVERS, covers):
                 if not cover.empty():
                     box(name, cover.left, cover.bottom, cover.right, cover.top)
     return start, x - GAP
 
 
-def tie(kind, x1, x2, name):
-    """A tie strip under a track, with Via1s between the taps already on it."""
-    line = tracks[name]
-    height = 1.0 if kind == "ntap1" else 0.5
-    kit.place(top, kit.device(layout, kind, w=f"{x2 - x1:.2f}u", l=f"{height:g}u"), x1, line.y - height / 2)
-    x = x1 + 0.5
-    while x < x2 - 0.4:
-        if all(abs(x - other) > 0.5 for other in line.vias):
-            box("Via1", x - VIA / 2, line.y - VIA / 2, x + VIA / 2, line.y + VIA / 2)
-            line.xs.append(x)
-        x += 1.0
-
-
 # ----------------------------------------------------------------------------------------------------
 # Floorplan, bottom up: input pair and tail, folding sinks, NMOS cascodes, PMOS cascodes, loads
 # ----------------------------------------------------------------------------------------------------
-tail = Unit.get("pmosHV", TAIL_SIZE)
-pair = Unit.get("pmosHV", PAIR_SIZE)
-pair_dummy = Unit.get("pmosHV", PAIR_SIZE, fingers=2)
-sink = Unit.get("nmosHV", SINK_SIZE)
-ncas = Unit.get("nmosHV", NCAS_SIZE)
-pcas = Unit.get("pmosHV", PCAS_SIZE, split=2)
-load = Unit.get("pmosHV", LOAD_SIZE, split=2)
+tail = unit("pmosHV", TAIL_SIZE)
+pair = unit("pmosHV", PAIR_SIZE)
+pair_dummy = unit("pmosHV", PAIR_SIZE, fingers=2)
+sink = unit("nmosHV", SINK_SIZE)
+ncas = unit("nmosHV", NCAS_SIZE)
+pcas = unit("pmosHV", PCAS_SIZE, split=2)
+load = unit("pmosHV", LOAD_SIZE, split=2)
 
 # Track order between the rows, bottom up, chosen so that FP and FN, OUTP and OUTN, LP and LN
 # each carry about the same wiring capacitance
@@ -347,7 +254,6 @@ for net, (name, side, to_edge) in PORTS.items():
     end = min(line.xs) if side < 0 else max(line.xs)
     kit.pin(top, layout, "Metal2", net, end, line.y - TRACK / 2, end - side * PIN_LENGTH, line.y + TRACK / 2)
 
-for line in tracks.values():
-    box("Metal2", min(line.xs) - 0.2, line.y - TRACK / 2, max(line.xs) + 0.2, line.y + TRACK / 2)
+wiring.draw_tracks()
 
 kit.write(layout, OUT)
