@@ -23,8 +23,8 @@ SWITCH_SIZE   = (1.0, 0.5, 1)     # MSW, MND1-3, MS2, MPD1-3
 INJECT_SIZE   = (1.0, 1.0, 1)     # MS1
 DISCHARGE     = (2.0, 1.0, 1)     # MS3
 
-# R1: 8 stripes of 7.9 um, about a third of the cell height. The stripe length is the PCell's l
-# and the schematic's, since the kit's model adds the bends to (b + 1) l.
+# R1: 8 stripes of 7.89 um, low enough to stand beside the core row. The stripe length is the
+# PCell's l and the schematic's, since the kit's model adds the bends to (b + 1) l.
 R1_W          = 1.0
 R1_L          = 7.89
 R1_BENDS      = 7
@@ -122,9 +122,9 @@ switch_p = kit.Unit(layout, "pmosHV", *SWITCH_SIZE)
 # ----------------------------------------------------------------------------------------------------
 # Floorplan, bottom up
 # ----------------------------------------------------------------------------------------------------
-# NMOS core, between its substrate tie and the tracks that it shares with the sinks above. Row B
-# taps every drain, source and gate downward, so the core's tracks sit below the sinks' tracks and
-# no Metal1 of one row runs past that of the other.
+# NMOS core, between its substrate tie and the tracks that it shares with the replica row above.
+# That row taps every drain, source and gate downward, so the core's tracks sit below the
+# replicas' tracks and no Metal1 of one row runs past that of the other.
 stack_tracks(0.0, ["VSS.0"])
 y = stack_tracks(TIE_ROOM, ["NR.0"])
 y_core = y + PLAIN_ROOM

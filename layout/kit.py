@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------------------------------
-# kit.py  SG13G2 layers and PCell placement for the layout scripts
+# kit.py  SG13G2 layers, PCells and row wiring for the layout scripts
 # ----------------------------------------------------------------------------------------------------
 import os
 import sys
