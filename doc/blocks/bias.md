@@ -135,10 +135,13 @@ drawn.
 The planted fault bias_no_startup puts MS1's gate on VSS in both the schematic and the layout script,
 and its build remakes both (`make netlists layout`), so the simulated, extracted bias has no
 injector. The faulty layout is itself DRC clean and matches the faulty schematic in LVS. In the
-faults check of signoff/kaus2d.toml (`signoff run signoff/kaus2d.toml --only faults`, on commit
-fbda6d4's configuration) the bias stays dead after PD release at every corner, the post script
-prints the run length of 12 us, and bias_startup fails at tt, ss_cold and ff_hot. Section 6 shows
-why the PD-release case is the one that catches it.
+faults check of signoff/kaus2d.toml (`signoff run signoff/kaus2d.toml --only faults -j 1`, commit
+938e9b1) the patched copy's bias stays dead after PD release at every corner, the post script prints
+the run length of 12 us, and bias_startup fails at tt, ss_cold and ff_hot. The check's clean
+reference run, the whole specification at one simulation at a time on a shared machine, did not
+finish within signoff's 60-minute time-out, so that run of the check ended in an error, with the
+clean bias_startup figures those of the table above. Section 6 shows why the PD-release case is the
+one that catches the fault.
 
 ## 6. Start-up without the injector
 
