@@ -33,7 +33,7 @@ document for each block.
 |---|---|---|
 | folded-cascode OTA | xschem/kaus2d_ota.sch, layout/kaus2d_ota.py | schematic, drawn and extracted |
 | switched-capacitor CMFB | xschem/kaus2d_cmfb.sch, layout/kaus2d_cmfb.py | schematic, drawn and extracted |
-| beta-multiplier bias | xschem/kaus2d_bias.sch | schematic |
+| beta-multiplier bias | xschem/kaus2d_bias.sch, layout/kaus2d_bias.py | schematic, drawn and extracted |
 | transmission gate, level shifter, clock generator | xschem/kaus2d_tg.sch, kaus2d_lsup.sch, kaus2d_clkgen.sch | schematics |
 | switch network, core, top | spice/kaus2d_swnet.spice, kaus2d_core.spice, kaus2d.spice | SPICE |
 | wake-up sequencer | rtl/kaus2d_seq.sv, flow/ | SystemVerilog, routed by the stock OpenROAD flow |
@@ -78,8 +78,11 @@ Run: the clean-clone CI run (`bash .ci/run` with an empty HOME) on commit c4db77
 <!-- results: end -->
 
 Each row's source is given in section 4 of doc/datasheet.md: the whole-circuit benches simulate the
-OTA and CMFB extracted from their layouts, the other analog blocks as schematics and the sequencer
-as the kit's transistor netlists of its routed cells. The model rows come from the Python model
+OTA, CMFB and bias extracted from their layouts, the other analog blocks as schematics and the
+sequencer as the kit's transistor netlists of its routed cells. signoff prints "met on the
+schematic" for a row while any cell listed in its configuration is still undrawn (the switch network
+with kaus2d_tg, the level shifter and the clock generator), even where the Source column shows that
+the drawn cells of the row ran extracted. The model rows come from the Python model
 with parameters from block benches at the same corner, the logic rows from the RTL in Icarus and
 the flow rows from the routed sequencer.
 
@@ -98,7 +101,7 @@ their results are recorded in doc/.
 | target | what it runs |
 |---|---|
 | `make flow` | the sequencer through the stock OpenROAD flow for ihp-sg13g2, and the SPICE of its routed netlist |
-| `make layout`, `make layout-plots` | the KLayout scripts of the drawn OTA and CMFB, and their pictures in doc/plots/ |
+| `make layout`, `make layout-plots` | the KLayout scripts of the drawn OTA, CMFB and bias, and their pictures in doc/plots/ |
 | `make docs RUN=... RUN_NAME=...` | the datasheet's results table, run times and plots, from one sign-off run |
 | `make model-params`, `make model-records` | the model bench at tt, and the model's long records in doc/model-records.md |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (doc/crossings.md) |
@@ -108,13 +111,14 @@ their results are recorded in doc/.
 | `make amp-schematic` | the OTA's open-loop bench and the hold loop on the schematics |
 
 layout/rules.py checks two of the kit's layout rules (the LU.b tie distance and the wide-metal
-spacings) on both drawn cells, and `make test` runs it.
+spacings) on the three drawn cells, and `make test` runs it.
 
 ## 4. Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). CI runs
 `signoff run` whole on each configuration in signoff/: kaus2d.toml (the whole S/H over corners and
-mismatch, with the model, the logic and the flow) and kaus2d_amp.toml (the drawn OTA and CMFB alone,
-with DRC, LVS, extraction and the hold loop). The last line of each run is its verdict, and only
+mismatch, with the model, the logic and the flow), kaus2d_amp.toml (the drawn OTA and CMFB in the
+hold loop with the drawn bias, with DRC, LVS and extraction) and kaus2d_bias.toml (the drawn bias
+alone). The last line of each run is its verdict, and only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending, the list of what is not met or not built yet, each with its reason.

@@ -14,9 +14,9 @@ common mode (section 4).
 The analog blocks are on sg13_hv MOS with cap_cmim and rppd: a folded-cascode OTA, its
 switched-capacitor CMFB, a beta-multiplier bias with start-up and power-down, transmission-gate
 switches and a three-phase non-overlapping clock generator. A wake-up sequencer on sg13g2_stdcell
-releases the core once the bias has settled. The OTA and CMFB are drawn in KLayout and every bench
-simulates them as their extracted netlists (capacitance only). The other analog blocks are xschem
-schematics with estimated wire loads, and the sequencer is simulated as the kit's transistor
+releases the core once the bias has settled. The OTA, CMFB and bias are drawn in KLayout and every
+bench simulates them as their extracted netlists (capacitance only). The other analog blocks are
+xschem schematics with estimated wire loads, and the sequencer is simulated as the kit's transistor
 netlists of its routed gate netlist. A Python model of the S/H covers gain error, offset, settling,
 distortion and noise.
 
@@ -161,12 +161,14 @@ func_diff rows, on the same commit, read function_diff at 36.4-37.6 %FS and cm_r
 36.7-37.5 %FS over the three corners, so both rows catch it. Its [[fault]] entry in
 signoff/kaus2d.toml names function_diff.
 
-## 5. Drawn OTA and CMFB
+## 5. Drawn OTA, CMFB and bias
 
-The OTA and CMFB are checked alone by `signoff run signoff/kaus2d_amp.toml` (kind analog), with
-the kit's DRC deck, LVS against the schematics, capacitance extraction and the hold loop with both
-cells extracted and biased by the bias block's schematic. The table below gives the results of that
-configuration in the CI run of section 4.
+The OTA and CMFB are checked by `signoff run signoff/kaus2d_amp.toml` (kind analog), with the kit's
+DRC deck, LVS against the schematics, capacitance extraction and the hold loop, in which the OTA,
+the CMFB and the bias that feeds them all run extracted. The bias is checked alone by
+`signoff run signoff/kaus2d_bias.toml` (kind analog, the project's own limits file), whose row is
+the PMOS unit current of benches/bias_op.sp with the bias loaded by today's OTA units. The table
+below gives the results of both configurations in the CI run of section 4.
 
 | check or row | result |
 |---|---|

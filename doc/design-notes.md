@@ -194,10 +194,10 @@ From the block's design notes (doc/blocks/switch_clock.md); figures from the sch
      -0.023 and -0.032 mV in the CI run on c4db777. With the new figures, half the model's offset gives +0.0205, +0.0054
      and +0.0293 mV (tt, ss_cold, ff_hot), twice it -0.0497, -0.0327 and -0.0765 mV, and its sign
      reversed +0.0906, +0.0434 and +0.1350 mV.
-   - Fix: none yet. The band is left as it is, and the row stands in signoff/pending until a band
-     that contains zero and still fails half, double and a sign error of the model's offset at
-     every corner is derived from these figures. By the ss_cold half case, the upper bound of such
-     a band must lie between 0 and +0.0054 mV.
+   - Fix: the band was derived again with the bias drawn as well (model bench at each corner on
+     the merged tree): -0.020 to +0.002 mV. It contains zero and the figures as built (-0.0051,
+     -0.0073, -0.0081 mV), and the model rerun with half, twice and the negative of its injection
+     term falls outside it at every corner (doc/blocks/model.md, section 4).
 
 ## 5. Model (model/kaus2d, benches/model_bench.py)
 

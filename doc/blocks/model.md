@@ -127,23 +127,35 @@ output_noise rows. The bounds were set from the three corners above.
 | row | figure | bound | reason |
 |---|---|---|---|
 | model_gain_err_diff | gain_err_diff_pp | -0.01 to +0.01 pp | half or twice the model's gain-error term moves the difference by 0.0098 pp or more, outside the bound at every corner |
-| model_offset_diff | offset_diff_mv | -0.05 to -0.01 mV | see below |
+| model_offset_diff | offset_diff_mv | -0.020 to +0.002 mV | see below |
 | model_gain_error | gain_err_pct | -0.1 to +0.1 % | one LSB of a 10-bit converter at full scale, before trim |
 
-The model's offset reads 0.023 to 0.032 mV more negative than the core's at all three corners, a
-residual that the model does not explain. The offset bound is therefore placed on that residual
-and not on zero. With half the model's offset term the difference would be +0.001 mV (ss_cold) or
-more, with twice the term -0.069 mV or less, and with its sign reversed +0.070 mV or more, so each
-of these falls outside the bound at every corner. The margins are about 0.01 mV, near the scatter
-of an offset fitted through 16 levels, so a change of the circuit that moves the residual can fail
-this row without any fault in the model.
+The offset band was first placed on a residual of 0.023 to 0.032 mV, by which the model's offset
+read below the core's at all three corners while S1n had 4 units and S1p 12. The residual came with
+those unequal banks. S2's channel charge divides between each summing node and VCM according to
+the impedance at its x node, which was 12 units to a 1 kohm source on one side and 4 units to the
+100 ohm VCM net on the other, and the injection deck of model_switch.sp reproduces that division
+only to about 0.02 fC. In scratch runs of that deck at tt, with the 4-unit bank, the differential
+charge moved by about 0.02 fC when the held outputs were returned to the clean VCM source instead
+of the VCM pin net, and from -0.054 to -0.091 fC over input levels of 0.7 to 2.3 V, while the model
+takes it at VCM alone.
+With the 12-unit S1n bank of the VINN pin both x nodes see the same switch, the differential part
+of the division almost cancels, and the residual fell to 0.005-0.008 mV.
 
-That happened with the VINN pin, whose S1n bank has the 12 units of S1p where it had 4. The
-model bench on commit b9b34e8 (`signoff sim` at each corner) read offset_diff_mv -0.0029 mV (tt),
--0.0073 mV (ss_cold) and -0.0060 mV (ff_hot). Against the CI run on c4db777 the model's offset
-moved by +0.021 to +0.052 mV and the core's by +0.006 to +0.026 mV, so most of the residual came
-with the unequal S1 banks. The row stands in signoff/pending until its band is derived again
-(doc/design-notes.md, section 4).
+The band is now derived from the model bench with the OTA, CMFB and bias extracted (`signoff sim`
+at each corner on the merged tree of the VINN pin and the drawn bias). The three cases below are the
+model rerun on each corner's own parameters and core levels with its injection term, which is the
+whole of its offset term because Vos,ota reads below 1e-11 V, scaled by the factor given.
+
+| corner | as built (mV) | half term (mV) | double term (mV) | sign reversed (mV) |
+|---|---|---|---|---|
+| tt | -0.0051 | +0.0193 | -0.0540 | +0.0927 |
+| ss_cold | -0.0073 | +0.0054 | -0.0326 | +0.0434 |
+| ff_hot | -0.0081 | +0.0282 | -0.0807 | +0.1371 |
+
+The band of -0.020 to +0.002 mV contains zero and the three figures as built, and each of the three
+cases falls outside it at every corner. The closest case is the halved term at ss_cold, 0.0034 mV
+above the band. The rest of the residual, 0.005-0.008 mV, is not explained.
 
 The planted fault tests/faults/swnet_summing_node_pf.patch enters the wiring estimates on both
 summing nodes of kaus2d_swnet as 6 pF instead of 6 fF. Its [[fault]] entry names
@@ -153,7 +165,7 @@ In the faults check of the CI run the model's gain error read -0.2745 % at ff_ho
 bound, and -0.075 % or less in magnitude at the other two corners. A run of the model bench on a
 patched copy at ff_hot gave a core gain error of -0.279 %, with model_agreement (0.0025 %FS) and
 model_gain_err_diff (0.0046 pp) still met. The offset residual of this section fell to -0.0005 mV
-in that run, so model_offset_diff failed as well.
+in that run, outside the band of that time (-0.05 to -0.01 mV).
 
 ## 5. Long records
 
