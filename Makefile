@@ -101,12 +101,15 @@ crossings: all
 	-@for b in $(CROSSING_BENCHES); do signoff sim crossings/kaus2d_crossings.toml $$b; done
 	$(PYTHON) crossings/report.py $(CROSSING_BENCHES)
 
-# Outside CI: the whole-circuit func bench at typical process over AVDD and temperature, one run a point
-# at the corners of sweep/kaus2d_sweep.toml (the locked three are left out). Every point, aborted or
-# not, is written to doc/sweep.md.
+# Outside CI: the whole-circuit func bench at typical process over a 5 x 5 grid of AVDD and
+# temperature, three copies a point with other CLK edges and starts (sweep/grid.py writes the corners
+# of sweep/kaus2d_sweep.toml). Every run, stopped or not, is written to doc/sweep.md.
+SWEEP_JOBS ?= 3
+SWEEP_OUT ?= $(BUILD)/signoff/kaus2d_sweep.sim.func
 sweep: all
-	-signoff sim sweep/kaus2d_sweep.toml func -j 2 --corner $$(PYTHONPYCACHEPREFIX=/tmp $(PYTHON) sweep/report.py --corners)
-	PYTHONPYCACHEPREFIX=/tmp $(PYTHON) sweep/report.py
+	-signoff sim sweep/kaus2d_sweep.toml func -j $(SWEEP_JOBS) --out $(SWEEP_OUT) \
+	  --corner $$(PYTHONPYCACHEPREFIX=/tmp $(PYTHON) sweep/report.py --corners)
+	PYTHONPYCACHEPREFIX=/tmp $(PYTHON) sweep/report.py $(SWEEP_OUT)
 
 # Outside CI: the offset bench at 200 mismatch samples, with a seed of its own (CI draws 30).
 MISMATCH_SEED := 20261

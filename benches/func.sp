@@ -11,7 +11,9 @@ VAVDD avdd 0 PWL(0 0 0.1u {vdd})
 VDVDD dvdd 0 PWL(0 0 0.1u {vddd})
 
 * clock and enable
-VCLK clk0 0 PULSE(0 {vddd} 0.5u 2n 2n 498n 1u)
+* CLK edge and start, moved by the copies of the sweep
+.param clk_edge=2n clk_start=0.5u
+VCLK clk0 0 PULSE(0 {vddd} {clk_start} {clk_edge} {clk_edge} {0.5u-clk_edge} 1u)
 RCLK clk0 clk 100
 VEN en0 0 PWL(0 0 0.2u 0 0.202u {vddd})
 REN en0 en 100
