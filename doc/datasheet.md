@@ -232,6 +232,14 @@ CLK and EN are PULSE or PWL sources with 2 ns edges through 100 ohm, VIN comes t
 0 V in the first 0.1 us, so each transient starts from the all-off state. Held values are read
 450 ns after each ph2 rising edge. The benches and their figures are listed below.
 
+In ngspice, a whole-circuit transient must step through every CLK and EN edge at 0.25 ns or less.
+The func bench gives its CLK and EN sources a corner at every eighth of each 2 ns edge (PWL), and a
+user's deck can do the same, or set a maximum step of 0.25 ns at about 2.5 times the run time.
+Without it, ngspice lets its step grow along the linear start of an edge and can then step across
+the threshold of the sequencer's input buffers in one step of several hundred ps. The kit's PSP
+models limit no voltage, so the Newton iteration of such a step can run to overflow, and the run
+stops with "Timestep too small" at whichever node comes first in ngspice's list (doc/sweep.md).
+
 | bench | circuit and stimulus | figure |
 |---|---|---|
 | func | kaus2d, EN at 0.2 us, 9 levels over full scale in an order that alternates sign, VIN changing mid-hold | worst abs(Vdiff - (VIN - VCM)) / 1.6 V over the holds with READY high, and the worst output CM |
