@@ -83,30 +83,50 @@ def point(run, corner, values, tstop):
     text = open(post, errors="replace").read() if os.path.exists(post) else ""
     err = values.get(corner["name"], figure(text, "err_pct"))
     message = abort_message(os.path.join(folder, "run.log"))
-    if message or not os.path.exists(os.path.join(folder, "func.txt")):
+    if message:
         time = re.search(r"time = ([0-9.e+-]+)", message)
         end = float(time.group(1)) if time else tstop
-        return {"status": "stopped", "message": message or "no waveform written, no ngspice message",
-                "end": end if time else None, "rises": rises(start, end)}
+        return {"status": "stopped", "message": message, "end": end if time else None,
+                "edge": edge_at(end, start, corner["params"]["clk_edge"]) if time else "",
+                "rises": rises(start, end)}
+
+    # A run still going, or cut off, has neither an ngspice stop nor a post log
+    if not os.path.exists(post):
+        return {"status": "no result"}
     return {"status": "finished", "err": err, "rises": rises(start, tstop)}
 
 
-def run_table(run, config, limit, tstop):
-    """The table of one run folder, and its totals."""
-    values_path = os.path.join(run, "spec", "values.csv")
+def edge_at(time, start, edge):
+    """Where a stop lies against the CLK edges, in words."""
+    into = (time - start) % CLK_PERIOD
+    if into < edge:
+        return f", {into * 1e9:.2f} ns into a CLK rise"
+    if CLK_PERIOD / 2 <= into < CLK_PERIOD / 2 + edge:
+        return f", {(into - CLK_PERIOD / 2) * 1e9:.2f} ns into a CLK fall"
+    return ", outside the CLK edges"
+
+
+def run_table(folders, config, limit, tstop):
+    """The table of one run, held in one or more run folders, and its totals."""
     values = {}
-    if os.path.exists(values_path):
-        with open(values_path) as f:
-            values = {r["where"]: float(r["value"]) for r in csv.DictReader(f) if r["row"] == ROW}
+    for run in folders:
+        values_path = os.path.join(run, "spec", "values.csv")
+        if os.path.exists(values_path):
+            with open(values_path) as f:
+                values.update({r["where"]: float(r["value"]) for r in csv.DictReader(f) if r["row"] == ROW})
 
     table = ["| AVDD (V) | DVDD (V) | Temperature (C) | CLK edge (ns) | CLK start (us) | Run | CLK rises | err_pct (%FS) | Function row |",
              "|---:|---:|---:|---:|---:|---|---:|---:|---|"]
-    totals = {"runs": 0, "finished": 0, "stopped": 0, "rises": 0, "met": 0, "unmet": 0}
+    totals = {"runs": 0, "finished": 0, "stopped": 0, "rises": 0, "met": 0, "unmet": 0, "no result": 0}
     worst = None
     stops = []
     for corner in config["corner"]:
-        p = point(run, corner, values, tstop)
-        if p["status"] == "not run":
+        found = [point(run, corner, values, tstop) for run in folders]
+        done = [p for p in found if p["status"] in ("finished", "stopped")]
+        p = done[0] if done else next((p for p in found if p["status"] == "no result"), found[0])
+        if p["status"] == "no result":
+            totals["no result"] += 1
+        if p["status"] in ("not run", "no result"):
             continue
         totals["runs"] += 1
         totals["rises"] += p["rises"]
@@ -126,7 +146,7 @@ def run_table(run, config, limit, tstop):
             totals["stopped"] += 1
             verdict, err = "not measured", ""
             status = "stopped: " + p["message"].replace("|", r"\|")
-            where = f" at {p['end'] * 1e6:.4f} us" if p["end"] is not None else ""
+            where = f" at {p['end'] * 1e6:.4f} us{p['edge']}" if p["end"] is not None else ""
             stops.append(f"{corner['vdd']:.2f} V, {corner['temp']:g} C, copy {corner['name'][-2:]}{where}")
         table.append("| " + " | ".join([
             f"{corner['vdd']:.2f}", f"{params['vddd']:.2f}", f"{corner['temp']:g}",
@@ -135,14 +155,19 @@ def run_table(run, config, limit, tstop):
     return table, totals, worst, stops
 
 
-def summary(label, totals, worst, stops, limit):
-    lines = [f"{label}: {totals['runs']} runs with {totals['rises']} CLK rises in all. "
+def summary(totals, worst, stops, limit):
+    lines = [f"Its {totals['runs']} runs hold {totals['rises']} CLK rises in all. "
              f"{totals['finished']} finished ({totals['met']} met the function row, {totals['unmet']} missed it) "
              f"and {totals['stopped']} stopped."]
+    if totals["stopped"]:
+        lines.append(f"That is one stop in {totals['rises'] / totals['stopped']:.0f} CLK rises.")
     if worst is not None:
         lines.append(f"The worst err_pct of the finished runs is {worst:.4f} %FS against a limit of {limit:g} %FS.")
     if stops:
         lines.append("The runs that stopped: " + "; ".join(stops) + ".")
+    if totals["no result"]:
+        lines.append(f"{totals['no result']} more run folders hold no result (a run still going or cut off) "
+                     "and are left out.")
     return " ".join(lines)
 
 
@@ -168,7 +193,9 @@ schematics with estimated wire loads. The simulator options are those of the sig
 CAUSE = """\
 ## 3. Cause of the stops
 
-The stop of the 3.2 V, 0 C point of the first sweep (at 14.5008 us, "trouble with node vcm") was
+The earlier sweep of 16 points (AVDD 3.0 to 3.6 V in steps of 0.2 V at -40, 0, 60 and 125 C, on the
+netlists of commit 2bf8116) stopped at two of them. The stop of the 3.2 V, 0 C point (at
+14.5008 us, "trouble with node vcm") was
 traced in a copy of its written deck that saves every node from 14.49 us and carries a probe on each
 of its 216 circuit nodes: a Verilog-A module, compiled with OpenVAF, that adds no matrix entry and
 prints the node voltage at every Newton iteration. The copy stops at exactly the same time and step.
@@ -187,40 +214,54 @@ source has no $limit), so nothing holds a Newton step to the supply range, and n
 iteration limit of a time point to at least 100 whatever itl4 says. When the step fails, ngspice
 cuts it by eight and retries, but it does not restore the last accepted solution. The OSDI devices
 are evaluated at the previous iterate, unlike the built-in MOS models, which predict their own
-starting voltages from their states. Every retry therefore starts from NaN, all 12 of them fail
-(101 iterations each, 1313 in all), and the run ends at the smallest step. The node named in the
-message is only the first node in ngspice's list, after those fixed by sources, that fails the
-convergence test, which is why it reads vcm or clk while the fault lies in the clock path. A failed
-step that stays finite is harmless, since its retry converges, so the stop needs a Newton iteration
-that diverges to overflow, and whether it does changes with any small change of the deck.
+starting voltages from their states. Every retry therefore starts from NaN. All 12 retries fail, 101
+iterations each (1313 for the time point), and the run ends at the smallest step. ngspice's convergence test fails a NaN node without naming it, so the node in the message is the
+first node in ngspice's list that failed the test in the last finite iteration. Here that is vcm,
+at 39 kV and then -145 kV in iterations 71 and 72, while clk and en, which come before it, had
+converged. The name therefore says nothing about where the divergence began, which was the clock
+path. A failed step whose iterate stays finite is retried from finite voltages, so a stop needs a
+Newton iteration that diverges all the way to overflow, and whether one does changes with any
+small change of the deck.
 
-The second point of the first sweep (3.4 V, -40 C, stopped at 13.5009 us) was traced in the same way.
+The other point of that sweep (3.4 V, -40 C, stopped at 13.5009 us) shows the same sequence.
+The step grew to 418 ps with CLK at 0.53 V, and the next step of 487 ps diverged (the clock
+generator's nodes at hundreds of volts after 26 iterations, kilovolts after 36 and 5e8 V after
+97). Every node voltage was NaN at the 99th iteration, and each retry started from NaN.
+
+The stop in the run without the edge corners (3.0 V, 40 C, copy c1, at 1.9607 us, "trouble with
+node en") comes on a CLK fall and was traced with the same probes. The last accepted point is
+0.67 ns into the 1.8 ns fall, with CLK at 0.68 V. The next step of 445 ps diverged inside the
+sequencer (its flip-flops' internal nodes at -11 V and +15 V, then 4.6 kV and 2.8e9 V), every node
+voltage was NaN at the 73rd iteration, and each retry started from NaN. The node named is again the
+first that failed in the last finite iteration.
 """
 
 ATTEMPTS = """\
 ## 4. Attempts
 
-The attempts below ran on scratch copies of the written deck of the 3.2 V, 0 C point.
+The attempts below ran on scratch copies of the written deck of the 3.2 V, 0 C point, whose original
+takes 3.2 CPU-minutes to its stop.
 
 | attempt | change | result |
 |---|---|---|
-| 1 | `save all`, tran start 14.49 us | stops at the same time and step; the accepted points show the step growth above |
-| 2 | a Verilog-A probe on every node | stops at the same time and step; shows the divergence to NaN and the retries from NaN |
-| 3 | maximum step 0.25 ns | finishes, at about 1.7 times the run time of the 0.5 ns case below |
-| 4 | maximum step 0.5 ns | finishes, at 1.7 times the CPU time of the original deck |
-| 5 | CLK as the same trapezoid written as PWL, a corner every 0.25 ns along each edge | finishes, at the CPU time of the original deck |
+| 1 | `save all`, tran start 14.49 us | stops at the same time and step, and the accepted points show the step growth of section 3 |
+| 2 | a Verilog-A probe on every node | stops at the same time and step, and shows the divergence to NaN and the retries from NaN |
+| 3 | a maximum step of 0.25 ns | finishes, in 7.9 CPU-minutes (2.5 times) |
+| 4 | a maximum step of 0.5 ns | finishes, in 5.1 CPU-minutes (1.6 times) |
+| 5 | CLK as the same trapezoid written as PWL, with a corner every 0.25 ns along each edge | finishes, in 2.9 CPU-minutes |
 
-A global maximum step bounds the step through the threshold but costs 1.7 times the CPU time or
-more. A corner on the CLK source every eighth of its edge costs nothing measurable: ngspice ends a
-step at every source corner and starts the next at order one with at most a tenth of the gap, so the
-step can't grow beyond 0.25 ns before CLK reaches the buffers' threshold. A deck that passes proves
-little on its own, which is why the sweep is run with and without it.
+A global maximum step bounds the step through the threshold, but it costs 1.6 times the CPU time
+or more. A corner on the CLK source at every eighth of its edge costs nothing measurable. ngspice
+ends a step at every source corner and starts the next at order one with at most a tenth of the
+gap, so the step can't grow beyond 0.25 ns before CLK reaches the buffers' threshold. This is the
+remedy taken: benches/func.sp writes CLK and EN that way, and the datasheet names it for users. A
+deck that passes proves little on its own, so the sweep is run with and without it.
 """
 
 
 def main():
     parser = argparse.ArgumentParser(description="write doc/sweep.md from sweep runs")
-    parser.add_argument("runs", nargs="*", help="run folders, as DIR or DIR=label")
+    parser.add_argument("runs", nargs="*", help="runs, as DIR or DIR+DIR...=label")
     parser.add_argument("--corners", action="store_true", help="print the corner names and stop")
     args = parser.parse_args()
 
@@ -234,18 +275,31 @@ def main():
     tstop = stop_time()
 
     sections = []
+    results = []
     for number, item in enumerate(args.runs or [DEFAULT_RUN], start=1):
-        folder, _, label = item.partition("=")
+        folders, _, label = item.partition("=")
         label = label or "this run"
-        path = os.path.join(ROOT, folder)
-        table, totals, worst, stops = run_table(path, config, limit, tstop)
+        paths = [os.path.join(ROOT, folder) for folder in folders.split("+")]
+        table, totals, worst, stops = run_table(paths, config, limit, tstop)
+        named = ", ".join(f"`{os.path.relpath(path, ROOT)}`" for path in paths)
         sections += [f"### 2.{number}. {label[0].upper() + label[1:]}", "",
-                     f"The run folder is `{os.path.relpath(path, ROOT)}`.", "",
-                     summary(label[0].upper() + label[1:], totals, worst, stops, limit), ""]
+                     f"The run folders are {named}." if len(paths) > 1 else f"The run folder is {named}.", "",
+                     summary(totals, worst, stops, limit), ""]
         if totals["rises"] < RISES_WANTED:
-            sections += [f"This is a part of the sweep: {totals['rises']} of the {RISES_WANTED} CLK rises "
-                         "that a remedy has to show without a stop.", ""]
+            sections += [f"This is a part of the sweep. A remedy is shown by {RISES_WANTED} CLK rises "
+                         "or more without a stop.", ""]
         sections += table + [""]
+        results.append((label, totals))
+
+    # Stops to be expected in a run without any, at the rate of a run with some
+    for label, totals in results:
+        for other, other_totals in results:
+            if totals["stopped"] and not other_totals["stopped"] and other_totals["rises"]:
+                expected = other_totals["rises"] * totals["stopped"] / totals["rises"]
+                sections += [f"At the rate of the run {label} (one stop in "
+                             f"{totals['rises'] / totals['stopped']:.0f} CLK rises), "
+                             f"{other_totals['rises']} rises would give about {expected:.1f} stops. "
+                             f"The run {other} had none, which is a sign but not yet a proof.", ""]
 
     lines = [
         "# kaus2d — supply and temperature sweep",

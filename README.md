@@ -98,7 +98,7 @@ their results are recorded in doc/.
 | `make docs RUN=... RUN_NAME=...` | the datasheet's results table, run times and plots, from one sign-off run |
 | `make model-params`, `make model-records` | the model bench at tt, and the model's long records in doc/model-records.md |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (doc/crossings.md) |
-| `make sweep` | the function bench at tt over AVDD 3.0-3.6 V and -40 to 125 C (doc/sweep.md) |
+| `make sweep` | the function bench at tt over a 5 x 5 grid of AVDD 3.0-3.6 V and -40 to 125 C, three CLK copies a point (doc/sweep.md) |
 | `make mismatch` | the offset bench at 200 mismatch samples with its own seed |
 | `make offset-split` | the offset bench with mismatch on one device group at a time |
 | `make amp-schematic` | the OTA's open-loop bench and the hold loop on the schematics |

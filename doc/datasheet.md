@@ -214,12 +214,14 @@ Outside CI, the offset bench was run at 200 mismatch samples with the OTA and CM
 3 sigma about the mean of -8.02/+7.85 mV. The split of the spread by device group is in
 doc/blocks/ota_cmfb.md (section 5).
 
-The function bench was run at tt over AVDD 3.0 to 3.6 V and -40 to 125 C, with DVDD scaled and
-the OTA and CMFB extracted (`make sweep` on the netlists of commit 2bf8116, doc/sweep.md). Of its
-16 points, 14 finish and meet the function row (0.015 to 0.035 %FS). Two abort with "Timestep too
-small" at node vcm during a CLK rise (3.2 V at 0 C, 3.4 V at -40 C). The points that abort move
-with any change of the circuit and the cause is not found, so a user's own simulation at such a
-point can stop in the same way.
+The function bench is swept at tt over a 5 x 5 grid of AVDD (3.0 to 3.6 V) and temperature (-40 to
+125 C), with DVDD scaled, three copies of each point with other CLK edges and starts, and the OTA
+and CMFB extracted (`make sweep`, 1125 CLK rises, doc/sweep.md). The whole sweep has not been run
+yet. A part of it was run with and without the edge corners of section 9, on 49 and 25 of the 75
+runs. With them, 735 CLK rises ran without a stop. Without them, 362 CLK rises gave one stop
+("Timestep too small" during a CLK fall). Every finished run meets the function row, at 0.0145 to
+0.0352 %FS. The stops are Newton iterations that diverge to overflow when ngspice steps across the
+threshold of the sequencer's input buffers (doc/sweep.md, section 3).
 
 The crossings of the ranges (`make crossings`, doc/crossings.md) meet every row at all seven
 corners with the OTA and CMFB extracted, on commit e7c3b5f with the Yosys-mapped sequencer.
@@ -312,7 +314,7 @@ The items below stand in signoff/pending, each with its figure and reason.
 | item | figure | reason |
 |---|---|---|
 | kaus2d_amp:spec:ota_phase_margin | met, worst 87.74 deg (ff_hot) | tool: signoff holds the row to a layout of every listed cell, and the bias block in the loop deck is not drawn |
-| sweep | 14 of 16 points met, 2 abort | "Timestep too small" at a CLK rise, cause not found (section 8) |
+| sweep | part run: 735 CLK rises with the edge corners and no stop | the whole sweep (1125 rises, of which 1000 must run without a stop to show the remedy) is not run yet, and the benches other than func still drive CLK, EN or CLKA with plain edges (section 8) |
 
 The bias block, switches, level shifter and clock generator are not drawn, so their figures are
 from schematics with estimated wire loads.

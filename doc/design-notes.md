@@ -68,8 +68,43 @@ notes 10 to 15 of their section name extracted figures where they give them).
   stand in signoff/pending.
 - Since: with the sequencer as its routed netlist (two clock buffers on the CLK pin), those two
   points finish, and two others stop at a CLK rise, now at node vcm (3.2 V at 0 C, 3.4 V at -40 C,
-  `make sweep` on the netlists of commit 2bf8116). The abort moves with any change of the circuit,
-  so it is still open.
+  `make sweep` on the netlists of commit 2bf8116). Their cause is in the next note.
+
+### Whole-circuit runs stopped at CLK rises: Newton divergence to NaN
+- Seen: about one whole-circuit run in 15 stopped with "Timestep too small" at a CLK rise, naming
+  node vcm or clk. Two points of the earlier 16-point sweep stop so (3.2 V at 0 C at 14.5008 us,
+  3.4 V at -40 C at 13.5009 us, func at tt, routed sequencer, OTA and CMFB extracted).
+- Evidence: scratch copies of both written decks, with `save all` from 10 ns before the stop and a
+  probe on each of the 216 circuit nodes (a Verilog-A module compiled with OpenVAF that adds no
+  matrix entry and prints its node voltage at every Newton iteration), stop at the same time and
+  step as the originals. In both, the step grew from 15 ps to 322 ps (418 ps in the second) along
+  the linear start of the CLK ramp. The next step (581 ps, 487 ps) spans the switching of the
+  sequencer's clock path and of the core's level shifter and clock generator, and its Newton
+  iteration diverges: DVDD-domain nodes reach -3.8 V and +14.6 V within nine iterations, the clock
+  generator's nodes kilovolts after 20, and at iteration 73 (99 in the second) every node voltage
+  is NaN. The retries, each cut by eight, start from that NaN iterate and all fail (101
+  iterations each) until the step is 2.5e-21 s. A third stop, in the sweep run without the fix
+  (3.0 V, 40 C, CLK edges of 1.8 ns, at 1.9607 us during a CLK fall, "node en"), shows the same
+  sequence, with the divergence inside the sequencer's flip-flops.
+- Cause: the kit's PSP and JUNCAP models are OSDI devices without voltage limiting, ngspice raises
+  the iteration limit of a time point to at least 100 whatever itl4 says, and after a failed step
+  it neither restores the last accepted solution nor lets OSDI devices predict their voltages as
+  the built-in MOS models do. A Newton iteration that runs to overflow therefore ends the run.
+  ngspice's convergence test fails a NaN node without naming it, so the message names the first
+  node in its list that failed in the last finite iteration (vcm, then at -145 kV), which says
+  nothing about where the divergence began. A stop needs a divergence all the way to overflow,
+  which is why any small change of the deck moves it.
+- Attempts on the 3.2 V, 0 C deck: a maximum step of 0.25 ns finishes at 2.5 times the CPU time,
+  0.5 ns at 1.6 times; CLK as the same trapezoid written with a corner every 0.25 ns along each
+  edge finishes in 2.9 CPU-minutes against 3.2, because ngspice ends a step at every source
+  corner and starts the next at a tenth of the gap.
+- Fix: benches/func.sp describes CLK and EN with a corner at every eighth of each edge, and the
+  datasheet names it for users (or a maximum step of 0.25 ns). func then reads 0.016324 %FS at tt,
+  0.013310 at ss_cold and 0.045436 at ff_hot, each within 1e-5 %FS of the figures before. In the
+  partial sweep of doc/sweep.md, 735 CLK rises ran with the corners without a stop, and 362 without
+  them gave one stop. The whole sweep of `make sweep` (1125 rises) is still to be run. The other benches
+  that drive CLK, EN or CLKA with plain edges (power, powerup, wake, thd, offset, settle,
+  model_core, model_switch) are not changed yet.
 
 ## 2. OTA and CMFB (kaus2d_ota, kaus2d_cmfb)
 
