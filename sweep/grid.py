@@ -38,15 +38,11 @@ HEADER = """\
 # the corners below, so the locked three are not rerun.
 include = "signoff/kaus2d.limits.toml"
 
-# The drawn OTA and CMFB run extracted, as in signoff/kaus2d.toml; the other cells are not drawn.
+# The drawn OTA, CMFB and bias run extracted, as in signoff/kaus2d.toml; the other cells are not drawn.
 [library]
 cells = ["kaus2d_ota", "kaus2d_cmfb", "kaus2d_bias", "kaus2d_tg", "kaus2d_clkgen", "kaus2d_lsup"]
 schematic = "build/xschem/{cell}.spice"
 layout = "build/gds/{cell}.gds"
-
-[[cell]]
-name = "kaus2d_bias"
-layout = ""
 
 [[cell]]
 name = "kaus2d_tg"
