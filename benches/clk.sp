@@ -2,6 +2,7 @@ kaus2d clk bench
 * ----------------------------------------------------------------------------------------------
 * clk.sp       Shifter and clock generator into the switches
 * ----------------------------------------------------------------------------------------------
+.include benches/edges.spice
 
 * supplies
 * Supplies, VCM and VIN ramp up from 0 in 0.1 us, so the run starts from the all-off state: a
@@ -11,12 +12,12 @@ Vavsw avsw 0 PWL(0 0 0.1u {vdd})
 Vdvdd dvdd 0 PWL(0 0 0.1u {vddd})
 Vss vss 0 0
 
-* clock: DVDD-level PWL, rises at 0.5, 1.5, 2.5, 3.5, 4.5 us; the 2 ns edges centred on those times
-Vclk clks 0 PWL(0 0 0.499u 0 0.501u {vddd} 0.999u {vddd} 1.001u 0
-+ 1.499u 0 1.501u {vddd} 1.999u {vddd} 2.001u 0
-+ 2.499u 0 2.501u {vddd} 2.999u {vddd} 3.001u 0
-+ 3.499u 0 3.501u {vddd} 3.999u {vddd} 4.001u 0
-+ 4.499u 0 4.501u {vddd} 4.999u {vddd} 5.001u 0)
+* clock: DVDD-level pulses, rises at 0.5, 1.5, 2.5, 3.5, 4.5 us; the 2 ns edges centred on those times
+Xclk1 clks clk1 pulse_source vhigh={vddd} rise=0.499u fall=0.999u
+Xclk2 clk1 clk2 pulse_source vhigh={vddd} rise=1.499u fall=1.999u
+Xclk3 clk2 clk3 pulse_source vhigh={vddd} rise=2.499u fall=2.999u
+Xclk4 clk3 clk4 pulse_source vhigh={vddd} rise=3.499u fall=3.999u
+Xclk5 clk4 0 pulse_source vhigh={vddd} rise=4.499u fall=4.999u
 Rclk clks clk 100
 xinv clkb clk dvdd vss sg13g2_inv_1
 

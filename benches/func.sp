@@ -3,6 +3,7 @@ kaus2d func bench
 * func.sp      Whole S/H held output at nine levels
 * ----------------------------------------------------------------------------------------------
 .include spice/kaus2d.spice
+.include benches/edges.spice
 
 * supplies
 * Supplies, VCM and VIN ramp up from 0 in 0.1 us, so the run starts from the all-off state: a
@@ -13,27 +14,9 @@ VDVDD dvdd 0 PWL(0 0 0.1u {vddd})
 * clock and enable
 * CLK edge and start, moved by the copies of the sweep
 .param clk_edge=2n clk_start=0.5u
-* CLK is a 1 MHz trapezoid with a corner at every eighth of each edge, and EN rises the same way.
-* ngspice ends a time step at every source corner, so its step can't grow along the quiet ramp
-* to several hundred ps just as the ramp crosses the sequencer's input threshold. Such a step
-* could send the Newton iteration of the kit's PSP models (no voltage limiting) to overflow.
-VCLK clk0 0 PWL(0 0 {clk_start} 0
-+ {clk_start+clk_edge*1/8} {vddd*1/8} {clk_start+clk_edge*2/8} {vddd*2/8}
-+ {clk_start+clk_edge*3/8} {vddd*3/8} {clk_start+clk_edge*4/8} {vddd*4/8}
-+ {clk_start+clk_edge*5/8} {vddd*5/8} {clk_start+clk_edge*6/8} {vddd*6/8}
-+ {clk_start+clk_edge*7/8} {vddd*7/8} {clk_start+clk_edge*8/8} {vddd*8/8}
-+ {clk_start+0.5u} {vddd}
-+ {clk_start+0.5u+clk_edge*1/8} {vddd*7/8} {clk_start+0.5u+clk_edge*2/8} {vddd*6/8}
-+ {clk_start+0.5u+clk_edge*3/8} {vddd*5/8} {clk_start+0.5u+clk_edge*4/8} {vddd*4/8}
-+ {clk_start+0.5u+clk_edge*5/8} {vddd*3/8} {clk_start+0.5u+clk_edge*6/8} {vddd*2/8}
-+ {clk_start+0.5u+clk_edge*7/8} {vddd*1/8} {clk_start+0.5u+clk_edge*8/8} {vddd*0/8}
-+ {clk_start+1u} 0) r={clk_start}
+XCLK clk0 0 clock_source vhigh={vddd} start={clk_start} edge={clk_edge}
 RCLK clk0 clk 100
-VEN en0 0 PWL(0 0 0.2u 0
-+ {0.2u+1*0.25n} {vddd*1/8} {0.2u+2*0.25n} {vddd*2/8}
-+ {0.2u+3*0.25n} {vddd*3/8} {0.2u+4*0.25n} {vddd*4/8}
-+ {0.2u+5*0.25n} {vddd*5/8} {0.2u+6*0.25n} {vddd*6/8}
-+ {0.2u+7*0.25n} {vddd*7/8} {0.2u+8*0.25n} {vddd*8/8})
+XEN en0 0 pulse_source vhigh={vddd} rise=0.2u
 REN en0 en 100
 
 * references and input

@@ -3,6 +3,7 @@ kaus2d model_core: the core at 16 DC levels, for the model bench
 * model_core.sp    Core held outputs at 16 DC input levels
 * ----------------------------------------------------------------------------------------------
 .include spice/kaus2d_core.spice
+.include benches/edges.spice
 
 * supplies
 * Supplies, VCM and VIN ramp up from 0 in 0.1 us, so the run starts from the all-off state: a
@@ -11,13 +12,13 @@ VAVDD avdd 0 PWL(0 0 0.1u {vdd})
 VDVDD dvdd 0 PWL(0 0 0.1u {vddd})
 
 * clock and controls
-VCLKA clka0 0 PULSE(0 {vddd} 1.5u 2n 2n 498n 1u)
+XCLKA clka0 0 clock_source vhigh={vddd} start=1.5u
 RCLKA clka0 clka 100
 VPD pd0 0 PWL(0 0 0.1u {vddd} 0.3u {vddd} 0.302u 0)
 RPD pd0 pd 100
 VPRE pre0 0 PWL(0 {vddd} 1.505u {vddd} 1.507u 0)
 RPRE pre0 pre 100
-VSEN sen0 0 PWL(0 0 1.505u 0 1.507u {vddd})
+XSEN sen0 0 pulse_source vhigh={vddd} rise=1.505u
 RSEN sen0 sen 100
 
 * references and input

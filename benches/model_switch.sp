@@ -6,6 +6,7 @@ kaus2d model_switch: switch and capacitor parameters of the model bench
 * the OTA's input capacitance from model_ota.sp, written in by the model bench.
 
 .include spice/kaus2d_swnet.spice
+.include benches/edges.spice
 .options itl1=1000 rshunt=1e13
 Vavdd avdd 0 {vdd}
 Vss vss 0 0
@@ -60,7 +61,7 @@ CSn sgn 0 {cin_ota}
 * kit inverter and the level shifter as in kaus2d_core.
 VDVDD dvdd 0 PWL(0 0 0.1u {vddd})
 VTAVDD tavdd 0 PWL(0 0 0.1u {vdd})
-VCLK clk0 0 PULSE(0 {vddd} 0.4u 2n 2n 498n 1u)
+XCLK clk0 0 clock_source vhigh={vddd} start=0.4u
 RCLK clk0 clk 100
 VSEN sen 0 PWL(0 0 0.3u 0 0.302u {vdd})
 Xinv clkb clk dvdd 0 sg13g2_inv_1

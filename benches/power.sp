@@ -3,6 +3,7 @@ kaus2d power bench
 * power.sp     Whole S/H active and power-down current
 * ----------------------------------------------------------------------------------------------
 .include spice/kaus2d.spice
+.include benches/edges.spice
 
 * supplies
 * Supplies, VCM and VIN ramp up from 0 in 0.1 us, so the run starts from the all-off state: a
@@ -12,9 +13,9 @@ VIAVDD avdd_s avdd 0
 VDVDD dvdd 0 PWL(0 0 0.1u {vddd})
 
 * clock and enable
-VCLK clk0 0 PULSE(0 {vddd} 0.5u 2n 2n 498n 1u)
+XCLK clk0 0 clock_source vhigh={vddd} start=0.5u
 RCLK clk0 clk 100
-VEN en0 0 PWL(0 0 0.2u 0 0.202u {vddd} 9.3u {vddd} 9.302u 0)
+XEN en0 0 pulse_source vhigh={vddd} rise=0.2u fall=9.3u
 REN en0 en 100
 
 * references and input

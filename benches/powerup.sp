@@ -3,15 +3,16 @@ kaus2d powerup bench
 * powerup.sp   Whole S/H from an AVDD ramp
 * ----------------------------------------------------------------------------------------------
 .include spice/kaus2d.spice
+.include benches/edges.spice
 
 * supplies: AVDD ramps in 10 us with EN low
 VAVDD avdd 0 PWL(0 0 10u {vdd})
 VDVDD dvdd 0 {vddd}
 
 * clock and enable
-VCLK clk0 0 PULSE(0 {vddd} 0.5u 2n 2n 498n 1u)
+XCLK clk0 0 clock_source vhigh={vddd} start=0.5u
 RCLK clk0 clk 100
-VEN en0 0 PWL(0 0 10.505u 0 10.507u {vddd})
+XEN en0 0 pulse_source vhigh={vddd} rise=10.505u
 REN en0 en 100
 
 * references and input

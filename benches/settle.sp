@@ -3,6 +3,7 @@ kaus2d settle bench
 * settle.sp    Core settling in two stretched holds
 * ----------------------------------------------------------------------------------------------
 .include spice/kaus2d_core.spice
+.include benches/edges.spice
 
 * supplies
 * Supplies, VCM and VIN ramp up from 0 in 0.1 us, so the run starts from the all-off state: a
@@ -12,15 +13,17 @@ VDVDD dvdd 0 PWL(0 0 0.1u {vddd})
 
 * clock and controls
 * CLKA has one hold of each sign stretched to 5.2 us, from 5.0 and 10.2 us.
-VCLKA clka0 0 PWL(0 0 1.5u 0 1.502u {vddd} 2.0u {vddd} 2.002u 0 2.5u 0 2.502u {vddd} 3.0u {vddd}
-+ 3.002u 0 3.5u 0 3.502u {vddd} 4.0u {vddd} 4.002u 0 4.5u 0 4.502u {vddd} 5.0u {vddd} 5.002u 0
-+ 10.2u 0 10.202u {vddd} 10.7u {vddd} 10.702u 0)
+XCLKA1 clka0 clka1 pulse_source vhigh={vddd} rise=1.5u fall=2.0u
+XCLKA2 clka1 clka2 pulse_source vhigh={vddd} rise=2.5u fall=3.0u
+XCLKA3 clka2 clka3 pulse_source vhigh={vddd} rise=3.5u fall=4.0u
+XCLKA4 clka3 clka4 pulse_source vhigh={vddd} rise=4.5u fall=5.0u
+XCLKA5 clka4 0 pulse_source vhigh={vddd} rise=10.2u fall=10.7u
 RCLKA clka0 clka 100
 VPD pd0 0 PWL(0 0 0.1u {vddd} 0.3u {vddd} 0.302u 0)
 RPD pd0 pd 100
 VPRE pre0 0 PWL(0 {vddd} 1.505u {vddd} 1.507u 0)
 RPRE pre0 pre 100
-VSEN sen0 0 PWL(0 0 1.505u 0 1.507u {vddd})
+XSEN sen0 0 pulse_source vhigh={vddd} rise=1.505u
 RSEN sen0 sen 100
 
 * references and input

@@ -3,6 +3,7 @@ kaus2d wake bench
 * wake.sp      Whole S/H wake-up from power-down
 * ----------------------------------------------------------------------------------------------
 .include spice/kaus2d.spice
+.include benches/edges.spice
 
 * supplies
 * Supplies, VCM and VIN ramp up from 0 in 0.1 us, so the run starts from the all-off state: a
@@ -12,9 +13,9 @@ VDVDD dvdd 0 PWL(0 0 0.1u {vddd})
 
 * clock and enable
 * EN rises 5 ns after a CLK rise, so the synchroniser just misses that edge (the slowest wake).
-VCLK clk0 0 PULSE(0 {vddd} 0.5u 2n 2n 498n 1u)
+XCLK clk0 0 clock_source vhigh={vddd} start=0.5u
 RCLK clk0 clk 100
-VEN en0 0 PWL(0 0 10.505u 0 10.507u {vddd})
+XEN en0 0 pulse_source vhigh={vddd} rise=10.505u
 REN en0 en 100
 
 * references and input

@@ -254,7 +254,8 @@ A global maximum step bounds the step through the threshold, but it costs 1.6 ti
 or more. A corner on the CLK source at every eighth of its edge costs nothing measurable. ngspice
 ends a step at every source corner and starts the next at order one with at most a tenth of the
 gap, so the step can't grow beyond 0.25 ns before CLK reaches the buffers' threshold. This is the
-remedy taken: benches/func.sp writes CLK and EN that way, and the datasheet names it for users. A
+remedy taken: benches/edges.spice writes CLK and EN that way for func and the other benches, and
+the datasheet names it for users. A
 deck that passes proves little on its own, so the sweep is run with and without it.
 """
 

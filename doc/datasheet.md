@@ -279,14 +279,15 @@ corners with the OTA and CMFB extracted, on commit e7c3b5f with the Yosys-mapped
 ## 9. Benches and run times
 
 Every bench is a plain ngspice deck (benches/) or a command, run by `signoff run` at each corner.
-CLK and EN are PULSE or PWL sources with 2 ns edges through 100 ohm, VIN comes through 1 kohm and VCM
+CLK and EN are sources with 2 ns edges through 100 ohm, VIN comes through 1 kohm and VCM
 (1.50 V) through 100 ohm, and each output drives a 2 pF cap_cmim. Supplies, VCM and VIN ramp up from
 0 V in the first 0.1 us, so each transient starts from the all-off state. Held values are read
 450 ns after each ph2 rising edge. The benches and their figures are listed below.
 
 In ngspice, a whole-circuit transient must step through every CLK and EN edge at 0.25 ns or less.
-The func bench gives its CLK and EN sources a corner at every eighth of each 2 ns edge (PWL), and a
-user's deck can do the same, or set a maximum step of 0.25 ns at about 2.5 times the run time.
+The benches take their CLK, CLKA, EN and SEN sources from benches/edges.spice, which gives each
+2 ns edge a PWL corner at every eighth of its rise or fall. A user's deck can do the same, or set a
+maximum step of 0.25 ns at about 2.5 times the run time.
 Without it, ngspice lets its step grow along the linear start of an edge and can then step across
 the threshold of the sequencer's input buffers in one step of several hundred ps. The kit's PSP
 models limit no voltage, so the Newton iteration of such a step can run to overflow, and the run

@@ -103,9 +103,10 @@ where they give them).
   datasheet names it for users (or a maximum step of 0.25 ns). func then reads 0.016324 %FS at tt,
   0.013310 at ss_cold and 0.045436 at ff_hot, each within 1e-5 %FS of the figures before. In the
   partial sweep of doc/sweep.md, 735 CLK rises ran with the corners without a stop, and 362 without
-  them gave one stop. The whole sweep of `make sweep` (1125 rises) is still to be run. The other benches
-  that drive CLK, EN or CLKA with plain edges (power, powerup, wake, thd, offset, settle,
-  model_core, model_switch) are not changed yet.
+  them gave one stop. The sources then moved into benches/edges.spice (clock_source and
+  pulse_source, the same waveforms), and every bench that drives CLK, CLKA, EN or SEN takes them
+  from there. The single PD and PRE edges of the core benches and the AVDD-level SEN of clk and
+  model_switch keep their plain 2 ns edges.
 
 ## 2. OTA and CMFB (kaus2d_ota, kaus2d_cmfb)
 
