@@ -125,7 +125,8 @@ def spec_seconds(run):
 # What each bench simulates; the drawn OTA, CMFB and bias enter every analog bench extracted
 CORE = "extracted OTA/CMFB/bias, other blocks schematic"
 SOURCES = {"func": CORE, "settle": CORE, "wake": CORE, "thd": CORE, "offset": CORE, "loop": CORE,
-           "power": CORE, "powerup": CORE, "startup": CORE, "clk": "schematic", "tg_ron": "schematic",
+           "power": CORE, "powerup": CORE, "startup": CORE, "func_diff": CORE, "thd_diff": CORE,
+           "clk": "schematic", "tg_ron": "schematic",
            "model": "model, parameters from block benches", "logic": "RTL in Icarus",
            "flow": "routed netlist, OpenSTA"}
 AGAINST_CORE = "model against the extracted core"
