@@ -256,3 +256,109 @@ or a mode change is at risk, and low for measurement names, CPU time and style.
      - crossings.
      - Met at all seven crossings. Worst OTA margin 87.74 deg, settling 2.4e-4 % (ff_hot), bias
        start-up 0.64 us (ss_cold).
+
+6. Review of the plan for stages 4 and 5 (5R1-5R5)
+==================================================
+
+Stage 4 (the bias drawn, the differential input, no aborts) is built. Stage 5 (the switch
+network, clock generator and shifters drawn, the real-number view) is not, so 5R2, 5R3 and the
+switch-network half of 5R1 have no result yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 22 20 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result now
+   * - 5R1
+     - With the bias drawn, bias_no_startup patched only the schematic, while every configuration
+       simulates the bias extracted from its GDS and kind models runs no LVS, so the fault could
+       no longer be caught. The model fault sits in wire estimates that the drawn switch network
+       will remove.
+     - high
+     - The bias fault patches layout/kaus2d_bias.py together with the schematic, and its build
+       makes both (``make netlists layout``). The model fault moves into layout/kaus2d_swnet.py in
+       stage 5.
+     - faults check of signoff/kaus2d.toml.
+     - @5R1@
+   * - 5R2
+     - The clk bench loads the phases with loose kaus2d_tg units, so the clock generator's own
+       analog row would stay on the schematic while kaus2d_tg is undrawn.
+     - medium
+     - The clk bench loads the phases with the drawn switch network and CMFB (stage 5).
+     - the clock generator's analog configuration.
+     - Not built (stage 5).
+   * - 5R3
+     - A real-number view with tt parameters cannot meet a row at every corner, and a committed
+       parameter file would let both sides pass on stale numbers.
+     - medium
+     - Its bench runs the block benches at each corner itself (stage 5).
+     - the real-number row at three corners.
+     - Not built (stage 5).
+   * - 5R4
+     - A symmetric +/-0.05 mV band on the model's offset passes the halved model term.
+     - medium
+     - Keep the band that excluded zero until the residual is explained, then derive a band that
+       contains zero and fails half, double and a sign error of the term at every corner.
+     - model bench at three corners, with the three cases computed by the model on each corner's
+       parameters.
+     - @5R4@
+   * - 5R5
+     - Printed figures (6-16 digits) move with any change, so "moves less than its printed
+       precision" refuses every real remedy, and a point that happens to pass proves nothing.
+     - medium
+     - A remedy is kept when every row stays met and each figure moves by less than 5 % of its
+       margin. The cause is taken from a failing run's Newton iterations, and a remedy is shown over
+       a 5 x 5 grid with perturbed copies, at least 1000 CLK rises.
+     - ``make sweep`` (doc/sweep.md), CI.
+     - @5R5@
+
+7. Review of the drawn core, the model and the flow as built (6R1-6R4)
+======================================================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 22 20 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result now
+   * - 6R1
+     - signoff/kaus2d_amp.toml stays open and its release run fails, because the bias in the
+       loop deck is not drawn.
+     - high
+     - The bias is drawn (layout/kaus2d_bias.py), and kaus2d_amp gives it its layout.
+     - ``signoff run --release signoff/kaus2d_amp.toml``.
+     - @6R1@
+   * - 6R2
+     - About one whole-circuit run in 15 stops with "Timestep too small" at a CLK rise inside the
+       ranges, so a user's own run of the IP can fail at a nominal corner.
+     - high
+     - Cause found in the failing runs' Newton iterations (doc/sweep.md, section 3). Every bench
+       takes its CLK, CLKA, EN and SEN sources from benches/edges.spice, with a corner at every
+       eighth of each edge, and the datasheet names the setting for users.
+     - ``make sweep`` (doc/sweep.md).
+     - @6R2@
+   * - 6R3
+     - benches/bias_op.sp loaded the bias with 2u/2u NMOS units, the OTA's sinks before they
+       became 4u/4u.
+     - low
+     - The bench load follows today's OTA units before it carries the bias's own row.
+     - signoff/kaus2d_bias.toml, row bias_unit_current.
+     - @6R3@
+   * - 6R4
+     - The results tables print "met on the schematic" beside a source column that says the OTA
+       and CMFB are extracted.
+     - low
+     - One sentence under the README's results table says what the status means while a listed
+       cell is undrawn.
+     - README, section 2.
+     - Done. The sentence names the undrawn cells (switch network, level shifter, clock
+       generator).
