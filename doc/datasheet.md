@@ -172,17 +172,21 @@ below gives the results of both configurations in the CI run of section 4.
 
 | check or row | result |
 |---|---|
-| drc, kit deck | kaus2d_ota and kaus2d_cmfb, no violation |
-| lvs | kaus2d_ota 74 devices and 11 ports match, kaus2d_cmfb 24 devices and 13 ports match |
-| area | kaus2d_ota 4634.4 um2 (110.7 x 41.9 um), kaus2d_cmfb 1122.8 um2 (27.2 x 41.3 um) |
-| OTA phase margin in hold, extracted (at least 60 deg) | 87.74 deg worst (ff_hot), 87.74-88.38 deg, extracted OTA and CMFB with the bias schematic |
-| layout/rules.py (LU.b, wide-metal spacing) | both cells clean |
+| drc, kit deck | kaus2d_ota, kaus2d_cmfb and kaus2d_bias, no violation |
+| lvs | kaus2d_ota 74 devices and 11 ports match, kaus2d_cmfb 24 devices and 13 ports, kaus2d_bias 33 devices and 8 ports |
+| area | kaus2d_ota 4634.4 um2 (110.7 x 41.9 um), kaus2d_cmfb 1122.8 um2 (27.2 x 41.3 um), kaus2d_bias 3833.5 um2 (58.0 x 66.1 um) |
+| extracted wiring capacitance | kaus2d_ota 329.2 fF, kaus2d_cmfb 77.6 fF, kaus2d_bias 180 fF |
+| OTA phase margin in hold, extracted (at least 60 deg) | 87.74 deg worst (ff_hot), 87.74-88.38 deg, OTA, CMFB and bias extracted |
+| bias PMOS unit current, bias alone (4 to 20 uA, the project's row) | @BIAS@ |
+| layout/rules.py (LU.b, wide-metal spacing) | all three cells clean |
 | fault ota_no_sink_ties | caught, layout/rules.py reports LU.b for the far sinks |
 
-signoff holds the OTA phase-margin row of this configuration open, because the loop deck also
-holds the bias block, which is not drawn. The figure itself is met at every corner, and the row
-stands in signoff/pending with a reason that starts with 'tool:'. The layouts and their floorplans
-are described in doc/blocks/ota_cmfb.md, and their pictures are in section 10.
+With the bias drawn, signoff/kaus2d_amp.toml has no open row. `signoff run --release
+signoff/kaus2d_amp.toml` on commit 9d134e0 ended in SIGNOFF PASS, with lock, lvs, pex, drc, spec
+and faults passed. The unit current's bounds come from the budgets. At 4 uA each output still slews
+0.4 V into 3 pF within 60 ns, and at 20 uA the OTA (20 units) stays within 400 uA and the bias
+(6 units) within 120 uA. The layouts and their floorplans are described in doc/blocks/ota_cmfb.md
+and doc/blocks/bias.md, and their pictures are in section 10.
 
 ## 6. Model
 
@@ -365,11 +369,12 @@ differential and common mode in both CMFB phase states, with each unity-gain fre
 ![wake](plots/wake.png)
 ![loop](plots/loop.png)
 
-The drawn OTA (110.7 x 41.9 um) and CMFB (27.2 x 41.3 um) are pictured by layout/plot.py from the
-GDS of `make layout` (`make layout-plots`).
+The drawn OTA (110.7 x 41.9 um), CMFB (27.2 x 41.3 um) and bias (58.0 x 66.1 um) are pictured by
+layout/plot.py from the GDS of `make layout` (`make layout-plots`).
 
 ![kaus2d_ota](plots/kaus2d_ota.png)
 ![kaus2d_cmfb](plots/kaus2d_cmfb.png)
+![kaus2d_bias](plots/kaus2d_bias.png)
 
 ## 11. Open items
 
