@@ -89,6 +89,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) layout/rules.py $(GDS)
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@echo "== signoff/pending"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "(no open item)"; fi
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 # The main job: the whole S/H (sequencer included) at the typical corner, printing its held outputs.

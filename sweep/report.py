@@ -186,7 +186,9 @@ written by sweep/grid.py, and `make sweep` runs them all.
 
 The drawn OTA and CMFB run as their extracted netlists, as in the sign-off (signoff/kaus2d.toml),
 the sequencer as the kit's transistor netlists of its routed cells, and the other blocks as their
-schematics with estimated wire loads. The simulator options are those of the sign-off
+schematics with estimated wire loads. The bias runs extracted too, and VINN is tied to the VCM pin
+net, in the whole sweep of section 2.2. The partial run of section 2.1 was made before the bias
+was drawn and before the VINN pin. The simulator options are those of the sign-off
 (reltol=1e-4, method=gear).
 """
 
@@ -297,10 +299,15 @@ def main():
         for other, other_totals in results:
             if totals["stopped"] and not other_totals["stopped"] and other_totals["rises"]:
                 expected = other_totals["rises"] * totals["stopped"] / totals["rises"]
+                if other_totals["rises"] >= RISES_WANTED:
+                    verdict = (f"it ran {RISES_WANTED} CLK rises or more, so it shows the remedy as "
+                               "this sweep is meant to")
+                else:
+                    verdict = "which is a sign but not yet a proof"
                 sections += [f"At the rate of the run {label} (one stop in "
                              f"{totals['rises'] / totals['stopped']:.0f} CLK rises), "
                              f"{other_totals['rises']} rises would give about {expected:.1f} stops. "
-                             f"The run {other} had none, which is a sign but not yet a proof.", ""]
+                             f"The run {other} had none, and {verdict}.", ""]
 
     lines = [
         "# kaus2d — supply and temperature sweep",

@@ -269,16 +269,20 @@ Outside CI, the offset bench was run at 200 mismatch samples with the OTA and CM
 doc/blocks/ota_cmfb.md (section 5).
 
 The function bench is swept at tt over a 5 x 5 grid of AVDD (3.0 to 3.6 V) and temperature (-40 to
-125 C), with DVDD scaled, three copies of each point with other CLK edges and starts, and the OTA
-and CMFB extracted (`make sweep`, 1125 CLK rises, doc/sweep.md). The whole sweep has not been run
-yet. A part of it was run with and without the edge corners of section 9, on 49 and 25 of the 75
-runs. With them, 735 CLK rises ran without a stop. Without them, 362 CLK rises gave one stop
-("Timestep too small" during a CLK fall). Every finished run meets the function row, at 0.0145 to
-0.0352 %FS. The stops are Newton iterations that diverge to overflow when ngspice steps across the
-threshold of the sequencer's input buffers (doc/sweep.md, section 3).
+125 C), with DVDD scaled and three copies of each point with other CLK edges and starts
+(`make sweep`, doc/sweep.md). The whole sweep, on commit 5b1fa95 with the OTA, CMFB and bias
+extracted and the edge corners of section 9, ran 75 runs and 1125 CLK rises with no stop, and every
+run meets the function row at 0.0142 to 0.0350 %FS. An earlier part of the sweep without the edge
+corners, on commit 186b29a, stopped once in 362 CLK rises ("Timestep too small" during a CLK fall),
+a rate at which 1125 rises would give about three stops. The stops are Newton iterations that
+diverge to overflow when ngspice steps across the threshold of the sequencer's input buffers
+(doc/sweep.md, section 3).
 
 The crossings of the ranges (`make crossings`, doc/crossings.md) meet every row at all seven
-corners with the OTA and CMFB extracted, on commit e7c3b5f with the Yosys-mapped sequencer.
+corners with the OTA and CMFB extracted, on commit e7c3b5f with the Yosys-mapped sequencer. With
+the bias drawn, its start-up and the hold loop were run again at the seven crossings (bias
+extracted, commit eb241f5): start-up 0.40-0.61 us, OTA phase margin 87.76-88.37 deg, CMFB phase margin
+87.82-88.80 deg. doc/crossings.md itself was not regenerated.
 
 ## 9. Benches and run times
 
@@ -378,16 +382,13 @@ layout/plot.py from the GDS of `make layout` (`make layout-plots`).
 
 ## 11. Open items
 
-The items below stand in signoff/pending, each with its figure and reason.
+signoff/pending holds no item, and `make test` prints it before the sign-off runs. The last item,
+the sweep of section 8, closed when the whole sweep ran 1125 CLK rises with the edge corners of
+section 9 and no stop.
 
-| item | figure | reason |
-|---|---|---|
-| sweep | part run: 735 CLK rises with the edge corners and no stop | the whole sweep (1125 rises, of which 1000 must run without a stop to show the remedy) is not run yet, and the benches other than func still drive CLK, EN or CLKA with plain edges (section 8) |
+The switch network, level shifter and clock generator are not drawn, so their figures are from
+schematics with estimated wire loads.
 
-The bias block, switches, level shifter and clock generator are not drawn, so their figures are
-from schematics with estimated wire loads.
-
-`signoff run --release` was tried on both configurations in the project, on the design of commit
-2bf8116. On signoff/kaus2d.toml it ends in SIGNOFF PASS, with the lock, spec and faults checks
-passed. On signoff/kaus2d_amp.toml it ends in SIGNOFF FAIL, because a release allows no open row
-and ota_phase_margin is held open while the bias block in its loop deck has no layout.
+`signoff run --release signoff/kaus2d_amp.toml` ended in SIGNOFF PASS on commit 9d134e0. The
+release run of signoff/kaus2d.toml was last made on the design of commit 2bf8116, where it ended in
+SIGNOFF PASS, and was not repeated for the drawn bias and the VINN pin.

@@ -107,6 +107,8 @@ where they give them).
   pulse_source, the same waveforms), and every bench that drives CLK, CLKA, EN or SEN takes them
   from there. The single PD and PRE edges of the core benches and the AVDD-level SEN of clk and
   model_switch keep their plain 2 ns edges.
+- Check: the whole `make sweep` on commit 5b1fa95 (bias drawn, VINN pin, 75 runs) ran 1125 CLK
+  rises with no stop (doc/sweep.md).
 
 ## 2. OTA and CMFB (kaus2d_ota, kaus2d_cmfb)
 

@@ -16,7 +16,9 @@ written by sweep/grid.py, and `make sweep` runs them all.
 
 The drawn OTA and CMFB run as their extracted netlists, as in the sign-off (signoff/kaus2d.toml),
 the sequencer as the kit's transistor netlists of its routed cells, and the other blocks as their
-schematics with estimated wire loads. The simulator options are those of the sign-off
+schematics with estimated wire loads. The bias runs extracted too, and VINN is tied to the VCM pin
+net, in the whole sweep of section 2.2. The partial run of section 2.1 was made before the bias
+was drawn and before the VINN pin. The simulator options are those of the sign-off
 (reltol=1e-4, method=gear).
 
 ## 2. Results
@@ -25,7 +27,7 @@ Every run is listed below. The figure err_pct is the worst held error against VI
 reads with READY high, as a share of the 1.6 V differential full scale. A run that ngspice stopped
 is given with its message, and its CLK rises are those that began before the stop.
 
-### 2.1. Without the edge corners, on commit 186b29a
+### 2.1. Without the edge corners, before the drawn bias and the VINN pin (commit 186b29a)
 
 The run folders are `build/sweep_plain`, `build/sweep_plain_b`.
 
@@ -61,67 +63,91 @@ This is a part of the sweep. A remedy is shown by 1000 CLK rises or more without
 | 3.60 | 1.32 | 85 | 2.2 | 0.54 | finished | 15 | 0.0211 | met |
 | 3.60 | 1.32 | 125 | 2.0 | 0.50 | finished | 15 | 0.0299 | met |
 
-### 2.2. With the edge corners, on commit eccab6c
+### 2.2. The whole sweep with the edge corners (commit 5b1fa95)
 
-The run folders are `build/sweep_edges`, `build/sweep_edges_b`, `build/sweep_edges_c1`, `build/sweep_edges_c2`.
+The run folder is `build/signoff/kaus2d_sweep.sim.func`.
 
-Its 49 runs hold 735 CLK rises in all. 49 finished (49 met the function row, 0 missed it) and 0 stopped. The worst err_pct of the finished runs is 0.0352 %FS against a limit of 1 %FS.
-
-This is a part of the sweep. A remedy is shown by 1000 CLK rises or more without a stop.
+Its 75 runs hold 1125 CLK rises in all. 75 finished (75 met the function row, 0 missed it) and 0 stopped. The worst err_pct of the finished runs is 0.0350 %FS against a limit of 1 %FS.
 
 | AVDD (V) | DVDD (V) | Temperature (C) | CLK edge (ns) | CLK start (us) | Run | CLK rises | err_pct (%FS) | Function row |
 |---:|---:|---:|---:|---:|---|---:|---:|---|
-| 3.00 | 1.08 | -40 | 2.0 | 0.50 | finished | 15 | 0.0145 | met |
-| 3.00 | 1.08 | 0 | 2.0 | 0.50 | finished | 15 | 0.0148 | met |
-| 3.00 | 1.08 | 0 | 1.8 | 0.46 | finished | 15 | 0.0148 | met |
-| 3.00 | 1.08 | 0 | 2.2 | 0.54 | finished | 15 | 0.0148 | met |
-| 3.00 | 1.08 | 40 | 2.0 | 0.50 | finished | 15 | 0.0163 | met |
-| 3.00 | 1.08 | 40 | 1.8 | 0.46 | finished | 15 | 0.0163 | met |
-| 3.00 | 1.08 | 85 | 2.0 | 0.50 | finished | 15 | 0.0215 | met |
-| 3.00 | 1.08 | 85 | 2.2 | 0.54 | finished | 15 | 0.0215 | met |
-| 3.00 | 1.08 | 125 | 2.2 | 0.54 | finished | 15 | 0.0352 | met |
-| 3.15 | 1.14 | -40 | 2.0 | 0.50 | finished | 15 | 0.0153 | met |
-| 3.15 | 1.14 | -40 | 2.2 | 0.54 | finished | 15 | 0.0153 | met |
-| 3.15 | 1.14 | 0 | 2.0 | 0.50 | finished | 15 | 0.0152 | met |
-| 3.15 | 1.14 | 0 | 1.8 | 0.46 | finished | 15 | 0.0152 | met |
-| 3.15 | 1.14 | 0 | 2.2 | 0.54 | finished | 15 | 0.0152 | met |
-| 3.15 | 1.14 | 40 | 1.8 | 0.46 | finished | 15 | 0.0162 | met |
-| 3.15 | 1.14 | 85 | 2.0 | 0.50 | finished | 15 | 0.0201 | met |
-| 3.15 | 1.14 | 85 | 1.8 | 0.46 | finished | 15 | 0.0201 | met |
-| 3.15 | 1.14 | 85 | 2.2 | 0.54 | finished | 15 | 0.0201 | met |
-| 3.15 | 1.14 | 125 | 2.2 | 0.54 | finished | 15 | 0.0303 | met |
-| 3.30 | 1.20 | -40 | 2.0 | 0.50 | finished | 15 | 0.0161 | met |
-| 3.30 | 1.20 | -40 | 1.8 | 0.46 | finished | 15 | 0.0161 | met |
-| 3.30 | 1.20 | -40 | 2.2 | 0.54 | finished | 15 | 0.0161 | met |
-| 3.30 | 1.20 | 0 | 2.2 | 0.54 | finished | 15 | 0.0159 | met |
-| 3.30 | 1.20 | 40 | 2.0 | 0.50 | finished | 15 | 0.0168 | met |
-| 3.30 | 1.20 | 40 | 1.8 | 0.46 | finished | 15 | 0.0168 | met |
-| 3.30 | 1.20 | 85 | 2.0 | 0.50 | finished | 15 | 0.0203 | met |
-| 3.30 | 1.20 | 85 | 1.8 | 0.46 | finished | 15 | 0.0203 | met |
-| 3.30 | 1.20 | 85 | 2.2 | 0.54 | finished | 15 | 0.0203 | met |
-| 3.30 | 1.20 | 125 | 1.8 | 0.46 | finished | 15 | 0.0295 | met |
-| 3.45 | 1.26 | -40 | 2.0 | 0.50 | finished | 15 | 0.0169 | met |
-| 3.45 | 1.26 | -40 | 1.8 | 0.46 | finished | 15 | 0.0169 | met |
-| 3.45 | 1.26 | -40 | 2.2 | 0.54 | finished | 15 | 0.0169 | met |
-| 3.45 | 1.26 | 0 | 2.2 | 0.54 | finished | 15 | 0.0165 | met |
-| 3.45 | 1.26 | 40 | 2.0 | 0.50 | finished | 15 | 0.0173 | met |
-| 3.45 | 1.26 | 40 | 1.8 | 0.46 | finished | 15 | 0.0173 | met |
-| 3.45 | 1.26 | 40 | 2.2 | 0.54 | finished | 15 | 0.0173 | met |
-| 3.45 | 1.26 | 85 | 2.0 | 0.50 | finished | 15 | 0.0207 | met |
-| 3.45 | 1.26 | 125 | 1.8 | 0.46 | finished | 15 | 0.0296 | met |
-| 3.45 | 1.26 | 125 | 2.2 | 0.54 | finished | 15 | 0.0296 | met |
-| 3.60 | 1.32 | -40 | 2.0 | 0.50 | finished | 15 | 0.0175 | met |
-| 3.60 | 1.32 | -40 | 1.8 | 0.46 | finished | 15 | 0.0175 | met |
-| 3.60 | 1.32 | 0 | 1.8 | 0.46 | finished | 15 | 0.0170 | met |
-| 3.60 | 1.32 | 0 | 2.2 | 0.54 | finished | 15 | 0.0171 | met |
-| 3.60 | 1.32 | 40 | 2.0 | 0.50 | finished | 15 | 0.0178 | met |
-| 3.60 | 1.32 | 40 | 1.8 | 0.46 | finished | 15 | 0.0178 | met |
-| 3.60 | 1.32 | 40 | 2.2 | 0.54 | finished | 15 | 0.0178 | met |
-| 3.60 | 1.32 | 85 | 2.2 | 0.54 | finished | 15 | 0.0211 | met |
-| 3.60 | 1.32 | 125 | 2.0 | 0.50 | finished | 15 | 0.0299 | met |
-| 3.60 | 1.32 | 125 | 1.8 | 0.46 | finished | 15 | 0.0299 | met |
+| 3.00 | 1.08 | -40 | 2.0 | 0.50 | finished | 15 | 0.0142 | met |
+| 3.00 | 1.08 | -40 | 1.8 | 0.46 | finished | 15 | 0.0142 | met |
+| 3.00 | 1.08 | -40 | 2.2 | 0.54 | finished | 15 | 0.0142 | met |
+| 3.00 | 1.08 | 0 | 2.0 | 0.50 | finished | 15 | 0.0146 | met |
+| 3.00 | 1.08 | 0 | 1.8 | 0.46 | finished | 15 | 0.0146 | met |
+| 3.00 | 1.08 | 0 | 2.2 | 0.54 | finished | 15 | 0.0146 | met |
+| 3.00 | 1.08 | 40 | 2.0 | 0.50 | finished | 15 | 0.0161 | met |
+| 3.00 | 1.08 | 40 | 1.8 | 0.46 | finished | 15 | 0.0161 | met |
+| 3.00 | 1.08 | 40 | 2.2 | 0.54 | finished | 15 | 0.0161 | met |
+| 3.00 | 1.08 | 85 | 2.0 | 0.50 | finished | 15 | 0.0213 | met |
+| 3.00 | 1.08 | 85 | 1.8 | 0.46 | finished | 15 | 0.0213 | met |
+| 3.00 | 1.08 | 85 | 2.2 | 0.54 | finished | 15 | 0.0213 | met |
+| 3.00 | 1.08 | 125 | 2.0 | 0.50 | finished | 15 | 0.0350 | met |
+| 3.00 | 1.08 | 125 | 1.8 | 0.46 | finished | 15 | 0.0350 | met |
+| 3.00 | 1.08 | 125 | 2.2 | 0.54 | finished | 15 | 0.0350 | met |
+| 3.15 | 1.14 | -40 | 2.0 | 0.50 | finished | 15 | 0.0148 | met |
+| 3.15 | 1.14 | -40 | 1.8 | 0.46 | finished | 15 | 0.0149 | met |
+| 3.15 | 1.14 | -40 | 2.2 | 0.54 | finished | 15 | 0.0149 | met |
+| 3.15 | 1.14 | 0 | 2.0 | 0.50 | finished | 15 | 0.0149 | met |
+| 3.15 | 1.14 | 0 | 1.8 | 0.46 | finished | 15 | 0.0149 | met |
+| 3.15 | 1.14 | 0 | 2.2 | 0.54 | finished | 15 | 0.0149 | met |
+| 3.15 | 1.14 | 40 | 2.0 | 0.50 | finished | 15 | 0.0159 | met |
+| 3.15 | 1.14 | 40 | 1.8 | 0.46 | finished | 15 | 0.0159 | met |
+| 3.15 | 1.14 | 40 | 2.2 | 0.54 | finished | 15 | 0.0159 | met |
+| 3.15 | 1.14 | 85 | 2.0 | 0.50 | finished | 15 | 0.0198 | met |
+| 3.15 | 1.14 | 85 | 1.8 | 0.46 | finished | 15 | 0.0198 | met |
+| 3.15 | 1.14 | 85 | 2.2 | 0.54 | finished | 15 | 0.0198 | met |
+| 3.15 | 1.14 | 125 | 2.0 | 0.50 | finished | 15 | 0.0300 | met |
+| 3.15 | 1.14 | 125 | 1.8 | 0.46 | finished | 15 | 0.0300 | met |
+| 3.15 | 1.14 | 125 | 2.2 | 0.54 | finished | 15 | 0.0300 | met |
+| 3.30 | 1.20 | -40 | 2.0 | 0.50 | finished | 15 | 0.0155 | met |
+| 3.30 | 1.20 | -40 | 1.8 | 0.46 | finished | 15 | 0.0155 | met |
+| 3.30 | 1.20 | -40 | 2.2 | 0.54 | finished | 15 | 0.0155 | met |
+| 3.30 | 1.20 | 0 | 2.0 | 0.50 | finished | 15 | 0.0154 | met |
+| 3.30 | 1.20 | 0 | 1.8 | 0.46 | finished | 15 | 0.0154 | met |
+| 3.30 | 1.20 | 0 | 2.2 | 0.54 | finished | 15 | 0.0154 | met |
+| 3.30 | 1.20 | 40 | 2.0 | 0.50 | finished | 15 | 0.0163 | met |
+| 3.30 | 1.20 | 40 | 1.8 | 0.46 | finished | 15 | 0.0163 | met |
+| 3.30 | 1.20 | 40 | 2.2 | 0.54 | finished | 15 | 0.0164 | met |
+| 3.30 | 1.20 | 85 | 2.0 | 0.50 | finished | 15 | 0.0199 | met |
+| 3.30 | 1.20 | 85 | 1.8 | 0.46 | finished | 15 | 0.0199 | met |
+| 3.30 | 1.20 | 85 | 2.2 | 0.54 | finished | 15 | 0.0199 | met |
+| 3.30 | 1.20 | 125 | 2.0 | 0.50 | finished | 15 | 0.0291 | met |
+| 3.30 | 1.20 | 125 | 1.8 | 0.46 | finished | 15 | 0.0291 | met |
+| 3.30 | 1.20 | 125 | 2.2 | 0.54 | finished | 15 | 0.0291 | met |
+| 3.45 | 1.26 | -40 | 2.0 | 0.50 | finished | 15 | 0.0161 | met |
+| 3.45 | 1.26 | -40 | 1.8 | 0.46 | finished | 15 | 0.0161 | met |
+| 3.45 | 1.26 | -40 | 2.2 | 0.54 | finished | 15 | 0.0161 | met |
+| 3.45 | 1.26 | 0 | 2.0 | 0.50 | finished | 15 | 0.0159 | met |
+| 3.45 | 1.26 | 0 | 1.8 | 0.46 | finished | 15 | 0.0159 | met |
+| 3.45 | 1.26 | 0 | 2.2 | 0.54 | finished | 15 | 0.0159 | met |
+| 3.45 | 1.26 | 40 | 2.0 | 0.50 | finished | 15 | 0.0168 | met |
+| 3.45 | 1.26 | 40 | 1.8 | 0.46 | finished | 15 | 0.0168 | met |
+| 3.45 | 1.26 | 40 | 2.2 | 0.54 | finished | 15 | 0.0168 | met |
+| 3.45 | 1.26 | 85 | 2.0 | 0.50 | finished | 15 | 0.0202 | met |
+| 3.45 | 1.26 | 85 | 1.8 | 0.46 | finished | 15 | 0.0202 | met |
+| 3.45 | 1.26 | 85 | 2.2 | 0.54 | finished | 15 | 0.0202 | met |
+| 3.45 | 1.26 | 125 | 2.0 | 0.50 | finished | 15 | 0.0291 | met |
+| 3.45 | 1.26 | 125 | 1.8 | 0.46 | finished | 15 | 0.0291 | met |
+| 3.45 | 1.26 | 125 | 2.2 | 0.54 | finished | 15 | 0.0291 | met |
+| 3.60 | 1.32 | -40 | 2.0 | 0.50 | finished | 15 | 0.0165 | met |
+| 3.60 | 1.32 | -40 | 1.8 | 0.46 | finished | 15 | 0.0165 | met |
+| 3.60 | 1.32 | -40 | 2.2 | 0.54 | finished | 15 | 0.0165 | met |
+| 3.60 | 1.32 | 0 | 2.0 | 0.50 | finished | 15 | 0.0163 | met |
+| 3.60 | 1.32 | 0 | 1.8 | 0.46 | finished | 15 | 0.0163 | met |
+| 3.60 | 1.32 | 0 | 2.2 | 0.54 | finished | 15 | 0.0163 | met |
+| 3.60 | 1.32 | 40 | 2.0 | 0.50 | finished | 15 | 0.0171 | met |
+| 3.60 | 1.32 | 40 | 1.8 | 0.46 | finished | 15 | 0.0171 | met |
+| 3.60 | 1.32 | 40 | 2.2 | 0.54 | finished | 15 | 0.0171 | met |
+| 3.60 | 1.32 | 85 | 2.0 | 0.50 | finished | 15 | 0.0205 | met |
+| 3.60 | 1.32 | 85 | 1.8 | 0.46 | finished | 15 | 0.0205 | met |
+| 3.60 | 1.32 | 85 | 2.2 | 0.54 | finished | 15 | 0.0205 | met |
+| 3.60 | 1.32 | 125 | 2.0 | 0.50 | finished | 15 | 0.0292 | met |
+| 3.60 | 1.32 | 125 | 1.8 | 0.46 | finished | 15 | 0.0293 | met |
+| 3.60 | 1.32 | 125 | 2.2 | 0.54 | finished | 15 | 0.0293 | met |
 
-At the rate of the run without the edge corners, on commit 186b29a (one stop in 362 CLK rises), 735 rises would give about 2.0 stops. The run with the edge corners, on commit eccab6c had none, which is a sign but not yet a proof.
+At the rate of the run without the edge corners, before the drawn bias and the VINN pin (commit 186b29a) (one stop in 362 CLK rises), 1125 rises would give about 3.1 stops. The run the whole sweep with the edge corners (commit 5b1fa95) had none, and it ran 1000 CLK rises or more, so it shows the remedy as this sweep is meant to.
 
 ## 3. Cause of the stops
 
@@ -184,5 +210,6 @@ A global maximum step bounds the step through the threshold, but it costs 1.6 ti
 or more. A corner on the CLK source at every eighth of its edge costs nothing measurable. ngspice
 ends a step at every source corner and starts the next at order one with at most a tenth of the
 gap, so the step can't grow beyond 0.25 ns before CLK reaches the buffers' threshold. This is the
-remedy taken: benches/func.sp writes CLK and EN that way, and the datasheet names it for users. A
+remedy taken: benches/edges.spice writes CLK and EN that way for func and the other benches, and
+the datasheet names it for users. A
 deck that passes proves little on its own, so the sweep is run with and without it.
