@@ -232,10 +232,10 @@ From the block's design notes (doc/blocks/switch_clock.md); figures from the sch
      -0.023 and -0.032 mV in the CI run on c4db777. With the new figures, half the model's offset gives +0.0205, +0.0054
      and +0.0293 mV (tt, ss_cold, ff_hot), twice it -0.0497, -0.0327 and -0.0765 mV, and its sign
      reversed +0.0906, +0.0434 and +0.1350 mV.
-   - Fix: the band was derived again with the bias drawn as well (model bench at each corner on
-     the merged tree): -0.020 to +0.002 mV. It contains zero and the figures as built (-0.0051,
-     -0.0073, -0.0081 mV), and the model rerun with half, twice and the negative of its injection
-     term falls outside it at every corner (doc/blocks/model.md, section 4).
+   - Fix: the band was derived again with the bias drawn and the edge corners of the sources:
+     -0.020 to +0.002 mV. It contains zero and the figures as built in the CI run on d6e83f0
+     (-0.0029, -0.0072, -0.0080 mV), and the model rerun with half, twice and the negative of its
+     injection term falls outside it at every corner (doc/blocks/model.md, section 4).
 
 ## 5. Model (model/kaus2d, benches/model_bench.py)
 

@@ -140,22 +140,25 @@ charge moved by about 0.02 fC when the held outputs were returned to the clean V
 of the VCM pin net, and from -0.054 to -0.091 fC over input levels of 0.7 to 2.3 V, while the model
 takes it at VCM alone.
 With the 12-unit S1n bank of the VINN pin both x nodes see the same switch, the differential part
-of the division almost cancels, and the residual fell to 0.005-0.008 mV.
+of the division almost cancels, and the residual fell to 0.003-0.008 mV.
 
-The band is now derived from the model bench with the OTA, CMFB and bias extracted (`signoff sim`
-at each corner on the merged tree of the VINN pin and the drawn bias). The three cases below are the
-model rerun on each corner's own parameters and core levels with its injection term, which is the
-whole of its offset term because Vos,ota reads below 1e-11 V, scaled by the factor given.
+The band is now derived from the model bench with the OTA, CMFB and bias extracted. The figures
+below come from the clean-clone CI run on commit d6e83f0, in which the bench's sources have the edge
+corners of benches/edges.spice. The three cases are the model rerun on each corner's own parameters
+and core levels of that run, with its injection term scaled by the factor given. That term is the
+whole of the model's offset term, because Vos,ota reads below 1e-11 V.
 
 | corner | as built (mV) | half term (mV) | double term (mV) | sign reversed (mV) |
 |---|---|---|---|---|
-| tt | -0.0051 | +0.0193 | -0.0540 | +0.0927 |
-| ss_cold | -0.0073 | +0.0054 | -0.0326 | +0.0434 |
-| ff_hot | -0.0081 | +0.0282 | -0.0807 | +0.1371 |
+| tt | -0.0029 | +0.0205 | -0.0497 | +0.0906 |
+| ss_cold | -0.0072 | +0.0054 | -0.0326 | +0.0435 |
+| ff_hot | -0.0080 | +0.0283 | -0.0806 | +0.1372 |
 
 The band of -0.020 to +0.002 mV contains zero and the three figures as built, and each of the three
 cases falls outside it at every corner. The closest case is the halved term at ss_cold, 0.0034 mV
-above the band. The rest of the residual, 0.005-0.008 mV, is not explained.
+above the band. The rest of the residual, 0.003-0.008 mV, is not explained. The same bench before
+the edge corners read -0.0051 mV at tt, so the figure moves by about 0.002 mV with the clock
+source's time steps alone.
 
 The planted fault tests/faults/swnet_summing_node_pf.patch enters the wiring estimates on both
 summing nodes of kaus2d_swnet as 6 pF instead of 6 fF. Its [[fault]] entry names
