@@ -25,15 +25,19 @@ The runs named in the tables are the following.
      - what was run
    * - CI
      - The clean-clone CI run (``bash .ci/run``: build, pytest, ``signoff run`` on
-       signoff/kaus2d.toml and signoff/kaus2d_amp.toml) on commit c4db777, named in section 4 of
-       doc/datasheet.md. The
-       OTA and CMFB are extracted from their layouts in every bench, the other blocks are
-       schematics, and the sequencer is its routed gate netlist.
+       signoff/kaus2d.toml and signoff/kaus2d_amp.toml) on commit c4db777. The OTA and CMFB are
+       extracted from their layouts in every bench, the other blocks are schematics, and the
+       sequencer is its routed gate netlist.
+   * - CI 4
+     - The clean-clone CI run of stage 4 on commit d6e83f0, named in section 4 of
+       doc/datasheet.md, with signoff/kaus2d_bias.toml as well. The OTA, CMFB and bias are extracted
+       in every bench, and VINN is tied to the VCM pin net in the single-ended benches.
    * - crossings
      - ``make crossings``: each block's shortest bench at the crossings of the ranges
        (doc/crossings.md), OTA and CMFB extracted.
    * - sweep
-     - ``make sweep``: the func bench at tt over AVDD and temperature (doc/sweep.md).
+     - ``make sweep``: the func bench at tt over a 5 x 5 grid of AVDD and temperature, three CLK
+       copies a point (doc/sweep.md).
    * - mismatch
      - ``make mismatch``: the offset bench at 200 samples, seed 20261, OTA and CMFB extracted.
    * - split
@@ -191,13 +195,12 @@ or a mode change is at risk, and low for measurement names, CPU time and style.
      - The func bench aborted with "Timestep too small" at a CLK edge at points inside the ranges
        that are neither corners nor crossings.
      - medium
-     - 15 fF wire estimates on CLK and EN cured the first abort. The cause of the others is not
-       found.
-     - sweep (16 points).
-     - Open. With the routed sequencer (sweep on the netlists of commit 2bf8116) 14 of 16 points
-       finish and meet the function row (0.015-0.035 %FS), and 2 abort at a CLK rise at node vcm
-       (3.2 V at 0 C, 3.4 V at -40 C). The two points that stopped before now finish. Listed in
-       signoff/pending.
+     - 15 fF wire estimates on CLK and EN, as loads. The cause was found later (6R2): a Newton
+       step across the sequencer's input threshold diverges in the kit's PSP models. Every bench
+       gives its clock and enable edges a corner at every eighth.
+     - sweep (5 x 5 grid, three copies a point).
+     - Met. ``make sweep`` on commit 5b1fa95: 1125 CLK rises, no stop, function row met at
+       0.0142-0.0350 %FS.
 
 5. Review of the plan for the drawn core and the model (4R1-4R5)
 ================================================================
@@ -284,7 +287,9 @@ switch-network half of 5R1 have no result yet.
        makes both (``make netlists layout``). The model fault moves into layout/kaus2d_swnet.py in
        stage 5.
      - faults check of signoff/kaus2d.toml.
-     - @5R1@
+     - Caught for the bias. CI 4: bias_startup reads 12 us (the run length) at all three corners
+       against 2 us. The faulty layout is itself DRC clean and matches its faulty schematic. The
+       switch-network half waits for stage 5.
    * - 5R2
      - The clk bench loads the phases with loose kaus2d_tg units, so the clock generator's own
        analog row would stay on the schematic while kaus2d_tg is undrawn.
@@ -306,7 +311,9 @@ switch-network half of 5R1 have no result yet.
        contains zero and fails half, double and a sign error of the term at every corner.
      - model bench at three corners, with the three cases computed by the model on each corner's
        parameters.
-     - @5R4@
+     - Met. Band -0.020 to +0.002 mV. CI 4: -0.0029 to -0.0080 mV as built. Half the term gives
+       +0.0054 to +0.0283 mV, twice it -0.0326 to -0.0806 mV and its sign reversed +0.0435 to
+       +0.1372 mV, all outside the band (doc/blocks/model.md).
    * - 5R5
      - Printed figures (6-16 digits) move with any change, so "moves less than its printed
        precision" refuses every real remedy, and a point that happens to pass proves nothing.
@@ -315,7 +322,9 @@ switch-network half of 5R1 have no result yet.
        margin. The cause is taken from a failing run's Newton iterations, and a remedy is shown over
        a 5 x 5 grid with perturbed copies, at least 1000 CLK rises.
      - ``make sweep`` (doc/sweep.md), CI.
-     - @5R5@
+     - Met. The cause was found in the Newton iterations of three stops. The edge corners moved
+       func by at most 1e-5 %FS, and at tt settle by 9e-9 %, clk by 0.0013 ns and func_diff by
+       1e-6 %FS, far under 5 % of each margin. The whole sweep ran 1125 CLK rises without a stop.
 
 7. Review of the drawn core, the model and the flow as built (6R1-6R4)
 ======================================================================
@@ -336,7 +345,8 @@ switch-network half of 5R1 have no result yet.
      - high
      - The bias is drawn (layout/kaus2d_bias.py), and kaus2d_amp gives it its layout.
      - ``signoff run --release signoff/kaus2d_amp.toml``.
-     - @6R1@
+     - Met. ``signoff run --release signoff/kaus2d_amp.toml`` ended in SIGNOFF PASS on commit
+       9d134e0. CI 4: OTA phase margin 87.74 deg worst (ff_hot), status met.
    * - 6R2
      - About one whole-circuit run in 15 stops with "Timestep too small" at a CLK rise inside the
        ranges, so a user's own run of the IP can fail at a nominal corner.
@@ -345,14 +355,17 @@ switch-network half of 5R1 have no result yet.
        takes its CLK, CLKA, EN and SEN sources from benches/edges.spice, with a corner at every
        eighth of each edge, and the datasheet names the setting for users.
      - ``make sweep`` (doc/sweep.md).
-     - @6R2@
+     - Met. ``make sweep`` on commit 5b1fa95: 75 runs, 1125 CLK rises, no stop, function row
+       met at 0.0142-0.0350 %FS. Without the corners (commit 186b29a) one run in 25 stopped, one
+       stop in 362 CLK rises.
    * - 6R3
      - benches/bias_op.sp loaded the bias with 2u/2u NMOS units, the OTA's sinks before they
        became 4u/4u.
      - low
      - The bench load follows today's OTA units before it carries the bias's own row.
      - signoff/kaus2d_bias.toml, row bias_unit_current.
-     - @6R3@
+     - Met. bias_op loads the bias with today's OTA and CMFB units. CI 4: bias_unit_current
+       7.36-15.78 uA against 4-20 uA.
    * - 6R4
      - The results tables print "met on the schematic" beside a source column that says the OTA
        and CMFB are extracted.
