@@ -42,39 +42,42 @@ document for each block.
 ## 2. Results
 
 <!-- results: begin (doc/results.py) -->
-Run: the clean-clone CI run (`bash .ci/run` with an empty HOME) on commit c4db777, 2026-12-25, 1027 s in all, SIGNOFF PASS on signoff/kaus2d.toml and SIGNOFF OPEN on signoff/kaus2d_amp.toml (its one open row is the tool item of signoff/pending).
+Run: the clean-clone CI run (`bash .ci/run` with an empty HOME) on commit d6e83f0, 2026-12-25, 1816 s in all, SIGNOFF PASS on signoff/kaus2d.toml, signoff/kaus2d_amp.toml and signoff/kaus2d_bias.toml.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Function, typical: worst held-output error against Vin - VCM | at most 1 | 0.01632 | %FS | tt | 0.01632 | 0.01632 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
-| Function, every corner: worst held-output error against Vin - VCM | at most 1 | 0.04544 | %FS | ff_hot | 0.013309 | 0.04544 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
-| Settling error at the end of a 450 ns hold, 1.6 V differential step (OTA extracted once drawn) | at most 0.05 | 0.0002444 | % | ff_hot | 6.794e-07 | 0.0002444 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
-| Wake-up from power-down to held output within 0.1% of its final value | at most 5 | 3.9548 | us | ff_hot | 3.9539 | 3.9548 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
-| THD, full-scale sine, 64-sample coherent record | at most -60 | -68.629 | dBc | ss_cold | -70.039 | -68.629 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
-| Output offset before trim, mean +/- 3 sigma over a fixed-seed mismatch run, typical | at least -20, at most 20 | 9.923 | mV | tt, 3sigma of 30 samples | -9.1834 | 9.923 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
-| OTA differential loop phase margin in hold (extracted once drawn) | at least 60 | 87.74 | deg | ff_hot | 87.74 | 88.378 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
-| CMFB loop phase margin (extracted once drawn) | at least 55 | 87.964 | deg | ff_hot | 87.964 | 88.693 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
-| Active analog supply current, sampling at 1 MS/s | at most 700 | 269.25 | uA | tt | 269.25 | 269.25 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
-| Bias start-up to within 1% of its final current | at most 2 | 0.63867 | us | ss_cold | 0.39022 | 0.63867 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
-| Model against transistors, 16 DC levels, worst difference as a share of full scale | at most 0.1 | 0.0054273 | %FS | ff_hot | 0.0037198 | 0.0054273 | met on the schematic | model against the extracted core |
+| Function, typical: worst held-output error against Vin - VCM | at most 1 | 0.0159 | %FS | tt | 0.0159 | 0.0159 | met on the schematic | extracted OTA/CMFB/bias, other blocks schematic |
+| Function, every corner: worst held-output error against Vin - VCM | at most 1 | 0.044168 | %FS | ff_hot | 0.013288 | 0.044168 | met on the schematic | extracted OTA/CMFB/bias, other blocks schematic |
+| Settling error at the end of a 450 ns hold, 1.6 V differential step (OTA extracted once drawn) | at most 0.05 | 0.00031105 | % | ff_hot | 6.7517e-07 | 0.00031105 | met on the schematic | extracted OTA/CMFB/bias, other blocks schematic |
+| Wake-up from power-down to held output within 0.1% of its final value | at most 5 | 3.9549 | us | ff_hot | 3.954 | 3.9549 | met on the schematic | extracted OTA/CMFB/bias, other blocks schematic |
+| THD, full-scale sine, 64-sample coherent record | at most -60 | -68.621 | dBc | ss_cold | -70.042 | -68.621 | met on the schematic | extracted OTA/CMFB/bias, other blocks schematic |
+| Output offset before trim, mean +/- 3 sigma over a fixed-seed mismatch run, typical | at least -20, at most 20 | -8.8041 | mV | tt, 3sigma of 30 samples | -8.8041 | 7.4488 | met on the schematic | extracted OTA/CMFB/bias, other blocks schematic |
+| OTA differential loop phase margin in hold (extracted once drawn) | at least 60 | 87.74 | deg | ff_hot | 87.74 | 88.378 | met | extracted OTA/CMFB/bias, other blocks schematic |
+| CMFB loop phase margin (extracted once drawn) | at least 55 | 87.924 | deg | ff_hot | 87.924 | 88.662 | met | extracted OTA/CMFB/bias, other blocks schematic |
+| Active analog supply current, sampling at 1 MS/s | at most 700 | 269.62 | uA | tt | 269.62 | 269.62 | met on the schematic | extracted OTA/CMFB/bias, other blocks schematic |
+| Bias start-up to within 1% of its final current | at most 2 | 0.63662 | us | ss_cold | 0.39124 | 0.63662 | met | extracted OTA/CMFB/bias, other blocks schematic |
+| Model against transistors, 16 DC levels, worst difference as a share of full scale | at most 0.1 | 0.0041989 | %FS | ff_hot | 0.0030159 | 0.0041989 | met on the schematic | model against the extracted core |
 | Sequencer self-checking bench: failed checks | at most 0 | 0 | count | tt | 0 | 0 | met | RTL in Icarus |
 | Sequencer reset test: outputs unknown after reset | at most 0 | 0 | count | tt | 0 | 0 | met | RTL in Icarus |
 | Sequencer setup slack, worst of slow and fast | at least 0 | 18.364 | ns | tt | 18.364 | 18.364 | met | routed netlist, OpenSTA |
 | Sequencer hold slack, worst of slow and fast | at least 0 | 0.0978 | ns | tt | 0.0978 | 0.0978 | met | routed netlist, OpenSTA |
 | Sequencer routing violations: detailed-route DRC and antenna | at most 0 | 0 | count | tt | 0 | 0 | met | routed netlist, OpenSTA |
-| Power-down analog supply current at 125 C | at most 1 | 0.018347 | uA | ff_hot temp=125 | 0.0039696 | 0.018347 | met on the schematic (stretch) | extracted OTA/CMFB, other blocks schematic |
-| Integrated differential output noise, from .noise plus kT/C, by the model | at most 250 | 209.11 | uVrms | ff_hot | 144.38 | 209.11 | met on the schematic (stretch) | model, parameters from block benches |
-| Loop bench operating point: output and summing-node CM within 50 mV of VCM | at most 50 | 7.0601 | mV | tt | 1.8524 | 7.0601 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
-| Power-up from a 10 us AVDD ramp, EN low until AVDD is final: first READY hold within 0.1 % of the last | at most 0.1 | 0.00010099 | % | tt | 2.4089e-05 | 0.00010099 | met on the schematic | extracted OTA/CMFB, other blocks schematic |
-| Hold phase (ph2 high) at a 1 MHz, 50 % CLK, level shifter included | at least 480 | 491.7 | ns | ff_hot | 491.7 | 492.96 | met on the schematic | schematic |
-| ph1e falls before ph1 (bottom-plate sampling) | at least 1, at most 3 | 2.3983 | ns | ff_hot | 1.8135 | 2.3983 | met on the schematic | schematic |
-| Non-overlap: ph2 rises after ph1 falls | at least 2 | 4.188 | ns | ss_cold | 4.188 | 4.9639 | met on the schematic | schematic |
-| Non-overlap: ph1 and ph1e rise after ph2 falls | at least 2 | 4.1754 | ns | ss_cold | 4.1754 | 4.9753 | met on the schematic | schematic |
+| Power-down analog supply current at 125 C | at most 1 | 0.019082 | uA | ff_hot temp=125 | 0.0044901 | 0.019082 | met on the schematic (stretch) | extracted OTA/CMFB/bias, other blocks schematic |
+| Integrated differential output noise, from .noise plus kT/C, by the model | at most 250 | 209.08 | uVrms | ff_hot | 144.38 | 209.08 | met on the schematic (stretch) | model, parameters from block benches |
+| Loop bench operating point: output and summing-node CM within 50 mV of VCM | at most 50 | 7.0646 | mV | tt | 1.8554 | 7.0646 | met | extracted OTA/CMFB/bias, other blocks schematic |
+| Power-up from a 10 us AVDD ramp, EN low until AVDD is final: first READY hold within 0.1 % of the last | at most 0.1 | 0.00010789 | % | tt | 5.0676e-05 | 0.00010789 | met on the schematic | extracted OTA/CMFB/bias, other blocks schematic |
+| Hold phase (ph2 high) at a 1 MHz, 50 % CLK, level shifter included | at least 480 | 491.63 | ns | ff_hot | 491.63 | 492.9 | met on the schematic | schematic |
+| ph1e falls before ph1 (bottom-plate sampling) | at least 1, at most 3 | 2.4505 | ns | ff_hot | 1.8551 | 2.4505 | met on the schematic | schematic |
+| Non-overlap: ph2 rises after ph1 falls | at least 2 | 4.199 | ns | ss_cold | 4.199 | 4.9753 | met on the schematic | schematic |
+| Non-overlap: ph1 and ph1e rise after ph2 falls | at least 2 | 4.1763 | ns | ss_cold | 4.1763 | 4.975 | met on the schematic | schematic |
 | Input switch S1p on-resistance over 0.7-2.3 V at AVDD 3.0 V | at most 300 | 135.23 | ohm | ff_hot | 104.77 | 135.23 | met on the schematic | schematic |
 | Input switch S1p on-resistance variation over 0.7-2.3 V at AVDD 3.0 V | at most 100 | 61.485 | ohm | ff_hot | 38.641 | 61.485 | met on the schematic | schematic |
-| Model gain error less the core's, least-squares line through the 16 levels | at least -0.01, at most 0.01 | 0.0052502 | pp | ff_hot | 0.0036407 | 0.0052502 | met on the schematic | model against the extracted core |
-| Model output offset less the core's, least-squares line through the 16 levels | at least -0.05, at most -0.01 | -0.02254 | mV | ss_cold | -0.031653 | -0.02254 | met on the schematic | model against the extracted core |
-| Gain error before trim, by the model from the block benches | at least -0.1, at most 0.1 | -0.07263 | % | ff_hot | -0.07263 | -0.019532 | met on the schematic | model, parameters from block benches |
+| Model gain error less the core's, least-squares line through the 16 levels | at least -0.01, at most 0.01 | 0.0057627 | pp | ff_hot | 0.0041559 | 0.0057627 | met on the schematic | model against the extracted core |
+| Model output offset less the core's, least-squares line through the 16 levels | at least -0.02, at most 0.002 | -0.0029195 | mV | tt | -0.008036 | -0.0029195 | met on the schematic | model against the extracted core |
+| Gain error before trim, by the model from the block benches | at least -0.1, at most 0.1 | -0.072618 | % | ff_hot | -0.072618 | -0.019533 | met on the schematic | model, parameters from block benches |
+| Differential function at input CMs of 1.1, 1.5 and 1.9 V: worst held-output error against VIN - VINN | at most 1 | 0.047317 | %FS | ff_hot | 0.016713 | 0.047317 | met on the schematic | extracted OTA/CMFB/bias, other blocks schematic |
+| THD, full-scale differential sine (0.4 V on each input in antiphase), 64-sample coherent record | at most -60 | -76.879 | dBc | ss_cold | -80.032 | -76.879 | met on the schematic | extracted OTA/CMFB/bias, other blocks schematic |
+| Held output change for a 0.8 V input-CM step at zero difference (1.1 to 1.9 V) | at most 0.1 | 0.0043235 | %FS | ff_hot | 0.0027143 | 0.0043235 | met on the schematic | extracted OTA/CMFB/bias, other blocks schematic |
 <!-- results: end -->
 
 Each row's source is given in section 4 of doc/datasheet.md: the whole-circuit benches simulate the
