@@ -92,10 +92,14 @@ test: all
 	@echo "== signoff/pending"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "(no open item)"; fi
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
-# The main job: the whole S/H (sequencer included) at the typical corner, printing its held outputs.
+# The main job: the whole S/H (sequencer included) at the typical corner, single-ended and
+# differential, printing each held sample and writing a plot to build/demo/demo.png.
+DEMO := $(BUILD)/demo
 demo: all
-	signoff sim signoff/kaus2d.toml func --corner tt
-	@cat $(BUILD)/signoff/kaus2d.sim.func/spec/func/tt/post.log
+	signoff sim signoff/kaus2d.toml func func_diff --corner tt -j 2 --out $(DEMO)/sim > $(DEMO).log 2>&1 \
+	  || { cat $(DEMO).log; exit 1; }
+	$(PYTHON) benches/demo.py $(DEMO)/sim/spec/func/tt/func.txt $(DEMO)/sim/spec/func_diff/tt/func_diff.txt \
+	  --plot $(DEMO)/demo.png
 
 # Outside CI: each block's shortest bench at the crossings of the supply, temperature and process
 # ranges, gathered in doc/crossings.md. A bench with a failed row does not stop the others.
