@@ -145,6 +145,15 @@ model-records:
 model-transfer model-spectrum model-noise:
 	$(PYTHON) model/records.py --params $(MODEL_PARAMS) --only $(@:model-%=%)
 
+# The real-number view's tt parameters for the converter's bench (rtl/kaus2d_rnm_tt.svh, a generated
+# file), from a tt run of the rnm bench.
+RNM_RUN := $(BUILD)/rnm/tt
+.PHONY: rnm-params
+rnm-params: all
+	signoff sim signoff/kaus2d.toml rnm --corner tt -j 1 --out $(RNM_RUN)
+	$(PYTHON) benches/rnm_bench.py --svh rtl/kaus2d_rnm_tt.svh --params $(RNM_RUN)/spec/rnm/tt/params.json \
+	  --run-name "$(or $(RUN_NAME),the rnm bench's tt run of make rnm-params)"
+
 # One bench at the typical corner while working, e.g. `make sim BENCH=func`.
 sim: all
 	signoff sim signoff/kaus2d.toml $(BENCH) --corner $(or $(CORNER),tt)
