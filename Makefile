@@ -9,7 +9,7 @@ BUILD := build
 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
-DRAWN := kaus2d_ota kaus2d_cmfb kaus2d_bias
+DRAWN := kaus2d_ota kaus2d_cmfb kaus2d_bias kaus2d_swnet kaus2d_clkgen kaus2d_lsup
 GDS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 
 .PHONY: all netlists rtl layout layout-plots test demo sim crossings sweep mismatch offset-split amp-schematic clean
@@ -70,6 +70,12 @@ layout-plots: layout
 	  -rd png=doc/plots/kaus2d_cmfb.png -rd width=400
 	PYTHONPYCACHEPREFIX=/tmp klayout -zz -r layout/plot.py -rd gds=$(BUILD)/gds/kaus2d_bias.gds \
 	  -rd png=doc/plots/kaus2d_bias.png -rd width=600
+	PYTHONPYCACHEPREFIX=/tmp klayout -zz -r layout/plot.py -rd gds=$(BUILD)/gds/kaus2d_swnet.gds \
+	  -rd png=doc/plots/kaus2d_swnet.png -rd width=800
+	PYTHONPYCACHEPREFIX=/tmp klayout -zz -r layout/plot.py -rd gds=$(BUILD)/gds/kaus2d_clkgen.gds \
+	  -rd png=doc/plots/kaus2d_clkgen.png -rd width=700
+	PYTHONPYCACHEPREFIX=/tmp klayout -zz -r layout/plot.py -rd gds=$(BUILD)/gds/kaus2d_lsup.gds \
+	  -rd png=doc/plots/kaus2d_lsup.png -rd width=300
 
 # Datasheet plots, results table and run times from one sign-off run, named as the documents will
 # name it: make docs RUN=build/signoff/kaus2d RUN_NAME="the CI run on commit 1234abc"

@@ -34,11 +34,17 @@ Rvin vins vin 1k
 * shifter and clock generator
 XLS clk clkb clkh clkhb avdd vss kaus2d_lsup
 XCG clkh sen ph1 ph1b ph1e ph1eb ph2 ph2b avdd vss kaus2d_clkgen
-* the shifter's unused complement sees one clock-generator input's worth of load
-XCLB clkhb vss cparasitic C=10f
+
+* wires between the blocks, the estimates of spice/kaus2d_core.spice
+XWCLKH clkh vss cparasitic C=5f
+XW1 ph1 vss cparasitic C=20f
+XW2 ph1b vss cparasitic C=20f
+XW3 ph1e vss cparasitic C=10f
+XW4 ph1eb vss cparasitic C=10f
+XW5 ph2 vss cparasitic C=15f
+XW6 ph2b vss cparasitic C=15f
 
 * load: switch network and next stage, single-ended: VINN on the VCM pin net
-.include spice/kaus2d_swnet.spice
 XSW vin vcm vcm gn gp outp outn ph1 ph1b ph1e ph1eb ph2 ph2b avsw vss kaus2d_swnet
 XCLP outp vss cap_cmim w=36.5e-6 l=36.5e-6 m=1
 XCLN outn vss cap_cmim w=36.5e-6 l=36.5e-6 m=1
@@ -48,23 +54,11 @@ Rgn gn vcm 1G
 Rop outp vcm 1G
 Ron outn vcm 1G
 
-* CMFB switch gates: 8 units on each phase pair
-XM10 vcm vcm ph1 ph1b avsw vss kaus2d_tg
-XM11 vcm vcm ph1 ph1b avsw vss kaus2d_tg
-XM12 vcm vcm ph1 ph1b avsw vss kaus2d_tg
-XM13 vcm vcm ph1 ph1b avsw vss kaus2d_tg
-XM14 vcm vcm ph1 ph1b avsw vss kaus2d_tg
-XM15 vcm vcm ph1 ph1b avsw vss kaus2d_tg
-XM16 vcm vcm ph1 ph1b avsw vss kaus2d_tg
-XM17 vcm vcm ph1 ph1b avsw vss kaus2d_tg
-XM20 vcm vcm ph2 ph2b avsw vss kaus2d_tg
-XM21 vcm vcm ph2 ph2b avsw vss kaus2d_tg
-XM22 vcm vcm ph2 ph2b avsw vss kaus2d_tg
-XM23 vcm vcm ph2 ph2b avsw vss kaus2d_tg
-XM24 vcm vcm ph2 ph2b avsw vss kaus2d_tg
-XM25 vcm vcm ph2 ph2b avsw vss kaus2d_tg
-XM26 vcm vcm ph2 ph2b avsw vss kaus2d_tg
-XM27 vcm vcm ph2 ph2b avsw vss kaus2d_tg
+* load: the CMFB's switches on both phase pairs, released (PRE low); its reference from a source,
+* and CMC, which the OTA's sinks would hold, through 1 Gohm
+Vvcmref vcmref 0 PWL(0 0 0.1u 0.9)
+XCM outp outn vcm vcmref cmc ph1 ph1b ph2 ph2b vss avsw avsw vss kaus2d_cmfb
+Rcmc cmc vcmref 1G
 
 .options method=gear reltol=1e-4
 .tran 1n 7.5u

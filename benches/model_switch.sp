@@ -2,30 +2,23 @@ kaus2d model_switch: switch and capacitor parameters of the model bench
 * ----------------------------------------------------------------------------------------------
 * model_switch.sp    Switch R_on, node capacitances and S2/S4 injection
 * ----------------------------------------------------------------------------------------------
-* Each part has instances of its own, with VINN on its VCM net as in single-ended use. cin_ota is
-* the OTA's input capacitance from model_ota.sp, written in by the model bench.
+* Each part has instances of its own of the switch network, and apart from the R_on part VINN is on
+* its VCM net as in single-ended use. cin_ota is the OTA's input capacitance from model_ota.sp,
+* written in by the model bench.
 
-.include spice/kaus2d_swnet.spice
 .include benches/edges.spice
 .options itl1=1000 rshunt=1e13
 Vavdd avdd 0 {vdd}
 Vss vss 0 0
 
 * ---- S1p on-resistance ----
+* ph1 and ph2 high: a DC current runs VIN -> S1p -> xp -> S4 -> xn -> S1n -> VINN, 10 mV in all, and
+* S1p's R_on is its drop over that current.
 Va a 0 1.5
-Vd b a 1m
-XR0 a b avdd vss avdd vss kaus2d_tg
-XR1 a b avdd vss avdd vss kaus2d_tg
-XR2 a b avdd vss avdd vss kaus2d_tg
-XR3 a b avdd vss avdd vss kaus2d_tg
-XR4 a b avdd vss avdd vss kaus2d_tg
-XR5 a b avdd vss avdd vss kaus2d_tg
-XR6 a b avdd vss avdd vss kaus2d_tg
-XR7 a b avdd vss avdd vss kaus2d_tg
-XR8 a b avdd vss avdd vss kaus2d_tg
-XR9 a b avdd vss avdd vss kaus2d_tg
-XR10 a b avdd vss avdd vss kaus2d_tg
-XR11 a b avdd vss avdd vss kaus2d_tg
+Vsense a rvin 0
+Vdrop a rvinn 10m
+Vrcm rcm 0 1.5
+Xron rvin rvinn rcm rcm rcm rcm rcm avdd vss vss avdd avdd vss avdd vss kaus2d_swnet
 
 * ---- capacitances in hold ----
 * Static hold phases; the summing nodes get their DC through 1 Gohm and are driven by opposite AC
@@ -67,10 +60,12 @@ VSEN sen 0 PWL(0 0 0.3u 0 0.302u {vdd})
 Xinv clkb clk dvdd 0 sg13g2_inv_1
 Xls clk clkb clkh clkhb tavdd 0 kaus2d_lsup
 Xclk clkh sen ph1 ph1b ph1e ph1eb ph2 ph2b tavdd 0 kaus2d_clkgen
-Xw1 ph1 0 cparasitic C=15f
-Xw2 ph1b 0 cparasitic C=15f
-Xw3 ph1e 0 cparasitic C=15f
-Xw4 ph1eb 0 cparasitic C=15f
+* the wire estimates of kaus2d_core
+Xw0 clkh 0 cparasitic C=5f
+Xw1 ph1 0 cparasitic C=20f
+Xw2 ph1b 0 cparasitic C=20f
+Xw3 ph1e 0 cparasitic C=10f
+Xw4 ph1eb 0 cparasitic C=10f
 Xw5 ph2 0 cparasitic C=15f
 Xw6 ph2b 0 cparasitic C=15f
 VTVCM tvcm0 0 PWL(0 0 0.1u 1.5)
@@ -88,7 +83,7 @@ set noaskquit
 
 * R_on of S1p
 dc Va 0.7 2.3 0.02
-let ron = -1m/i(Vd)
+let ron = (v(rvin) - v(xron.xp))/i(Vsense)
 let vs1 = v(a)
 set wr_vecnames
 set wr_singlescale

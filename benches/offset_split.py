@@ -21,15 +21,14 @@ GROUPS = {
     "sinks":           [("kaus2d_ota", r"XMS[PN]C?_\d+$")],
     "cascodes_loads":  [("kaus2d_ota", r"XM(C|P|L)[PN]_\d+$")],
     "tail":            [("kaus2d_ota", r"XMT_\d+$")],
-    "switches_s2_s4":  [("kaus2d_tg_mm", r".*")],
-    "switches_s1_s3":  [("kaus2d_tg", r".*")],
+    "switches_s2_s4":  [("kaus2d_swnet", r"XMS[24]\w+$")],
+    "switches_s1_s3":  [("kaus2d_swnet", r"XMS[13]\w+$")],
     "bias_clocks":     [("kaus2d_bias", r".*"), ("kaus2d_clkgen", r".*"), ("kaus2d_lsup", r".*")],
     "cmfb":            [("kaus2d_cmfb", r".*")],
-    "capacitors":      [("kaus2d_swnet", r"XC[IF][pn]$")],
+    "capacitors":      [("kaus2d_swnet", r"XC[IF][PN]$")],
 }
 # Every group at once: the reference that the split must add up to
 GROUPS["all"] = [pair for group in list(GROUPS.values()) for pair in group]
-SWITCHES_WITH_MISMATCH = re.compile(r"^(XS2[pn]|XS4\d+)\s")
 
 
 # ---- netlist variants ----
@@ -71,23 +70,7 @@ def write_group(group, folder):
         write(os.path.join(folder, cell + ".spice"),
               netlist_with_mismatch(read("build", "xschem", cell + ".spice"), on.get(cell)))
 
-    # S2 and S4 alone: a copy of the switch cell with mismatch on, used by those instances only
-    tg = read("build", "xschem", "kaus2d_tg.spice").replace(".subckt kaus2d_tg ", ".subckt kaus2d_tg_mm ")
-    write(os.path.join(folder, "kaus2d_tg_mm.spice"), netlist_with_mismatch(tg, on.get("kaus2d_tg_mm")))
-
-    swnet = netlist_with_mismatch(read("spice", "kaus2d_swnet.spice"), on.get("kaus2d_swnet"))
-    swnet_lines = []
-    for line in swnet.splitlines():
-        if SWITCHES_WITH_MISMATCH.match(line):
-            line = line.replace(" kaus2d_tg", " kaus2d_tg_mm")
-        swnet_lines.append(line)
-    write(os.path.join(folder, "kaus2d_swnet.spice"),
-          f".include {local}/kaus2d_tg_mm.spice\n" + "\n".join(swnet_lines) + "\n")
-
-    write(os.path.join(folder, "kaus2d_core.spice"),
-          read("spice", "kaus2d_core.spice").replace("spice/kaus2d_swnet.spice", f"{local}/kaus2d_swnet.spice"))
-    deck = read(offset["deck"]).replace("spice/kaus2d_core.spice", f"{local}/kaus2d_core.spice")
-    write(os.path.join(folder, "offset.sp"), netlist_with_mismatch(deck, None))
+    write(os.path.join(folder, "offset.sp"), netlist_with_mismatch(read(offset["deck"]), None))
 
     write(os.path.join(folder, "split.toml"), f"""# Written by benches/offset_split.py
 include = "{signoff['include']}"

@@ -122,13 +122,16 @@ def spec_seconds(run):
 # Source of each row
 # ----------------------------------------------------------------------------------------------
 
-# What each bench simulates; the drawn OTA, CMFB and bias enter every analog bench extracted
-CORE = "extracted OTA/CMFB/bias, other blocks schematic"
-SOURCES = {"func": CORE, "settle": CORE, "wake": CORE, "thd": CORE, "offset": CORE, "loop": CORE,
-           "power": CORE, "powerup": CORE, "startup": CORE, "func_diff": CORE, "thd_diff": CORE,
-           "clk": "schematic", "tg_ron": "schematic",
+# What each bench simulates; every analog leaf enters every analog bench extracted from its layout
+CORE = "every analog leaf extracted"
+TOP = "every analog leaf extracted, routed sequencer"
+SOURCES = {"func": TOP, "settle": CORE, "wake": TOP, "thd": CORE, "offset": CORE, "loop": CORE,
+           "power": TOP, "powerup": TOP, "startup": CORE, "func_diff": CORE, "thd_diff": CORE,
+           "clk": "extracted shifter, clock generator, switch network and CMFB",
+           "tg_ron": "extracted switch network",
            "model": "model, parameters from block benches", "logic": "RTL in Icarus",
-           "flow": "routed netlist, OpenSTA"}
+           "flow": "routed netlist, OpenSTA",
+           "rnm": "real-number view against the model, parameters from block benches"}
 AGAINST_CORE = "model against the extracted core"
 FIGURE_SOURCES = {"model.agree_pct": AGAINST_CORE, "model.gain_err_diff_pp": AGAINST_CORE,
                   "model.offset_diff_mv": AGAINST_CORE}

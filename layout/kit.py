@@ -237,3 +237,231 @@ class Wiring:
 def write(layout, path):
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     layout.write(path)
+
+
+# ----------------------------------------------------------------------------------------------------
+# Gate rows: an NMOS row over its substrate tie, a PMOS row under its well tie, two track channels
+# ----------------------------------------------------------------------------------------------------
+class Gate:
+    """One MOS of a gate row: its unit, nets, and where it lands (filled in by GateRows)."""
+
+    def __init__(self, unit, source, drain, gate):
+        self.unit, self.source, self.drain, self.gate = unit, source, drain, gate
+        self.x = 0.0
+
+
+class GateRows:
+    """NMOS and PMOS placed left to right in groups, wired on Metal2 tracks in two channels.
+
+    Every NMOS terminal but a ground source or drain taps up into the NMOS channel, every PMOS
+    terminal but a supply one taps down into the PMOS channel, so no Metal1 stub of one row meets
+    one of the other. A net in both channels gets one Metal3 riser. Tracks are shared along the
+    channel by nets whose spans do not meet (left-edge assignment).
+    """
+
+    GAP         = 0.3     # Activ to Activ within a group
+    GROUP_GAP   = 1.0
+    PITCH       = 0.64    # track to track
+    GATE_ROOM   = 1.0     # Activ edge to the first channel track (poly bar and contacts between)
+    PTAP_ROOM   = 1.0     # NMOS Activ bottom to the ptap track
+    NTAP_ROOM   = 1.4     # tallest PMOS Activ to the ntap track (pSD to the ntap's Activ)
+    REACH       = 0.2     # track beyond its last via
+    TRACK_SPACE = 0.3     # track end to track end on one line
+    RISER_SPACE = 0.66    # riser centre to riser centre
+    WELL_MARGIN = 0.62
+    OXIDE       = 0.3
+    TIE_OVER    = 0.5     # tie strips beyond the outermost Activ
+    EDGE        = 1.2     # outermost Activ or tie to the cell edge
+    PIN_LENGTH  = 1.0
+
+    def __init__(self, layout, top, ground="VSS", supply="AVDD"):
+        self.layout, self.top = layout, top
+        self.ground, self.supply = ground, supply
+        self.units = {}
+        self.rows = {"nmosHV": [], "pmosHV": []}
+        self.ports = []
+
+    def unit(self, kind, w, l):
+        key = (kind, w, l)
+        if key not in self.units:
+            self.units[key] = Unit(self.layout, kind, w, l, 1)
+        return self.units[key]
+
+    def row(self, kind, groups):
+        """groups: lists of (w, l, source, drain, gate), placed left to right."""
+        x = 0.0
+        for group in groups:
+            for w, l, source, drain, gate in group:
+                device = Gate(self.unit(kind, w, l), source, drain, gate)
+                device.x = x - device.unit.activ.left
+                self.rows[kind].append(device)
+                x += device.unit.activ.width() + self.GAP
+            x += self.GROUP_GAP - self.GAP
+
+    def port(self, net, side):
+        """A pin on the net's track at the left or right edge of the cell."""
+        self.ports.append((net, side))
+
+    # Taps of a row: (x, net, kind of terminal, device)
+    def taps(self, kind):
+        rail = self.ground if kind == "nmosHV" else self.supply
+        found = []
+        for device in self.rows[kind]:
+            stripes = device.unit.stripes
+            for stripe, net in ((stripes[0], device.source), (stripes[-1], device.drain)):
+                found.append((device.x + stripe.center().x, net, "rail" if net == rail else "channel", device))
+            for finger in device.unit.fingers:
+                found.append((device.x + finger.center().x, device.gate, "gate", device))
+        return found
+
+    def extent(self, kind):
+        devices = self.rows[kind]
+        return (min(d.x + d.unit.activ.left for d in devices),
+                max(d.x + d.unit.activ.right for d in devices))
+
+    def draw(self):
+        layout, top = self.layout, self.top
+        wiring = Wiring(layout, top)
+        self.wiring = wiring
+        n_taps, p_taps = self.taps("nmosHV"), self.taps("pmosHV")
+        spans = {"n": {}, "p": {}}
+        for side, taps in (("n", n_taps), ("p", p_taps)):
+            for x, net, role, _ in taps:
+                if role != "rail":
+                    spans[side].setdefault(net, []).append(x)
+
+        # cell edges
+        n_left, n_right = self.extent("nmosHV")
+        p_left, p_right = self.extent("pmosHV")
+        left = min(n_left, p_left) - self.TIE_OVER - self.EDGE
+        right = max(n_right, p_right) + self.TIE_OVER + self.EDGE
+
+        # one riser a net that both channels carry, near the middle of its taps
+        risers = {}
+        for net in sorted(set(spans["n"]) & set(spans["p"]),
+                          key=lambda name: sum(spans["n"][name] + spans["p"][name])):
+            xs = spans["n"][net] + spans["p"][net]
+            centre = round(sum(xs) / len(xs), 1)
+            for step in range(400):
+                x = round(centre + (step + 1) // 2 * 0.1 * (1 if step % 2 else -1), 3)
+                if all(abs(x - other) >= self.RISER_SPACE for other in risers.values()) and \
+                        left + self.PIN_LENGTH + 0.5 < x < right - self.PIN_LENGTH - 0.5:
+                    risers[net] = x
+                    break
+            else:
+                raise SystemExit(f"{top.name}: no room for the riser of {net}")
+            spans["n"][net].append(x)
+            spans["p"][net].append(x)
+
+        # ports reach the cell edge on the NMOS channel where the net is there
+        pin_tracks = {self.ground: self.ground, self.supply: self.supply}
+        for net, side in self.ports:
+            if net in pin_tracks:
+                continue
+            channel = "n" if net in spans["n"] else "p"
+            pin_tracks[net] = net + "." + channel
+            spans[channel][net].append(left if side == "left" else right - self.PIN_LENGTH)
+            spans[channel][net].append(left + self.PIN_LENGTH if side == "left" else right)
+
+        # left-edge track assignment, track 0 nearest the row
+        lines = {"n": {}, "p": {}}
+        counts = {}
+        for channel in ("n", "p"):
+            ends = []
+            for net in sorted(spans[channel], key=lambda name: min(spans[channel][name])):
+                low, high = min(spans[channel][net]) - self.REACH, max(spans[channel][net]) + self.REACH
+                for k, end in enumerate(ends):
+                    if end + self.TRACK_SPACE <= low:
+                        ends[k] = high
+                        lines[channel][net] = k
+                        break
+                else:
+                    lines[channel][net] = len(ends)
+                    ends.append(high)
+            counts[channel] = len(ends)
+        self.n_tracks, self.p_tracks = counts["n"], counts["p"]
+
+        # heights, bottom up
+        n_height = max(d.unit.activ.height() for d in self.rows["nmosHV"])
+        p_height = max(d.unit.activ.height() for d in self.rows["pmosHV"])
+        y_vss = 0.0
+        y_nmos = y_vss + self.PTAP_ROOM
+        n_top = y_nmos + n_height
+        n_first = n_top + self.GATE_ROOM
+        p_first = n_first + (self.n_tracks + self.p_tracks - 1) * self.PITCH
+        y_pmos = p_first + self.GATE_ROOM
+        p_top = y_pmos + p_height
+        y_vdd = p_top + self.NTAP_ROOM
+
+        wiring.track(self.ground, y_vss)
+        wiring.track(self.supply, y_vdd)
+        for net, k in lines["n"].items():
+            wiring.track(net + ".n", n_first + k * self.PITCH)
+        for net, k in lines["p"].items():
+            wiring.track(net + ".p", p_first - k * self.PITCH)
+        for channel in ("n", "p"):
+            for net, xs in spans[channel].items():
+                wiring.tracks[net + "." + channel].xs.extend(xs)
+
+        # devices and taps
+        for kind, y, channel in (("nmosHV", y_nmos, "n"), ("pmosHV", y_pmos, "p")):
+            for device in self.rows[kind]:
+                place(top, device.unit.cell, device.x, y - device.unit.activ.bottom)
+                bottom, up = y, y + device.unit.activ.height()
+                trans = db.DCplxTrans(1, 0, False, device.x, y - device.unit.activ.bottom)
+                stripes = device.unit.stripes
+                for stripe, net in ((stripes[0], device.source), (stripes[-1], device.drain)):
+                    x = trans.disp.x + stripe.center().x
+                    if kind == "nmosHV":
+                        if net == self.ground:
+                            wiring.tap(x, bottom + 0.1, net)
+                        else:
+                            wiring.tap(x, up - 0.1, net + ".n")
+                    else:
+                        if net == self.supply:
+                            wiring.tap(x, up - 0.1, net)
+                        else:
+                            wiring.tap(x, bottom + 0.1, net + ".p")
+                fingers = [trans * f for f in device.unit.fingers]
+                if kind == "nmosHV":
+                    wiring.gate(fingers, up, False, device.gate + ".n")
+                else:
+                    wiring.gate(fingers, bottom, True, device.gate + ".p")
+
+        for net, x in risers.items():
+            wiring.riser(x, net + ".n", net + ".p")
+
+        # ties, well, implant and oxide
+        wiring.tie("ptap1", n_left - self.TIE_OVER, n_right + self.TIE_OVER, self.ground)
+        wiring.tie("ntap1", p_left - self.TIE_OVER, p_right + self.TIE_OVER, self.supply)
+        wiring.tracks[self.ground].xs.extend([left, right])
+        wiring.tracks[self.supply].xs.extend([left, right])
+        rect(top, layout, "NWell", p_left - self.TIE_OVER - self.WELL_MARGIN, y_pmos - self.WELL_MARGIN,
+             p_right + self.TIE_OVER + self.WELL_MARGIN, y_vdd + 0.5 + self.WELL_MARGIN)
+        psd = db.DBox()
+        for device in self.rows["pmosHV"]:
+            cover = device.unit.covers[COVERS.index("pSD")]
+            psd += db.DCplxTrans(1, 0, False, device.x, y_pmos - device.unit.activ.bottom) * cover
+        rect(top, layout, "pSD", psd.left, psd.bottom, psd.right, psd.top)
+        rect(top, layout, "ThickGateOx", min(n_left, p_left) - self.TIE_OVER - self.WELL_MARGIN - self.OXIDE,
+             y_vss - 0.25 - self.WELL_MARGIN - self.OXIDE,
+             max(n_right, p_right) + self.TIE_OVER + self.WELL_MARGIN + self.OXIDE,
+             y_vdd + 0.5 + self.WELL_MARGIN + self.OXIDE)
+
+        # pins at the edges, then the tracks under them
+        for net, side in self.ports:
+            line = wiring.tracks[pin_tracks[net]]
+            x1 = left - self.REACH if side == "left" else right - self.PIN_LENGTH
+            x2 = left + self.PIN_LENGTH if side == "left" else right + self.REACH
+            pin(top, layout, "Metal2", net, x1, line.y - Wiring.TRACK / 2, x2, line.y + Wiring.TRACK / 2)
+        wiring.draw_tracks(self.REACH)
+        self.bounds = (left, y_vss, right, y_vdd)
+
+
+# ----------------------------------------------------------------------------------------------------
+# Probe labels
+# ----------------------------------------------------------------------------------------------------
+def label(top, layout, metal, net, x, y):
+    """A net name on one metal in the top cell, with no pin shape: a probe point, not a port."""
+    number, _ = LAYERS[metal]
+    top.shapes(layout.layer(number, 25)).insert(db.DText(net, db.DTrans(x, y)))

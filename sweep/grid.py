@@ -38,23 +38,11 @@ HEADER = """\
 # the corners below, so the locked three are not rerun.
 include = "signoff/kaus2d.limits.toml"
 
-# The drawn OTA, CMFB and bias run extracted, as in signoff/kaus2d.toml; the other cells are not drawn.
+# Every analog leaf runs extracted from its layout, as in signoff/kaus2d.toml.
 [library]
-cells = ["kaus2d_ota", "kaus2d_cmfb", "kaus2d_bias", "kaus2d_tg", "kaus2d_clkgen", "kaus2d_lsup"]
+cells = ["kaus2d_ota", "kaus2d_cmfb", "kaus2d_bias", "kaus2d_swnet", "kaus2d_clkgen", "kaus2d_lsup"]
 schematic = "build/xschem/{cell}.spice"
 layout = "build/gds/{cell}.gds"
-
-[[cell]]
-name = "kaus2d_tg"
-layout = ""
-
-[[cell]]
-name = "kaus2d_clkgen"
-layout = ""
-
-[[cell]]
-name = "kaus2d_lsup"
-layout = ""
 
 [spice]
 options = "reltol=1e-4 method=gear"

@@ -138,25 +138,25 @@ C {devices/lab_pin.sym} 1820 1030 0 1 {name=l78 sig_type=std_logic lab=e}
 C {devices/lab_pin.sym} 1780 1000 0 0 {name=l79 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1820 1000 0 1 {name=l80 sig_type=std_logic lab=AVDD}
 T {MPE1: PMOS of E1 (2.5x NMOS: hv PMOS mobility)} 1860 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1250 0 0 {name=MND1 l=2.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1250 0 0 {name=MND1 l=2.35u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1220 0 1 {name=l81 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 20 1280 0 1 {name=l82 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 1250 0 0 {name=l83 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 20 1250 0 1 {name=l84 sig_type=std_logic lab=VSS}
-T {MND1: delay for t_e (ph1e falls before ph1): L 2.5u, two stages give t_e 1.4-2.4 ns over corners (plan: 1-3 ns)} 60 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1250 0 0 {name=MPD1 l=2.5u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MND1: delay for t_e (ph1e falls before ph1), two stages: L 2.35u gives t_e 1.35-2.45 ns drawn and extracted (ff -40 C 3.6 V to ff_hot)} 60 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1250 0 0 {name=MPD1 l=2.35u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 1220 0 1 {name=l85 sig_type=std_logic lab=AVDD}
 C {devices/lab_pin.sym} 620 1280 0 1 {name=l86 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 580 1250 0 0 {name=l87 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 620 1250 0 1 {name=l88 sig_type=std_logic lab=AVDD}
 T {MPD1: PMOS of D1 (2.5x NMOS: hv PMOS mobility)} 660 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1250 0 0 {name=MND2 l=2.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1250 0 0 {name=MND2 l=2.35u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1220 0 1 {name=l89 sig_type=std_logic lab=edn}
 C {devices/lab_pin.sym} 1220 1280 0 1 {name=l90 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1180 1250 0 0 {name=l91 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 1220 1250 0 1 {name=l92 sig_type=std_logic lab=VSS}
 T {MND2: second delay stage, as D1} 1260 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1250 0 0 {name=MPD2 l=2.5u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1250 0 0 {name=MPD2 l=2.35u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1220 0 1 {name=l93 sig_type=std_logic lab=AVDD}
 C {devices/lab_pin.sym} 1820 1280 0 1 {name=l94 sig_type=std_logic lab=edn}
 C {devices/lab_pin.sym} 1780 1250 0 0 {name=l95 sig_type=std_logic lab=d1}
@@ -366,27 +366,3 @@ C {devices/lab_pin.sym} 620 3530 0 1 {name=l230 sig_type=std_logic lab=f2}
 C {devices/lab_pin.sym} 580 3500 0 0 {name=l231 sig_type=std_logic lab=f2n}
 C {devices/lab_pin.sym} 620 3500 0 1 {name=l232 sig_type=std_logic lab=AVDD}
 T {MPG2: PMOS of G2 (2.5x NMOS: hv PMOS mobility)} 660 3540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 3500 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 3470 0 1 {name=l233 sig_type=std_logic lab=PH1}
-C {devices/lab_pin.sym} 1200 3530 0 1 {name=l234 sig_type=std_logic lab=VSS}
-T {CW1: clock line PH1 across the switch network and CMFB, ~500 um} 1260 3540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 3500 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1800 3470 0 1 {name=l235 sig_type=std_logic lab=PH1B}
-C {devices/lab_pin.sym} 1800 3530 0 1 {name=l236 sig_type=std_logic lab=VSS}
-T {CW2: clock line PH1B, as PH1} 1860 3540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 3750 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 0 3720 0 1 {name=l237 sig_type=std_logic lab=PH1E}
-C {devices/lab_pin.sym} 0 3780 0 1 {name=l238 sig_type=std_logic lab=VSS}
-T {CW3: clock line PH1E to the two S2 switches, ~250 um} 60 3790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 3750 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 600 3720 0 1 {name=l239 sig_type=std_logic lab=PH1EB}
-C {devices/lab_pin.sym} 600 3780 0 1 {name=l240 sig_type=std_logic lab=VSS}
-T {CW4: as PH1E} 660 3790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 3750 0 0 {name=CW5 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 3720 0 1 {name=l241 sig_type=std_logic lab=PH2}
-C {devices/lab_pin.sym} 1200 3780 0 1 {name=l242 sig_type=std_logic lab=VSS}
-T {CW5: clock line PH2 to S4 and the CMFB, ~400 um} 1260 3790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 3750 0 0 {name=CW6 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 1800 3720 0 1 {name=l243 sig_type=std_logic lab=PH2B}
-C {devices/lab_pin.sym} 1800 3780 0 1 {name=l244 sig_type=std_logic lab=VSS}
-T {CW6: as PH2} 1860 3790 0 0 0.2 0.2 {}

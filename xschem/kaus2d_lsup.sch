@@ -61,19 +61,3 @@ C {devices/lab_pin.sym} 1820 280 0 1 {name=l30 sig_type=std_logic lab=OUTB}
 C {devices/lab_pin.sym} 1780 250 0 0 {name=l31 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 1820 250 0 1 {name=l32 sig_type=std_logic lab=AVDD}
 T {MP4: as MP3} 1860 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 500 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 0 470 0 1 {name=l33 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 0 530 0 1 {name=l34 sig_type=std_logic lab=VSS}
-T {C1: estimated wire load of n1: ~50 um of lower metal inside the cell} 60 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 500 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 600 470 0 1 {name=l35 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 600 530 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {C2: estimated wire load of n2, as n1} 660 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 500 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 470 0 1 {name=l37 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1200 530 0 1 {name=l38 sig_type=std_logic lab=VSS}
-T {C3: estimated wire to the next block input (~120 um)} 1260 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 500 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1800 470 0 1 {name=l39 sig_type=std_logic lab=OUTB}
-C {devices/lab_pin.sym} 1800 530 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {C4: as OUT} 1860 540 0 0 0.2 0.2 {}

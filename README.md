@@ -34,10 +34,12 @@ document for each block.
 | folded-cascode OTA | xschem/kaus2d_ota.sch, layout/kaus2d_ota.py | schematic, drawn and extracted |
 | switched-capacitor CMFB | xschem/kaus2d_cmfb.sch, layout/kaus2d_cmfb.py | schematic, drawn and extracted |
 | beta-multiplier bias | xschem/kaus2d_bias.sch, layout/kaus2d_bias.py | schematic, drawn and extracted |
-| transmission gate, level shifter, clock generator | xschem/kaus2d_tg.sch, kaus2d_lsup.sch, kaus2d_clkgen.sch | schematics |
-| switch network, core, top | spice/kaus2d_swnet.spice, kaus2d_core.spice, kaus2d.spice | SPICE |
+| switch network (transmission gates, C_I, C_F) | xschem/kaus2d_swnet.sch, layout/kaus2d_swnet.py | schematic, drawn and extracted |
+| level shifter, clock generator | xschem/kaus2d_lsup.sch, kaus2d_clkgen.sch, layout/kaus2d_lsup.py, kaus2d_clkgen.py | schematics, drawn and extracted |
+| core, top | spice/kaus2d_core.spice, kaus2d.spice | SPICE, with estimated loads of the wires between blocks |
 | wake-up sequencer | rtl/kaus2d_seq.sv, flow/ | SystemVerilog, routed by the stock OpenROAD flow |
 | model | model/kaus2d/model.py | Python |
+| real-number view | rtl/kaus2d_rnm.sv | SystemVerilog with real ports, for the converter's digital bench |
 
 ## 2. Results
 
@@ -80,22 +82,24 @@ Run: the clean-clone CI run (`bash .ci/run` with an empty HOME) on commit d6e83f
 | Held output change for a 0.8 V input-CM step at zero difference (1.1 to 1.9 V) | at most 0.1 | 0.0043235 | %FS | ff_hot | 0.0027143 | 0.0043235 | met on the schematic | extracted OTA/CMFB/bias, other blocks schematic |
 <!-- results: end -->
 
-Each row's source is given in section 4 of doc/datasheet.md: the whole-circuit benches simulate the
-OTA, CMFB and bias extracted from their layouts, the other analog blocks as schematics and the
-sequencer as the kit's transistor netlists of its routed cells. signoff prints "met on the
-schematic" for a row while any cell listed in its configuration is still undrawn (the switch network
-with kaus2d_tg, the level shifter and the clock generator), even where the Source column shows that
-the drawn cells of the row ran extracted. The model rows come from the Python model
-with parameters from block benches at the same corner, the logic rows from the RTL in Icarus and
-the flow rows from the routed sequencer.
+Each row's source is given in section 4 of doc/datasheet.md. The whole-circuit benches simulate
+every analog leaf (OTA, CMFB, bias, switch network, level shifter and clock generator) extracted
+from its layout, with estimated loads on the wires between the blocks, and the sequencer as the
+kit's transistor netlists of its routed cells. The model rows come from the Python model with
+parameters from block benches at the same corner, the logic rows from the RTL in Icarus and the
+flow rows from the routed sequencer.
 
 ## 3. Use
 
 Two commands do their own set-up on a fresh machine of this kind. The EDA tools and the IHP kit are
 part of the machine's image, and the Python packages of requirements.txt come from PyPI.
 
-    bash .ci/run demo     # the whole S/H at the typical corner, printing each held output and its error
+    bash .ci/run demo     # the whole S/H at tt, single-ended and differential: a table of held samples
     bash .ci/run          # the tests: build, pytest, then the sign-off (`make test`)
+
+The demo prints, for each held sample of the func bench (single-ended, VINN tied to VCM) and the
+func_diff bench (differential, at input CMs of 1.1, 1.5 and 1.9 V), the input VIN - VINN, the held
+OUTP - OUTN and their difference, and draws both transfers in build/demo/demo.png.
 
 `make` builds the netlists, the GDS of the drawn cells and the routed sequencer, and
 `make sim BENCH=func CORNER=tt` runs one bench at one corner. The targets below run outside CI, and
@@ -104,7 +108,7 @@ their results are recorded in doc/.
 | target | what it runs |
 |---|---|
 | `make flow` | the sequencer through the stock OpenROAD flow for ihp-sg13g2, and the SPICE of its routed netlist |
-| `make layout`, `make layout-plots` | the KLayout scripts of the drawn OTA, CMFB and bias, and their pictures in doc/plots/ |
+| `make layout`, `make layout-plots` | the KLayout scripts of the six drawn cells, and their pictures in doc/plots/ |
 | `make docs RUN=... RUN_NAME=...` | the datasheet's results table, run times and plots, from one sign-off run |
 | `make model-params`, `make model-records` | the model bench at tt, and the model's long records in doc/model-records.md |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (doc/crossings.md) |
@@ -112,16 +116,26 @@ their results are recorded in doc/.
 | `make mismatch` | the offset bench at 200 mismatch samples with its own seed |
 | `make offset-split` | the offset bench with mismatch on one device group at a time |
 | `make amp-schematic` | the OTA's open-loop bench and the hold loop on the schematics |
+| `make rnm-params` | the rnm bench at tt, and rtl/kaus2d_rnm_tt.svh, the real-number view's parameters for the converter's bench |
 
 layout/rules.py checks two of the kit's layout rules (the LU.b tie distance and the wide-metal
-spacings) on the three drawn cells, and `make test` runs it.
+spacings) on the six drawn cells, and `make test` runs it.
+
+crossings/ and sweep/ both hold runs made outside CI, each with its configuration and the script
+that writes its record. They are kept apart because they answer different questions and are
+generated differently. The crossings run each block's shortest bench at the seven corners where the
+ranges cross (doc/crossings.md). The sweep runs the whole circuit at 75 generated points inside the
+ranges (sweep/grid.py writes its configuration) and records every CLK rise that stopped a run
+(doc/sweep.md).
 
 ## 4. Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). CI runs
 `signoff run` whole on each configuration in signoff/: kaus2d.toml (the whole S/H over corners and
-mismatch, with the model, the logic and the flow), kaus2d_amp.toml (the drawn OTA and CMFB in the
-hold loop with the drawn bias, with DRC, LVS and extraction) and kaus2d_bias.toml (the drawn bias
-alone). The last line of each run is its verdict, and only
+mismatch, with the model, the real-number view, the logic and the flow), and one of kind analog,
+with DRC, LVS and extraction, for each drawn block: kaus2d_amp.toml (the OTA and CMFB in the hold
+loop with the bias), kaus2d_bias.toml (the bias alone), kaus2d_swnet.toml (the switch network's
+input switches) and kaus2d_clk.toml (the shifter and clock generator into the switch network and
+CMFB). The last line of each run is its verdict, and only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending, the list of what is not met or not built yet, each with its reason.

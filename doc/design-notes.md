@@ -236,6 +236,75 @@ From the block's design notes (doc/blocks/switch_clock.md); figures from the sch
      -0.020 to +0.002 mV. It contains zero and the figures as built in the CI run on d6e83f0
      (-0.0029, -0.0072, -0.0080 mV), and the model rerun with half, twice and the negative of its
      injection term falls outside it at every corner (doc/blocks/model.md, section 4).
+8. **Early phase too late at ff_hot once the generator was drawn.**
+   - Seen: with the shifter, the generator and the CMFB extracted, the clk bench read t_e 2.44 ns at tt
+     and 2.905 ns at ff_hot, 0.095 ns from the 3 ns limit, against 2.02 and 2.41 ns for the schematics
+     under the same loads (`signoff sim signoff/kaus2d_clk.toml clk`, with and without `--schematic`).
+   - Cause: the wiring of the slow delay chain. The extraction puts 8.0 fF on d1 and 6.8 fF on edn,
+     about as much as the gates that D1 and D2 drive, and the schematic had no estimate there. PH1's
+     own wiring was ruled out: moving F1/F2 beside the PH1 driver took PH1 from 38.5 to 10.9 fF and
+     moved t_e at ff_hot only from 2.905 to 2.886 ns.
+   - Fix: D1 and D2 at L=2.2u (was 2.5u). Drawn, t_e read 1.83-2.39 ns at the three corners and
+     1.36 ns at the fastest case (ff, -40 C, 3.6 V), with the switch network as its schematic.
+9. **Clock generator's first floorplan loaded its own phases.**
+   - Seen: with every pin on the right and the feedback inverters beside the latch at the left,
+     PH1 carried 38.5 fF of wiring and the latch outputs a and b 25.4 and 28.1 fF (extraction of
+     that GDS).
+   - Cause: PH1 and PH2 ran the length of the 64 um row, once in each track channel, to reach F1 and
+     G1.
+   - Fix: the latch in the centre, the ph1 side and its pins to the left and the ph2 side to the
+     right, each feedback pair beside the driver it senses. PH1 fell to 10.9 fF and PH2 to 8.5 fF.
+10. **Early phase close to its lower limit with the switch network drawn.**
+   - Seen: with the drawn kaus2d_swnet in the clk bench as well, t_e fell to 1.62-2.21 ns at the three
+     corners and 1.22 ns at the fastest case, 0.22 ns from the 1 ns limit.
+   - Cause: the network's extraction puts 47 fF of wiring on PH1E, against about 15 fF of S2 gates,
+     and PH1E's driver E4 (0.5u/1.25u) is the smallest of the six, so ph1e falls later and nearer to
+     ph1.
+   - Fix: D1 and D2 at L=2.35u. With every cell of the bench drawn, t_e reads 1.80-2.45 ns at the three
+     corners and 1.35 ns at the fastest case, and 1.48-2.63 ns with the network as its schematic.
+11. **Gate-row risers off the drawing grid.**
+   - Seen: the kit's DRC deck flagged Via2 and Metal3 as off the 5 nm grid in the first level
+     shifter GDS.
+   - Cause: each riser was placed at the mean of its net's tap positions.
+   - Fix: the riser centre is rounded to 0.1 um in layout/kit.py.
+12. **Pins of the drawn switch network outside their Metal2.**
+   - Seen: the kit's DRC deck flagged Pin.f_M2 at nine left-edge pins of the first kaus2d_swnet GDS.
+   - Cause: each pinned track started at the centre of its pin, so part of the pin shape had no
+     Metal2 under it.
+   - Fix: every pinned track reaches the cell edge.
+13. **Input coupled across the open S1 banks.**
+   - Seen: the first extraction of kaus2d_swnet put 20.9 fF between VIN and xp (and between VINN and
+     xn), in parallel with the open switch.
+   - Cause: all twelve columns of a bank had the same orientation, so each xp stripe faced the VIN
+     stripe of the next column over the 12 um of the two devices, besides the coupling within each
+     device.
+   - Fix: neighbouring columns are mirrored, so facing stripes share a net (in S4 too). VIN to xp fell
+     to 12.6 fF.
+14. **Phase tracks of the switch network coupled to each other.**
+   - Seen: with the first drawn network, PH1E carried 47 fF of wiring, 24.8 fF of it to PH1 and 18.4 fF
+     to PH2, and the model bench at tt (`signoff sim signoff/kaus2d.toml model --corner tt`) read
+     model_gain_err_diff -0.0203 pp and model_offset_diff +0.061 mV, both outside their bands. The
+     core's gain error read -0.0018 %, against -0.0262 % for the SPICE network in a copy of the same
+     tree.
+   - Cause: the three gate tracks of each strip ran 80 um at the 0.52 um track pitch, so the phase
+     edges and the time from ph1e to ph1 changed with the layout. A copy of the run with the network's
+     phase-line capacitances removed from the extracted netlist gave a core gain error of -0.0256 % and
+     an offset of -0.038 mV, back at the SPICE network's -0.0262 % and -0.042 mV. Removing the
+     12.6 fF from VIN to xp instead changed nothing (-0.0011 %).
+   - Fix: the phase tracks are 1 um apart. PH1E fell to 19.3 fF (8.1 fF to PH1), and at tt
+     model_gain_err_diff reads -0.0018 pp and the core's gain error -0.0203 %.
+15. **Model offset row missed with the switch network drawn (open).**
+   - Seen: at tt model_offset_diff reads +0.0267 mV, outside -0.020 to +0.002 mV: the model's offset
+     is -0.0064 mV and the core's -0.0331 mV. At ff_hot it reads +0.0366 mV. With the SPICE network,
+     in a copy of the same tree, it read -0.0004 mV at tt.
+   - Cause, in part: the model takes its offset from the difference of the S2 injections (q2p - q2n)
+     of model_switch.sp, which fell from 0.0426 fC to 0.0064 fC, with q2p from 3.81 to 1.51 fC. The
+     extracted devices carry pre_layout=0, under which the kit's hv models drop their own overlap and
+     fringe estimate (the PMOS overlap length falls from 34.7 to 10.7 nm). Forcing pre_layout=1 on the
+     network's devices in a copy of the first drawn network's run brought q2p back to 4.84 fC. The
+     core's offset fell only from -0.042 to -0.033 mV, so most of it does not come through the
+     injection term (the residual of item 7).
+   - Fix: none yet. The band is not eased, and the model's missing term is still to be found.
 
 ## 5. Model (model/kaus2d, benches/model_bench.py)
 
