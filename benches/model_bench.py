@@ -68,7 +68,14 @@ def write_deck(name, run_dir, header, netlist, params=None):
         title, body = f.read().split("\n", 1)
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += [f".param {key}={value:.6g}" for key, value in (params or {}).items()]
-    if re.search(r"\bsg13g2_inv_1\b", body) or "kaus2d_core" in body:
+    # The shifters' input inverters come extracted with the cells where the configuration lists
+    # them, otherwise from the kit's SPICE.
+    try:
+        with open(netlist) as f:
+            has_inverter = re.search(r"^\.subckt sg13g2_inv_1\b", f.read(), re.M | re.I)
+    except OSError as e:
+        raise MeasureError(f"cannot read the cells' netlist {netlist}: {e}") from e
+    if (re.search(r"\bsg13g2_inv_1\b", body) or "kaus2d_core" in body) and not has_inverter:
         lines.append(stdcell_subckts(["sg13g2_inv_1"]))
     lines.append(inline_includes(body, ROOT))
     path = os.path.join(run_dir, name + ".sp")

@@ -44,6 +44,56 @@ cells = ["kaus2d_ota", "kaus2d_cmfb", "kaus2d_bias", "kaus2d_swnet", "kaus2d_clk
 schematic = "build/xschem/{cell}.spice"
 layout = "build/gds/{cell}.gds"
 
+# Kit standard cells (the shifters' input inverters in kaus2d_core and the routed sequencer's cells)
+# run as their layouts from the kit, extracted, so that no cell of a bench is a schematic.
+[[cell]]
+name = "sg13g2_inv_1"
+schematic = ""
+layout = ""
+parasitics = "c"
+
+[[cell]]
+name = "sg13g2_and2_1"
+schematic = ""
+layout = ""
+parasitics = "c"
+
+[[cell]]
+name = "sg13g2_or2_1"
+schematic = ""
+layout = ""
+parasitics = "c"
+
+[[cell]]
+name = "sg13g2_buf_1"
+schematic = ""
+layout = ""
+parasitics = "c"
+
+[[cell]]
+name = "sg13g2_buf_4"
+schematic = ""
+layout = ""
+parasitics = "c"
+
+[[cell]]
+name = "sg13g2_dfrbpq_1"
+schematic = ""
+layout = ""
+parasitics = "c"
+
+[[cell]]
+name = "sg13g2_dlygate4sd3_1"
+schematic = ""
+layout = ""
+parasitics = "c"
+
+[[cell]]
+name = "sg13g2_tiehi"
+schematic = ""
+layout = ""
+parasitics = "c"
+
 [spice]
 options = "reltol=1e-4 method=gear"
 

@@ -293,18 +293,8 @@ From the block's design notes (doc/blocks/switch_clock.md); figures from the sch
      12.6 fF from VIN to xp instead changed nothing (-0.0011 %).
    - Fix: the phase tracks are 1 um apart. PH1E fell to 19.3 fF (8.1 fF to PH1), and at tt
      model_gain_err_diff reads -0.0018 pp and the core's gain error -0.0203 %.
-15. **Model offset row missed with the switch network drawn (open).**
-   - Seen: at tt model_offset_diff reads +0.0267 mV, outside -0.020 to +0.002 mV: the model's offset
-     is -0.0064 mV and the core's -0.0331 mV. At ff_hot it reads +0.0366 mV. With the SPICE network,
-     in a copy of the same tree, it read -0.0004 mV at tt.
-   - Cause, in part: the model takes its offset from the difference of the S2 injections (q2p - q2n)
-     of model_switch.sp, which fell from 0.0426 fC to 0.0064 fC, with q2p from 3.81 to 1.51 fC. The
-     extracted devices carry pre_layout=0, under which the kit's hv models drop their own overlap and
-     fringe estimate (the PMOS overlap length falls from 34.7 to 10.7 nm). Forcing pre_layout=1 on the
-     network's devices in a copy of the first drawn network's run brought q2p back to 4.84 fC. The
-     core's offset fell only from -0.042 to -0.033 mV, so most of it does not come through the
-     injection term (the residual of item 7).
-   - Fix: none yet. The band is not eased, and the model's missing term is still to be found.
+15. **Model offset row missed with the switch network drawn.** Recorded with the gain row in
+   section 5, item 5.
 
 ## 5. Model (model/kaus2d, benches/model_bench.py)
 
@@ -339,3 +329,38 @@ Figures from the model bench at tt, extracted OTA and CMFB, in scratch run folde
      levels, and the lag is R_source C_VIN(V) + R_on(V) C_I. The model then gives -69.7 dBc at tt
      against -69.3 dBc on the circuit. The circuit is unchanged, because the thd row is met with
      8.6 dB to spare.
+5. **Model gain and offset rows missed with every leaf drawn (open, three attempts).**
+   - Seen: with every analog leaf extracted (`signoff run signoff/kaus2d.toml` on the working tree
+     after commit 52b1176), model_gain_err_diff reads -0.0126, -0.0058 and -0.0186 pp (tt,
+     ss_cold, ff_hot) against +/-0.01 pp, and model_offset_diff +0.0257, +0.0112 and +0.0197 mV
+     against -0.020 to +0.002 mV. model_agreement holds at 0.0044-0.0120 %FS (limit 0.1), and the
+     model's own gain error at -0.020 to -0.073 %.
+   - What moved: with the switch network drawn and the clock generator and shifters as
+     schematics, the core read a gain error of -0.0203 % and an offset of -0.0331 mV at tt. Drawing
+     the generator and shifters moved the core to -0.0095 % and -0.0086 mV, and the model's offset
+     by the same +0.025 mV through its injection term (model_switch.sp with the same cells), but not
+     its gain. The offset residual comes with the drawn network, the gain residual with the drawn
+     generator.
+   - Where it is: at tt the core less the model is +27 to +40 uV at every positive level and at
+     -0.16 and -0.05 V, and -105 to -138 uV at every level from -0.27 V down, a step between VIN =
+     1.23 V and 1.34 V, where the PMOS of S1p turns on. With the generator drawn the step doubled
+     (-8 to -60 uV before). A scratch probe of the core at tt shows S1p's opening kicking xp by
+     +268 mV at VIN = 2.3 V and -59 mV at 0.81 V, so the OTA, open loop between ph1's fall and ph2's
+     rise (t_12, 4.2 ns with the generator's schematic and 6.1 ns drawn), runs its outputs one way
+     or the other by the sign of that kick. The model has no such term, since it takes the S2
+     injection at VIN = VCM with the outputs held.
+   - Ruled out: simulator tolerance (reltol 1e-5 in a copy of the core run moved the core by at most
+     2 uV and its line by 0.0001 pp and 0.0016 mV), and the network's capacitive asymmetry (the
+     extracted network with every P/N pair of couplings made equal moved the core's offset from
+     -0.0086 to -0.0077 mV).
+   - Attempt 1: the phase tracks of the network 1 um apart (item 14 of section 4), which brought
+     the gain row back to -0.0018 pp while the generator was a schematic.
+   - Attempt 2: model_switch.sp loads the phases with the core's own wire estimates (20, 10 and
+     15 fF, 5 fF on CLKH) in place of 15 fF on each. The injection term moved from -0.0085 to
+     +0.0171 fC, and the offset row read +0.0257 mV at tt.
+   - Attempt 3: the CMFB added to model_switch.sp's injection part, loading the phases and the VCM
+     net as in the core: +0.0192 fC, and +0.0278 mV at tt. Not kept.
+   - Next: a level-dependent injection term, measured by the switch bench at several input levels
+     with the OTA's open-loop excursion in the non-overlap gap, or a shorter t_12 in the generator.
+     Both rows stay in signoff/pending with their best figures, and neither band is eased.
+

@@ -176,9 +176,9 @@ gets 5 fF (about 120 um of a lone line), and CLKHB and SENHB get none. These est
 
 | net | length | estimate |
 |---|---|---|
-| PH1, PH1B | about 200 um, along the network to S1p, S1n and S3, then to the CMFB | 20 fF |
-| PH2, PH2B | about 150 um, to S4 and the CMFB | 15 fF |
-| PH1E, PH1EB | about 100 um, to S2 at the centre of the network | 10 fF |
+| PH1, PH1B | about 200 um, from the generator to the network's pins, then to the CMFB | 20 fF |
+| PH2, PH2B | about 150 um, to the network and the CMFB | 15 fF |
+| PH1E, PH1EB | about 100 um, to the network | 10 fF |
 | CLKH, SENH, PDH, PDHB, PREH, PREHB | about 120 um | 5 fF |
 
 The table below gives the clk bench with the shifter, the generator and the CMFB extracted, and the
