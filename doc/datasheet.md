@@ -14,11 +14,13 @@ common mode (section 4).
 The analog blocks are on sg13_hv MOS with cap_cmim and rppd: a folded-cascode OTA, its
 switched-capacitor CMFB, a beta-multiplier bias with start-up and power-down, transmission-gate
 switches and a three-phase non-overlapping clock generator. A wake-up sequencer on sg13g2_stdcell
-releases the core once the bias has settled. The OTA, CMFB and bias are drawn in KLayout and every
-bench simulates them as their extracted netlists (capacitance only). The other analog blocks are
-xschem schematics with estimated wire loads, and the sequencer is simulated as the kit's transistor
-netlists of its routed gate netlist. A Python model of the S/H covers gain error, offset, settling,
-distortion and noise.
+releases the core once the bias has settled. Every analog leaf (OTA, CMFB, bias, switch network,
+level shifter and clock generator) is drawn in KLayout, and every bench simulates it as its
+extracted netlist (capacitance only). The wires between the blocks carry estimated loads in
+spice/kaus2d_core.spice. The sequencer is simulated as its routed gate netlist, with the kit's
+standard cells extracted from the kit's own layouts, as are the four DVDD inverters of the core. A
+Python model of the S/H covers gain error, offset, settling, distortion and noise, and a
+SystemVerilog real-number view of it serves the converter's digital testbench (section 6).
 
 Each figure in this datasheet names its source (model, schematic or extracted) and the run that
 made it. The tables of sections 4 and 9, the model's figures
@@ -124,17 +126,16 @@ Run: the clean-clone CI run (`bash .ci/run` with an empty HOME) on commit d6e83f
 | Held output change for a 0.8 V input-CM step at zero difference (1.1 to 1.9 V) | at most 0.1 | 0.0043235 | %FS | ff_hot | 0.0027143 | 0.0043235 | met on the schematic | extracted OTA/CMFB/bias, other blocks schematic |
 <!-- results: end -->
 
-The Source column gives what each bench simulates. In every analog bench the OTA, CMFB and bias
-are the netlists extracted from their layouts and the other analog blocks are schematics. signoff's
-Status column reads "met on the schematic" for a row while any cell listed in its configuration is
-undrawn (the switch network's kaus2d_tg, the level shifter and the clock generator), even where the
-row's own drawn cells ran extracted. The sequencer enters the whole-circuit
-benches as the kit's transistor netlists of its routed cells. The model rows come from the Python
-model with its parameters from block benches at the same corner, and the agreement rows compare it
-with the extracted core's own 16-level run. The noise figure is an estimate from .noise plus kT/C,
-because ngspice has no periodic noise analysis. loop_op_cm, powerup_first_ready, the clock and
-switch rows, the model's gain and offset rows and the three rows of the differential input are the
-project's own.
+The Source column gives what each bench simulates. In every analog bench each analog leaf is the
+netlist extracted from its layout, and the kit's standard cells (the core's DVDD inverters and the
+routed sequencer's cells) are extracted from the kit's layouts, so signoff's Status column reads
+"met" with no schematic left in a bench. The model rows come from the Python model with its
+parameters from block benches at the same corner, and the agreement rows compare it with the
+extracted core's own 16-level run. The noise figure is an estimate from .noise plus kT/C, because
+ngspice has no periodic noise analysis. loop_op_cm, powerup_first_ready, the clock and switch rows,
+the model's gain and offset rows, the real-number view's row and the three rows of the differential
+input are the project's own. The model's gain and offset rows are missed with every leaf drawn and
+stand in signoff/pending (section 11).
 
 The differential input's rows (function_diff, thd_diff, cm_rejection) run on kaus2d_core with both
 inputs through 1 kohm, and full scale is 1.6 V differential.
@@ -158,32 +159,49 @@ driven, function_diff reads 36.4-37.6 %FS over the three corners in the faults c
 and a faults check on commit be87ee7 read cm_rejection at 36.7-37.5 %FS, so both rows catch it. Its
 [[fault]] entry in signoff/kaus2d.toml names function_diff.
 
-## 5. Drawn OTA, CMFB and bias
+## 5. Drawn blocks
 
-The OTA and CMFB are checked by `signoff run signoff/kaus2d_amp.toml` (kind analog), with the kit's
-DRC deck, LVS against the schematics, capacitance extraction and the hold loop, in which the OTA,
-the CMFB and the bias that feeds them all run extracted. The bias is checked alone by
-`signoff run signoff/kaus2d_bias.toml` (kind analog, the project's own limits file), whose row is
-the PMOS unit current of benches/bias_op.sp with the bias loaded by today's OTA units. The table
-below gives the results of both configurations in the CI run of section 4.
+Every analog leaf is drawn in KLayout by a script of its own in layout/, from the kit's PCells with
+the layers, vias, track wiring and ties of layout/kit.py. Each drawn block has a configuration of
+kind analog, with the kit's DRC deck, LVS against its schematic, capacitance extraction and one
+bench on the block itself:
+
+- signoff/kaus2d_amp.toml: the OTA and CMFB in the hold loop, biased by the drawn bias (the locked
+  kaus2d_amp limits).
+- signoff/kaus2d_bias.toml: the bias alone, its PMOS unit current into a cascoded OTA load unit.
+- signoff/kaus2d_swnet.toml: the switch network, the on-resistance of S1p and S1n.
+- signoff/kaus2d_clk.toml: the level shifter and clock generator into the drawn switch network and
+  CMFB, the four clock rows.
+
+The last three use the project's own limits files, with the locked three corners. The table below
+gives the checks of all four configurations in the CI run of section 4.
 
 | check or row | result |
 |---|---|
-| drc, kit deck | kaus2d_ota, kaus2d_cmfb and kaus2d_bias, no violation |
-| lvs | kaus2d_ota 74 devices and 11 ports match, kaus2d_cmfb 24 devices and 13 ports, kaus2d_bias 33 devices and 8 ports |
-| area | kaus2d_ota 4634.4 um2 (110.7 x 41.9 um), kaus2d_cmfb 1122.8 um2 (27.2 x 41.3 um), kaus2d_bias 3833.5 um2 (58.0 x 66.1 um) |
-| extracted wiring capacitance | kaus2d_ota 329.2 fF, kaus2d_cmfb 77.6 fF, kaus2d_bias 180 fF |
-| OTA phase margin in hold, extracted (at least 60 deg) | 87.74 deg worst (ff_hot), 87.74-88.38 deg, OTA, CMFB and bias extracted |
-| bias PMOS unit current, bias alone (4 to 20 uA, the project's row) | 7.36 uA (ss_cold) to 15.78 uA (ff_hot), 10.10 uA at tt |
-| layout/rules.py (LU.b, wide-metal spacing) | all three cells clean |
+| drc, kit deck | all six cells, no violation |
+| lvs | kaus2d_ota 74 devices and 11 ports match, kaus2d_cmfb 24 and 13, kaus2d_bias 33 and 8, kaus2d_swnet 72 and 15 (62 MOS, four MIMs and four end dummies), kaus2d_clkgen 58 and 10, kaus2d_lsup 8 and 6 |
+| area | kaus2d_ota 4634.4 um2 (110.7 x 41.9 um), kaus2d_cmfb 1122.8 um2 (27.2 x 41.3 um), kaus2d_bias 3833.5 um2 (58.0 x 66.1 um), kaus2d_swnet 19194 um2 (131.5 x 145.9 um), kaus2d_clkgen 1910 um2 (65.2 x 29.3 um), kaus2d_lsup 234 um2 (11.0 x 21.2 um) |
+| extracted wiring capacitance | kaus2d_ota 329.2 fF, kaus2d_cmfb 77.6 fF, kaus2d_bias 180 fF, kaus2d_swnet 336.1 fF, kaus2d_clkgen 186.0 fF, kaus2d_lsup 16.6 fF |
+| OTA phase margin in hold, extracted (at least 60 deg) | 87.74 deg worst (ff_hot), 87.74-88.38 deg |
+| bias PMOS unit current, bias alone (4 to 20 uA) | 7.36 uA (ss_cold) to 15.78 uA (ff_hot), 10.10 uA at tt |
+| S1p and S1n on-resistance, drawn network (at most 300 ohm) | 135.2 ohm worst (ff_hot), 104.8-135.2 ohm |
+| clock rows, drawn shifter, generator, network and CMFB | hold 489.2-490.7 ns, t_e 1.97-2.60 ns, gaps 5.91-7.09 ns (section 4) |
+| layout/rules.py (LU.b, wide-metal spacing) | all six cells clean |
 | fault ota_no_sink_ties | caught, layout/rules.py reports LU.b for the far sinks |
 
-With the bias drawn, signoff/kaus2d_amp.toml has no open row. `signoff run --release
-signoff/kaus2d_amp.toml` on commit 9d134e0 ended in SIGNOFF PASS, with lock, lvs, pex, drc, spec
-and faults passed. The unit current's bounds come from the budgets. At 4 uA each output still slews
-0.4 V into 3 pF within 60 ns, and at 20 uA the OTA (20 units) stays within 400 uA and the bias
-(6 units) within 120 uA. The layouts and their floorplans are described in doc/blocks/ota_cmfb.md
-and doc/blocks/bias.md, and their pictures are in section 10.
+The unit current's bounds come from the budgets. At 4 uA each output still slews 0.4 V into 3 pF
+within 60 ns, and at 20 uA the OTA (20 units) stays within 400 uA and the bias (6 units) within
+120 uA. The layouts and their floorplans are described in doc/blocks/ota_cmfb.md,
+doc/blocks/bias.md and doc/blocks/switch_clock.md (sections 6 and 7), and their pictures are in
+section 10.
+
+The switch network holds C_I and C_F of each half side by side between two end dummies, the
+N half mirrored below the P half, with the g wire the same on both halves. Its extraction puts
+2.0 fF from each summing node to its x node and 2.0 fF to its own output, in parallel with C_I and
+C_F, and 12.6 fF across each open S1 bank (doc/blocks/switch_clock.md, section 7). Drawing the
+clock generator widened both non-overlap gaps by 1.7-2.2 ns and shortened the hold by 2.2-2.4 ns
+against its schematic, and the delay chain that sets t_e was lengthened for the drawn wiring
+(doc/design-notes.md, section 4).
 
 ## 6. Model
 
@@ -233,6 +251,17 @@ The model's THD lies within 0.6 dB of the thd bench's at every corner. Almost al
 second harmonic, because S1p's PMOS turns on between 1.1 and 1.5 V and the capacitance that the
 1 kohm source charges at the VIN pin steps from 1.21 to 1.49 pF (tt). The thd row is met with
 8.6 dB to spare, so the switch is kept as it is.
+
+The real-number view rtl/kaus2d_rnm.sv (doc/blocks/rnm.md) is the model in SystemVerilog with
+real-valued pins, for the converter's digital testbench in Icarus. It holds the same equations, the
+OTA's measured transfer among them, and gives READY the sequencer's timing. Its parameters come in
+as an include file. The command bench `rnm` runs the model's block benches at each corner itself,
+hands that corner's parameters to the view in Icarus and to the Python model, and compares the two
+over the 16 levels and a wake sequence (the project's row rnm_agreement, at most 0.01 %FS). The
+view agrees with the model to rounding at every corner (section 4). Given the tt parameters at
+ff_hot instead, it differs from the model there by 0.028 %FS, which fails the row. The file handed
+to the converter, rtl/kaus2d_rnm_tt.svh, holds the tt parameters only and is written by
+`make rnm-params`, which names its run in the file's header.
 
 ## 7. Sequencer
 
@@ -310,9 +339,10 @@ stops with "Timestep too small" at whichever node comes first in ngspice's list 
 | loop | OTA, CMFB and bias in hold, loop broken at the outputs (Tian), both CMFB phase states | DM and CM phase margins, loop gain, UGF and the operating point's CM |
 | power | kaus2d, sampling after wake-up, then EN low with CLK running, VIN a DC level | AVDD current over 4 periods, and over the last 2 us of power-down |
 | startup | kaus2d_bias loaded by the OTA and CMFB, PD release and a 10 us supply ramp | time to 1 % of the final bias current, from release or from AVDD final |
-| clk | level shifter, clock generator and switch network with CMFB switch loads | hold width, ph1e lead and the two non-overlap gaps in the third period |
-| tg_ron | S1p (12 kaus2d_tg units), DC sweep over 0.7-2.3 V at AVDD 3.0 V | on-resistance and its variation |
+| clk | level shifter and clock generator into the switch network and the CMFB, with the core's wire estimates | hold width, ph1e lead and the two non-overlap gaps in the third period |
+| tg_ron | the switch network with ph1 and ph2 on, a DC current from VIN through S1p, S4 and S1n to VINN, swept over 0.7-2.3 V at AVDD 3.0 V | on-resistance of S1p and S1n from the probed xp and xn, and its variation |
 | model | block benches of the OTA, switches and bias, and a 16-level core transient (command) | model agreement, gain error and offset against the core's, settling, noise |
+| rnm | the model's block benches, then the real-number view in Icarus against the Python model over the 16 levels and a wake sequence (command) | worst difference as a share of full scale |
 | logic | sequencer RTL in Icarus, self-checking testbench and reset test (command) | failed checks and unknown outputs |
 | flow | routed sequencer, OpenSTA at slow and fast with the 5 % derate (command) | setup and hold slack, route DRC and antenna violations |
 
