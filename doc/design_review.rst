@@ -32,6 +32,11 @@ The runs named in the tables are the following.
      - The clean-clone CI run of stage 4 on commit d6e83f0, named in section 4 of
        doc/datasheet.md, with signoff/kaus2d_bias.toml as well. The OTA, CMFB and bias are extracted
        in every bench, and VINN is tied to the VCM pin net in the single-ended benches.
+   * - CI 5
+     - The clean-clone CI run of stage 5, named in section 4 of doc/datasheet.md, with
+       signoff/kaus2d_swnet.toml and signoff/kaus2d_clk.toml as well. Every analog leaf is
+       extracted from its layout in every bench, and the kit's standard cells from the kit's
+       layouts.
    * - crossings
      - ``make crossings``: each block's shortest bench at the crossings of the ranges
        (doc/crossings.md), OTA and CMFB extracted.
@@ -263,9 +268,8 @@ or a mode change is at risk, and low for measurement names, CPU time and style.
 6. Review of the plan for stages 4 and 5 (5R1-5R5)
 ==================================================
 
-Stage 4 (the bias drawn, the differential input, no aborts) is built. Stage 5 (the switch
-network, clock generator and shifters drawn, the real-number view) is not, so 5R2, 5R3 and the
-switch-network half of 5R1 have no result yet.
+Stage 4 (the bias drawn, the differential input, no aborts) and stage 5 (the switch network, clock
+generator and shifters drawn, the real-number view) are built.
 
 .. list-table::
    :header-rows: 1
@@ -284,26 +288,34 @@ switch-network half of 5R1 have no result yet.
        will remove.
      - high
      - The bias fault patches layout/kaus2d_bias.py together with the schematic, and its build
-       makes both (``make netlists layout``). The model fault moves into layout/kaus2d_swnet.py in
-       stage 5.
+       makes both (``make netlists layout``). The model fault is a slip in layout/kaus2d_swnet.py
+       (the TopMetal1 strap of C_I and C_F drawn over the end dummies too, which joins them to the
+       summing node), and s1n_units_on_vcm four S1n units tapped onto VCM in the same script, each
+       with its schematic.
      - faults check of signoff/kaus2d.toml.
-     - Caught for the bias. CI 4: bias_startup reads 12 us (the run length) at all three corners
-       against 2 us. The faulty layout is itself DRC clean and matches its faulty schematic. The
-       switch-network half waits for stage 5.
+     - Caught. CI 4: bias_startup reads 12 us (the run length) at all three corners against 2 us.
+       CI 5: all four faults caught (swnet_summing_node_pf by model_gain_error, s1n_units_on_vcm by
+       function_diff). Each faulty layout is DRC clean and matches its faulty schematic.
    * - 5R2
      - The clk bench loads the phases with loose kaus2d_tg units, so the clock generator's own
        analog row would stay on the schematic while kaus2d_tg is undrawn.
      - medium
-     - The clk bench loads the phases with the drawn switch network and CMFB (stage 5).
-     - the clock generator's analog configuration.
-     - Not built (stage 5).
+     - The clk bench loads the phases with the drawn switch network and CMFB, with the core's wire
+       estimates, and kaus2d_tg is gone.
+     - signoff/kaus2d_clk.toml, its four clock rows.
+     - Met. CI 5: SIGNOFF PASS, every listed cell drawn. Hold 489.2 ns at worst, t_e 1.97-2.60 ns,
+       gaps 5.91 ns and more.
    * - 5R3
      - A real-number view with tt parameters cannot meet a row at every corner, and a committed
        parameter file would let both sides pass on stale numbers.
      - medium
-     - Its bench runs the block benches at each corner itself (stage 5).
-     - the real-number row at three corners.
-     - Not built (stage 5).
+     - The rnm bench runs the block benches at each corner itself and hands that corner's
+       parameters to the view and to the Python model. Only rtl/kaus2d_rnm_tt.svh, for the
+       converter, holds tt, with its generator named.
+     - row rnm_agreement at three corners.
+     - Met. CI 5: about 1e-14 %FS at every corner against 0.01 %FS. The tt parameters given to the
+       view at ff_hot differ from the model there by 0.028 %FS (scratch run on that run's
+       parameters), so the row tells a stale file.
    * - 5R4
      - A symmetric +/-0.05 mV band on the model's offset passes the halved model term.
      - medium
@@ -311,9 +323,12 @@ switch-network half of 5R1 have no result yet.
        contains zero and fails half, double and a sign error of the term at every corner.
      - model bench at three corners, with the three cases computed by the model on each corner's
        parameters.
-     - Met. Band -0.020 to +0.002 mV. CI 4: -0.0029 to -0.0080 mV as built. Half the term gives
-       +0.0054 to +0.0283 mV, twice it -0.0326 to -0.0806 mV and its sign reversed +0.0435 to
-       +0.1372 mV, all outside the band (doc/blocks/model.md).
+     - Met in CI 4, missed in CI 5. Band -0.020 to +0.002 mV. CI 4: -0.0029 to -0.0080 mV as
+       built. Half the term gives +0.0054 to +0.0283 mV, twice it -0.0326 to -0.0806 mV and its
+       sign reversed +0.0435 to +0.1372 mV, all outside the band (doc/blocks/model.md). With every
+       leaf drawn the model sits 0.011-0.026 mV above the core, and the row stands in
+       signoff/pending with model_gain_err_diff after three recorded attempts
+       (doc/design-notes.md, section 5, item 5).
    * - 5R5
      - Printed figures (6-16 digits) move with any change, so "moves less than its printed
        precision" refuses every real remedy, and a point that happens to pass proves nothing.

@@ -9,11 +9,10 @@ configurations, and the benches include the SPICE levels above them.
 |---|---|---|
 | top, SPICE | `kaus2d` (spice/kaus2d.spice) | VIN VINN VCM OUTP OUTN CLK EN READY AVDD DVDD VSS |
 | core, SPICE | `kaus2d_core` (spice/kaus2d_core.spice) | VIN VINN VCM OUTP OUTN CLKA PD PRE SEN AVDD DVDD VSS (DVDD-level controls) |
-| SPICE | `kaus2d_swnet` (spice/kaus2d_swnet.spice): TGs + C_Ip, C_In, C_Fp, C_Fn | VIN VINN VCM INP INN OUTP OUTN PH1 PH1B PH1E PH1EB PH2 PH2B AVDD VSS |
+| leaf, xschem | `kaus2d_swnet` switch network: transmission gates, C_Ip, C_In, C_Fp, C_Fn | VIN VINN VCM INP INN OUTP OUTN PH1 PH1B PH1E PH1EB PH2 PH2B AVDD VSS |
 | leaf, xschem | `kaus2d_ota` folded cascode | INP INN OUTP OUTN CMC **VBN** VBP VBPC VBNC AVDD VSS |
 | leaf, xschem | `kaus2d_cmfb` switched-capacitor CMFB | OUTP OUTN VCM VCMREF CMC PH1 PH1B PH2 PH2B PRE PREB AVDD VSS |
 | leaf, xschem | `kaus2d_bias` beta multiplier, start-up, PD | PD PDB VBP VBPC VBNC VCMREF AVDD VSS |
-| leaf, xschem | `kaus2d_tg` transmission gate | A B EN ENB AVDD VSS |
 | leaf, xschem | `kaus2d_clkgen` 3-phase non-overlap | CLKH SEN PH1 PH1B PH1E PH1EB PH2 PH2B AVDD VSS |
 | leaf, xschem | `kaus2d_lsup` DVDD -> AVDD level shifter | IN INB OUT OUTB AVDD VSS |
 | logic, SV | `kaus2d_seq` (rtl/kaus2d_seq.sv) on sg13g2_stdcell; SPICE subcircuit of its routed netlist from `make flow` | clk en clka pd pre sen ready, + VDD VSS in SPICE |

@@ -401,12 +401,17 @@ differential and common mode in both CMFB phase states, with each unity-gain fre
 ![wake](plots/wake.png)
 ![loop](plots/loop.png)
 
-The drawn OTA (110.7 x 41.9 um), CMFB (27.2 x 41.3 um) and bias (58.0 x 66.1 um) are pictured by
-layout/plot.py from the GDS of `make layout` (`make layout-plots`).
+The six drawn cells are pictured by layout/plot.py from the GDS of `make layout`
+(`make layout-plots`): the OTA (110.7 x 41.9 um), the CMFB (27.2 x 41.3 um), the bias
+(58.0 x 66.1 um), the switch network (131.5 x 145.9 um), the clock generator (65.2 x 29.3 um) and
+the level shifter (11.0 x 21.2 um).
 
 ![kaus2d_ota](plots/kaus2d_ota.png)
 ![kaus2d_cmfb](plots/kaus2d_cmfb.png)
 ![kaus2d_bias](plots/kaus2d_bias.png)
+![kaus2d_swnet](plots/kaus2d_swnet.png)
+![kaus2d_clkgen](plots/kaus2d_clkgen.png)
+![kaus2d_lsup](plots/kaus2d_lsup.png)
 
 ## 11. Open items
 

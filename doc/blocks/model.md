@@ -60,9 +60,9 @@ that the model is compared with.
 | omega_u, C_in,ota | model_ota.sp | AC: unity-gain frequency; input admittance at 1 MHz |
 | C_I, C_F | model_switch.sp | AC current of one cap_cmim at 1 MHz |
 | C_p | model_switch.sp | AC: kaus2d_swnet in hold, driven differentially at its summing nodes, less C_I + C_F |
-| R_on(V) | model_switch.sp | 12 kaus2d_tg units, 1 mV across, input 0.7-2.3 V at the corner's supply |
+| R_on(V) | model_switch.sp | S1p of kaus2d_swnet with ph1 and ph2 on, a DC current through S1p, S4 and S1n, from the probed xp, input 0.7-2.3 V at the corner's supply |
 | C_VIN(V) | model_switch.sp | kaus2d_swnet in the sample phase, AC current of the VIN pin at 1 MHz, 17 levels over 0.7-2.3 V |
-| dQinj, S4 charge | model_switch.sp | transient of kaus2d_swnet driven by kaus2d_lsup and kaus2d_clkgen, outputs held at VCM, VIN = VCM; island charges before ph1e falls and 200 ns into hold |
+| dQinj, S4 charge | model_switch.sp | transient of kaus2d_swnet driven by kaus2d_lsup and kaus2d_clkgen, outputs held at VCM, VIN = VCM, the core's wire estimates on the phases; island charges before ph1e falls and 200 ns into hold |
 | I_out | model_bias.sp | PMOS unit current of kaus2d_bias with the load of bias_op.sp |
 | OTA noise | model_noise.sp | .noise of the OTA and bias in the hold loop |
 
@@ -159,6 +159,14 @@ cases falls outside it at every corner. The closest case is the halved term at s
 above the band. The rest of the residual, 0.003-0.008 mV, is not explained. The same bench before
 the edge corners read -0.0051 mV at tt, so the figure moves by about 0.002 mV with the clock
 source's time steps alone.
+
+With every analog leaf drawn, both agreement rows on the line are missed and stand in
+signoff/pending. The model's offset sits 0.011-0.026 mV above the core's and its gain error
+0.006-0.019 pp below (full run of signoff/kaus2d.toml on the working tree after commit 52b1176).
+The core's error steps by about 0.15 mV where the PMOS of S1p turns on (VIN between 1.23 and
+1.34 V at tt), which the model's S2 injection, taken at VIN = VCM with the outputs held, cannot
+hold. The attempts and what was ruled out are in doc/design-notes.md (section 5, item 5). Neither
+band is eased.
 
 The planted fault tests/faults/swnet_summing_node_pf.patch enters the wiring estimates on both
 summing nodes of kaus2d_swnet as 6 pF instead of 6 fF. Its [[fault]] entry names

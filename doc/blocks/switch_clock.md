@@ -4,20 +4,20 @@
 
 The switch network samples VIN and VINN onto C_Ip and C_In at their bottom plates and shorts the
 input capacitors in hold. The level shifters bring the sequencer's DVDD controls to AVDD, and the clock generator
-makes the three non-overlapping phases from CLKH. The cells are kaus2d_tg (xschem/kaus2d_tg.sch),
-kaus2d_lsup (xschem/kaus2d_lsup.sch) and kaus2d_clkgen (xschem/kaus2d_clkgen.sch), and the network
-is kaus2d_swnet (xschem/kaus2d_swnet.sch, drawn, section 7). Their schematics carry junction areas
-from the models and estimated wire loads.
+makes the three non-overlapping phases from CLKH. The cells are the network kaus2d_swnet
+(xschem/kaus2d_swnet.sch, section 7), kaus2d_lsup (xschem/kaus2d_lsup.sch) and kaus2d_clkgen
+(xschem/kaus2d_clkgen.sch, section 6), each drawn and simulated as its extraction. The wires between
+them carry estimated loads in spice/kaus2d_core.spice.
 
 ## 2. Sizes
 
-kaus2d_tg, the unit switch: hv NMOS w=2u, hv PMOS w=10u, both L=0.45u (the hv minimum: least
+The unit switch is a transmission gate of hv NMOS w=2u, hv PMOS w=10u, both L=0.45u (the hv minimum: least
 R_on x C). The 1:5 ratio flattens R_on over 0.7-2.3 V: at AVDD 3.0 V the NMOS carries the low half
 and is off above about 2 V (body effect), and the hv PMOS is weak, most of all at ss -40 C. One unit
 is 0.8-1.6 kohm over the range (ss -40 C, tt, ff 125 C; scratch DC sweep).
 
-kaus2d_swnet holds each switch as separate units of the kaus2d_tg devices, so each unit draws its
-own mismatch.
+kaus2d_swnet holds each switch as separate units of that transmission gate, so each unit draws
+its own mismatch.
 - S1p (ph1, VIN to xp): 12 units, for the tracking row (R_on <= 300 ohm, variation <= 100 ohm).
 - S1n (ph1, VINN to xn): 12 units, the same bank as S1p and for the same reasons, because VINN
   moves in differential use and its tracking must match VIN's for the lag to cancel in the
