@@ -63,19 +63,11 @@ $(BUILD)/gds/%.gds: layout/%.py layout/kit.py
 	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
 
 # Pictures of the drawn cells for the datasheet (committed PNGs, written by layout/plot.py).
+PLOT_WIDTH := kaus2d_ota:800 kaus2d_cmfb:400 kaus2d_bias:600 kaus2d_swnet:800 kaus2d_clkgen:700 kaus2d_lsup:300
 layout-plots: layout
-	PYTHONPYCACHEPREFIX=/tmp klayout -zz -r layout/plot.py -rd gds=$(BUILD)/gds/kaus2d_ota.gds \
-	  -rd png=doc/plots/kaus2d_ota.png -rd width=800
-	PYTHONPYCACHEPREFIX=/tmp klayout -zz -r layout/plot.py -rd gds=$(BUILD)/gds/kaus2d_cmfb.gds \
-	  -rd png=doc/plots/kaus2d_cmfb.png -rd width=400
-	PYTHONPYCACHEPREFIX=/tmp klayout -zz -r layout/plot.py -rd gds=$(BUILD)/gds/kaus2d_bias.gds \
-	  -rd png=doc/plots/kaus2d_bias.png -rd width=600
-	PYTHONPYCACHEPREFIX=/tmp klayout -zz -r layout/plot.py -rd gds=$(BUILD)/gds/kaus2d_swnet.gds \
-	  -rd png=doc/plots/kaus2d_swnet.png -rd width=800
-	PYTHONPYCACHEPREFIX=/tmp klayout -zz -r layout/plot.py -rd gds=$(BUILD)/gds/kaus2d_clkgen.gds \
-	  -rd png=doc/plots/kaus2d_clkgen.png -rd width=700
-	PYTHONPYCACHEPREFIX=/tmp klayout -zz -r layout/plot.py -rd gds=$(BUILD)/gds/kaus2d_lsup.gds \
-	  -rd png=doc/plots/kaus2d_lsup.png -rd width=300
+	@set -e; for entry in $(PLOT_WIDTH); do cell=$${entry%%:*}; \
+	  PYTHONPYCACHEPREFIX=/tmp klayout -zz -r layout/plot.py -rd gds=$(BUILD)/gds/$$cell.gds \
+	    -rd png=doc/plots/$$cell.png -rd width=$${entry##*:}; done
 
 # Datasheet plots, results table and run times from one sign-off run, named as the documents will
 # name it: make docs RUN=build/signoff/kaus2d RUN_NAME="the CI run on commit 1234abc"
