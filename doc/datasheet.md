@@ -288,10 +288,13 @@ stage) fails the logic bench.
 
 ## 8. Mismatch, sweep and crossings
 
-Outside CI, the offset bench was run at 200 mismatch samples with the OTA and CMFB extracted
-(`make mismatch`, seed 20261, on commit ac5aa13), with a mean of -0.09 mV, a sigma of 2.65 mV and
-3 sigma about the mean of -8.02/+7.85 mV. The split of the spread by device group is in
-doc/blocks/ota_cmfb.md (section 5).
+Outside CI, the offset bench was run at 200 mismatch samples with every analog leaf extracted
+(`make mismatch`, seed 20261, on commit f7e62e4), with a mean of -0.16 mV, a sigma of 2.71 mV and
+3 sigma about the mean of -8.29/+7.97 mV, against 30 samples' -8.76/+7.58 mV in CI. The earlier run,
+with only the OTA and CMFB drawn (commit ac5aa13), read a mean of -0.09 mV, a sigma of 2.65 mV and
+-8.02/+7.85 mV. The spread is the OTA's, so drawing the switch network and the clock blocks moved it
+by 2 %. The split of the spread by device group is in doc/blocks/ota_cmfb.md (section 5). It runs on the
+schematics, was made before the bias and the switch network were drawn, and was not run again.
 
 The function bench is swept at tt over a 5 x 5 grid of AVDD (3.0 to 3.6 V) and temperature (-40 to
 125 C), with DVDD scaled and three copies of each point with other CLK edges and starts

@@ -140,6 +140,7 @@ about the mean; the design aims at +/-14 mV, to leave room for gradients that no
 | `signoff sim signoff/kaus2d.toml offset --samples 30`, 4u/4u sinks, schematics of 1264863 | schematic | 30 | -0.15 | 4.19 | -12.73 / +12.44 |
 | the same on ac5aa13, OTA and CMFB extracted | extracted OTA and CMFB | 30 | 0.37 | 3.18 | -9.18 / +9.92 |
 | `make mismatch` (seed 20261) on commit ac5aa13 | extracted OTA and CMFB | 200 | -0.09 | 2.65 | -8.02 / +7.85 |
+| `make mismatch` (seed 20261) on commit f7e62e4 | every analog leaf extracted | 200 | -0.16 | 2.71 | -8.29 / +7.97 |
 
 The split by device group (`make offset-split`, benches/offset_split.py) runs the same bench with
 the kit's mismatch switched off (mm_ok=0) on every device but one group's, 30 samples each, on the
