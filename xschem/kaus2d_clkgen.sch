@@ -138,25 +138,25 @@ C {devices/lab_pin.sym} 1820 1030 0 1 {name=l78 sig_type=std_logic lab=e}
 C {devices/lab_pin.sym} 1780 1000 0 0 {name=l79 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1820 1000 0 1 {name=l80 sig_type=std_logic lab=AVDD}
 T {MPE1: PMOS of E1 (2.5x NMOS: hv PMOS mobility)} 1860 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1250 0 0 {name=MND1 l=2.35u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1250 0 0 {name=MND1 l=2.15u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1220 0 1 {name=l81 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 20 1280 0 1 {name=l82 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 1250 0 0 {name=l83 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 20 1250 0 1 {name=l84 sig_type=std_logic lab=VSS}
-T {MND1: delay for t_e (ph1e falls before ph1), two stages: L 2.35u gives t_e 1.35-2.45 ns drawn and extracted (ff -40 C 3.6 V to ff_hot)} 60 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1250 0 0 {name=MPD1 l=2.35u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MND1: delay for t_e (ph1e falls before ph1), two stages: L 2.15u gives t_e 1.30-2.71 ns drawn and extracted (ff -40 C 3.6 V to ff 125 C 3.0 V)} 60 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1250 0 0 {name=MPD1 l=2.15u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 1220 0 1 {name=l85 sig_type=std_logic lab=AVDD}
 C {devices/lab_pin.sym} 620 1280 0 1 {name=l86 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 580 1250 0 0 {name=l87 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 620 1250 0 1 {name=l88 sig_type=std_logic lab=AVDD}
 T {MPD1: PMOS of D1 (2.5x NMOS: hv PMOS mobility)} 660 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1250 0 0 {name=MND2 l=2.35u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1250 0 0 {name=MND2 l=2.15u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1220 0 1 {name=l89 sig_type=std_logic lab=edn}
 C {devices/lab_pin.sym} 1220 1280 0 1 {name=l90 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1180 1250 0 0 {name=l91 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 1220 1250 0 1 {name=l92 sig_type=std_logic lab=VSS}
 T {MND2: second delay stage, as D1} 1260 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1250 0 0 {name=MPD2 l=2.35u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1250 0 0 {name=MPD2 l=2.15u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1220 0 1 {name=l93 sig_type=std_logic lab=AVDD}
 C {devices/lab_pin.sym} 1820 1280 0 1 {name=l94 sig_type=std_logic lab=edn}
 C {devices/lab_pin.sym} 1780 1250 0 0 {name=l95 sig_type=std_logic lab=d1}

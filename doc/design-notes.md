@@ -295,6 +295,17 @@ From the block's design notes (doc/blocks/switch_clock.md); figures from the sch
      model_gain_err_diff reads -0.0018 pp and the core's gain error -0.0203 %.
 15. **Model offset row missed with the switch network drawn.** Recorded with the gain row in
    section 5, item 5.
+16. **ph1e's lead over 3 ns at the fast, hot, low-supply crossing.**
+   - Seen: `make crossings` with every leaf drawn (working tree after commit f7e62e4) read
+     clock_early 3.077 ns at x_ff_hot_3v0 (ff, 125 C, 3.0 V), over the 3 ns limit, and 1.68-2.60 ns
+     elsewhere. The locked corners read at most 2.60 ns (ff_hot, 3.6 V).
+   - Cause: D1 and D2 at L=2.35u were sized for the first drawn network, whose PH1E carried 47 fF
+     of wiring (item 10). The final network carries 19.3 fF, so ph1e falls earlier and the lead grew
+     by about 0.15 ns at every corner, and the low supply at 125 C lengthens the long-L delay chain
+     the most.
+   - Fix: D1 and D2 at L=2.15u. The lead reads 1.30 ns at ff, -40 C, 3.6 V (the shortest) and 2.71 ns
+     at x_ff_hot_3v0 (the longest), with about 0.3 ns to each limit. Both cases are now corners of
+     signoff/kaus2d_clk.limits.toml, so CI holds every clock row there.
 
 ## 5. Model (model/kaus2d, benches/model_bench.py)
 

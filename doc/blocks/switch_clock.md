@@ -181,6 +181,13 @@ gets 5 fF (about 120 um of a lone line), and CLKHB and SENHB get none. These est
 | PH1E, PH1EB | about 100 um, to the network | 10 fF |
 | CLKH, SENH, PDH, PDHB, PREH, PREHB | about 120 um | 5 fF |
 
+D1 and D2 are now L=2.15u (doc/design-notes.md, section 4, item 16), after the first
+`make crossings` with every leaf drawn read t_e 3.08 ns at ff, 125 C, 3.0 V with L=2.35u. The
+configuration signoff/kaus2d_clk.toml, run on the design with L=2.15u, reads t_e 1.92, 1.74 and 2.29 ns at
+tt, ss_cold and ff_hot, 2.71 ns at ff, 125 C, 3.0 V and 1.30 ns at ff, -40 C, 3.6 V, both of which
+are corners of its limits file, hold 487.5 ns at the least and both gaps 4.19 ns at the least. The
+two tables below were taken before that change, with L=2.35u.
+
 The table below gives the clk bench with the shifter, the generator and the CMFB extracted, and the
 switch network either extracted from its GDS (`signoff run signoff/kaus2d_clk.toml -j 2`) or as its
 schematic (the same run with `layout = ""` for kaus2d_swnet), both on the working tree after commit
