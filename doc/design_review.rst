@@ -39,7 +39,7 @@ The runs named in the tables are the following.
        layouts.
    * - crossings
      - ``make crossings``: each block's shortest bench at the crossings of the ranges
-       (doc/crossings.md), OTA and CMFB extracted.
+       (doc/crossings.md), every analog leaf extracted, on commit b01bda1.
    * - sweep
      - ``make sweep``: the func bench at tt over a 5 x 5 grid of AVDD and temperature, three CLK
        copies a point (doc/sweep.md).
@@ -110,7 +110,8 @@ or a mode change is at risk, and low for measurement names, CPU time and style.
      - medium
      - Each shifter takes IN and INB from a kit inverter on DVDD, NMOS 27 times the PMOS in W/L.
      - clk bench at the crossing x_r6 (crossings), rows clock_hold and clock_gap_*.
-     - Met. Crossings: hold 494.1 ns, ph1e lead 1.56 ns, gaps 3.47 ns.
+     - Met. Crossings with the shifter and generator drawn: hold 492.4 ns, ph1e lead 1.49 ns, gaps
+       4.89 ns and more.
    * - R7
      - EN just before a CLK rise released the core 1.5 us after EN, against the 2.0 us bias row,
        and the first phase after release was a dummy hold.
@@ -262,8 +263,8 @@ or a mode change is at risk, and low for measurement names, CPU time and style.
      - low
      - The crossings and sweep configurations take the same layout keys.
      - crossings.
-     - Met at all seven crossings. Worst OTA margin 87.74 deg, settling 2.4e-4 % (ff_hot), bias
-       start-up 0.64 us (ss_cold).
+     - Met at all seven crossings (commit b01bda1). Worst OTA margin 87.74 deg, settling
+       2.3e-4 % (ff_hot), bias start-up 0.64 us (ss_cold).
 
 6. Review of the plan for stages 4 and 5 (5R1-5R5)
 ==================================================

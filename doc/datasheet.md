@@ -306,11 +306,15 @@ a rate at which 1125 rises would give about three stops. The stops are Newton it
 diverge to overflow when ngspice steps across the threshold of the sequencer's input buffers
 (doc/sweep.md, section 3).
 
-The crossings of the ranges (`make crossings`, doc/crossings.md) meet every row at all seven
-corners with the OTA and CMFB extracted, on commit e7c3b5f with the Yosys-mapped sequencer. With
-the bias drawn, its start-up and the hold loop were run again at the seven crossings (bias
-extracted, commit eb241f5): start-up 0.40-0.61 us, OTA phase margin 87.76-88.37 deg, CMFB phase margin
-87.82-88.80 deg. doc/crossings.md itself was not regenerated.
+The crossings of the ranges (`make crossings`, doc/crossings.md) were run again with every analog
+leaf extracted. The first run, on the design of commit f7e62e4, read ph1e's lead over ph1 at
+3.08 ns at x_ff_hot_3v0 (ff, 125 C, 3.0 V), over its 3 ns limit. The delay chain that sets it was
+shortened (doc/design-notes.md, section 4, item 16), and on commit b01bda1 every row is met at all
+seven corners: bias start-up 0.39-0.64 us, OTA phase margin 87.74-88.38 deg, CMFB phase margin
+87.82-88.80 deg, S1p on-resistance at most 135.2 ohm, ph1e's lead 1.49-2.71 ns, both gaps 4.89 ns
+at the least, the hold at least 487.5 ns, and settling at most 2.3e-4 %. That case and the
+shortest lead (ff, -40 C, 3.6 V, 1.30 ns) are now corners of signoff/kaus2d_clk.toml. The sweep was
+not run again with the three new cells drawn.
 
 ## 9. Benches and run times
 
