@@ -295,8 +295,9 @@ generator and shifters drawn, the real-number view) are built.
        with its schematic.
      - faults check of signoff/kaus2d.toml.
      - Caught. CI 4: bias_startup reads 12 us (the run length) at all three corners against 2 us.
-       CI 5: all four faults caught (swnet_summing_node_pf by model_gain_error, s1n_units_on_vcm by
-       function_diff). Each faulty layout is DRC clean and matches its faulty schematic.
+       CI 5: all four faults caught, swnet_summing_node_pf by model_gain_error (-0.1409 % at
+       ff_hot) and s1n_units_on_vcm by function_diff (36.4-37.6 %FS). Each faulty layout is DRC
+       clean and matches its faulty schematic.
    * - 5R2
      - The clk bench loads the phases with loose kaus2d_tg units, so the clock generator's own
        analog row would stay on the schematic while kaus2d_tg is undrawn.
@@ -304,8 +305,8 @@ generator and shifters drawn, the real-number view) are built.
      - The clk bench loads the phases with the drawn switch network and CMFB, with the core's wire
        estimates, and kaus2d_tg is gone.
      - signoff/kaus2d_clk.toml, its four clock rows.
-     - Met. CI 5: SIGNOFF PASS, every listed cell drawn. Hold 489.2 ns at worst, t_e 1.97-2.60 ns,
-       gaps 5.91 ns and more.
+     - Met. CI 5: SIGNOFF PASS, every listed cell drawn. Over the three corners and the two ends
+       of ph1e's lead: hold 487.5 ns at worst, t_e 1.30-2.71 ns, both gaps 4.19 ns and more.
    * - 5R3
      - A real-number view with tt parameters cannot meet a row at every corner, and a committed
        parameter file would let both sides pass on stale numbers.

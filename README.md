@@ -44,42 +44,43 @@ document for each block.
 ## 2. Results
 
 <!-- results: begin (doc/results.py) -->
-Run: the clean-clone CI run (`bash .ci/run` with an empty HOME) on commit d6e83f0, 2026-12-25, 1816 s in all, SIGNOFF PASS on signoff/kaus2d.toml, signoff/kaus2d_amp.toml and signoff/kaus2d_bias.toml.
+Run: the clean-clone CI run (`bash .ci/run` with an empty HOME) on commit b01bda1, 2026-12-25, 1340 s in all, SIGNOFF OPEN on signoff/kaus2d.toml (its two open rows stand in signoff/pending) and SIGNOFF PASS on the four configurations of kind analog.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Function, typical: worst held-output error against Vin - VCM | at most 1 | 0.0159 | %FS | tt | 0.0159 | 0.0159 | met on the schematic | extracted OTA/CMFB/bias, other blocks schematic |
-| Function, every corner: worst held-output error against Vin - VCM | at most 1 | 0.044168 | %FS | ff_hot | 0.013288 | 0.044168 | met on the schematic | extracted OTA/CMFB/bias, other blocks schematic |
-| Settling error at the end of a 450 ns hold, 1.6 V differential step (OTA extracted once drawn) | at most 0.05 | 0.00031105 | % | ff_hot | 6.7517e-07 | 0.00031105 | met on the schematic | extracted OTA/CMFB/bias, other blocks schematic |
-| Wake-up from power-down to held output within 0.1% of its final value | at most 5 | 3.9549 | us | ff_hot | 3.954 | 3.9549 | met on the schematic | extracted OTA/CMFB/bias, other blocks schematic |
-| THD, full-scale sine, 64-sample coherent record | at most -60 | -68.621 | dBc | ss_cold | -70.042 | -68.621 | met on the schematic | extracted OTA/CMFB/bias, other blocks schematic |
-| Output offset before trim, mean +/- 3 sigma over a fixed-seed mismatch run, typical | at least -20, at most 20 | -8.8041 | mV | tt, 3sigma of 30 samples | -8.8041 | 7.4488 | met on the schematic | extracted OTA/CMFB/bias, other blocks schematic |
-| OTA differential loop phase margin in hold (extracted once drawn) | at least 60 | 87.74 | deg | ff_hot | 87.74 | 88.378 | met | extracted OTA/CMFB/bias, other blocks schematic |
-| CMFB loop phase margin (extracted once drawn) | at least 55 | 87.924 | deg | ff_hot | 87.924 | 88.662 | met | extracted OTA/CMFB/bias, other blocks schematic |
-| Active analog supply current, sampling at 1 MS/s | at most 700 | 269.62 | uA | tt | 269.62 | 269.62 | met on the schematic | extracted OTA/CMFB/bias, other blocks schematic |
-| Bias start-up to within 1% of its final current | at most 2 | 0.63662 | us | ss_cold | 0.39124 | 0.63662 | met | extracted OTA/CMFB/bias, other blocks schematic |
-| Model against transistors, 16 DC levels, worst difference as a share of full scale | at most 0.1 | 0.0041989 | %FS | ff_hot | 0.0030159 | 0.0041989 | met on the schematic | model against the extracted core |
+| Function, typical: worst held-output error against Vin - VCM | at most 1 | 0.0089724 | %FS | tt | 0.0089724 | 0.0089724 | met | every analog leaf extracted, routed sequencer |
+| Function, every corner: worst held-output error against Vin - VCM | at most 1 | 0.032009 | %FS | ff_hot | 0.0089724 | 0.032009 | met | every analog leaf extracted, routed sequencer |
+| Settling error at the end of a 450 ns hold, 1.6 V differential step (OTA extracted once drawn) | at most 0.05 | 0.00022573 | % | ff_hot | 1.1078e-06 | 0.00022573 | met | every analog leaf extracted |
+| Wake-up from power-down to held output within 0.1% of its final value | at most 5 | 3.9571 | us | ff_hot | 3.9561 | 3.9571 | met | every analog leaf extracted, routed sequencer |
+| THD, full-scale sine, 64-sample coherent record | at most -60 | -70.758 | dBc | ss_cold | -71.682 | -70.758 | met | every analog leaf extracted |
+| Output offset before trim, mean +/- 3 sigma over a fixed-seed mismatch run, typical | at least -20, at most 20 | -8.7611 | mV | tt, 3sigma of 30 samples | -8.7611 | 7.5811 | met | every analog leaf extracted |
+| OTA differential loop phase margin in hold (extracted once drawn) | at least 60 | 87.74 | deg | ff_hot | 87.74 | 88.378 | met | every analog leaf extracted |
+| CMFB loop phase margin (extracted once drawn) | at least 55 | 87.924 | deg | ff_hot | 87.924 | 88.662 | met | every analog leaf extracted |
+| Active analog supply current, sampling at 1 MS/s | at most 700 | 270.28 | uA | tt | 270.28 | 270.28 | met | every analog leaf extracted, routed sequencer |
+| Bias start-up to within 1% of its final current | at most 2 | 0.63662 | us | ss_cold | 0.39124 | 0.63662 | met | every analog leaf extracted |
+| Model against transistors, 16 DC levels, worst difference as a share of full scale | at most 0.1 | 0.011988 | %FS | ff_hot | 0.0044662 | 0.011988 | met | model against the extracted core |
 | Sequencer self-checking bench: failed checks | at most 0 | 0 | count | tt | 0 | 0 | met | RTL in Icarus |
 | Sequencer reset test: outputs unknown after reset | at most 0 | 0 | count | tt | 0 | 0 | met | RTL in Icarus |
 | Sequencer setup slack, worst of slow and fast | at least 0 | 18.364 | ns | tt | 18.364 | 18.364 | met | routed netlist, OpenSTA |
 | Sequencer hold slack, worst of slow and fast | at least 0 | 0.0978 | ns | tt | 0.0978 | 0.0978 | met | routed netlist, OpenSTA |
 | Sequencer routing violations: detailed-route DRC and antenna | at most 0 | 0 | count | tt | 0 | 0 | met | routed netlist, OpenSTA |
-| Power-down analog supply current at 125 C | at most 1 | 0.019082 | uA | ff_hot temp=125 | 0.0044901 | 0.019082 | met on the schematic (stretch) | extracted OTA/CMFB/bias, other blocks schematic |
-| Integrated differential output noise, from .noise plus kT/C, by the model | at most 250 | 209.08 | uVrms | ff_hot | 144.38 | 209.08 | met on the schematic (stretch) | model, parameters from block benches |
-| Loop bench operating point: output and summing-node CM within 50 mV of VCM | at most 50 | 7.0646 | mV | tt | 1.8554 | 7.0646 | met | extracted OTA/CMFB/bias, other blocks schematic |
-| Power-up from a 10 us AVDD ramp, EN low until AVDD is final: first READY hold within 0.1 % of the last | at most 0.1 | 0.00010789 | % | tt | 5.0676e-05 | 0.00010789 | met on the schematic | extracted OTA/CMFB/bias, other blocks schematic |
-| Hold phase (ph2 high) at a 1 MHz, 50 % CLK, level shifter included | at least 480 | 491.63 | ns | ff_hot | 491.63 | 492.9 | met on the schematic | schematic |
-| ph1e falls before ph1 (bottom-plate sampling) | at least 1, at most 3 | 2.4505 | ns | ff_hot | 1.8551 | 2.4505 | met on the schematic | schematic |
-| Non-overlap: ph2 rises after ph1 falls | at least 2 | 4.199 | ns | ss_cold | 4.199 | 4.9753 | met on the schematic | schematic |
-| Non-overlap: ph1 and ph1e rise after ph2 falls | at least 2 | 4.1763 | ns | ss_cold | 4.1763 | 4.975 | met on the schematic | schematic |
-| Input switch S1p on-resistance over 0.7-2.3 V at AVDD 3.0 V | at most 300 | 135.23 | ohm | ff_hot | 104.77 | 135.23 | met on the schematic | schematic |
-| Input switch S1p on-resistance variation over 0.7-2.3 V at AVDD 3.0 V | at most 100 | 61.485 | ohm | ff_hot | 38.641 | 61.485 | met on the schematic | schematic |
-| Model gain error less the core's, least-squares line through the 16 levels | at least -0.01, at most 0.01 | 0.0057627 | pp | ff_hot | 0.0041559 | 0.0057627 | met on the schematic | model against the extracted core |
-| Model output offset less the core's, least-squares line through the 16 levels | at least -0.02, at most 0.002 | -0.0029195 | mV | tt | -0.008036 | -0.0029195 | met on the schematic | model against the extracted core |
-| Gain error before trim, by the model from the block benches | at least -0.1, at most 0.1 | -0.072618 | % | ff_hot | -0.072618 | -0.019533 | met on the schematic | model, parameters from block benches |
-| Differential function at input CMs of 1.1, 1.5 and 1.9 V: worst held-output error against VIN - VINN | at most 1 | 0.047317 | %FS | ff_hot | 0.016713 | 0.047317 | met on the schematic | extracted OTA/CMFB/bias, other blocks schematic |
-| THD, full-scale differential sine (0.4 V on each input in antiphase), 64-sample coherent record | at most -60 | -76.879 | dBc | ss_cold | -80.032 | -76.879 | met on the schematic | extracted OTA/CMFB/bias, other blocks schematic |
-| Held output change for a 0.8 V input-CM step at zero difference (1.1 to 1.9 V) | at most 0.1 | 0.0043235 | %FS | ff_hot | 0.0027143 | 0.0043235 | met on the schematic | extracted OTA/CMFB/bias, other blocks schematic |
+| Power-down analog supply current at 125 C | at most 1 | 0.018146 | uA | ff_hot temp=125 | 0.0045324 | 0.018146 | met (stretch) | every analog leaf extracted, routed sequencer |
+| Integrated differential output noise, from .noise plus kT/C, by the model | at most 250 | 209.3 | uVrms | ff_hot | 144.49 | 209.3 | met (stretch) | model, parameters from block benches |
+| THD, full-scale differential sine (0.4 V on each input in antiphase), 64-sample coherent record | at most -60 | -78.775 | dBc | ss_cold | -80.526 | -78.775 | met | every analog leaf extracted |
+| Differential function at input CMs of 1.1, 1.5 and 1.9 V: worst held-output error against VIN - VINN | at most 1 | 0.043736 | %FS | ff_hot | 0.01394 | 0.043736 | met | every analog leaf extracted |
+| Held output change for a 0.8 V input-CM step at zero difference (1.1 to 1.9 V) | at most 0.1 | 0.0021269 | %FS | ff_hot | 0.0012668 | 0.0021269 | met | every analog leaf extracted |
+| Loop bench operating point: output and summing-node CM within 50 mV of VCM | at most 50 | 7.0646 | mV | tt | 1.8554 | 7.0646 | met | every analog leaf extracted |
+| Power-up from a 10 us AVDD ramp, EN low until AVDD is final: first READY hold within 0.1 % of the last | at most 0.1 | 0.00025644 | % | ff_hot | 5.7775e-05 | 0.00025644 | met | every analog leaf extracted, routed sequencer |
+| Hold phase (ph2 high) at a 1 MHz, 50 % CLK, level shifter included | at least 480 | 489.56 | ns | ff_hot | 489.56 | 490.9 | met | extracted shifter, clock generator, switch network and CMFB |
+| ph1e falls before ph1 (bottom-plate sampling) | at least 1, at most 3 | 2.2879 | ns | ff_hot | 1.743 | 2.2879 | met | extracted shifter, clock generator, switch network and CMFB |
+| Non-overlap: ph2 rises after ph1 falls | at least 2 | 5.8925 | ns | ss_cold | 5.8925 | 6.8256 | met | extracted shifter, clock generator, switch network and CMFB |
+| Non-overlap: ph1 and ph1e rise after ph2 falls | at least 2 | 6.1695 | ns | ss_cold | 6.1695 | 7.0826 | met | extracted shifter, clock generator, switch network and CMFB |
+| Input switch S1p on-resistance over 0.7-2.3 V at AVDD 3.0 V | at most 300 | 135.22 | ohm | ff_hot | 104.77 | 135.22 | met | extracted switch network |
+| Input switch S1p on-resistance variation over 0.7-2.3 V at AVDD 3.0 V | at most 100 | 61.396 | ohm | ff_hot | 38.687 | 61.396 | met | extracted switch network |
+| Model gain error less the core's, least-squares line through the 16 levels | at least -0.01, at most 0.01 | -0.018531 | pp | ff_hot | -0.018531 | -0.0059403 | missed | model against the extracted core |
+| Model output offset less the core's, least-squares line through the 16 levels | at least -0.02, at most 0.002 | 0.026042 | mV | tt | 0.011311 | 0.026042 | missed | model against the extracted core |
+| Gain error before trim, by the model from the block benches | at least -0.1, at most 0.1 | -0.072877 | % | ff_hot | -0.072877 | -0.019582 | met | model, parameters from block benches |
+| Real-number view against the Python model, 16 levels and the wake sequence, worst difference as a share of full scale | at most 0.01 | 1.3878e-14 | %FS | tt | 1.3878e-14 | 1.3878e-14 | met | real-number view against the model, parameters from block benches |
 <!-- results: end -->
 
 Each row's source is given in section 4 of doc/datasheet.md. The whole-circuit benches simulate

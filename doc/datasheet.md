@@ -88,42 +88,43 @@ figure over the corners named and the corner where it falls. The locked corners 
 mismatch samples at tt.
 
 <!-- results: begin (doc/results.py) -->
-Run: the clean-clone CI run (`bash .ci/run` with an empty HOME) on commit d6e83f0, 2026-12-25, 1816 s in all, SIGNOFF PASS on signoff/kaus2d.toml, signoff/kaus2d_amp.toml and signoff/kaus2d_bias.toml.
+Run: the clean-clone CI run (`bash .ci/run` with an empty HOME) on commit b01bda1, 2026-12-25, 1340 s in all, SIGNOFF OPEN on signoff/kaus2d.toml (its two open rows stand in signoff/pending) and SIGNOFF PASS on the four configurations of kind analog.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Function, typical: worst held-output error against Vin - VCM | at most 1 | 0.0159 | %FS | tt | 0.0159 | 0.0159 | met on the schematic | extracted OTA/CMFB/bias, other blocks schematic |
-| Function, every corner: worst held-output error against Vin - VCM | at most 1 | 0.044168 | %FS | ff_hot | 0.013288 | 0.044168 | met on the schematic | extracted OTA/CMFB/bias, other blocks schematic |
-| Settling error at the end of a 450 ns hold, 1.6 V differential step (OTA extracted once drawn) | at most 0.05 | 0.00031105 | % | ff_hot | 6.7517e-07 | 0.00031105 | met on the schematic | extracted OTA/CMFB/bias, other blocks schematic |
-| Wake-up from power-down to held output within 0.1% of its final value | at most 5 | 3.9549 | us | ff_hot | 3.954 | 3.9549 | met on the schematic | extracted OTA/CMFB/bias, other blocks schematic |
-| THD, full-scale sine, 64-sample coherent record | at most -60 | -68.621 | dBc | ss_cold | -70.042 | -68.621 | met on the schematic | extracted OTA/CMFB/bias, other blocks schematic |
-| Output offset before trim, mean +/- 3 sigma over a fixed-seed mismatch run, typical | at least -20, at most 20 | -8.8041 | mV | tt, 3sigma of 30 samples | -8.8041 | 7.4488 | met on the schematic | extracted OTA/CMFB/bias, other blocks schematic |
-| OTA differential loop phase margin in hold (extracted once drawn) | at least 60 | 87.74 | deg | ff_hot | 87.74 | 88.378 | met | extracted OTA/CMFB/bias, other blocks schematic |
-| CMFB loop phase margin (extracted once drawn) | at least 55 | 87.924 | deg | ff_hot | 87.924 | 88.662 | met | extracted OTA/CMFB/bias, other blocks schematic |
-| Active analog supply current, sampling at 1 MS/s | at most 700 | 269.62 | uA | tt | 269.62 | 269.62 | met on the schematic | extracted OTA/CMFB/bias, other blocks schematic |
-| Bias start-up to within 1% of its final current | at most 2 | 0.63662 | us | ss_cold | 0.39124 | 0.63662 | met | extracted OTA/CMFB/bias, other blocks schematic |
-| Model against transistors, 16 DC levels, worst difference as a share of full scale | at most 0.1 | 0.0041989 | %FS | ff_hot | 0.0030159 | 0.0041989 | met on the schematic | model against the extracted core |
+| Function, typical: worst held-output error against Vin - VCM | at most 1 | 0.0089724 | %FS | tt | 0.0089724 | 0.0089724 | met | every analog leaf extracted, routed sequencer |
+| Function, every corner: worst held-output error against Vin - VCM | at most 1 | 0.032009 | %FS | ff_hot | 0.0089724 | 0.032009 | met | every analog leaf extracted, routed sequencer |
+| Settling error at the end of a 450 ns hold, 1.6 V differential step (OTA extracted once drawn) | at most 0.05 | 0.00022573 | % | ff_hot | 1.1078e-06 | 0.00022573 | met | every analog leaf extracted |
+| Wake-up from power-down to held output within 0.1% of its final value | at most 5 | 3.9571 | us | ff_hot | 3.9561 | 3.9571 | met | every analog leaf extracted, routed sequencer |
+| THD, full-scale sine, 64-sample coherent record | at most -60 | -70.758 | dBc | ss_cold | -71.682 | -70.758 | met | every analog leaf extracted |
+| Output offset before trim, mean +/- 3 sigma over a fixed-seed mismatch run, typical | at least -20, at most 20 | -8.7611 | mV | tt, 3sigma of 30 samples | -8.7611 | 7.5811 | met | every analog leaf extracted |
+| OTA differential loop phase margin in hold (extracted once drawn) | at least 60 | 87.74 | deg | ff_hot | 87.74 | 88.378 | met | every analog leaf extracted |
+| CMFB loop phase margin (extracted once drawn) | at least 55 | 87.924 | deg | ff_hot | 87.924 | 88.662 | met | every analog leaf extracted |
+| Active analog supply current, sampling at 1 MS/s | at most 700 | 270.28 | uA | tt | 270.28 | 270.28 | met | every analog leaf extracted, routed sequencer |
+| Bias start-up to within 1% of its final current | at most 2 | 0.63662 | us | ss_cold | 0.39124 | 0.63662 | met | every analog leaf extracted |
+| Model against transistors, 16 DC levels, worst difference as a share of full scale | at most 0.1 | 0.011988 | %FS | ff_hot | 0.0044662 | 0.011988 | met | model against the extracted core |
 | Sequencer self-checking bench: failed checks | at most 0 | 0 | count | tt | 0 | 0 | met | RTL in Icarus |
 | Sequencer reset test: outputs unknown after reset | at most 0 | 0 | count | tt | 0 | 0 | met | RTL in Icarus |
 | Sequencer setup slack, worst of slow and fast | at least 0 | 18.364 | ns | tt | 18.364 | 18.364 | met | routed netlist, OpenSTA |
 | Sequencer hold slack, worst of slow and fast | at least 0 | 0.0978 | ns | tt | 0.0978 | 0.0978 | met | routed netlist, OpenSTA |
 | Sequencer routing violations: detailed-route DRC and antenna | at most 0 | 0 | count | tt | 0 | 0 | met | routed netlist, OpenSTA |
-| Power-down analog supply current at 125 C | at most 1 | 0.019082 | uA | ff_hot temp=125 | 0.0044901 | 0.019082 | met on the schematic (stretch) | extracted OTA/CMFB/bias, other blocks schematic |
-| Integrated differential output noise, from .noise plus kT/C, by the model | at most 250 | 209.08 | uVrms | ff_hot | 144.38 | 209.08 | met on the schematic (stretch) | model, parameters from block benches |
-| Loop bench operating point: output and summing-node CM within 50 mV of VCM | at most 50 | 7.0646 | mV | tt | 1.8554 | 7.0646 | met | extracted OTA/CMFB/bias, other blocks schematic |
-| Power-up from a 10 us AVDD ramp, EN low until AVDD is final: first READY hold within 0.1 % of the last | at most 0.1 | 0.00010789 | % | tt | 5.0676e-05 | 0.00010789 | met on the schematic | extracted OTA/CMFB/bias, other blocks schematic |
-| Hold phase (ph2 high) at a 1 MHz, 50 % CLK, level shifter included | at least 480 | 491.63 | ns | ff_hot | 491.63 | 492.9 | met on the schematic | schematic |
-| ph1e falls before ph1 (bottom-plate sampling) | at least 1, at most 3 | 2.4505 | ns | ff_hot | 1.8551 | 2.4505 | met on the schematic | schematic |
-| Non-overlap: ph2 rises after ph1 falls | at least 2 | 4.199 | ns | ss_cold | 4.199 | 4.9753 | met on the schematic | schematic |
-| Non-overlap: ph1 and ph1e rise after ph2 falls | at least 2 | 4.1763 | ns | ss_cold | 4.1763 | 4.975 | met on the schematic | schematic |
-| Input switch S1p on-resistance over 0.7-2.3 V at AVDD 3.0 V | at most 300 | 135.23 | ohm | ff_hot | 104.77 | 135.23 | met on the schematic | schematic |
-| Input switch S1p on-resistance variation over 0.7-2.3 V at AVDD 3.0 V | at most 100 | 61.485 | ohm | ff_hot | 38.641 | 61.485 | met on the schematic | schematic |
-| Model gain error less the core's, least-squares line through the 16 levels | at least -0.01, at most 0.01 | 0.0057627 | pp | ff_hot | 0.0041559 | 0.0057627 | met on the schematic | model against the extracted core |
-| Model output offset less the core's, least-squares line through the 16 levels | at least -0.02, at most 0.002 | -0.0029195 | mV | tt | -0.008036 | -0.0029195 | met on the schematic | model against the extracted core |
-| Gain error before trim, by the model from the block benches | at least -0.1, at most 0.1 | -0.072618 | % | ff_hot | -0.072618 | -0.019533 | met on the schematic | model, parameters from block benches |
-| Differential function at input CMs of 1.1, 1.5 and 1.9 V: worst held-output error against VIN - VINN | at most 1 | 0.047317 | %FS | ff_hot | 0.016713 | 0.047317 | met on the schematic | extracted OTA/CMFB/bias, other blocks schematic |
-| THD, full-scale differential sine (0.4 V on each input in antiphase), 64-sample coherent record | at most -60 | -76.879 | dBc | ss_cold | -80.032 | -76.879 | met on the schematic | extracted OTA/CMFB/bias, other blocks schematic |
-| Held output change for a 0.8 V input-CM step at zero difference (1.1 to 1.9 V) | at most 0.1 | 0.0043235 | %FS | ff_hot | 0.0027143 | 0.0043235 | met on the schematic | extracted OTA/CMFB/bias, other blocks schematic |
+| Power-down analog supply current at 125 C | at most 1 | 0.018146 | uA | ff_hot temp=125 | 0.0045324 | 0.018146 | met (stretch) | every analog leaf extracted, routed sequencer |
+| Integrated differential output noise, from .noise plus kT/C, by the model | at most 250 | 209.3 | uVrms | ff_hot | 144.49 | 209.3 | met (stretch) | model, parameters from block benches |
+| THD, full-scale differential sine (0.4 V on each input in antiphase), 64-sample coherent record | at most -60 | -78.775 | dBc | ss_cold | -80.526 | -78.775 | met | every analog leaf extracted |
+| Differential function at input CMs of 1.1, 1.5 and 1.9 V: worst held-output error against VIN - VINN | at most 1 | 0.043736 | %FS | ff_hot | 0.01394 | 0.043736 | met | every analog leaf extracted |
+| Held output change for a 0.8 V input-CM step at zero difference (1.1 to 1.9 V) | at most 0.1 | 0.0021269 | %FS | ff_hot | 0.0012668 | 0.0021269 | met | every analog leaf extracted |
+| Loop bench operating point: output and summing-node CM within 50 mV of VCM | at most 50 | 7.0646 | mV | tt | 1.8554 | 7.0646 | met | every analog leaf extracted |
+| Power-up from a 10 us AVDD ramp, EN low until AVDD is final: first READY hold within 0.1 % of the last | at most 0.1 | 0.00025644 | % | ff_hot | 5.7775e-05 | 0.00025644 | met | every analog leaf extracted, routed sequencer |
+| Hold phase (ph2 high) at a 1 MHz, 50 % CLK, level shifter included | at least 480 | 489.56 | ns | ff_hot | 489.56 | 490.9 | met | extracted shifter, clock generator, switch network and CMFB |
+| ph1e falls before ph1 (bottom-plate sampling) | at least 1, at most 3 | 2.2879 | ns | ff_hot | 1.743 | 2.2879 | met | extracted shifter, clock generator, switch network and CMFB |
+| Non-overlap: ph2 rises after ph1 falls | at least 2 | 5.8925 | ns | ss_cold | 5.8925 | 6.8256 | met | extracted shifter, clock generator, switch network and CMFB |
+| Non-overlap: ph1 and ph1e rise after ph2 falls | at least 2 | 6.1695 | ns | ss_cold | 6.1695 | 7.0826 | met | extracted shifter, clock generator, switch network and CMFB |
+| Input switch S1p on-resistance over 0.7-2.3 V at AVDD 3.0 V | at most 300 | 135.22 | ohm | ff_hot | 104.77 | 135.22 | met | extracted switch network |
+| Input switch S1p on-resistance variation over 0.7-2.3 V at AVDD 3.0 V | at most 100 | 61.396 | ohm | ff_hot | 38.687 | 61.396 | met | extracted switch network |
+| Model gain error less the core's, least-squares line through the 16 levels | at least -0.01, at most 0.01 | -0.018531 | pp | ff_hot | -0.018531 | -0.0059403 | missed | model against the extracted core |
+| Model output offset less the core's, least-squares line through the 16 levels | at least -0.02, at most 0.002 | 0.026042 | mV | tt | 0.011311 | 0.026042 | missed | model against the extracted core |
+| Gain error before trim, by the model from the block benches | at least -0.1, at most 0.1 | -0.072877 | % | ff_hot | -0.072877 | -0.019582 | met | model, parameters from block benches |
+| Real-number view against the Python model, 16 levels and the wake sequence, worst difference as a share of full scale | at most 0.01 | 1.3878e-14 | %FS | tt | 1.3878e-14 | 1.3878e-14 | met | real-number view against the model, parameters from block benches |
 <!-- results: end -->
 
 The Source column gives what each bench simulates. In every analog bench each analog leaf is the
@@ -136,6 +137,24 @@ ngspice has no periodic noise analysis. loop_op_cm, powerup_first_ready, the clo
 the model's gain and offset rows, the real-number view's row and the three rows of the differential
 input are the project's own. The model's gain and offset rows are missed with every leaf drawn and
 stand in signoff/pending (section 11).
+
+The figures that moved against the stage-4 CI run (commit d6e83f0, with the switch network, level
+shifter and clock generator as schematics with estimated wire loads) are given below. Where no
+run isolated the cause, the table says so and gives the likely one. Every other row moved by less
+than 1 % of its margin.
+
+| row | stage 4 (least to greatest) | now | why |
+|---|---|---|---|
+| function (every corner), %FS | 0.0133-0.0442 | 0.0090-0.0320 | the core's gain error fell (section 6), and with it the error at full scale |
+| thd, dBc | -70.0 to -68.6 | -71.7 to -70.8 | not isolated, likely less input-dependent charge at the VIN pin of the drawn network (section 6) |
+| thd_diff, dBc | -80.0 to -76.9 | -80.5 to -78.8 | not isolated, likely as thd |
+| cm_rejection, %FS | 0.0027-0.0043 | 0.0013-0.0021 | not isolated. The drawn network's halves are mirror images, with the P and N couplings of each net within 0.15 fF |
+| settling_error, % | up to 3.1e-4 | up to 2.3e-4 | not isolated. The phases carry the drawn wiring and one estimate each, where the schematics loaded each phase twice |
+| powerup_first_ready, % | up to 1.1e-4 | up to 2.6e-4 | not isolated. The drawn clock blocks and the extracted kit cells both changed |
+| clock_hold, ns | 491.6-492.9 | 489.6-490.9 | the drawn generator's wiring, the hold loses 2.2-2.4 ns |
+| clock_gap_12 and clock_gap_21, ns | 4.18-4.98 | 5.89-7.08 | the same wiring widens both gaps |
+| model_agreement, %FS | 0.0030-0.0042 | 0.0045-0.0120 | the core's error step at VIN of about 1.3 V (section 11) |
+| model_gain_err_diff, model_offset_diff | met | missed | section 11 |
 
 The differential input's rows (function_diff, thd_diff, cm_rejection) run on kaus2d_core with both
 inputs through 1 kohm, and full scale is 1.6 V differential.
@@ -171,7 +190,8 @@ bench on the block itself:
 - signoff/kaus2d_bias.toml: the bias alone, its PMOS unit current into a cascoded OTA load unit.
 - signoff/kaus2d_swnet.toml: the switch network, the on-resistance of S1p and S1n.
 - signoff/kaus2d_clk.toml: the level shifter and clock generator into the drawn switch network and
-  CMFB, the four clock rows.
+  CMFB, the four clock rows, also at ff, 125 C, 3.0 V and at ff, -40 C, 3.6 V, the two ends of
+  ph1e's lead over ph1.
 
 The last three use the project's own limits files, with the locked three corners. The table below
 gives the checks of all four configurations in the CI run of section 4.
@@ -185,7 +205,7 @@ gives the checks of all four configurations in the CI run of section 4.
 | OTA phase margin in hold, extracted (at least 60 deg) | 87.74 deg worst (ff_hot), 87.74-88.38 deg |
 | bias PMOS unit current, bias alone (4 to 20 uA) | 7.36 uA (ss_cold) to 15.78 uA (ff_hot), 10.10 uA at tt |
 | S1p and S1n on-resistance, drawn network (at most 300 ohm) | 135.2 ohm worst (ff_hot), 104.8-135.2 ohm |
-| clock rows, drawn shifter, generator, network and CMFB | hold 489.2-490.7 ns, t_e 1.97-2.60 ns, gaps 5.91-7.09 ns (section 4) |
+| clock rows, drawn shifter, generator, network and CMFB, at the three corners and the two ends of ph1e's lead | hold 487.5 ns at the least, t_e 1.30-2.71 ns, both gaps 4.19 ns at the least |
 | layout/rules.py (LU.b, wide-metal spacing) | all six cells clean |
 | fault ota_no_sink_ties | caught, layout/rules.py reports LU.b for the far sinks |
 
@@ -214,43 +234,47 @@ are given below.
 
 | figure | source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| agreement over 16 levels (%FS, at most 0.1) | model against extracted core | 0.0031 | 0.0030 | 0.0042 |
-| gain error (%) | model | -0.0220 | -0.0195 | -0.0726 |
-| gain error (%) | extracted core, 16-level fit | -0.0266 | -0.0237 | -0.0784 |
-| offset (mV) | model | -0.0467 | -0.0253 | -0.0726 |
-| offset (mV) | extracted core, 16-level fit | -0.0438 | -0.0181 | -0.0646 |
-| settling time to 0.05 % of 1.6 V (ns) | model | 96.5 | 126.6 | 70.7 |
-| THD at 29/64 MHz, 0.8 V (dBc) | model | -69.7 | -69.2 | -70.4 |
-| THD at 29/64 MHz, 0.8 V (dBc) | thd bench, extracted OTA, CMFB and bias | -69.3 | -68.6 | -70.0 |
-| output noise, estimate (uVrms) | model | 172.1 | 144.4 | 209.1 |
-| of which S2 kT/C on the summing nodes (uVrms) | model | 132.6 | 111.1 | 161.5 |
+| agreement over 16 levels (%FS, at most 0.1) | model against extracted core | 0.0087 | 0.0045 | 0.0120 |
+| gain error (%) | model | -0.0221 | -0.0196 | -0.0729 |
+| gain error (%) | extracted core, 16-level fit | -0.0094 | -0.0136 | -0.0543 |
+| offset (mV) | model | +0.0171 | -0.0191 | +0.0624 |
+| offset (mV) | extracted core, 16-level fit | -0.0090 | -0.0304 | +0.0423 |
+| settling time to 0.05 % of 1.6 V (ns) | model | 96.7 | 126.8 | 70.9 |
+| THD at 29/64 MHz, 0.8 V (dBc) | model | -72.1 | -71.4 | -72.9 |
+| THD at 29/64 MHz, 0.8 V (dBc) | thd bench, every leaf extracted | -71.4 | -70.8 | -71.7 |
+| output noise, estimate (uVrms) | model | 172.3 | 144.5 | 209.3 |
+| of which S2 kT/C on the summing nodes (uVrms) | model | 132.8 | 111.2 | 161.7 |
 | of which the OTA in hold, 1 kHz to 1 GHz (uVrms) | model | 109.8 | 92.2 | 132.8 |
 
 The model's gain error is held to the core's within 0.01 pp and its offset to a band of -0.020 to
 +0.002 mV about the core's, so a sign error or a factor of 2 in either term fails at every corner.
-The offset band was first placed 0.01-0.05 mV below zero, on a residual that came with the unequal
-S1p and S1n banks. With the 12-unit S1n bank of the VINN pin the residual is 0.003-0.008 mV, and
-the band now holds zero (doc/blocks/model.md, section 4). The planted fault swnet_summing_node_pf
-(6 pF instead of 6 fF on the summing-node estimates) moves the model and the core together. It is caught by the model's own design bound on the gain error
-(model_gain_error, at most 0.1 %), which read -0.2745 % at ff_hot in the faults check of the CI
-run.
+With every leaf drawn both rows are missed (section 11): the core's gain error is 0.006-0.019 pp
+smaller than the model's and its offset 0.011-0.026 mV lower. The planted fault
+swnet_summing_node_pf is a slip in layout/kaus2d_swnet.py, the TopMetal1 strap of C_I and C_F drawn
+over both end dummies of each capacitor row, which joins 2 pF more to each summing node. It moves the
+model and the core together, and is caught by the model's own design bound on the gain error
+(model_gain_error, at most 0.1 %) in the faults check of the CI run.
 
 The long records come from the model alone, with the tt parameters of the same run
 (`make model-records`, doc/model-records.md). They are listed below and are marked as model figures.
 
 | record | figure | value |
 |---|---|---|
-| transfer, 1024 levels | gain error, offset | -0.0218 %, -0.081 mV |
+| transfer, 1024 levels | gain error, offset | -0.0219 %, +0.017 mV |
 | transfer, 1024 levels | INL against the best line, worst | 0.0042 LSB (10-bit) |
 | transfer, 1024 levels | step error, worst | 58 ppm of one step |
-| spectrum, 4096 samples, 10.0 kHz | THD, harmonics 2-10 | -101.2 dBc |
-| spectrum, 4096 samples, 497.8 kHz | THD, harmonics 2-10 | -68.9 dBc |
-| noise budget | S2 kT/C, OTA in hold, total | 132.6, 109.8, 172.1 uVrms |
+| spectrum, 4096 samples, 10.0 kHz | THD, harmonics 2-10 | -102.7 dBc |
+| spectrum, 4096 samples, 497.8 kHz | THD, harmonics 2-10 | -71.3 dBc |
+| noise budget | S2 kT/C, OTA in hold, total | 132.8, 109.8, 172.3 uVrms |
 
-The model's THD lies within 0.6 dB of the thd bench's at every corner. Almost all of it is
+The model's THD lies within 1.3 dB of the thd bench's at every corner. Almost all of it is
 second harmonic, because S1p's PMOS turns on between 1.1 and 1.5 V and the capacitance that the
-1 kohm source charges at the VIN pin steps from 1.21 to 1.49 pF (tt). The thd row is met with
-8.6 dB to spare, so the switch is kept as it is.
+1 kohm source charges at the VIN pin steps with it. Both the bench and the model read about 2 dB
+less distortion with the switch network drawn than with its schematic (-70.8 dBc at ss_cold against
+-68.6 dBc). That cause was not isolated by a run. The extracted devices carry pre_layout=0, under
+which the kit's hv models drop their own overlap estimate, so less charge at the VIN pin moves with
+the input, and the model reads its THD from that pin's measured capacitance too. The thd row is met
+with 10.8 dB to spare.
 
 The real-number view rtl/kaus2d_rnm.sv (doc/blocks/rnm.md) is the model in SystemVerilog with
 real-valued pins, for the converter's digital testbench in Icarus. It holds the same equations, the
@@ -357,36 +381,36 @@ The run time of each bench in the CI run of section 4 is given below, as the wal
 from its deck to its log while signoff runs several at once.
 
 <!-- run times: begin (doc/results.py) -->
-The run times below are generated by doc/results.py from the logs of that run. The spec check took 1419 s in all.
+The run times below are generated by doc/results.py from the logs of that run. The spec check took 989 s in all.
 
 | bench | analysis | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| func | transient, 14.6 us | 213 s | 247 s | 209 s |
-| settle | transient, 15.8 us | 74 s | 80 s | 62 s |
-| wake | transient, 20.6 us | 209 s | 224 s | 198 s |
-| thd | transient, 67.0 us | 571 s | 606 s | 563 s |
-| func_diff | transient, 17.6 us | 136 s | 141 s | 132 s |
-| thd_diff | transient, 67.0 us | 502 s | 540 s | 507 s |
-| offset (mismatch samples) | transient, 6.6 us | 45-64 s each, 30 runs | - | - |
-| loop | operating point + AC | 13 s | 13 s | 12 s |
-| power | transient, 14.3 us | 180 s | - | - |
-| power (temp_125) | transient, 14.3 us | 184 s | 170 s | 170 s |
-| startup | transient, 14 us | 18 s | 23 s | 17 s |
-| powerup | transient, 18.6 us | 185 s | 201 s | 169 s |
+| func | transient, 14.6 us | 170 s | 187 s | 169 s |
+| settle | transient, 15.8 us | 52 s | 59 s | 51 s |
+| wake | transient, 20.6 us | 165 s | 182 s | 152 s |
+| thd | transient, 67.0 us | 393 s | 438 s | 375 s |
+| func_diff | transient, 17.6 us | 101 s | 111 s | 97 s |
+| thd_diff | transient, 67.0 us | 419 s | 447 s | 398 s |
+| offset (mismatch samples) | transient, 6.6 us | 35-38 s each, 30 runs | - | - |
+| loop | operating point + AC | 9 s | 10 s | 9 s |
+| power | transient, 14.3 us | 121 s | - | - |
+| power (temp_125) | transient, 14.3 us | 125 s | 116 s | 122 s |
+| startup | transient, 14 us | 13 s | 13 s | 13 s |
+| powerup | transient, 18.6 us | 142 s | 164 s | 132 s |
 | logic | command | under 1 s | - | - |
-| clk | transient, 7.5 us | 27 s | 29 s | 25 s |
+| clk | transient, 7.5 us | 19 s | 20 s | 19 s |
 | tg_ron | DC sweep | under 1 s | under 1 s | under 1 s |
 | flow | command | under 1 s | - | - |
-| model | command | 176 s | 196 s | 167 s |
+| model | command | 125 s | 137 s | 118 s |
+| rnm | command | 17 s | 19 s | 16 s |
 <!-- run times: end -->
 
-The whole CI run of section 4 took 1816 s on 8 cores, over the 25-minute aim set for this stage
-and within the 30 minutes of the specification. thd_diff is as long as thd (about 500 s a corner)
-and started last in that run, after every other deck, and the four planted faults add about 300 s
-one after another. The differential rows now stand ahead of the project's other rows, so that
-thd_diff starts with the locked benches. The clean-clone CI run on commit 0e48cda, with that order
-and otherwise the same design, took 1513 s (spec check 1145 s, faults 273 s), still 13 s over the
-25 minutes. No bench has been shortened.
+The whole CI run of section 4 took 1340 s on 8 cores, within the 25-minute aim of this stage and
+the 30 minutes of the specification, with the spec check of signoff/kaus2d.toml at 989 s and its
+four planted faults at 247 s, run one after another. The four configurations of kind analog take
+under a minute together. The benches ran faster than in the stage-4 CI run (1816 s, func 209-247 s
+a corner against 169-187 s now), with more cells drawn, so the run times include the machine's
+load and are not a measure of the netlists alone. No bench has been shortened.
 
 ## 10. Plots
 
@@ -422,13 +446,22 @@ the level shifter (11.0 x 21.2 um).
 
 ## 11. Open items
 
-signoff/pending holds no item, and `make test` prints it before the sign-off runs. The last item,
-the sweep of section 8, closed when the whole sweep ran 1125 CLK rises with the edge corners of
-section 9 and no stop.
+signoff/pending holds two items, and `make test` prints them before the sign-off runs. Both are rows
+of the project's own that compare the model with the core, and both were met until every leaf was
+drawn.
 
-The switch network, level shifter and clock generator are not drawn, so their figures are from
-schematics with estimated wire loads.
+| item | figure in the CI run (tt / ss_cold / ff_hot) | limit | reason |
+|---|---|---|---|
+| model_gain_err_diff | -0.0127 / -0.0059 / -0.0185 pp | -0.01 to +0.01 pp | the core's gain error moved by +0.011 pp at tt when the clock generator was drawn, and the model has no term for it |
+| model_offset_diff | +0.0260 / +0.0113 / +0.0201 mV | -0.020 to +0.002 mV | the model's offset sits above the core's since the switch network is drawn |
 
-`signoff run --release signoff/kaus2d_amp.toml` ended in SIGNOFF PASS on commit 9d134e0. The
-release run of signoff/kaus2d.toml was last made on the design of commit 2bf8116, where it ended in
-SIGNOFF PASS, and was not repeated for the drawn bias and the VINN pin.
+The core's error steps by about 0.15 mV where S1p's PMOS turns on (VIN between 1.23 and 1.34 V at
+tt), and the model takes its S2 injection at VIN = VCM only. Three attempts are recorded in
+doc/design-notes.md (section 5, item 5), and neither band is eased. The locked agreement row
+model_agreement is met at 0.0120 %FS at worst against 0.1 %FS, and signoff/kaus2d.toml therefore
+ends SIGNOFF OPEN.
+
+On commit c081807, which holds the design of the CI run, `signoff run --release` ended in SIGNOFF
+PASS on signoff/kaus2d_amp.toml, signoff/kaus2d_bias.toml, signoff/kaus2d_swnet.toml and
+signoff/kaus2d_clk.toml. The release run of signoff/kaus2d.toml cannot pass while an item is
+pending, and was not made.
