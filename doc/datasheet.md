@@ -170,13 +170,15 @@ with VINN. Two scratch runs of the core at tt in single-ended use, with VIN at 1
 read it at +24.7, +11.3 and +70.1 mV with the 12-unit S1n, and at +20.8, -0.6 and +75.0 mV with
 the 4-unit S1n of commit 822fc66.
 
-The planted fault s1n_units_on_vcm (tests/faults/s1n_units_on_vcm.patch) leaves the four S1n units
-that sampled VCM before the VINN pin on VCM. Every single-ended bench ties VINN to the VCM pin's
-net, so it cannot see that slip. The settle and func benches on a patched copy of commit be87ee7
-at tt read exactly the figures of the unpatched tree (3.6434e-06 % and 0.015894 %FS). With VINN
-driven, function_diff reads 36.4-37.6 %FS over the three corners in the faults check of the CI run,
-and a faults check on commit be87ee7 read cm_rejection at 36.7-37.5 %FS, so both rows catch it. Its
-[[fault]] entry in signoff/kaus2d.toml names function_diff.
+The planted fault s1n_units_on_vcm (tests/faults/s1n_units_on_vcm.patch) taps four S1n units onto
+VCM instead of VINN, in layout/kaus2d_swnet.py (on the bank's spare track) and in the schematic
+alike, so the faulty layout still matches its schematic. Every single-ended bench ties VINN to the
+VCM pin's net, so it cannot see that slip. The settle and func benches on a patched copy of commit
+be87ee7, when the network was SPICE, read exactly the figures of the unpatched tree at tt
+(3.6434e-06 % and 0.015894 %FS). With VINN driven, function_diff reads 36.4-37.6 %FS over the three
+corners in the faults check of the CI run, and a faults check on commit be87ee7 read cm_rejection
+at 36.7-37.5 %FS, so both rows catch it. Its [[fault]] entry in signoff/kaus2d.toml names
+function_diff.
 
 ## 5. Drawn blocks
 

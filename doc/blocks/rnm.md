@@ -90,18 +90,17 @@ the params.json of a tt run of the rnm bench, and the script refuses a run of an
     python3 benches/rnm_bench.py --svh rtl/kaus2d_rnm_tt.svh \
       --params build/rnm/tt/spec/rnm/tt/params.json --run-name "the rnm bench run ..."
 
-The values at the three corners are listed below (the rnm bench, `signoff sim
-signoff/kaus2d.toml rnm --corner CORNER`, with the OTA, CMFB and bias extracted and the other cells
-as schematics).
+The values at the three corners are listed below, from the rnm bench of the clean-clone CI run on
+commit b01bda1, with every analog leaf extracted.
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| BETA | 0.47044 | 0.47331 | 0.46704 |
-| VOS_OUT (uV) | -44.6 | -23.2 | -66.2 |
-| OMEGA_U / 2 pi (MHz) | 33.07 | 27.34 | 41.24 |
+| BETA | 0.46904 | 0.47213 | 0.46538 |
+| VOS_OUT (uV) | +17.1 | -19.1 | +62.5 |
+| OMEGA_U / 2 pi (MHz) | 33.07 | 27.34 | 41.23 |
 | SLEW_RATE (V/us) | 36.4 | 24.2 | 63.0 |
 | A_ZERO | 10184 | 11633 | 3185 |
-| tau (ns) | 10.2 | 12.3 | 8.3 |
+| tau (ns) | 10.3 | 12.3 | 8.3 |
 
 ## 5. Use in a converter testbench
 
@@ -171,17 +170,17 @@ The project row is listed below.
 
 ## 8. Figures
 
-The figures below come from `signoff sim signoff/kaus2d.toml rnm --corner CORNER --out
-build/rnm/CORNER` on this tree, with the OTA, CMFB and bias extracted and the other cells as
-schematics. The run time is the wall time of the whole command, block benches included.
+The figures below come from the rnm bench of the clean-clone CI run on commit b01bda1, with every
+analog leaf extracted. The run time is the wall time of the whole command, block benches included.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | rnm_diff_pct (%FS) | 1.39e-14 | 1.39e-14 | 1.39e-14 |
 | READY after EN (us) | 3.495 | 3.495 | 3.495 |
-| run time (s) | 22 | 30 | 24 |
+| run time (s) | 17 | 19 | 16 |
 
 The view and the model agree to the rounding of OUTP - OUTN (2.2e-16 V). The row guards against a
-view given another corner's parameters. With rtl/kaus2d_rnm_tt.svh against the model at the same
-runs' parameters, the difference is 0.0024 %FS at ss_cold and 0.0279 %FS at ff_hot, so tt
+view given another corner's parameters. In a scratch run on the parameters of an earlier tree
+(OTA, CMFB and bias extracted, the other cells as schematics), the tt file against the model at
+that run's other corners differed by 0.0024 %FS at ss_cold and 0.0279 %FS at ff_hot, so tt
 parameters fail the row at ff_hot.
