@@ -57,9 +57,11 @@ $(BUILD)/flow/kaus2d_seq.spice: $(BUILD)/flow/kaus2d_seq.json rtl/netlist_spice.
 # Drawn cells: each script places the kit's PCells in batch mode and writes its GDS.
 layout: $(GDS)
 
+# The kit's PCell library writes and deletes its preprocessed modules in TMPDIR, so two runs at once
+# that share one TMPDIR can lose each other's files: each cell gets a TMPDIR of its own.
 $(BUILD)/gds/%.gds: layout/%.py layout/kit.py
-	@mkdir -p $(BUILD)/gds
-	PYTHONPYCACHEPREFIX=/tmp klayout -b -r $< -rd out=$(abspath $@)
+	@mkdir -p $(BUILD)/gds $(BUILD)/tmp/$*
+	TMPDIR=$(abspath $(BUILD)/tmp/$*) PYTHONPYCACHEPREFIX=/tmp klayout -b -r $< -rd out=$(abspath $@)
 	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
 
 # Pictures of the drawn cells for the datasheet (committed PNGs, written by layout/plot.py).

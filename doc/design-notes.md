@@ -110,6 +110,17 @@ where they give them).
 - Check: the whole `make sweep` on commit 5b1fa95 (bias drawn, VINN pin, 75 runs) ran 1125 CLK
   rises with no stop (doc/sweep.md).
 
+### A layout build failed when two ran at once
+- Seen: in a clean-clone CI run on commit b91c3cd the fault bias_no_startup was not judged, because
+  its build (`make netlists layout` in signoff's copy of the tree) stopped in KLayout with
+  "No such file or directory: '/tmp/via_stack_code_pre.py'". The same build had passed in the run
+  on b01bda1.
+- Cause: the kit's PCell library writes each preprocessed PCell module to TMPDIR under a fixed
+  name, imports it and deletes it. signoff builds the fault copies at the same time, so one
+  KLayout process deleted the file that another was about to import.
+- Fix: the Makefile gives each cell's KLayout run a TMPDIR of its own under build/tmp. The GDS are
+  unchanged.
+
 ## 2. OTA and CMFB (kaus2d_ota, kaus2d_cmfb)
 
 Figures from the schematic unless a note says extracted; runs in doc/blocks/ota_cmfb.md.
