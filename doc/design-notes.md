@@ -118,8 +118,8 @@ where they give them).
 - Cause: the kit's PCell library writes each preprocessed PCell module to TMPDIR under a fixed
   name, imports it and deletes it. signoff builds the fault copies at the same time, so one
   KLayout process deleted the file that another was about to import.
-- Fix: the Makefile gives each cell's KLayout run a TMPDIR of its own under build/tmp. The GDS are
-  unchanged.
+- Fix: the Makefile gives each cell's KLayout run a TMPDIR of its own under build/tmp. The six
+  cells' pictures from layout/plot.py came out byte-identical after the change.
 
 ## 2. OTA and CMFB (kaus2d_ota, kaus2d_cmfb)
 
