@@ -227,7 +227,7 @@ C {devices/lab_pin.sym} 1220 1970 0 1 {name=l137 sig_type=std_logic lab=PH1B}
 C {devices/lab_pin.sym} 1220 2030 0 1 {name=l138 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1180 2000 0 0 {name=l139 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 1220 2000 0 1 {name=l140 sig_type=std_logic lab=VSS}
-T {MNP2: PH1B driver: 18 swnet (S1p 12, S1n 4, S3 2) + 8 CMFB TG PMOS gates (117 um2) ~0.6 pF: 10-90% edges ~0.5 ns at ff_hot} 1260 2040 0 0 0.2 0.2 {}
+T {MNP2: PH1B driver: 26 swnet PMOS gates (S1p 12, S1n 12, S3 2; 117 um2) + the CMFB ph1 PMOS gates, ~0.6 pF: 10-90% edges ~0.5 ns at ff_hot} 1260 2040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 2000 0 0 {name=MPP2 l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1970 0 1 {name=l141 sig_type=std_logic lab=AVDD}
 C {devices/lab_pin.sym} 1820 2030 0 1 {name=l142 sig_type=std_logic lab=PH1B}
