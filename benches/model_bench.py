@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------------------------
 import argparse
 import json
+import math
 import os
 import re
 import subprocess
@@ -163,17 +164,23 @@ def block_parameters(run_dir, header, netlist, corner):
              ota_vid=dc["vid"][order].tolist())
 
     text = run_deck("model_switch", run_dir, header, netlist, {"cin_ota": p["c_in"]})
-    sw = printed(text, ["csum_ff", "cmim_ff", "q2p_fc", "q2n_fc", "q4_fc", "gcm_hold_mv"],
-                 "model_switch")
+    sw = printed(text, ["csum_ff", "cmim_ff"], "model_switch")
     ron = read_wrdata(os.path.join(run_dir, "model_ron.txt"), ["vs1", "ron"], scale="v-sweep")
     cvin_v, cvin_ff = level_table(text, "cvin_level", "model_switch")
     c_mim = sw["cmim_ff"] * 1e-15
-    p.update(c_mim=c_mim, c_sum_sw=sw["csum_ff"] * 1e-15, q2p=sw["q2p_fc"] * 1e-15,
-             q2n=sw["q2n_fc"] * 1e-15, q4=sw["q4_fc"] * 1e-15, g_cm_hold=sw["gcm_hold_mv"] * 1e-3,
+    p.update(c_mim=c_mim, c_sum_sw=sw["csum_ff"] * 1e-15,
              ron_v=ron["vs1"].tolist(), ron_ohm=ron["ron"].tolist(),
              cvin_v=cvin_v.tolist(), c_vin=(cvin_ff * 1e-15).tolist(),
              c_load=c_mim * (CLOAD_SIDE / CMIM_SIDE) ** 2,
              c_cmfb=c_mim * (CCMFB_SIDE / CMIM_SIDE) ** 2, c_out_p=C_OUT_P)
+
+    # The network with an ideal amplifier whose unity gain, with the hold load, is the OTA's:
+    # differentially A(s) = 2 gm / (s C_L).
+    gm = math.pi * p["ugf_hz"] * model.load_capacitance(p)
+    run_deck("model_net", run_dir, header, netlist, {"cin_ota": p["c_in"], "gm_ota": gm})
+    levels, vod = core_levels(os.path.join(run_dir, "model_net.txt"), corner["vdd"])
+    order = np.argsort(levels)
+    p.update(net_v=levels[order].tolist(), net_err=(vod - levels)[order].tolist())
 
     text = run_deck("model_noise", run_dir, header, netlist)
     printed(text, ["ota_noise_uvrms"], "model_noise")
@@ -233,7 +240,8 @@ def compare(p, levels, core):
 
     print(f"# beta {model.beta(p):.4f}, A(0) {p['a0_db']:.2f} dB, OTA unity gain "
           f"{p['ugf_hz'] / 1e6:.2f} MHz, C_in {p['c_in'] * 1e15:.1f} fF, C_p "
-          f"{model.c_p(p) * 1e15:.1f} fF, dQinj {model.injection_charge(p) * 1e15:+.4f} fC")
+          f"{model.c_p(p) * 1e15:.1f} fF, Verr,net {np.min(p['net_err']) * 1e3:+.4f} to "
+          f"{np.max(p['net_err']) * 1e3:+.4f} mV")
 
 
 def corner_from_env():

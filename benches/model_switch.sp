@@ -1,12 +1,12 @@
 kaus2d model_switch: switch and capacitor parameters of the model bench
 * ----------------------------------------------------------------------------------------------
-* model_switch.sp    Switch R_on, node capacitances and S2/S4 injection
+* model_switch.sp    Switch R_on and node capacitances
 * ----------------------------------------------------------------------------------------------
 * Each part has instances of its own of the switch network, and apart from the R_on part VINN is on
 * its VCM net as in single-ended use. cin_ota is the OTA's input capacitance from model_ota.sp,
-* written in by the model bench.
+* written in by the model bench. The charge that the switches leave on the held output is measured
+* by model_net.sp, with the clocks.
 
-.include benches/edges.spice
 .options itl1=1000 rshunt=1e13
 Vavdd avdd 0 {vdd}
 Vss vss 0 0
@@ -49,35 +49,6 @@ Xsamp sv scm scm sgn sgp scm scm sph1 sph1b sph1 sph1b sph2 sph2b avdd vss kaus2
 CSp sgp 0 {cin_ota}
 CSn sgn 0 {cin_ota}
 
-* ---- injection transient ----
-* Supplies ramp from 0 as in the core benches. SEN is driven at the AVDD level; CLK goes through the
-* kit inverter and the level shifter as in kaus2d_core.
-VDVDD dvdd 0 PWL(0 0 0.1u {vddd})
-VTAVDD tavdd 0 PWL(0 0 0.1u {vdd})
-XCLK clk0 0 clock_source vhigh={vddd} start=0.4u
-RCLK clk0 clk 100
-VSEN sen 0 PWL(0 0 0.3u 0 0.302u {vdd})
-Xinv clkb clk dvdd 0 sg13g2_inv_1
-Xls clk clkb clkh clkhb tavdd 0 kaus2d_lsup
-Xclk clkh sen ph1 ph1b ph1e ph1eb ph2 ph2b tavdd 0 kaus2d_clkgen
-* the wire estimates of kaus2d_core
-Xw0 clkh 0 cparasitic C=5f
-Xw1 ph1 0 cparasitic C=20f
-Xw2 ph1b 0 cparasitic C=20f
-Xw3 ph1e 0 cparasitic C=10f
-Xw4 ph1eb 0 cparasitic C=10f
-Xw5 ph2 0 cparasitic C=15f
-Xw6 ph2b 0 cparasitic C=15f
-VTVCM tvcm0 0 PWL(0 0 0.1u 1.5)
-RTVCM tvcm0 tvcm 100
-VTVIN tvin0 0 PWL(0 0 0.1u 1.5)
-RTVIN tvin0 tvin 1k
-VTOP top tvcm 0
-VTON ton tvcm 0
-Xsw tvin tvcm tvcm tgn tgp top ton ph1 ph1b ph1e ph1eb ph2 ph2b tavdd 0 kaus2d_swnet
-CINp tgp 0 {cin_ota}
-CINn tgn 0 {cin_ota}
-
 .control
 set noaskquit
 
@@ -97,8 +68,6 @@ meas ac csum find csumf at=1e6
 meas ac cmim find cmimf at=1e6
 let csum_ff = csum*1e15
 let cmim_ff = cmim*1e15
-set csum = $&csum
-set cmim = $&cmim
 echo "csum_ff = $&csum_ff"
 echo "cmim_ff = $&cmim_ff"
 
@@ -110,39 +79,5 @@ foreach level 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2.0 2.1 2.2 2.
   echo "cvin_level $level $&cvinf"
 end
 
-* injection: the charge of each summing-node island 5 ns before ph1e falls and 200 ns into the hold
-tran 1n 1.2u
-let vhalf = 0.5*v(tavdd)[length(v(tavdd)) - 1]
-meas tran tfall when v(ph1e)=$&vhalf fall=1
-meas tran trise when v(ph2)=$&vhalf rise=1 td=$&tfall
-let ta = tfall - 5n
-let tb = trise + 200n
-meas tran gpa find v(tgp) at=$&ta
-meas tran gna find v(tgn) at=$&ta
-meas tran xpa find v(xsw.xp) at=$&ta
-meas tran xna find v(xsw.xn) at=$&ta
-meas tran gpb find v(tgp) at=$&tb
-meas tran gnb find v(tgn) at=$&tb
-meas tran xpb find v(xsw.xp) at=$&tb
-meas tran xnb find v(xsw.xn) at=$&tb
-let tc = trise - 1n
-meas tran xpc find v(xsw.xp) at=$&tc
-meas tran xnc find v(xsw.xn) at=$&tc
-meas tran gpc find v(tgp) at=$&tc
-meas tran gnc find v(tgn) at=$&tc
-* The island of gp is C_I to xp, C_F to the held output, and the rest of csum with the OTA input;
-* the x island is both C_I to their summing nodes.
-let cp = $csum - 2*$cmim + @cinp[capacitance]
-let q2p = $cmim*((gpb - xpb) - (gpa - xpa)) + $cmim*(gpb - gpa) + cp*(gpb - gpa)
-let q2n = $cmim*((gnb - xnb) - (gna - xna)) + $cmim*(gnb - gna) + cp*(gnb - gna)
-let q4 = $cmim*((xpb - gpb) - (xpc - gpc)) + $cmim*((xnb - gnb) - (xnc - gnc))
-let q2p_fc = q2p*1e15
-let q2n_fc = q2n*1e15
-let q4_fc = q4*1e15
-let gcm_mv = 1000*((gpb + gnb)/2 - 1.5)
-echo "q2p_fc = $&q2p_fc"
-echo "q2n_fc = $&q2n_fc"
-echo "q4_fc = $&q4_fc"
-echo "gcm_hold_mv = $&gcm_mv"
 .endc
 .end

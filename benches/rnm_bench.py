@@ -18,7 +18,7 @@ from kaus2d import model
 from kaus2d.measure import MeasureError
 
 VIEW = os.path.join(ROOT, "rtl", "kaus2d_rnm.sv")
-CORE_DECK = os.path.join(ROOT, "benches", "model_core.sp")
+CORE_DECK = os.path.join(ROOT, "benches", "levels16.spice")
 LEVELS = 16
 READY_MISS_PCT = 100.0
 
@@ -85,7 +85,7 @@ def view_parameters(p):
 
 
 UNITS = {"GAIN_IDEAL": "C_I / C_F", "BETA": "C_F / (C_F + C_I + C_in,ota + C_p)",
-         "VOS_OUT": "V, Vos,ota / beta + dQinj / C_F", "OMEGA_U": "rad/s, OTA unity gain",
+         "VOS_OUT": "V, Vos,ota / beta", "OMEGA_U": "rad/s, OTA unity gain",
          "SLEW_RATE": "V/s, differential, 2 I_out / C_L", "A_ZERO": "OTA gain at zero output"}
 
 
@@ -96,16 +96,20 @@ def svh_text(p, name, origin):
     lines += [f"// {line}" for line in textwrap.wrap(" ".join(origin), 93)]
     for key, value in view_parameters(p).items():
         lines.append(f"localparam real {key:<10} = {repr(float(value)) + ';':<25}  // {UNITS[key]}")
-    vod, vid = p["ota_vod"], p["ota_vid"]
-    lines.append(f"localparam int  {'OTA_POINTS':<10} = {len(vod)};")
-    lines.append("")
-    lines.append("// OTA transfer: output Vod and the input Vid that holds it, V")
-    for key, table in (("ota_vod", vod), ("ota_vid", vid)):
-        values = [repr(float(v)) for v in table]
-        rows = [", ".join(values[i:i + 4]) for i in range(0, len(values), 4)]
-        lines.append(f"real {key} [0:OTA_POINTS-1] = '{{")
-        lines.append(",\n".join("  " + row for row in rows))
-        lines.append("};")
+    lines.append(f"localparam int  {'OTA_POINTS':<10} = {len(p['ota_vod'])};")
+    lines.append(f"localparam int  {'NET_POINTS':<10} = {len(p['net_v'])};")
+    for title, count, keys in (
+            ("OTA transfer: output Vod and the input Vid that holds it, V", "OTA_POINTS",
+             ("ota_vod", "ota_vid")),
+            ("Network error with an ideal amplifier: level Vin - VCM and Verr,net, V", "NET_POINTS",
+             ("net_v", "net_err"))):
+        lines += ["", f"// {title}"]
+        for key in keys:
+            values = [repr(float(v)) for v in p[key]]
+            rows = [", ".join(values[i:i + 4]) for i in range(0, len(values), 4)]
+            lines.append(f"real {key} [0:{count}-1] = '{{")
+            lines.append(",\n".join("  " + row for row in rows))
+            lines.append("};")
     return "\n".join(lines) + "\n"
 
 

@@ -33,10 +33,14 @@ The runs named in the tables are the following.
        doc/datasheet.md, with signoff/kaus2d_bias.toml as well. The OTA, CMFB and bias are extracted
        in every bench, and VINN is tied to the VCM pin net in the single-ended benches.
    * - CI 5
-     - The clean-clone CI run of stage 5, named in section 4 of doc/datasheet.md, with
-       signoff/kaus2d_swnet.toml and signoff/kaus2d_clk.toml as well. Every analog leaf is
+     - The clean-clone CI run of stage 5 on commit b01bda1, with signoff/kaus2d_swnet.toml and
+       signoff/kaus2d_clk.toml as well. Every analog leaf is
        extracted from its layout in every bench, and the kit's standard cells from the kit's
        layouts.
+   * - CI 6
+     - The clean-clone CI run of stage 5 after the model took the switch network's error from the
+       network with its clocks (benches/model_net.sp), named in section 4 of doc/datasheet.md; the
+       same design and benches as CI 5 otherwise.
    * - crossings
      - ``make crossings``: each block's shortest bench at the crossings of the ranges
        (doc/crossings.md), every analog leaf extracted, on commit b01bda1.
@@ -296,8 +300,9 @@ generator and shifters drawn, the real-number view) are built.
      - faults check of signoff/kaus2d.toml.
      - Caught. CI 4: bias_startup reads 12 us (the run length) at all three corners against 2 us.
        CI 5: all four faults caught, swnet_summing_node_pf by model_gain_error (-0.1409 % at
-       ff_hot) and s1n_units_on_vcm by function_diff (36.4-37.6 %FS). Each faulty layout is DRC
-       clean and matches its faulty schematic.
+       ff_hot) and s1n_units_on_vcm by function_diff (36.4-37.6 %FS). CI 6: all four caught,
+       swnet_summing_node_pf at -0.1302 % at ff_hot. Each faulty layout is DRC clean and
+       matches its faulty schematic.
    * - 5R2
      - The clk bench loads the phases with loose kaus2d_tg units, so the clock generator's own
        analog row would stay on the schematic while kaus2d_tg is undrawn.
@@ -325,12 +330,17 @@ generator and shifters drawn, the real-number view) are built.
        contains zero and fails half, double and a sign error of the term at every corner.
      - model bench at three corners, with the three cases computed by the model on each corner's
        parameters.
-     - Met in CI 4, missed in CI 5. Band -0.020 to +0.002 mV. CI 4: -0.0029 to -0.0080 mV as
-       built. Half the term gives +0.0054 to +0.0283 mV, twice it -0.0326 to -0.0806 mV and its
-       sign reversed +0.0435 to +0.1372 mV, all outside the band (doc/blocks/model.md). With every
-       leaf drawn the model sits 0.011-0.026 mV above the core, and the row stands in
-       signoff/pending with model_gain_err_diff after three recorded attempts
-       (doc/design-notes.md, section 5, item 5).
+     - Met in CI 4, missed in CI 5, met in CI 6; one case not caught. Band -0.020 to +0.002 mV.
+       CI 4: -0.0029 to -0.0080 mV as built, and half, twice and the sign of the S2 charge term
+       all outside the band. CI 5, every leaf drawn: +0.0113 to +0.0260 mV, missed, with
+       model_gain_err_diff; the S2 charge taken at VIN = VCM did not hold the network's
+       level-dependent error (doc/design-notes.md, section 5, item 5). CI 6, with the network's
+       error measured by model_net.sp: -0.0115 to -0.0149 mV as built. Twice the network term
+       gives -0.0363, -0.0533 and +0.0126 mV and its sign reversed +0.0316, +0.0722 and
+       -0.0697 mV (tt, ss_cold, ff_hot), all outside; half of it +0.0094 and -0.0286 mV at
+       ss_cold and ff_hot, outside, and -0.0023 mV at tt, inside, where it lies between the
+       figure as built and zero, so no band that holds both fails it; the gain row does not
+       either (-0.0038 pp). Recorded in doc/blocks/model.md, section 4.
    * - 5R5
      - Printed figures (6-16 digits) move with any change, so "moves less than its printed
        precision" refuses every real remedy, and a point that happens to pass proves nothing.

@@ -53,15 +53,28 @@ module kaus2d_rnm #(
   // Held output
   // ============================================================================================
 
-  // Vout = G (Vin - VINN) + Vos,out / (1 + 1/(A beta)), G = (C_I/C_F) / (1 + 1/(A beta)),
-  // with A taken at Vout itself
+  // Verr,net(level): the held error of the switch network and its clocks with an ideal amplifier,
+  // measured in single-ended use, linear between the measured levels. Beyond the end levels the
+  // end values are held, and more than 10 mV beyond them is reported.
+  function automatic real network_error(input real level);
+    int i;
+    if (level < net_v[0] - 0.01 || level > net_v[NET_POINTS-1] + 0.01)
+      $error("kaus2d_rnm: level %g V outside the network's measured levels", level);
+    if (level <= net_v[0]) return net_err[0];
+    if (level >= net_v[NET_POINTS-1]) return net_err[NET_POINTS-1];
+    i = 0;
+    while (i < NET_POINTS - 2 && level > net_v[i+1]) i++;
+    return net_err[i] + (level - net_v[i]) * (net_err[i+1] - net_err[i])
+           / (net_v[i+1] - net_v[i]);
+  endfunction
+
+  // Vout = (G_I (Vin - VINN) + Verr,net + Vos,out) / (1 + 1/(A beta)), G_I = C_I/C_F, with A
+  // taken at Vout itself
   function automatic real held_output(input real level);
-    real vout, loop;
-    vout = GAIN_IDEAL * level + VOS_OUT;
-    repeat (ITERATIONS) begin
-      loop = 1.0 / (1.0 + 1.0 / (open_loop_gain(vout) * BETA));
-      vout = GAIN_IDEAL * loop * level + VOS_OUT * loop;
-    end
+    real ideal, vout;
+    ideal = GAIN_IDEAL * level + network_error(level) + VOS_OUT;
+    vout = ideal;
+    repeat (ITERATIONS) vout = ideal / (1.0 + 1.0 / (open_loop_gain(vout) * BETA));
     return vout;
   endfunction
 

@@ -41,13 +41,13 @@ def test_beta_of_the_case():
 
 
 def test_high_gain_gives_the_ideal():
-    p = case(q2p=0.0, q2n=0.0, **linear_ota(1e12))
+    p = case(net_err=[0.0] * 5, **linear_ota(1e12))
     dv = np.linspace(-0.8, 0.8, 16)
     assert np.allclose(model.held_output(p, dv), dv, atol=1e-9)
 
 
 def test_finite_gain_known_answer():
-    p = case(q2p=0.0, q2n=0.0, **linear_ota(5000.0))
+    p = case(net_err=[0.0] * 5, **linear_ota(5000.0))
     expect = 0.8 / (1 + 2.11 / 5000.0)
     assert model.held_output(p, [0.8])[0] == pytest.approx(expect, rel=1e-9)
     gain, offset = model.fit_line(np.linspace(-0.8, 0.8, 16),
@@ -60,23 +60,42 @@ def test_gain_error_halves_with_twice_the_gain():
     dv = np.linspace(-0.8, 0.8, 16)
     errors = []
     for a in (2000.0, 4000.0):
-        p = case(q2p=0.0, q2n=0.0, **linear_ota(a))
+        p = case(net_err=[0.0] * 5, **linear_ota(a))
         errors.append(model.fit_line(dv, model.held_output(p, dv))[0] - 1)
     assert errors[0] < errors[1] < 0
     assert errors[0] / errors[1] == pytest.approx(2.0, rel=1e-3)
 
 
 def test_ota_offset_sign_and_noise_gain():
-    p = case(q2p=0.0, q2n=0.0, **linear_ota(1e9, offset=1e-3))
+    p = case(net_err=[0.0] * 5, **linear_ota(1e9, offset=1e-3))
     assert model.ota_offset(p) == pytest.approx(1e-3)
     assert model.held_output(p, [0.0])[0] == pytest.approx(2.11e-3, rel=1e-6)
 
 
-@pytest.mark.parametrize("q2p, q2n, sign", [(3.8e-15, 3.7e-15, -1), (3.7e-15, 3.8e-15, 1)])
-def test_injection_offset_sign(q2p, q2n, sign):
-    p = case(q2p=q2p, q2n=q2n, **linear_ota(1e9))
-    assert model.output_offset(p) == pytest.approx(sign * 0.1e-3, rel=1e-6)
-    assert model.held_output(p, [0.0])[0] == pytest.approx(sign * 0.1e-3, rel=1e-6)
+@pytest.mark.parametrize("error", [-1e-4, 1e-4])
+def test_network_error_adds_with_its_sign(error):
+    p = case(net_err=[error] * 5, **linear_ota(1e9))
+    assert model.output_offset(p) == pytest.approx(0.0, abs=1e-12)
+    assert model.held_output(p, [0.0])[0] == pytest.approx(error, rel=1e-6)
+
+
+def test_network_error_is_read_between_its_levels():
+    # a step of 0.2 mV between -0.4 and 0 V reads half way at -0.2 V and whole from 0 V on
+    p = case(net_err=[0.0, 0.0, 2e-4, 2e-4, 2e-4], **linear_ota(1e12))
+    out = model.held_output(p, [-0.6, -0.2, 0.0, 0.6])
+    assert out - np.array([-0.6, -0.2, 0.0, 0.6]) == pytest.approx([0.0, 1e-4, 2e-4, 2e-4], abs=1e-9)
+
+
+def test_network_error_is_loaded_by_the_finite_gain():
+    p = case(net_err=[1e-4] * 5, **linear_ota(5000.0))
+    assert model.held_output(p, [0.0])[0] == pytest.approx(1e-4 / (1 + 2.11 / 5000.0), rel=1e-6)
+
+
+def test_level_beyond_the_network_table_fails():
+    p = case(**linear_ota(1e9))
+    assert model.held_output(p, [0.805])[0] == pytest.approx(0.805 - 1e-4, rel=1e-6)
+    with pytest.raises(model.ModelError):
+        model.held_output(p, [0.82])
 
 
 def test_output_beyond_the_transfer_fails():

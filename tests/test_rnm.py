@@ -216,10 +216,10 @@ def test_view_agrees_with_the_model(tmp_path):
     assert view_against_model(tmp_path, case_params(), case_params()) < 1e-10
 
 
-def test_view_with_the_injection_sign_swapped_is_caught(tmp_path):
+def test_view_with_the_network_error_sign_swapped_is_caught(tmp_path):
     icarus()
-    p = case_params()
-    swapped = case_params(q2p=p["q2n"], q2n=p["q2p"])
+    p = case_params(net_err=[-2e-4] * 5)
+    swapped = case_params(net_err=[2e-4] * 5)
     assert view_against_model(tmp_path, swapped, p) > 0.01
 
 

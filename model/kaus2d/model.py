@@ -14,10 +14,12 @@ FS = 1.6
 F_CLK = 1e6
 
 # Parameter file: every key a model bench run writes, with the least length of its list
-SCALARS = ["c_mim", "c_sum_sw", "c_in", "c_load", "c_cmfb", "c_out_p", "i_out", "ugf_hz", "q2p",
-           "q2n", "q4", "r_source", "temp_c"]
+SCALARS = ["c_mim", "c_sum_sw", "c_in", "c_load", "c_cmfb", "c_out_p", "i_out", "ugf_hz",
+           "r_source", "temp_c"]
 TABLES = {"ota_vod": 21, "ota_vid": 21, "ron_v": 11, "ron_ohm": 11, "cvin_v": 11, "c_vin": 11,
-          "noise_f": 11, "noise_density": 11}
+          "noise_f": 11, "noise_density": 11, "net_v": 5, "net_err": 5}
+# The network's error table is used this far beyond its end levels, with the end values held
+NET_MARGIN = 0.01
 
 
 class ModelError(MeasureError):
@@ -46,7 +48,7 @@ def check_params(p):
         if out[key].ndim != 1 or out[key].size < least or not np.all(np.isfinite(out[key])):
             raise ModelError(f"table {key} needs at least {least} finite values")
     for x, y in (("ota_vod", "ota_vid"), ("ron_v", "ron_ohm"), ("cvin_v", "c_vin"),
-                 ("noise_f", "noise_density")):
+                 ("noise_f", "noise_density"), ("net_v", "net_err")):
         if out[x].size != out[y].size:
             raise ModelError(f"tables {x} and {y} differ in length")
         if np.any(np.diff(out[x]) <= 0):
@@ -138,28 +140,30 @@ def open_loop_gain(p, vout):
 # Held output for a DC input
 # ==============================================================================================
 
-def injection_charge(p):
-    """dQinj: S2 charge left on gn less that on gp. S4 adds the same charge to both islands."""
-    return p["q2n"] - p["q2p"]
+def network_error(p, vin_diff):
+    """Verr,net(Vin - VCM): the held error that the switch network and its clocks leave with an
+    ideal amplifier, linear between the measured levels, the end values held up to NET_MARGIN
+    beyond them."""
+    dv = np.asarray(vin_diff, float)
+    v = p["net_v"]
+    if np.any(dv < v[0] - NET_MARGIN) or np.any(dv > v[-1] + NET_MARGIN):
+        raise ModelError("input level outside the network's measured levels")
+    return np.interp(dv, v, p["net_err"])
 
 
 def output_offset(p):
-    """Vos,out = Vos,ota / beta + dQinj / C_F."""
-    return ota_offset(p) / beta(p) + injection_charge(p) / c_f(p)
-
-
-def closed_loop_gain(p, vout):
-    """G = (C_I / C_F) / (1 + 1 / (A(Vout) beta))."""
-    return (c_i(p) / c_f(p)) / (1.0 + 1.0 / (open_loop_gain(p, vout) * beta(p)))
+    """Vos,out = Vos,ota / beta: the OTA's part of the offset. The network's part is in Verr,net."""
+    return ota_offset(p) / beta(p)
 
 
 def held_output(p, vin_diff, iterations=20):
-    """Vout = G (Vin - VCM) + Vos,out / (1 + 1 / (A beta)), with A taken at Vout itself."""
+    """Vout = (G_I (Vin - VCM) + Verr,net + Vos,out) / (1 + 1 / (A beta)), with A taken at Vout
+    itself and G_I = C_I / C_F."""
     dv = np.atleast_1d(np.asarray(vin_diff, float))
-    vout = (c_i(p) / c_f(p)) * dv + output_offset(p)
+    ideal = (c_i(p) / c_f(p)) * dv + network_error(p, dv) + output_offset(p)
+    vout = ideal
     for _ in range(iterations):
-        loop = 1.0 / (1.0 + 1.0 / (open_loop_gain(p, vout) * beta(p)))
-        vout = closed_loop_gain(p, vout) * dv + output_offset(p) * loop
+        vout = ideal / (1.0 + 1.0 / (open_loop_gain(p, vout) * beta(p)))
     return vout
 
 

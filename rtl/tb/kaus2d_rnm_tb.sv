@@ -50,11 +50,12 @@ module kaus2d_rnm_tb;
     end
   endtask
 
-  // Held output with the OTA gain taken at zero output
+  // Held output with the OTA gain taken at zero output; the network's error is the view's own
+  // table, which the rnm bench compares with the Python model
   function automatic real expected(input real level);
     real loop;
     loop = 1.0 / (1.0 + 1.0 / (dut.A_ZERO * dut.BETA));
-    return dut.GAIN_IDEAL * loop * level + dut.VOS_OUT * loop;
+    return (dut.GAIN_IDEAL * level + dut.network_error(level) + dut.VOS_OUT) * loop;
   endfunction
 
   // READY, the power-down value and the output CM, on a grid clear of every edge

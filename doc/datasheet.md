@@ -135,8 +135,9 @@ parameters from block benches at the same corner, and the agreement rows compare
 extracted core's own 16-level run. The noise figure is an estimate from .noise plus kT/C, because
 ngspice has no periodic noise analysis. loop_op_cm, powerup_first_ready, the clock and switch rows,
 the model's gain and offset rows, the real-number view's row and the three rows of the differential
-input are the project's own. The model's gain and offset rows are missed with every leaf drawn and
-stand in signoff/pending (section 11).
+input are the project's own. The model's gain and offset rows hold the model to the core's line;
+they are met with every leaf drawn since the model measures the switch network's error with its
+clocks (section 6).
 
 The figures that moved against the stage-4 CI run (commit d6e83f0, with the switch network, level
 shifter and clock generator as schematics with estimated wire loads) are given below. Where no
@@ -153,8 +154,9 @@ than 1 % of its margin.
 | powerup_first_ready, % | up to 1.1e-4 | up to 2.6e-4 | not isolated. The drawn clock blocks and the extracted kit cells both changed |
 | clock_hold, ns | 491.6-492.9 | 489.6-490.9 | the drawn generator's wiring, the hold loses 2.2-2.4 ns |
 | clock_gap_12 and clock_gap_21, ns | 4.18-4.98 | 5.89-7.08 | the same wiring widens both gaps |
-| model_agreement, %FS | 0.0030-0.0042 | 0.0045-0.0120 | the core's error step at VIN of about 1.3 V (section 11) |
-| model_gain_err_diff, model_offset_diff | met | missed | section 11 |
+| model_agreement, %FS | 0.0030-0.0042 | 0.0035-0.0046 | the model's network error (section 6); 0.0045-0.0120 while it took the S2 charge at VIN = VCM |
+| model_gain_err_diff, pp | 0.0036-0.0053 | 0.0047-0.0059 | the same; -0.0185 to -0.0059 before it, missed |
+| model_offset_diff, mV | -0.0080 to -0.0029 | -0.0149 to -0.0115 | the same; +0.0113 to +0.0260 before it, missed |
 
 The differential input's rows (function_diff, thd_diff, cm_rejection) run on kaus2d_core with both
 inputs through 1 kohm, and full scale is 1.6 V differential.
@@ -228,34 +230,39 @@ against its schematic, and the delay chain that sets t_e was lengthened for the 
 ## 6. Model
 
 The model (model/kaus2d/model.py, doc/blocks/model.md) computes the held output from the charge
-equations of the S/H, Vout = G (Vin - VCM) + Vos,out with G = (C_I / C_F) / (1 + 1 / (A(Vout) beta))
-and Vos,out = Vos,ota / beta + dQinj / C_F. The command bench `model` takes its parameters from
-block benches of the OTA, the switches and the bias at each corner, never from the run it is
-compared with, and then runs the extracted core's own 16-level transient. The figures of the CI run
-are given below.
+equations of the S/H, Vout = (G_I (Vin - VCM) + Verr,net(Vin - VCM) + Vos,out) / (1 + 1 / (A(Vout)
+beta)) with G_I = C_I / C_F and Vos,out = Vos,ota / beta. Verr,net is the held error that the
+switch network and its clocks leave with an ideal amplifier, measured at the 16 levels. The command
+bench `model` takes its parameters from block benches of the OTA, the switches, the network with
+its clocks and the bias at each corner, never from the run it is compared with, and then runs the
+extracted core's own 16-level transient. The figures of the CI run are given below.
 
 | figure | source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| agreement over 16 levels (%FS, at most 0.1) | model against extracted core | 0.0087 | 0.0045 | 0.0120 |
-| gain error (%) | model | -0.0221 | -0.0196 | -0.0729 |
+| agreement over 16 levels (%FS, at most 0.1) | model against extracted core | 0.0039 | 0.0035 | 0.0046 |
+| gain error (%) | model | -0.0043 | -0.0089 | -0.0485 |
 | gain error (%) | extracted core, 16-level fit | -0.0094 | -0.0136 | -0.0543 |
-| offset (mV) | model | +0.0171 | -0.0191 | +0.0624 |
+| offset (mV) | model | -0.0227 | -0.0418 | +0.0274 |
 | offset (mV) | extracted core, 16-level fit | -0.0090 | -0.0304 | +0.0423 |
+| network's error over the 16 levels (mV) | model_net.sp, every leaf extracted | -0.154 to +0.075 | -0.116 to +0.019 | -0.175 to +0.136 |
 | settling time to 0.05 % of 1.6 V (ns) | model | 96.7 | 126.8 | 70.9 |
-| THD at 29/64 MHz, 0.8 V (dBc) | model | -72.1 | -71.4 | -72.9 |
+| THD at 29/64 MHz, 0.8 V (dBc) | model | -71.8 | -71.3 | -72.0 |
 | THD at 29/64 MHz, 0.8 V (dBc) | thd bench, every leaf extracted | -71.4 | -70.8 | -71.7 |
 | output noise, estimate (uVrms) | model | 172.3 | 144.5 | 209.3 |
 | of which S2 kT/C on the summing nodes (uVrms) | model | 132.8 | 111.2 | 161.7 |
 | of which the OTA in hold, 1 kHz to 1 GHz (uVrms) | model | 109.8 | 92.2 | 132.8 |
 
-The model's gain error is held to the core's within 0.01 pp and its offset to a band of -0.020 to
-+0.002 mV about the core's, so a sign error or a factor of 2 in either term fails at every corner.
-With every leaf drawn both rows are missed (section 11): the core's gain error is 0.006-0.019 pp
-smaller than the model's and its offset 0.011-0.026 mV lower. The planted fault
-swnet_summing_node_pf is a slip in layout/kaus2d_swnet.py, the TopMetal1 strap of C_I and C_F drawn
-over both end dummies of each capacitor row, which joins 2 pF more to each summing node. It moves the
-model and the core together, and is caught by the model's own design bound on the gain error
-(model_gain_error, at most 0.1 %) in the faults check of the CI run.
+The model's gain error is held to the core's within 0.01 pp (+0.0047 to +0.0059 pp) and its
+offset to a band of -0.020 to +0.002 mV about the core's (-0.0149 to -0.0115 mV). A factor of 2 in
+the OTA's finite-gain term, and twice or the sign of the network's error, fail one of the two rows
+at every corner; half the network's error fails at ss_cold and ff_hot only (doc/blocks/model.md,
+section 4). The network's error steps by 0.08-0.12 mV between -0.27 and -0.16 V, where S1p's PMOS
+starts to carry channel and loads PH1B. Until it was measured with the clocks, the model took the S2
+charge at VIN = VCM and missed both rows with every leaf drawn (doc/design-notes.md, section 5,
+item 5). The planted fault swnet_summing_node_pf is a slip in layout/kaus2d_swnet.py, the TopMetal1
+strap of C_I and C_F drawn over both end dummies of each capacitor row, which joins 2 pF more to
+each summing node. It moves the model and the core together, and is caught by the model's own
+design bound on the gain error (model_gain_error, at most 0.1 %) in the faults check of the CI run.
 
 The long records come from the model alone, with the tt parameters of the same run
 (`make model-records`, doc/model-records.md). They are listed below and are marked as model figures.
@@ -374,7 +381,7 @@ stops with "Timestep too small" at whichever node comes first in ngspice's list 
 | startup | kaus2d_bias loaded by the OTA and CMFB, PD release and a 10 us supply ramp | time to 1 % of the final bias current, from release or from AVDD final |
 | clk | level shifter and clock generator into the switch network and the CMFB, with the core's wire estimates | hold width, ph1e lead and the two non-overlap gaps in the third period |
 | tg_ron | the switch network with ph1 and ph2 on, a DC current from VIN through S1p, S4 and S1n to VINN, swept over 0.7-2.3 V at AVDD 3.0 V | on-resistance of S1p and S1n from the probed xp and xn, and its variation |
-| model | block benches of the OTA, switches and bias, and a 16-level core transient (command) | model agreement, gain error and offset against the core's, settling, noise |
+| model | block benches of the OTA, switches and bias, the switch network with its clocks and an ideal amplifier at 16 levels, and the core's 16-level transient (command) | model agreement, gain error and offset against the core's, settling, noise |
 | rnm | the model's block benches, then the real-number view in Icarus against the Python model over the 16 levels and a wake sequence (command) | worst difference as a share of full scale |
 | logic | sequencer RTL in Icarus, self-checking testbench and reset test (command) | failed checks and unknown outputs |
 | flow | routed sequencer, OpenSTA at slow and fast with the 5 % derate (command) | setup and hold slack, route DRC and antenna violations |
@@ -448,22 +455,11 @@ the level shifter (11.0 x 21.2 um).
 
 ## 11. Open items
 
-signoff/pending holds two items, and `make test` prints them before the sign-off runs. Both are rows
-of the project's own that compare the model with the core, and both were met until every leaf was
-drawn.
-
-| item | figure in the CI run (tt / ss_cold / ff_hot) | limit | reason |
-|---|---|---|---|
-| model_gain_err_diff | -0.0127 / -0.0059 / -0.0185 pp | -0.01 to +0.01 pp | the core's gain error moved by +0.011 pp at tt when the clock generator was drawn, and the model has no term for it |
-| model_offset_diff | +0.0260 / +0.0113 / +0.0201 mV | -0.020 to +0.002 mV | the model's offset sits above the core's since the switch network is drawn |
-
-The core's error steps by about 0.15 mV where S1p's PMOS turns on (VIN between 1.23 and 1.34 V at
-tt), and the model takes its S2 injection at VIN = VCM only. Three attempts are recorded in
-doc/design-notes.md (section 5, item 5), and neither band is eased. The locked agreement row
-model_agreement is met at 0.0120 %FS at worst against 0.1 %FS, and signoff/kaus2d.toml therefore
-ends SIGNOFF OPEN.
+signoff/pending is empty, and `make test` prints "(no open item)" before the sign-off runs. The two
+rows that compared the model's gain error and offset with the core's stood there after every leaf
+was drawn, and are met since the model takes the network's error from the network with its clocks
+(section 6).
 
 On commit c081807, which holds the design of the CI run, `signoff run --release` ended in SIGNOFF
 PASS on signoff/kaus2d_amp.toml, signoff/kaus2d_bias.toml, signoff/kaus2d_swnet.toml and
-signoff/kaus2d_clk.toml. The release run of signoff/kaus2d.toml cannot pass while an item is
-pending, and was not made.
+signoff/kaus2d_clk.toml. The release run of signoff/kaus2d.toml was not made on this design.

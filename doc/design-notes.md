@@ -351,7 +351,7 @@ Figures from the model bench at tt, extracted OTA and CMFB, in scratch run folde
      levels, and the lag is R_source C_VIN(V) + R_on(V) C_I. The model then gives -69.7 dBc at tt
      against -69.3 dBc on the circuit. The circuit is unchanged, because the thd row is met with
      8.6 dB to spare.
-5. **Model gain and offset rows missed with every leaf drawn (open, three attempts).**
+5. **Model gain and offset rows missed with every leaf drawn.**
    - Seen: with every analog leaf extracted (`signoff run signoff/kaus2d.toml` on the working tree
      after commit 52b1176), model_gain_err_diff reads -0.0126, -0.0058 and -0.0186 pp (tt,
      ss_cold, ff_hot) against +/-0.01 pp, and model_offset_diff +0.0257, +0.0112 and +0.0197 mV
@@ -382,7 +382,32 @@ Figures from the model bench at tt, extracted OTA and CMFB, in scratch run folde
      +0.0171 fC, and the offset row read +0.0257 mV at tt.
    - Attempt 3: the CMFB added to model_switch.sp's injection part, loading the phases and the VCM
      net as in the core: +0.0192 fC, and +0.0278 mV at tt. Not kept.
-   - Next: a level-dependent injection term, measured by the switch bench at several input levels
-     with the OTA's open-loop excursion in the non-overlap gap, or a shorter t_12 in the generator.
-     Both rows stay in signoff/pending with their best figures, and neither band is eased.
+   - Attempt 4, the cause (scratch copies of the model bench's core deck at tt, every leaf
+     extracted, on the working tree after commit 305aa17):
+     - The OTA is not in it. The core with its OTA replaced by a linear transconductor (gain about
+       3e6) leaves the same residual about the core's line as the core itself, within 15 uV at every
+       level, the step between 1.23 and 1.34 V included.
+     - The non-overlap gap is not in it. With the generator replaced by ideal phases of the drawn
+       generator's timing (0.75 ns edges), t_12 of 2, 3, 6.04 and 12 ns gave the same 16 held
+       values to 1 uV, and the step was gone (residual within 13 uV of the line).
+     - The drawn generator's edges are. The step between -0.27 and -0.16 V reads +100 uV as
+       built; with ideal PH1B alone (the rest drawn) -21 uV, with ideal PH1E and PH1EB alone
+       +32 uV, with ideal PH1 or PH2 alone +100 uV. 1.2 ns after ph1e falls, before S1 opens,
+       gp - gn already differs by level (+0.36, -0.15, -0.58 and +0.56 mV at VIN = 1.23, 1.34, 2.30
+       and 0.70 V), so S2's charge divides between each summing node and VCM by what the x node
+       and the phase lines show it while it opens, and that moves with S1p's channel, which loads
+       PH1B only above about 1.3 V. The error belongs to the network and its clocks and depends on
+       the level; a charge taken at VIN = VCM with the outputs held cannot hold it.
+   - Fix: benches/model_net.sp runs the network, the drawn level shifter and generator with the
+     core's wire estimates and the CMFB's load, the 16 levels of the core's deck
+     (benches/levels16.spice), and a linear transconductor with the OTA's unity gain and input
+     capacitance in place of the OTA. Its held error Verr,net(V) is a table of the model, read
+     linearly between the levels, and replaces the S2 charge term; the injection part of
+     model_switch.sp is gone. `signoff sim signoff/kaus2d.toml model` at each corner on that
+     working tree: model_gain_err_diff +0.0051, +0.0047 and +0.0059 pp, model_offset_diff
+     -0.0137, -0.0115 and -0.0149 mV (tt, ss_cold, ff_hot), both met at every corner; both rows
+     left signoff/pending, and neither band moved.
+   - Left: the offset residual of about -0.013 mV. The network bench's offset moves with its
+     amplifier (-0.0227 mV at tt as built, -0.0060 mV without C_in,ota, -0.0141 mV with five times
+     the transconductance), so the real OTA's response while S2 opens carries about that much.
 

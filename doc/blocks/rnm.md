@@ -49,18 +49,22 @@ the first held value appears 3.945 us after EN. The wake bench on the circuit ga
 synchroniser's setup window is not modelled, so the view's release is never one period late.
 
 An output beyond the OTA's measured transfer (about +/-1.0 V) is reported with `$error`, and the
-transfer's end value is used.
+transfer's end value is used. A level more than 10 mV beyond the network's measured levels
+(+/-0.8 V) is reported in the same way, and the end value of the network's error is used.
 
 ## 3. Equations
 
 The held output for an input difference Vin - VINN is solved by fixed-point iteration, starting from
 (C_I / C_F)(Vin - VINN) + Vos,out, because A depends on Vout.
 
-    Vout    = G (Vin - VINN) + Vos,out / (1 + 1/(A(Vout) beta))
-    G       = (C_I / C_F) / (1 + 1/(A(Vout) beta))
+    Vout    = (G_I (Vin - VINN) + Verr,net(Vin - VINN) + Vos,out) / (1 + 1/(A(Vout) beta))
+    G_I     = C_I / C_F
     A(Vout) = Vout / (Vid(Vout) - Vid(0)),  A_ZERO for |Vout| < 1 uV
 
-Vid(Vout) is read linearly between the points of the OTA's measured DC transfer. The outputs are
+Vid(Vout) is read linearly between the points of the OTA's measured DC transfer, and Verr,net, the
+held error of the switch network and its clocks with an ideal amplifier (model_net.sp), linearly
+between its 16 levels. Verr,net is measured in single-ended use; the view applies it to
+Vin - VINN, which for a differential input is an estimate. The outputs are
 shorted in the sample phase, so every hold settles from zero. The output slews at SLEW_RATE until
 the remaining error equals SLEW_RATE tau, and then decays as exp(-t / tau) with
 tau = 1 / (beta omega_u). At 450 ns the remaining error is below 1e-15 of a 0.8 V step at every
@@ -68,19 +72,20 @@ corner, so the settling term only shows when CLK shortens the hold.
 
 ## 4. Parameter file
 
-The parameter file holds the constants below as `localparam` and the OTA's transfer as two real
-arrays. Each value is computed by the model's own functions (model/kaus2d/model.py) from the block
-benches of one run, and written to 17 digits.
+The parameter file holds the constants below as `localparam`, and the OTA's transfer and the
+network's error as pairs of real arrays. Each value is computed by the model's own functions
+(model/kaus2d/model.py) from the block benches of one run, and written to 17 digits.
 
 | name | meaning | model function |
 |---|---|---|
 | GAIN_IDEAL | C_I / C_F | c_i, c_f |
 | BETA | C_F / (C_F + C_I + C_in,ota + C_p) | beta |
-| VOS_OUT | Vos,ota / beta + dQinj / C_F, V | output_offset |
+| VOS_OUT | Vos,ota / beta, V | output_offset |
 | OMEGA_U | OTA unity-gain frequency, rad/s | 2 pi ugf_hz |
 | SLEW_RATE | differential slew rate 2 I_out / C_L, V/s | slew_rate |
 | A_ZERO | OTA gain at zero output | open_loop_gain at 0 V |
 | ota_vod, ota_vid | OTA output and the input that holds it, 201 points, V | DC sweep of model_ota.sp |
+| net_v, net_err | level Vin - VCM and Verr,net, 16 points, V | model_net.sp, read by the model bench |
 
 rtl/kaus2d_rnm_tt.svh is the file handed to the converter's testbench. It holds the typical corner
 only, and its header names the run that it came from. It is written by benches/rnm_bench.py from
@@ -90,17 +95,19 @@ the params.json of a tt run of the rnm bench, and the script refuses a run of an
     python3 benches/rnm_bench.py --svh rtl/kaus2d_rnm_tt.svh \
       --params build/rnm/tt/spec/rnm/tt/params.json --run-name "the rnm bench run ..."
 
-The values at the three corners are listed below, from the rnm bench of the clean-clone CI run on
-commit b01bda1, with every analog leaf extracted.
+The values at the three corners are listed below, from the rnm bench of the run of
+`signoff run signoff/kaus2d.toml` on the working tree after commit 305aa17 (SIGNOFF PASS), with
+every analog leaf extracted. The row rnm_agreement read 1.4e-14 %FS at each corner.
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | BETA | 0.46904 | 0.47213 | 0.46538 |
-| VOS_OUT (uV) | +17.1 | -19.1 | +62.5 |
+| VOS_OUT (uV) | 0.0 | 0.0 | 0.0 |
 | OMEGA_U / 2 pi (MHz) | 33.07 | 27.34 | 41.23 |
 | SLEW_RATE (V/us) | 36.4 | 24.2 | 63.0 |
 | A_ZERO | 10184 | 11633 | 3185 |
 | tau (ns) | 10.3 | 12.3 | 8.3 |
+| net_err over the 16 levels (uV) | -154 to +75 | -116 to +19 | -175 to +136 |
 
 ## 5. Use in a converter testbench
 
@@ -134,7 +141,7 @@ checks), and fails when Icarus is missing.
 |---|---|---|
 | READY equals the ready output of kaus2d_seq | every 10 ns, clear of the edges | exact |
 | Vout unchanged | 10 ns before each read | exact |
-| Vout against the equations with A taken as A_ZERO | 10 ns after each read | 20 uV |
+| Vout against the equations with A taken as A_ZERO and the view's Verr,net | 10 ns after each read | 20 uV |
 | Vout is zero | every 10 ns while EN is low | exact |
 | output CM equals VCM | every 10 ns | 1 pV |
 
@@ -148,10 +155,12 @@ The command bench `rnm` (benches/rnm_bench.py) runs at every corner. It runs the
 benches itself through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (block_parameters of
 benches/model_bench.py), writes that corner's params.json and kaus2d_rnm_params.svh into its run
 folder, and gives the same parameters to the view in Icarus and to the Python model. No parameter
-file is shared with another bench or another corner, and the core's 16-level transient is not run.
+file is shared with another bench or another corner, and the core's 16-level transient is not run
+(the network's, model_net.sp, is one of the block benches).
 
 Icarus runs two instances of the view from one generated testbench (rnm_harness.sv). The first
-holds the 16 levels of benches/model_core.sp (read from its VIN and VCM sources), and the second
+holds the 16 levels of benches/levels16.spice, the sources of the core's and the network's
+16-level decks (read from its VIN and VCM sources), and the second
 runs a wake sequence that is probed every 10 ns from 10.0 to 24.0 us: EN rises at 10.505 us, falls
 inside a hold at 16.2 us and rises again at 17.3 us, while VIN steps from 2.2 V to 0.9 V and 2.3 V.
 The Python side computes each level with held_output less its settle_error at 450 ns, and the wake
@@ -170,14 +179,16 @@ The project row is listed below.
 
 ## 8. Figures
 
-The figures below come from the rnm bench of the clean-clone CI run on commit b01bda1, with every
-analog leaf extracted. The run time is the wall time of the whole command, block benches included.
+The figures below come from the rnm bench of the run of `signoff run signoff/kaus2d.toml` on the
+working tree after commit 305aa17 (SIGNOFF PASS), with every analog leaf extracted. The run time is
+the wall time of the whole command, block benches included; the network's 16-level transient
+(model_net.sp) takes most of it.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | rnm_diff_pct (%FS) | 1.39e-14 | 1.39e-14 | 1.39e-14 |
 | READY after EN (us) | 3.495 | 3.495 | 3.495 |
-| run time (s) | 17 | 19 | 16 |
+| run time (s) | 56 | 57 | 52 |
 
 The view and the model agree to the rounding of OUTP - OUTN (2.2e-16 V). The row guards against a
 view given another corner's parameters. In a scratch run on the parameters of an earlier tree

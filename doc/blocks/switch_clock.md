@@ -304,7 +304,7 @@ corners), and the model bench at tt against a copy of the same tree with the for
 
 The held-output errors move by less than 0.002 %FS. The model's offset row misses its band of
 -0.020 to +0.002 mV at both corners. The extracted devices drop the kit's pre-layout overlap estimate, so the
-S2 injection that the model measures falls from 3.81 to 1.51 fC and its P/N difference from 0.043 to
+S2 injection that the model then measured falls from 3.81 to 1.51 fC and its P/N difference from 0.043 to
 0.006 fC, while the core's own offset moves only from -0.042 to -0.033 mV (doc/design-notes.md,
 section 4). The model's gain error still follows the core's, and the planted summing-node slip takes
 it to -0.141 % at ff_hot.
