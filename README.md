@@ -44,7 +44,7 @@ document for each block.
 ## 2. Results
 
 <!-- results: begin (doc/results.py) -->
-Run: the clean-clone CI run (`bash .ci/run` with an empty HOME) on commit b01bda1, 2026-12-25, 1340 s in all, SIGNOFF OPEN on signoff/kaus2d.toml (its two open rows stand in signoff/pending) and SIGNOFF PASS on the four configurations of kind analog.
+Run: the clean-clone CI run (`bash .ci/run` with an empty HOME) on commit fd6fc30, 2026-12-25, 1415 s in all, SIGNOFF PASS on signoff/kaus2d.toml and on the four configurations of kind analog.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -58,7 +58,7 @@ Run: the clean-clone CI run (`bash .ci/run` with an empty HOME) on commit b01bda
 | CMFB loop phase margin (extracted once drawn) | at least 55 | 87.924 | deg | ff_hot | 87.924 | 88.662 | met | every analog leaf extracted |
 | Active analog supply current, sampling at 1 MS/s | at most 700 | 270.28 | uA | tt | 270.28 | 270.28 | met | every analog leaf extracted, routed sequencer |
 | Bias start-up to within 1% of its final current | at most 2 | 0.63662 | us | ss_cold | 0.39124 | 0.63662 | met | every analog leaf extracted |
-| Model against transistors, 16 DC levels, worst difference as a share of full scale | at most 0.1 | 0.011988 | %FS | ff_hot | 0.0044662 | 0.011988 | met | model against the extracted core |
+| Model against transistors, 16 DC levels, worst difference as a share of full scale | at most 0.1 | 0.004577 | %FS | ff_hot | 0.0035274 | 0.004577 | met | model against the extracted core |
 | Sequencer self-checking bench: failed checks | at most 0 | 0 | count | tt | 0 | 0 | met | RTL in Icarus |
 | Sequencer reset test: outputs unknown after reset | at most 0 | 0 | count | tt | 0 | 0 | met | RTL in Icarus |
 | Sequencer setup slack, worst of slow and fast | at least 0 | 18.364 | ns | tt | 18.364 | 18.364 | met | routed netlist, OpenSTA |
@@ -77,9 +77,9 @@ Run: the clean-clone CI run (`bash .ci/run` with an empty HOME) on commit b01bda
 | Non-overlap: ph1 and ph1e rise after ph2 falls | at least 2 | 6.1695 | ns | ss_cold | 6.1695 | 7.0826 | met | extracted shifter, clock generator, switch network and CMFB |
 | Input switch S1p on-resistance over 0.7-2.3 V at AVDD 3.0 V | at most 300 | 135.22 | ohm | ff_hot | 104.77 | 135.22 | met | extracted switch network |
 | Input switch S1p on-resistance variation over 0.7-2.3 V at AVDD 3.0 V | at most 100 | 61.396 | ohm | ff_hot | 38.687 | 61.396 | met | extracted switch network |
-| Model gain error less the core's, least-squares line through the 16 levels | at least -0.01, at most 0.01 | -0.018531 | pp | ff_hot | -0.018531 | -0.0059403 | missed | model against the extracted core |
-| Model output offset less the core's, least-squares line through the 16 levels | at least -0.02, at most 0.002 | 0.026042 | mV | tt | 0.011311 | 0.026042 | missed | model against the extracted core |
-| Gain error before trim, by the model from the block benches | at least -0.1, at most 0.1 | -0.072877 | % | ff_hot | -0.072877 | -0.019582 | met | model, parameters from block benches |
+| Model gain error less the core's, least-squares line through the 16 levels | at least -0.01, at most 0.01 | 0.0058519 | pp | ff_hot | 0.0047434 | 0.0058519 | met | model against the extracted core |
+| Model output offset less the core's, least-squares line through the 16 levels | at least -0.02, at most 0.002 | -0.014857 | mV | ff_hot | -0.014857 | -0.011477 | met | model against the extracted core |
+| Gain error before trim, by the model from the block benches | at least -0.1, at most 0.1 | -0.048494 | % | ff_hot | -0.048494 | -0.0043453 | met | model, parameters from block benches |
 | Real-number view against the Python model, 16 levels and the wake sequence, worst difference as a share of full scale | at most 0.01 | 1.3878e-14 | %FS | tt | 1.3878e-14 | 1.3878e-14 | met | real-number view against the model, parameters from block benches |
 <!-- results: end -->
 

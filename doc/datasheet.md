@@ -88,7 +88,7 @@ figure over the corners named and the corner where it falls. The locked corners 
 mismatch samples at tt.
 
 <!-- results: begin (doc/results.py) -->
-Run: the clean-clone CI run (`bash .ci/run` with an empty HOME) on commit b01bda1, 2026-12-25, 1340 s in all, SIGNOFF OPEN on signoff/kaus2d.toml (its two open rows stand in signoff/pending) and SIGNOFF PASS on the four configurations of kind analog.
+Run: the clean-clone CI run (`bash .ci/run` with an empty HOME) on commit fd6fc30, 2026-12-25, 1415 s in all, SIGNOFF PASS on signoff/kaus2d.toml and on the four configurations of kind analog.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -102,7 +102,7 @@ Run: the clean-clone CI run (`bash .ci/run` with an empty HOME) on commit b01bda
 | CMFB loop phase margin (extracted once drawn) | at least 55 | 87.924 | deg | ff_hot | 87.924 | 88.662 | met | every analog leaf extracted |
 | Active analog supply current, sampling at 1 MS/s | at most 700 | 270.28 | uA | tt | 270.28 | 270.28 | met | every analog leaf extracted, routed sequencer |
 | Bias start-up to within 1% of its final current | at most 2 | 0.63662 | us | ss_cold | 0.39124 | 0.63662 | met | every analog leaf extracted |
-| Model against transistors, 16 DC levels, worst difference as a share of full scale | at most 0.1 | 0.011988 | %FS | ff_hot | 0.0044662 | 0.011988 | met | model against the extracted core |
+| Model against transistors, 16 DC levels, worst difference as a share of full scale | at most 0.1 | 0.004577 | %FS | ff_hot | 0.0035274 | 0.004577 | met | model against the extracted core |
 | Sequencer self-checking bench: failed checks | at most 0 | 0 | count | tt | 0 | 0 | met | RTL in Icarus |
 | Sequencer reset test: outputs unknown after reset | at most 0 | 0 | count | tt | 0 | 0 | met | RTL in Icarus |
 | Sequencer setup slack, worst of slow and fast | at least 0 | 18.364 | ns | tt | 18.364 | 18.364 | met | routed netlist, OpenSTA |
@@ -121,9 +121,9 @@ Run: the clean-clone CI run (`bash .ci/run` with an empty HOME) on commit b01bda
 | Non-overlap: ph1 and ph1e rise after ph2 falls | at least 2 | 6.1695 | ns | ss_cold | 6.1695 | 7.0826 | met | extracted shifter, clock generator, switch network and CMFB |
 | Input switch S1p on-resistance over 0.7-2.3 V at AVDD 3.0 V | at most 300 | 135.22 | ohm | ff_hot | 104.77 | 135.22 | met | extracted switch network |
 | Input switch S1p on-resistance variation over 0.7-2.3 V at AVDD 3.0 V | at most 100 | 61.396 | ohm | ff_hot | 38.687 | 61.396 | met | extracted switch network |
-| Model gain error less the core's, least-squares line through the 16 levels | at least -0.01, at most 0.01 | -0.018531 | pp | ff_hot | -0.018531 | -0.0059403 | missed | model against the extracted core |
-| Model output offset less the core's, least-squares line through the 16 levels | at least -0.02, at most 0.002 | 0.026042 | mV | tt | 0.011311 | 0.026042 | missed | model against the extracted core |
-| Gain error before trim, by the model from the block benches | at least -0.1, at most 0.1 | -0.072877 | % | ff_hot | -0.072877 | -0.019582 | met | model, parameters from block benches |
+| Model gain error less the core's, least-squares line through the 16 levels | at least -0.01, at most 0.01 | 0.0058519 | pp | ff_hot | 0.0047434 | 0.0058519 | met | model against the extracted core |
+| Model output offset less the core's, least-squares line through the 16 levels | at least -0.02, at most 0.002 | -0.014857 | mV | ff_hot | -0.014857 | -0.011477 | met | model against the extracted core |
+| Gain error before trim, by the model from the block benches | at least -0.1, at most 0.1 | -0.048494 | % | ff_hot | -0.048494 | -0.0043453 | met | model, parameters from block benches |
 | Real-number view against the Python model, 16 levels and the wake sequence, worst difference as a share of full scale | at most 0.01 | 1.3878e-14 | %FS | tt | 1.3878e-14 | 1.3878e-14 | met | real-number view against the model, parameters from block benches |
 <!-- results: end -->
 
@@ -269,14 +269,20 @@ The long records come from the model alone, with the tt parameters of the same r
 
 | record | figure | value |
 |---|---|---|
-| transfer, 1024 levels | gain error, offset | -0.0219 %, +0.017 mV |
-| transfer, 1024 levels | INL against the best line, worst | 0.0042 LSB (10-bit) |
-| transfer, 1024 levels | step error, worst | 58 ppm of one step |
-| spectrum, 4096 samples, 10.0 kHz | THD, harmonics 2-10 | -102.7 dBc |
-| spectrum, 4096 samples, 497.8 kHz | THD, harmonics 2-10 | -71.3 dBc |
+| transfer, 1024 levels | gain error, offset | -0.0035 %, -0.022 mV |
+| transfer, 1024 levels | INL against the best line, worst | 0.047 LSB (10-bit) |
+| transfer, 1024 levels | step error, worst | 970 ppm of one step |
+| spectrum, 4096 samples, 10.0 kHz | THD, harmonics 2-10 | -83.4 dBc |
+| spectrum, 4096 samples, 497.8 kHz | THD, harmonics 2-10 | -71.0 dBc |
 | noise budget | S2 kT/C, OTA in hold, total | 132.8, 109.8, 172.3 uVrms |
 
-The model's THD lies within 1.3 dB of the thd bench's at every corner. Almost all of it is
+The INL, the step error and the THD at 10 kHz come from the network's error, which steps by
+0.12 mV at tt between the levels -0.27 and -0.16 V; the model reads it linearly between the 16
+measured levels, so the width of that step in the records is the spacing of those levels (0.107 V),
+not a measured one. With the S2 charge at VIN = VCM the model read 0.0042 LSB, 58 ppm and
+-102.7 dBc (CI run on commit b01bda1).
+
+The model's THD at 29/64 MHz lies within 0.5 dB of the thd bench's at every corner. Almost all of it is
 second harmonic, because S1p's PMOS turns on between 1.1 and 1.5 V and the capacitance that the
 1 kohm source charges at the VIN pin steps with it. Both the bench and the model read about 2 dB
 less distortion with the switch network drawn than with its schematic (-70.8 dBc at ss_cold against
@@ -390,36 +396,39 @@ The run time of each bench in the CI run of section 4 is given below, as the wal
 from its deck to its log while signoff runs several at once.
 
 <!-- run times: begin (doc/results.py) -->
-The run times below are generated by doc/results.py from the logs of that run. The spec check took 989 s in all.
+The run times below are generated by doc/results.py from the logs of that run. The spec check took 983 s in all.
 
 | bench | analysis | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| func | transient, 14.6 us | 170 s | 187 s | 169 s |
-| settle | transient, 15.8 us | 52 s | 59 s | 51 s |
-| wake | transient, 20.6 us | 165 s | 182 s | 152 s |
-| thd | transient, 67.0 us | 393 s | 438 s | 375 s |
-| func_diff | transient, 17.6 us | 101 s | 111 s | 97 s |
-| thd_diff | transient, 67.0 us | 419 s | 447 s | 398 s |
-| offset (mismatch samples) | transient, 6.6 us | 35-38 s each, 30 runs | - | - |
+| func | transient, 14.6 us | 164 s | 190 s | 164 s |
+| settle | transient, 15.8 us | 51 s | 58 s | 50 s |
+| wake | transient, 20.6 us | 165 s | 185 s | 155 s |
+| thd | transient, 67.0 us | 395 s | 444 s | 374 s |
+| func_diff | transient, 17.6 us | 106 s | 117 s | 100 s |
+| thd_diff | transient, 67.0 us | 413 s | 441 s | 392 s |
+| offset (mismatch samples) | transient, 6.6 us | 36-40 s each, 30 runs | - | - |
 | loop | operating point + AC | 9 s | 10 s | 9 s |
-| power | transient, 14.3 us | 121 s | - | - |
-| power (temp_125) | transient, 14.3 us | 125 s | 116 s | 122 s |
-| startup | transient, 14 us | 13 s | 13 s | 13 s |
-| powerup | transient, 18.6 us | 142 s | 164 s | 132 s |
+| power | transient, 14.3 us | 125 s | - | - |
+| power (temp_125) | transient, 14.3 us | 115 s | 121 s | 129 s |
+| startup | transient, 14 us | 14 s | 13 s | 13 s |
+| powerup | transient, 18.6 us | 133 s | 153 s | 125 s |
 | logic | command | under 1 s | - | - |
 | clk | transient, 7.5 us | 19 s | 20 s | 19 s |
 | tg_ron | DC sweep | under 1 s | under 1 s | under 1 s |
 | flow | command | under 1 s | - | - |
-| model | command | 125 s | 137 s | 118 s |
-| rnm | command | 17 s | 19 s | 16 s |
+| model | command | 163 s | 177 s | 155 s |
+| rnm | command | 54 s | 56 s | 50 s |
 <!-- run times: end -->
 
-The whole CI run of section 4 took 1340 s on 8 cores, within the 25-minute aim of this stage and
-the 30 minutes of the specification, with the spec check of signoff/kaus2d.toml at 989 s and its
-four planted faults at 247 s, run one after another. The four configurations of kind analog take
-under a minute together. The benches ran faster than in the stage-4 CI run (1816 s, func 209-247 s
-a corner against 169-187 s now), with more cells drawn, so the run times include the machine's
-load and are not a measure of the netlists alone. No bench has been shortened.
+The whole CI run of section 4 took 1415 s on 8 cores, within the 25-minute aim of this stage and
+the 30 minutes of the specification, with the spec check of signoff/kaus2d.toml at 983 s and its
+four planted faults at 323 s, run one after another. The four configurations of kind analog take
+under a minute together. Against the CI run on commit b01bda1 (1340 s, faults 247 s), the model
+bench takes about 40 s more a corner and the rnm bench about 37 s, for the network's 16-level
+transient (model_net.sp) in their block benches; the faults check runs the model bench again for
+the switch network's slip. The benches ran faster than in the stage-4 CI run (1816 s, func
+209-247 s a corner against 164-190 s now), with more cells drawn, so the run times include the
+machine's load and are not a measure of the netlists alone. No bench has been shortened.
 
 ## 10. Plots
 

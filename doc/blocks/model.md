@@ -82,8 +82,10 @@ offset read -0.0227 mV as built, -0.0060 mV without C_in,ota and -0.0141 mV with
 transconductance (scratch runs, doc/design-notes.md, section 5, item 5).
 
 The figures of this section and of sections 3 and 4 come from one run, called the run below: the
-full `signoff run signoff/kaus2d.toml` on the working tree after commit 305aa17, every analog leaf
-extracted, which ended in SIGNOFF PASS. The block parameters at the three corners are listed below.
+clean-clone CI run on commit fd6fc30 (`bash .ci/run` with an empty HOME, SIGNOFF PASS on
+signoff/kaus2d.toml), every analog leaf extracted. A `signoff run signoff/kaus2d.toml` on the
+working tree before that commit gave the same figures. The block parameters at the three corners
+are listed below.
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|

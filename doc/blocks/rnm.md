@@ -95,9 +95,8 @@ the params.json of a tt run of the rnm bench, and the script refuses a run of an
     python3 benches/rnm_bench.py --svh rtl/kaus2d_rnm_tt.svh \
       --params build/rnm/tt/spec/rnm/tt/params.json --run-name "the rnm bench run ..."
 
-The values at the three corners are listed below, from the rnm bench of the run of
-`signoff run signoff/kaus2d.toml` on the working tree after commit 305aa17 (SIGNOFF PASS), with
-every analog leaf extracted. The row rnm_agreement read 1.4e-14 %FS at each corner.
+The values at the three corners are listed below, from the rnm bench of the clean-clone CI run on
+commit fd6fc30, with every analog leaf extracted. The row rnm_agreement read 1.4e-14 %FS at each corner.
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -179,8 +178,8 @@ The project row is listed below.
 
 ## 8. Figures
 
-The figures below come from the rnm bench of the run of `signoff run signoff/kaus2d.toml` on the
-working tree after commit 305aa17 (SIGNOFF PASS), with every analog leaf extracted. The run time is
+The figures below come from the rnm bench of the clean-clone CI run on commit fd6fc30, with every
+analog leaf extracted. The run time is
 the wall time of the whole command, block benches included; the network's 16-level transient
 (model_net.sp) takes most of it.
 
@@ -188,7 +187,7 @@ the wall time of the whole command, block benches included; the network's 16-lev
 |---|---|---|---|
 | rnm_diff_pct (%FS) | 1.39e-14 | 1.39e-14 | 1.39e-14 |
 | READY after EN (us) | 3.495 | 3.495 | 3.495 |
-| run time (s) | 56 | 57 | 52 |
+| run time (s) | 54 | 56 | 50 |
 
 The view and the model agree to the rounding of OUTP - OUTN (2.2e-16 V). The row guards against a
 view given another corner's parameters. In a scratch run on the parameters of an earlier tree
