@@ -252,21 +252,28 @@ def corner_from_env():
         raise MeasureError("SIGNOFF_CORNER, SIGNOFF_VDD or SIGNOFF_TEMP is missing") from e
 
 
-def main(argv):
-    argparse.ArgumentParser(description="model bench of kaus2d").parse_args(argv)
+def corner_parameters():
+    """The block parameters at the corner that signoff runs, written to its run folder as
+    params.json and read back as the model takes them, with the run's folder, header, netlist and
+    corner."""
     try:
         run_dir = os.environ["SIGNOFF_DIR"]
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
     except KeyError as e:
-        print(f"model bench: {e.args[0]} is not set", file=sys.stderr)
-        return 1
+        raise MeasureError(f"{e.args[0]} is not set") from e
+    corner = corner_from_env()
+    p = block_parameters(run_dir, header, netlist, corner)
+    path = os.path.join(run_dir, "params.json")
+    with open(path, "w") as f:
+        json.dump(p, f, indent=1)
+    return run_dir, header, netlist, corner, model.load_params(path)
+
+
+def main(argv):
+    argparse.ArgumentParser(description="model bench of kaus2d").parse_args(argv)
     try:
-        corner = corner_from_env()
-        p = block_parameters(run_dir, header, netlist, corner)
-        with open(os.path.join(run_dir, "params.json"), "w") as f:
-            json.dump(p, f, indent=1)
-        p = model.load_params(os.path.join(run_dir, "params.json"))
+        run_dir, header, netlist, corner, p = corner_parameters()
         run_deck("model_core", run_dir, header, netlist)
         levels, core = core_levels(os.path.join(run_dir, "model_core.txt"), corner["vdd"])
         compare(p, levels, core)

@@ -3,8 +3,8 @@ kaus2d model_net: held transfer of the switch network and clocks, for the model 
 * model_net.sp    Switch network held by an ideal amplifier, 16 DC input levels
 * ----------------------------------------------------------------------------------------------
 * The core's switch network, clocks and phase loads, driven as in model_core.sp, with the OTA
-* replaced by a linear transconductor of gain 1e9: what the network and its clocks alone leave on
-* the held output. S2's channel charge divides between each summing node and VCM by the impedance
+* replaced by a linear transconductor into 1 Tohm loads (gain 5.2e8 to 6.5e8 over the corners):
+* what the network and its clocks alone leave on the held output. S2's channel charge divides between each summing node and VCM by the impedance
 * that S1 and the source show at its x node, and the drawn generator's edges set how much of S1's
 * charge is still moving then, so the error depends on the level and steps where S1p's PMOS turns
 * on. cin_ota (the OTA's input capacitance) and gm_ota (its differential transconductance with the

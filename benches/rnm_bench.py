@@ -3,7 +3,6 @@
 # rnm_bench.py  Real-number view against the Python model
 # ----------------------------------------------------------------------------------------------
 import argparse
-import json
 import os
 import re
 import subprocess
@@ -13,12 +12,12 @@ import textwrap
 import numpy as np
 
 # model_bench puts model/ on the path
-from model_bench import ROOT, READ_DELAY, block_parameters, corner_from_env
+from model_bench import ROOT, READ_DELAY, corner_parameters
 from kaus2d import model
 from kaus2d.measure import MeasureError
 
 VIEW = os.path.join(ROOT, "rtl", "kaus2d_rnm.sv")
-CORE_DECK = os.path.join(ROOT, "benches", "levels16.spice")
+LEVELS_DECK = os.path.join(ROOT, "benches", "levels16.spice")
 LEVELS = 16
 READY_MISS_PCT = 100.0
 
@@ -62,7 +61,7 @@ def pwl_plateaus(deck, source):
     return plateaus[1:] if plateaus and plateaus[0] == 0 else plateaus
 
 
-def core_levels(deck=CORE_DECK):
+def core_levels(deck=LEVELS_DECK):
     """VIN - VCM of the core's 16-level transient, read from its sources."""
     vin = pwl_plateaus(deck, "VVIN")
     vcm = pwl_plateaus(deck, "VVCM")
@@ -366,20 +365,8 @@ def compare(p, levels, view_levels, view_wake, probes):
 
 def bench():
     try:
-        run_dir = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as e:
-        print(f"rnm bench: {e.args[0]} is not set", file=sys.stderr)
-        return 1
-    try:
-        corner = corner_from_env()
         levels = core_levels()
-        p = block_parameters(run_dir, header, netlist, corner)
-        params = os.path.join(run_dir, "params.json")
-        with open(params, "w") as f:
-            json.dump(p, f, indent=1)
-        p = model.load_params(params)
+        run_dir, _, _, _, p = corner_parameters()
         svh = os.path.join(run_dir, "kaus2d_rnm_params.svh")
         write_svh(p, svh, run_origin(p))
         probes = probe_times()

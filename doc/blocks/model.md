@@ -69,7 +69,7 @@ that the model is compared with.
 | C_p | model_switch.sp | AC: kaus2d_swnet in hold, driven differentially at its summing nodes, less C_I + C_F |
 | R_on(V) | model_switch.sp | S1p of kaus2d_swnet with ph1 and ph2 on, a DC current through S1p, S4 and S1n, from the probed xp, input 0.7-2.3 V at the corner's supply |
 | C_VIN(V) | model_switch.sp | kaus2d_swnet in the sample phase, AC current of the VIN pin at 1 MHz, 17 levels over 0.7-2.3 V |
-| Verr,net(V) | model_net.sp | transient of kaus2d_swnet at the 16 levels of the core's deck (benches/levels16.spice), driven by the kit inverter, kaus2d_lsup and kaus2d_clkgen with the core's wire estimates and the CMFB on the phases, the OTA replaced by a linear transconductor with C_in,ota on each input, gain 1e9 and the OTA's unity-gain frequency with the hold load; held Vout less the level, 450 ns into each hold |
+| Verr,net(V) | model_net.sp | transient of kaus2d_swnet at the 16 levels of the core's deck (benches/levels16.spice), driven by the kit inverter, kaus2d_lsup and kaus2d_clkgen with the core's wire estimates and the CMFB on the phases, the OTA replaced by a linear transconductor with C_in,ota on each input, gain 5.2e8 to 6.5e8 into 1 Tohm loads and the OTA's unity-gain frequency with the hold load; held Vout less the level, 450 ns into each hold |
 | I_out | model_bias.sp | PMOS unit current of kaus2d_bias with the load of bias_op.sp |
 | OTA noise | model_noise.sp | .noise of the OTA and bias in the hold loop |
 
