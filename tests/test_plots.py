@@ -126,3 +126,33 @@ def test_run_seconds_missing_log(tmp_path):
     (tmp_path / "run.log.cmd").write_text("ngspice -b run.sp\n")
     with pytest.raises(results.ResultsError, match="run.log"):
         results.run_seconds(str(tmp_path))
+
+
+# ---- open items ------------------------------------------------------------------------------
+
+def test_open_items_name_every_pending_row(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("kaus2d:spec:noise_goal   194.2 uVrms at ff_hot after three attempts\n"
+                    "ci_time                  1850 s against 1800 s\n")
+    text = results.open_items_text(results.pending_items(str(path)))
+    assert "kaus2d:spec:noise_goal | 194.2 uVrms" in text
+    assert "ci_time | 1850 s" in text
+    assert "2 items" in text
+
+
+def test_open_items_empty_list(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("")
+    assert "held no item" in results.open_items_text(results.pending_items(str(path)))
+
+
+def test_open_items_row_without_reason(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("kaus2d:spec:noise_goal\n")
+    with pytest.raises(results.ResultsError, match="without a reason"):
+        results.pending_items(str(path))
+
+
+def test_open_items_missing_list(tmp_path):
+    with pytest.raises(results.ResultsError, match="cannot read"):
+        results.pending_items(str(tmp_path / "none"))
