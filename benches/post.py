@@ -88,17 +88,41 @@ def post_settle(args):
     emit("err_pct", err)
 
 
-def post_wake(args):
-    w = load("wake.txt", ["vd", "vcmo", "vcm", "ph2"])
+WAKE_RUNS = (("after_fall", "EN just after a CLK fall"),
+             ("before_fall", "EN a few ns before a CLK fall"))
+
+
+def wake_run(name, t_en):
+    """Wake time, first READY hold's error in % of the last hold and output CM of one wake run."""
+    w = load(f"wake_{name}.txt", ["vd", "vcmo", "vcm", "ph2", "ready"])
     t = w["time"]
-    _, reads = held_reads(t, w["ph2"], env_float("SIGNOFF_VDD") / 2, READ_DELAY)
+    level, ready_level = env_float("SIGNOFF_VDD") / 2, env_float("SIGNOFF_VDDD") / 2
+    _, reads = held_reads(t, w["ph2"], level, READ_DELAY)
     values = at(t, w["vd"], reads)
-    t_wake, first = wake_time(args.t_en, reads, values, rel_tol=1e-3)
+    t_wake, first = wake_time(t_en, reads, values, rel_tol=1e-3)
     for i, (tr, v) in enumerate(zip(reads, values)):
-        print(f"# read {i} at {tr * 1e6:.3f} us: {v * 1e3:.3f} mV")
-    emit("t_wake_us", t_wake * 1e6)
+        print(f"# {name}: read {i} at {tr * 1e6:.3f} us: {v * 1e3:.3f} mV")
+
+    _, ready_reads = held_reads(t, w["ph2"], level, READ_DELAY, ready=w["ready"],
+                                ready_level=ready_level)
+    if ready_reads.size < 2:
+        raise MeasureError(f"wake_{name}.txt: {ready_reads.size} holds with READY high, need 2")
+    held = at(t, w["vd"], ready_reads)
+    ready_err = abs(held[0] - held[-1]) / abs(held[-1]) * 100
     cm = at(t, w["vcmo"], [reads[first]])[0] - at(t, w["vcm"], [reads[first]])[0]
-    emit("vcm_wake_mv", cm * 1e3)
+    return t_wake, ready_err, cm, ready_reads[0]
+
+
+def post_wake(args):
+    results = []
+    for (name, about), t_en in zip(WAKE_RUNS, (args.t_en_after_fall, args.t_en_before_fall)):
+        t_wake, ready_err, cm, first_ready = wake_run(name, t_en)
+        print(f"# {name} ({about}, EN at {t_en * 1e6:.3f} us): wake time {t_wake * 1e6:.4f} us, "
+              f"first READY hold read at {first_ready * 1e6:.3f} us, off the last by {ready_err:.4g} %")
+        results.append((t_wake, ready_err, cm))
+    emit("t_wake_us", max(r[0] for r in results) * 1e6)
+    emit("ready_first_err_pct", max(r[1] for r in results))
+    emit("vcm_wake_mv", max((r[2] for r in results), key=abs) * 1e3)
 
 
 def post_powerup(args):
@@ -174,7 +198,8 @@ def main(argv):
     s = sub.add_parser("settle")
     s.add_argument("--late", type=float, default=5e-6)
     s = sub.add_parser("wake")
-    s.add_argument("--t-en", type=float, required=True)
+    s.add_argument("--t-en-after-fall", type=float, required=True, help="EN of the first run, s")
+    s.add_argument("--t-en-before-fall", type=float, required=True, help="EN of the second run, s")
     s = sub.add_parser("func_diff")
     s.add_argument("--levels", type=int, default=15)
     s.add_argument("--skip", type=int, default=1, help="holds dropped at the start")

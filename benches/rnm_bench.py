@@ -26,8 +26,8 @@ PERIOD = 1000.0
 FIRST_RISE = 500.0
 WAIT_CYCLES = 0
 LEVEL_EN = 200.0
-LEVEL_FIRST_HOLD = FIRST_RISE + (2 + WAIT_CYCLES) * PERIOD + PERIOD / 2
-EN_EDGES = [(10505.0, 1), (16200.0, 0), (17300.0, 1)]
+LEVEL_FIRST_HOLD = FIRST_RISE + (1 + WAIT_CYCLES) * PERIOD + PERIOD / 2
+EN_EDGES = [(10005.0, 1), (16200.0, 0), (17995.0, 1)]
 VIN_STEPS = [(0.0, 2.2), (14700.0, 0.9), (21700.0, 2.3)]
 VCM = 1.5
 
@@ -290,8 +290,9 @@ def step_value(steps, t):
 
 def wake_reference(p, probes, en_edges=EN_EDGES, vin_steps=VIN_STEPS, wait_cycles=WAIT_CYCLES):
     """READY and the held output at each probe time, from the sequencer's cycle description: after
-    EN rises, release on the (3 + wait_cycles)th CLK rise, READY and the first hold at the next
-    CLK fall, each hold read READ_DELAY later; EN low clears both."""
+    EN rises, EN is taken on the first CLK fall and released on the (1 + wait_cycles)th CLK rise
+    after it, READY and the first hold come at the next CLK fall, each hold read READ_DELAY later;
+    EN low clears both."""
     edges = [(0.0, 0)] + list(en_edges)
     stop = max(probes) + PERIOD
     intervals = []
@@ -302,10 +303,13 @@ def wake_reference(p, probes, en_edges=EN_EDGES, vin_steps=VIN_STEPS, wait_cycle
     rises = FIRST_RISE + PERIOD * np.arange(int(stop // PERIOD) + 2)
     reads, ready_from = [], []
     for t_on, t_off in intervals:
-        inside = rises[(rises > t_on) & (rises < t_off)]
-        if inside.size < 3 + wait_cycles:
+        taken = rises[rises + PERIOD / 2 > t_on] + PERIOD / 2
+        if not taken.size:
             continue
-        release = inside[2 + wait_cycles]
+        inside = rises[(rises > taken[0]) & (rises < t_off)]
+        if inside.size < 1 + wait_cycles:
+            continue
+        release = inside[wait_cycles]
         falls = rises[(rises >= release) & (rises + PERIOD / 2 < t_off)] + PERIOD / 2
         if falls.size:
             ready_from.append((falls[0], t_off))

@@ -12,10 +12,13 @@ VAVDD avdd 0 PWL(0 0 0.1u {vdd})
 VDVDD dvdd 0 PWL(0 0 0.1u {vddd})
 
 * clock and enable
-* EN rises 5 ns after a CLK rise, so the synchroniser just misses that edge (the slowest wake).
+* CLK rises at 0.5 us + k us and falls at 1 us + k us. The first run takes EN 5 ns after the CLK
+* fall at 10 us, so the synchroniser waits a whole period for the next fall (the slowest wake).
+* The second takes EN 5 ns before that fall (the shortest bias time before release).
+.param t_en = 10.005u
 XCLK clk0 0 clock_source vhigh={vddd} start=0.5u
 RCLK clk0 clk 100
-XEN en0 0 pulse_source vhigh={vddd} rise=10.505u
+XEN en0 0 pulse_source vhigh={vddd} rise={t_en}
 REN en0 en 100
 
 * references and input
@@ -32,16 +35,34 @@ XCLN outn 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 Xdut vin vcm vcm outp outn clk en ready avdd dvdd 0 kaus2d
 
 .control
+* The transient steps at most 10 ns rather than the 2 ns print step, which shortens the run by a
+* fifth to a third. Against 2 ns, no figure of a row moved by more than 0.1 % of its margin at tt,
+* ss_cold or ff_hot.
+set wr_vecnames
+set wr_singlescale
 save v(outp) v(outn) v(xdut.xcore.ph2) v(vcm0) v(en) v(ready)
-tran 2n 20.6u
+
+* EN just after a CLK fall
+tran 2n 20.6u 0 10n
 let vd = v(outp) - v(outn)
 let vcmo = (v(outp) + v(outn)) / 2
 let vcm = v(vcm0)
 let ph2 = v(xdut.xcore.ph2)
 let en = v(en)
 let ready = v(ready)
-set wr_vecnames
-set wr_singlescale
-wrdata wake.txt vd vcmo vcm ph2 en ready
+wrdata wake_after_fall.txt vd vcmo vcm ph2 en ready
+
+* EN a few ns before the CLK fall
+alterparam t_en = 9.995u
+reset
+save v(outp) v(outn) v(xdut.xcore.ph2) v(vcm0) v(en) v(ready)
+tran 2n 20.6u 0 10n
+let vd = v(outp) - v(outn)
+let vcmo = (v(outp) + v(outn)) / 2
+let vcm = v(vcm0)
+let ph2 = v(xdut.xcore.ph2)
+let en = v(en)
+let ready = v(ready)
+wrdata wake_before_fall.txt vd vcmo vcm ph2 en ready
 .endc
 .end

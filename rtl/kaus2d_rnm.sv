@@ -101,20 +101,26 @@ module kaus2d_rnm #(
   // Wake-up
   // ============================================================================================
 
-  // EN low clears at once. EN is taken in by two CLK rises, released on the next one (after
+  // EN low clears at once. EN is taken in on a CLK fall and released on the next CLK rise (after
   // WAIT_CYCLES more), and READY follows at the next CLK fall, as in kaus2d_seq.
   int unsigned rises = 0;
+  logic taken = 1'b0;
   logic run = 1'b0;
 
   initial ready = 1'b0;
+
+  always @(negedge clk or negedge en) begin
+    if (!en) taken = 1'b0;
+    else taken = 1'b1;
+  end
 
   always @(posedge clk or negedge en) begin
     if (!en) begin
       rises = 0;
       run   = 1'b0;
-    end else if (!run) begin
+    end else if (taken && !run) begin
       rises++;
-      run = (rises >= 3 + WAIT_CYCLES);
+      run = (rises >= 1 + WAIT_CYCLES);
     end
   end
 

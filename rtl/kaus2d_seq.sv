@@ -17,35 +17,35 @@ module kaus2d_seq #(
   logic rdy;
 
   // EN synchroniser
-  always_ff @(posedge clk or negedge en) begin
-    if (!en) begin
-      sync1 <= 1'b0;
-      sync2 <= 1'b0;
-    end else begin
-      sync1 <= 1'b1;
-      sync2 <= sync1;
-    end
+  // The first flop takes EN on the CLK fall and the second on the rise after it, so each flop has
+  // half a period to resolve and a release on that rise starts with a whole sample phase.
+  always_ff @(negedge clk or negedge en) begin
+    if (!en) sync1 <= 1'b0;
+    else sync1 <= 1'b1;
   end
 
-  // Release flop. It sets one CLK rise after the synchroniser, so the bias has had at least two
-  // whole periods and the first analog phase after release is a whole sample phase.
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) sync2 <= 1'b0;
+    else sync2 <= sync1;
+  end
+
+  // Release
   if (WAIT_CYCLES == 0) begin : g_nowait
-    always_ff @(posedge clk or negedge en) begin
-      if (!en) run <= 1'b0;
-      else if (sync2) run <= 1'b1;
-    end
+    assign run = sync2;
   end else begin : g_wait
     localparam int W = $clog2(WAIT_CYCLES + 1);
     logic [W-1:0] count;
+    logic released;
     always_ff @(posedge clk or negedge en) begin
       if (!en) begin
-        count <= '0;
-        run   <= 1'b0;
-      end else if (sync2) begin
-        if (count == W'(WAIT_CYCLES)) run <= 1'b1;
+        count    <= '0;
+        released <= 1'b0;
+      end else if (sync2 && !released) begin
+        if (count == W'(WAIT_CYCLES - 1)) released <= 1'b1;
         else count <= count + 1'b1;
       end
     end
+    assign run = released;
   end
 
   // Ready on the following CLK fall
@@ -56,7 +56,7 @@ module kaus2d_seq #(
 
   // Outputs
   // pd bypasses the flops so that the bias starts while EN is still being synchronised.
-  // clka is gated by the release flop, so no analog clock toggles in power-down or during the wait.
+  // clka is gated by the release, so no analog clock toggles in power-down or during the wait.
   assign pd    = ~en;
   assign sen   = run;
   assign pre   = ~run;

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------------------------
 import math
 import os
+import pathlib
 
 import numpy as np
 import pytest
@@ -12,6 +13,7 @@ from kaus2d.measure import (MeasureError, cm_step_error, func_error, held_reads,
                             mean_between, read_wrdata, settle_error, settle_time, thd_dbc, wake_time)
 
 T = 1e-6       # clock period
+CASES = pathlib.Path(__file__).parent / "cases"
 VDD = 3.3
 
 
@@ -362,6 +364,53 @@ def test_post_powerup_first_ready_hold(tmp_path, monkeypatch, capsys):
     assert post.main(["powerup"]) == 0
     assert "first_ready_err_pct = 0.1\n" in capsys.readouterr().out
 
+
+
+def _wake_files(tmp_path, monkeypatch):
+    for name in ("wake_after_fall.txt", "wake_before_fall.txt"):
+        (tmp_path / name).write_text((CASES / name).read_text())
+    for k, v in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "3.3"), ("SIGNOFF_VDDD", "1.2")):
+        monkeypatch.setenv(k, v)
+
+
+WAKE_ARGS = ["wake", "--t-en-after-fall", "0.1e-6", "--t-en-before-fall", "0.6e-6"]
+
+
+def test_post_wake_takes_the_worse_run_of_each_figure(tmp_path, monkeypatch, capsys):
+    # After the fall: first READY hold 0.70035 V (0.05 %), settled at the read at 2.95 us, EN at
+    # 0.1 us. Before the fall: first READY hold 0.7014 V (0.2 %), so the read at 2.95 us is again
+    # the first settled one, EN at 0.6 us. Each worst figure comes from a different run.
+    _wake_files(tmp_path, monkeypatch)
+    assert post.main(WAKE_ARGS) == 0
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines() if not line.startswith("#"))
+    # The reads are 450 ns after each ph2 edge, taken at its mid-point 0.5 ns into the edge
+    assert float(figures["t_wake_us"]) == pytest.approx(2.8505)
+    assert float(figures["ready_first_err_pct"]) == pytest.approx(0.2)
+    assert float(figures["vcm_wake_mv"]) == pytest.approx(1.0)
+    notes = [line for line in out.splitlines() if line.startswith("# after_fall (")
+             or line.startswith("# before_fall (")]
+    assert len(notes) == 2 and "2.8505 us" in notes[0] and "2.3505 us" in notes[1]
+    assert not any("=" in line for line in out.splitlines() if line.startswith("#"))
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "no_ready", "column"])
+def test_post_wake_fails_on_either_run(tmp_path, monkeypatch, capsys, damage):
+    _wake_files(tmp_path, monkeypatch)
+    path = tmp_path / "wake_before_fall.txt"
+    lines = path.read_text().splitlines()
+    if damage == "missing":
+        os.remove(path)
+    elif damage == "garbled":
+        lines[20] = lines[20].replace("0.700000", "nan?")
+        path.write_text("\n".join(lines))
+    elif damage == "no_ready":
+        path.write_text("\n".join([lines[0]] + [ln[:-3] + "0.0" for ln in lines[1:]]))
+    else:
+        path.write_text("\n".join([lines[0].replace("ready", "rdy")] + lines[1:]))
+    assert post.main(WAKE_ARGS) == 1
+    out = capsys.readouterr().out
+    assert "t_wake_us" not in out and "ready_first_err_pct" not in out
 
 @pytest.mark.parametrize("held, expect", [([0.002, 0.004, 0.006, 0.008], 5.0),
                                           ([-0.008, -0.006, -0.004, -0.002], -5.0)])

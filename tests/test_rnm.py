@@ -140,8 +140,8 @@ def test_held_reference_is_the_model_after_settling():
 
 def test_wake_reference_known_answers():
     p = case_params()
-    probes = np.array([13993.3, 14003.3, 14443.3, 14453.3, 16193.3, 16203.3, 19993.3, 20003.3,
-                       20453.3, 22453.3])
+    probes = np.array([11993.3, 12003.3, 12443.3, 12453.3, 16193.3, 16203.3, 18993.3, 19003.3,
+                       19453.3, 22453.3])
     ready, held = rnm_bench.wake_reference(p, probes)
     assert list(ready) == [0, 1, 1, 1, 1, 0, 0, 1, 1, 1]
     h07, h06, h08 = (rnm_bench.reference_held(p, x) for x in (0.7, -0.6, 0.8))
@@ -150,7 +150,7 @@ def test_wake_reference_known_answers():
 
 def test_wake_reference_with_a_longer_wait():
     p = case_params()
-    ready, _ = rnm_bench.wake_reference(p, np.array([15993.3, 16003.3, 16203.3]), wait_cycles=2)
+    ready, _ = rnm_bench.wake_reference(p, np.array([13993.3, 14003.3, 16203.3]), wait_cycles=2)
     assert list(ready) == [0, 1, 0]
 
 

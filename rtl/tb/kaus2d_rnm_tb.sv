@@ -97,7 +97,7 @@ module kaus2d_rnm_tb;
   initial begin
     #1 en = 1'b0;
 
-    // EN 5 ns after a CLK rise, the slowest wake
+    // EN 5 ns after a CLK fall, the slowest wake
     #(2 * PERIOD + 4) en = 1'b1;
     vin = 2.2;
     repeat (4 + WAIT_CYCLES) @(negedge clk);
@@ -108,10 +108,11 @@ module kaus2d_rnm_tb;
     next_level(1.1, 1.9);
     next_level(1.5, 1.5);
 
-    // Power-down inside a hold, before its read, then a second wake with VCM moved
+    // Power-down inside a hold, before its read, then a second wake with VCM moved, EN 3 ns
+    // before a CLK fall (the fastest wake)
     @(negedge clk);
     #(READ_DELAY / 2) en = 1'b0;
-    #(3 * PERIOD) en = 1'b1;
+    #(3 * PERIOD - READ_DELAY / 2 - 3) en = 1'b1;
     vcm = 1.45;
     repeat (4 + WAIT_CYCLES) @(negedge clk);
     next_level(1.85, 1.5);

@@ -15,18 +15,24 @@ module kaus2d_seq_tb;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  // Cycle model, independent of the RTL. Release comes on the (3 + WAIT_CYCLES)th CLK rise seen
-  // with EN high, two to synchronise and one to release, and ready at the next fall.
+  // Cycle model, independent of the RTL. EN is taken on the first CLK fall seen with EN high,
+  // release comes on the (1 + WAIT_CYCLES)th CLK rise after that fall, and ready at the next fall.
   int rises = 0;
-  logic m_run = 1'b0, m_rdy = 1'b0;
-  realtime t_en_rise = 0, t_release = 0;
+  logic m_taken = 1'b0, m_run = 1'b0, m_rdy = 1'b0;
+  realtime t_en_rise = 0, t_clk_rise = 0;
   always @(posedge en) t_en_rise = $realtime;
-  always @(negedge en) begin rises = 0; m_run = 1'b0; m_rdy = 1'b0; end
-  always @(posedge clk) if (en) begin
-    rises++;
-    if (rises >= 3 + WAIT_CYCLES && !m_run) begin m_run = 1'b1; t_release = $realtime; end
+  always @(negedge en) begin rises = 0; m_taken = 1'b0; m_run = 1'b0; m_rdy = 1'b0; end
+  always @(posedge clk) begin
+    t_clk_rise = $realtime;
+    if (en && m_taken && !m_run) begin
+      rises++;
+      if (rises >= 1 + WAIT_CYCLES) m_run = 1'b1;
+    end
   end
-  always @(negedge clk) if (en) m_rdy = m_run;
+  always @(negedge clk) if (en) begin
+    m_rdy = m_run;
+    m_taken = 1'b1;
+  end
 
   // Comparison
   int failures = 0, checks = 0;
@@ -34,7 +40,8 @@ module kaus2d_seq_tb;
     checks++;
     if (got !== want) begin
       failures++;
-      if (failures <= 20) $display("FAIL at %0t ns: %s = %b, model %b", $realtime, name, got, want);
+      if (failures <= 20)
+        $display("FAIL at %0.1f ns: %s is %b, model %b", $realtime, name, got, want);
     end
   endtask
 
@@ -52,25 +59,35 @@ module kaus2d_seq_tb;
     end
   end
 
-  // Release at least two whole periods after EN rose
+  // Release at least half a period after EN rose, on a CLK rise, so the first phase is a whole
+  // sample phase
   always @(posedge sen) begin
     checks++;
-    if ($realtime - t_en_rise < 2 * PERIOD) begin
+    if ($realtime - t_en_rise < PERIOD / 2) begin
       failures++;
-      $display("FAIL at %0t ns: release %0t ns after EN, under two periods", $realtime,
+      $display("FAIL at %0.1f ns: release %0.1f ns after EN, under half a period", $realtime,
                $realtime - t_en_rise);
+    end
+    checks++;
+    if (clk !== 1'b1 || $realtime != t_clk_rise) begin
+      failures++;
+      $display("FAIL at %0.1f ns: release away from a CLK rise, so the first sample phase is short",
+               $realtime);
     end
   end
 
-  // Stimulus
+  // EN at fixed phases of CLK, in ns from a CLK fall, then at random from a fixed seed
+  int offsets[] = '{-499, -400, -250, -100, -10, -5, -3, -2, -1, 1, 2, 3, 5, 10, 100, 250, 400,
+                    499, 500, 501, 750, 997, 999};
   int seed = SEED;
   initial begin
     #1 en = 1'b0;
-    // EN 3 ns before and 5 ns after a CLK rise, the synchroniser's worst cases, then at random
-    #(PERIOD * 3.5 - 3 - 1) en = 1'b1;
-    #(PERIOD * 8) en = 1'b0;
-    #(PERIOD * 3 + 3 + 5) en = 1'b1;
-    #(PERIOD * 8) en = 1'b0;
+    foreach (offsets[i]) begin
+      @(negedge clk);
+      #(PERIOD + offsets[i]) en = 1'b1;
+      #(PERIOD * (4 + WAIT_CYCLES) + 37 * i) en = 1'b0;
+      #(PERIOD * 2 + 1);
+    end
     repeat (60) begin
       #($urandom(seed) % 9000 + 7) en = ~en;
     end

@@ -121,6 +121,17 @@ where they give them).
 - Fix: the Makefile gives each cell's KLayout run a TMPDIR of its own under build/tmp. The six
   cells' pictures from layout/plot.py came out byte-identical after the change.
 
+### Failure lines of the logic bench read as figures
+- Seen: rtl/tb/run_logic.sh on a copy with seq_release_early applied (planted again against the
+  synchroniser with its first flop on the CLK fall) printed its first failures as "# FAIL at
+  2005500 ns: sen = 1, model 0". The time was in ps with an "ns" label, and signoff scans a command
+  bench's output for every "name = number" text, so each such line also reads as a figure named
+  after the output.
+- Cause: `%0t` prints in the simulation precision (1 ps), and the message used "=".
+- Fix: the testbench prints `$realtime` as "%0.1f ns" and "sen is 1, model 0". The patched copy
+  then printed "# FAIL at 2005.5 ns: sen is 1, model 0" and failures = 5020, the clean tree
+  failures = 0.
+
 ## 2. OTA and CMFB (kaus2d_ota, kaus2d_cmfb)
 
 Figures from the schematic unless a note says extracted; runs in doc/blocks/ota_cmfb.md.
