@@ -227,9 +227,9 @@ def settle_data(spec):
 
 def wake_data(spec):
     folder = run_folder(spec, "wake", "tt")
-    path = os.path.join(folder, "wake.txt")
+    path = os.path.join(folder, "wake_after_fall.txt")
     supply = supplies(folder)
-    t_en = post_option(folder, "t-en")
+    t_en = post_option(folder, "t-en-after-fall")
     with blame(path):
         w = read_wrdata(path, ["vd", "ph2", "en", "ready"])
         t = w["time"]
@@ -358,7 +358,8 @@ def wake_plot(data, spec):
     t_us = data["time"] * 1e6
     logic.plot(t_us, data["en"], lw=1, label="EN")
     logic.plot(t_us, data["ready"], lw=1, label="READY")
-    logic.set(ylabel="V", title=f"wake, tt: EN, READY and the held output ({data['source']})")
+    logic.set(ylabel="V", title=f"wake, tt, EN just after a CLK fall: EN, READY and the held output "
+                                f"({data['source']})")
     logic.legend(fontsize=8, loc="center right")
     out.plot(t_us, data["vd"], lw=1, label="OUTP - OUTN")
     out.plot(data["reads"] * 1e6, data["values"], "o", ms=3, label="held reads")
