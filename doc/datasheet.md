@@ -68,16 +68,21 @@ The sample is taken when ph1e falls, 1-3 ns before ph1, at the CLK fall. ph2 (ho
 2 ns after ph1 falls, and ph1 and ph1e rise at least 2 ns after ph2 falls. The held value is read
 450 ns after ph2 rises and stays valid until the next CLK rise.
 
-Wake-up takes the following steps. EN is synchronised on two CLK rises while the bias starts, since
-PD follows EN at once. A third CLK rise releases the sampling switches and the CMFB preset, so the
-bias has had at least two CLK periods and the first phase after release is a whole sample. READY
-rises at the following CLK fall, and the first valid read comes 450 ns later. While the core is not
-released, no analog clock toggles (CLKA = CLK and SEN).
+Wake-up takes the following steps. PD follows EN at once, so the bias starts while EN is
+synchronised. The first synchroniser flop takes EN at the next CLK fall, and the second at the CLK
+rise after it, which releases the sampling switches and the CMFB preset. EN to release is therefore
+0.5 to 1.5 us, each flop has half a period to resolve, and the first phase after release is a whole
+sample. READY rises at the following CLK fall, and the first valid read comes 450 ns later, 1.45 to
+2.45 us after EN plus the clock path's 12-13 ns. While the core is not released, no analog clock
+toggles (CLKA = CLK and SEN). The bias has at least 0.5 us before release and 1.0 us before the
+first hold.
 
 The phase timing is measured by the clk bench on the level shifter, clock generator and switch
 network, and its rows are in section 4 (clock_hold, clock_early, clock_gap_12, clock_gap_21). The
-wake-up time from the EN rise to the first valid read is at most 3.96 us by design (EN just after
-a CLK rise), against the 5 us row.
+wake bench runs EN 5 ns after a CLK fall (the longest wait) and 5 ns before one (the shortest bias
+time before release). Its wake time is the worse of the two, against the 5 us row and the project's
+2.5 us row (wake_fast), and the first hold with READY high in each run must lie within 0.1 % of the
+last (ready_first_hold).
 
 ## 4. Electrical characteristics
 
@@ -322,8 +327,8 @@ The whole-circuit benches simulate the flow's final gate netlist as the kit's tr
 of its cells. Every cell of that netlist (sg13g2_dfrbpq_1, buf_1, buf_4, dlygate4sd3_1, inv_1,
 and2_1, or2_1, tiehi) has a transistor netlist in the kit. The fill cells are physical only and do
 not appear in the final netlist. The self-checking testbench and the reset test run on the RTL in
-Icarus, and the planted fault seq_release_early (the release flop fed from the first synchroniser
-stage) fails the logic bench.
+Icarus, and the planted fault seq_release_early (the release taken from the first synchroniser flop,
+half a period early) fails the logic bench.
 
 ## 8. Mismatch, sweep and crossings
 
@@ -376,7 +381,7 @@ stops with "Timestep too small" at whichever node comes first in ngspice's list 
 |---|---|---|
 | func | kaus2d, EN at 0.2 us, 9 levels over full scale in an order that alternates sign, VIN changing mid-hold | worst abs(Vdiff - (VIN - VCM)) / 1.6 V over the holds with READY high, and the worst output CM |
 | settle | kaus2d_core with bench controls, VIN alternating VCM -/+ 0.8 V, one hold of each sign stretched to 5.2 us | abs(V(ph2 + 450 ns) - V(ph2 + 5 us)) in one stretched hold / 1.6 V, worse sign |
-| wake | kaus2d after 10 us off, EN 5 ns after a CLK rise, VIN = VCM + 0.7 V | EN rise to the first read from which every held value is within 0.1 % of the last |
+| wake | kaus2d after 10 us off, VIN = VCM + 0.7 V, two runs: EN 5 ns after a CLK fall and 5 ns before one | EN rise to the first read from which every held value is within 0.1 % of the last, the worse run; the first READY hold against the last in each run |
 | powerup | kaus2d, AVDD ramp of 10 us with EN low, EN 5 ns after a CLK rise once AVDD is final | first READY hold against the last |
 | thd | kaus2d_core, 0.8 V sine at 29/64 MHz, 64 samples after the first | THD of harmonics 2-10 at their aliased bins |
 | func_diff | kaus2d_core with bench controls, VIN and VINN in antiphase, 5 levels of VIN - VINN at input CMs of 1.5, 1.1 and 1.9 V, the 1.1 V and 1.9 V zero-difference holds one after the other | worst abs(Vdiff - (VIN - VINN)) / 1.6 V, and the held change over that 0.8 V CM step |

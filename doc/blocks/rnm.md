@@ -41,12 +41,13 @@ never the sample phase. The common mode follows VCM at once. Note that the circu
 view takes the CLK fall itself.
 
 While EN is low, READY is low, OUTP and OUTN equal VCM, and a hold in progress is dropped before its
-read. When EN rises, the view counts CLK rises with EN high. The third one (plus WAIT_CYCLES)
-releases the view, and READY and the first hold come at the following CLK fall. Every hold that
-begins with READY high is valid. With EN 5 ns after a CLK rise, READY rises 3.495 us after EN and
-the first held value appears 3.945 us after EN. The wake bench on the circuit gave 3.954-3.955 us
-(clean-clone CI run on commit d6e83f0, OTA, CMFB and bias extracted). An EN edge inside the
-synchroniser's setup window is not modelled, so the view's release is never one period late.
+read. When EN rises, the view takes it in at the next CLK fall and is released at the CLK rise
+after it (plus WAIT_CYCLES periods), and READY and the first hold come at the following CLK fall.
+Every hold that begins with READY high is valid. With EN 5 ns after a CLK fall, READY rises
+1.995 us after EN and the first held value appears 2.445 us after EN. The wake bench on the
+circuit, with EN at the same phase, gave 2.4561-2.4571 us over the three corners
+(the CI run of section 4 of doc/datasheet.md). An EN edge inside the synchroniser's setup window is
+not modelled, so the view's release is never one period late.
 
 An output beyond the OTA's measured transfer (about +/-1.0 V) is reported with `$error`, and the
 transfer's end value is used. A level more than 10 mV beyond the network's measured levels
@@ -160,8 +161,8 @@ file is shared with another bench or another corner, and the core's 16-level tra
 Icarus runs two instances of the view from one generated testbench (rnm_harness.sv). The first
 holds the 16 levels of benches/levels16.spice, the sources of the core's and the network's
 16-level decks (read from its VIN and VCM sources), and the second
-runs a wake sequence that is probed every 10 ns from 10.0 to 24.0 us: EN rises at 10.505 us, falls
-inside a hold at 16.2 us and rises again at 17.3 us, while VIN steps from 2.2 V to 0.9 V and 2.3 V.
+runs a wake sequence that is probed every 10 ns from 10.0 to 24.0 us: EN rises at 10.005 us (5 ns after a
+CLK fall), falls inside a hold at 16.2 us and rises again at 17.995 us (5 ns before a CLK fall), while VIN steps from 2.2 V to 0.9 V and 2.3 V.
 The Python side computes each level with held_output less its settle_error at 450 ns, and the wake
 from the sequencer's cycle description with the same read time.
 
