@@ -3,20 +3,20 @@ kaus2d bias_op bench
 * bias_op.sp   Bias operating point and power-down current
 * ----------------------------------------------------------------------------------------------
 * gate load of one bias output set
-* The OTA's gates on each line: 20 MPU units (10 tail, 10 loads) on VBP, 10 MPC on VBPC, 20 MNC on
-* VBNC and 12 MNU (4u/4u, the VBN sinks) on VCMREF, and the CMFB reference switch. The 10 loads
-* under their cascodes and the 12 sinks under the 20 cascodes each have their drain held at VCM
+* The OTA's gates on each line: 12 MPU units (8 tail, 4 loads) on VBP, 4 MPC on VBPC, 12 MNC on
+* VBNC and 8 MNU (2u/7u, the VBN sinks) on VCMREF, and the CMFB reference switch. The 4 loads
+* under their cascodes and the 8 sinks under the 12 cascodes each have their drain held at VCM
 * through an ammeter.
 .subckt bench_bias_load VBP VBPC VBNC VCMREF AVDD VSS
 VHP HP VSS 1.5
 VHN HN VSS 1.5
-XLPU PA VBP AVDD AVDD sg13_hv_pmos w=4u l=2u ng=1 m=10
-XLPC PO VBPC PA AVDD sg13_hv_pmos w=4u l=1u ng=1 m=10
+XLPU PA VBP AVDD AVDD sg13_hv_pmos w=4u l=4u ng=1 m=4
+XLPC PO VBPC PA AVDD sg13_hv_pmos w=4u l=1u ng=1 m=4
 VIP PO HP 0
-XLPT HP VBP AVDD AVDD sg13_hv_pmos w=4u l=2u ng=1 m=10
+XLPT HP VBP AVDD AVDD sg13_hv_pmos w=4u l=4u ng=1 m=8
 VIN HN NO 0
-XLNC NO VBNC NNA VSS sg13_hv_nmos w=2u l=1u ng=1 m=20
-XLNU NNA VCMREF VSS VSS sg13_hv_nmos w=4u l=4u ng=1 m=12
+XLNC NO VBNC NNA VSS sg13_hv_nmos w=2u l=1u ng=1 m=12
+XLNU NNA VCMREF VSS VSS sg13_hv_nmos w=2u l=7u ng=1 m=8
 XLSW VCMREF AVDD CS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 XLCS CS VSS cap_cmim w=6u l=6u m=1
 .ends
@@ -44,8 +44,8 @@ let vbpc = v(vbpc1)
 let vbnc = v(vbnc1)
 let vcmref = v(vcmref1)
 let idd = i(viop)*1e6
-let iup = i(v.xl1.vip)*1e5
-let iun = i(v.xl1.vin)*1e6/12
+let iup = i(v.xl1.vip)*1e6/4
+let iun = i(v.xl1.vin)*1e6/8
 let dropp = v(avdd) - v(xl1.pa)
 let dropn = v(xl1.nna)
 echo "vbp_v = $&vbp"

@@ -141,8 +141,9 @@ CLOAD_SIDE = 36.5     # next stage, cap_cmim side in um
 CCMFB_SIDE = 11.5     # CMFB C_C, cap_cmim side in um
 CMIM_SIDE = 25.8      # C_I and C_F, cap_cmim side in um
 C_OUT_P = 36e-15      # output wiring: 12 fF in the switch network, 24 fF in the drawn OTA
+COUT_SIDE = 25.8      # OTA output capacitor on each output, cap_cmim side in um
 R_SOURCE = 1e3        # VIN source resistance of the benches
-TAIL_UNITS = 10       # OTA tail, in bias units; each output slews at half of it
+SLEW_UNITS = 3        # OTA output current in slew, in bias units: the mean of 2 and 4 a side
 
 
 def block_parameters(run_dir, header, netlist, corner):
@@ -153,7 +154,7 @@ def block_parameters(run_dir, header, netlist, corner):
     text = run_deck("model_bias", run_dir, header, netlist)
     bias = printed(text, ["iunit_p_ua"], "model_bias")
     p["i_unit"] = bias["iunit_p_ua"] * 1e-6
-    p["i_out"] = TAIL_UNITS / 2 * p["i_unit"]
+    p["i_out"] = SLEW_UNITS * p["i_unit"]
 
     text = run_deck("model_ota", run_dir, header, netlist)
     ota = printed(text, ["iota_ua", "a0_db", "ugf_mhz", "cin_ff"], "model_ota")
@@ -172,7 +173,8 @@ def block_parameters(run_dir, header, netlist, corner):
              ron_v=ron["vs1"].tolist(), ron_ohm=ron["ron"].tolist(),
              cvin_v=cvin_v.tolist(), c_vin=(cvin_ff * 1e-15).tolist(),
              c_load=c_mim * (CLOAD_SIDE / CMIM_SIDE) ** 2,
-             c_cmfb=c_mim * (CCMFB_SIDE / CMIM_SIDE) ** 2, c_out_p=C_OUT_P)
+             c_cmfb=c_mim * (CCMFB_SIDE / CMIM_SIDE) ** 2,
+             c_out_p=C_OUT_P + c_mim * (COUT_SIDE / CMIM_SIDE) ** 2)
 
     # The network with an ideal amplifier whose unity gain, with the hold load, is the OTA's:
     # differentially A(s) = 2 gm / (s C_L).

@@ -54,8 +54,16 @@ Vdvn fbn outn {dvp}
 Lfn fbn inp 1e9
 Cacp inp acp 1
 Cacn inn acn 1
-Vacp acp 0 dc 0 ac 0.5 pwl(0 0 20n 0 22n 0.3 320n 0.3 322n -0.3 620n -0.3 622n 0.3)
-Vacn acn 0 dc 0 ac 0.5 180 pwl(0 0 20n 0 22n -0.3 320n -0.3 322n 0.3 620n 0.3 622n -0.3)
+Vacp acp 0 dc 0 ac 0.5 pwl(0 0 20n 0 22n 0.3
++ 1000n 0.3 1000.25n 0.225 1000.5n 0.15 1000.75n 0.075 1001n 0
++ 1001.25n -0.075 1001.5n -0.15 1001.75n -0.225 1002n -0.3 2000n -0.3
++ 2000.25n -0.225 2000.5n -0.15 2000.75n -0.075 2001n 0 2001.25n 0.075
++ 2001.5n 0.15 2001.75n 0.225 2002n 0.3)
+Vacn acn 0 dc 0 ac 0.5 180 pwl(0 0 20n 0 22n -0.3
++ 1000n -0.3 1000.25n -0.225 1000.5n -0.15 1000.75n -0.075 1001n 0
++ 1001.25n 0.075 1001.5n 0.15 1001.75n 0.225 1002n 0.3 2000n 0.3
++ 2000.25n 0.225 2000.5n 0.15 2000.75n 0.075 2001n 0 2001.25n -0.075
++ 2001.5n -0.15 2001.75n -0.225 2002n -0.3)
 
 * ---- CMFB DC paths: CMC = VCMREF + (output CM - VCM) ----
 Ecp outp ccp vcm vcmref 1
@@ -96,12 +104,12 @@ let idl = @n.xota.xmlp_0.nsg13_hv_pmos[ids]
 let npair = 2
 let wpair = 40
 let lpair = 0.5
-let nsink = 10
-let wsink = 4
-let lsink = 4
-let nload = 5
+let nsink = 6
+let wsink = 2
+let lsink = 7
+let nload = 2
 let wload = 4
-let lload = 2
+let lload = 4
 * per instance: Vth sigma A_vt/sqrt(WL); current-factor sigma from A_beta/sqrt(WL) and the kit's
 * 3 nm width and length draws (3n/W, 3n/L); separate units of a group average, both sides differ
 let bp = sqrt((0.4/100)^2/(wpair*lpair) + (3e-3/wpair)^2 + (3e-3/lpair)^2)
@@ -155,11 +163,13 @@ foreach dv 0 0.4 -0.4 0.5 -0.5
   end
   let k = k + 1
 end
-* ---- slew: 0.6 V differential input steps, open loop: up at 20 ns (from VCM), down at 322 ns,
-* up at 620 ns; both rates are taken from rail to rail, between -0.5 V and +0.5 V differential ----
+* ---- slew: 0.6 V differential input steps, open loop: up at 20 ns (from VCM), down at 1002 ns,
+* up at 2002 ns; both rates are taken from rail to rail, between -0.5 V and +0.5 V differential.
+* The two later edges have a PWL corner every eighth, which keeps the step small across them at
+* ss_cold, where a plain 2 ns edge stopped the run with 'timestep too small' ----
 alterparam dvp = 0
 reset
-tran 0.5n 900n
+tran 0.5n 2700n
 let vod = v(outp) - v(outn)
 meas tran tr1 when vod=-0.5 rise=1
 meas tran tr2 when vod=0.5 rise=2

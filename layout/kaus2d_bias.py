@@ -13,20 +13,21 @@ import kit  # noqa: E402
 # Device sizes: W, L (um), fingers
 # ----------------------------------------------------------------------------------------------------
 CORE_SIZE     = (2.0, 2.0, 1)     # MN1, MN2A-D
-SINK_SIZE     = (4.0, 4.0, 1)     # MNUA, MNUB, MNUE
-NCAS_SIZE     = (2.0, 1.0, 1)     # MNCA, MNCB, MNCV
-DIODE_N_SIZE  = (40.0, 0.5, 4)    # MNX
-MIRROR_SIZE   = (4.0, 2.0, 1)     # MP1, MP2, MPA, MPV, MPUB
-PCAS_SIZE     = (4.0, 1.0, 1)     # MPCB, MPCE
-DIODE_P_SIZE  = (24.0, 1.0, 2)    # MPY
-SWITCH_SIZE   = (1.0, 0.5, 1)     # MSW, MND1-3, MS2, MPD1-3
-INJECT_SIZE   = (1.0, 1.0, 1)     # MS1
-DISCHARGE     = (2.0, 1.0, 1)     # MS3
+SINK_SIZE     = (2.0, 7.0, 1)     # MNUA, MNUE1-3
+NCAS_SIZE     = (2.0, 1.0, 1)     # MNCA
+DIODE_N_SIZE  = (1.0, 14.0, 1)    # MND
+MIRROR_SIZE   = (4.0, 4.0, 1)     # MP1, MP2, MPA, MPV1, MPV2
+PCAS_SIZE     = (1.3, 1.0, 1)     # MPCE
+DIODE_P_SIZE  = (4.0, 1.0, 1)     # MPY
+SWITCH_SIZE   = (1.0, 0.5, 1)     # MSW, MSK, MSL, MS5, MND1-3, MS2, MPD1, MPD3
+INJECT_SIZE   = (2.0, 1.0, 1)     # MS1
+KICK_SIZE     = (2.0, 0.5, 1)     # MS4
+DISCHARGE     = (2.0, 1.0, 1)     # MS3, MS3B
 
-# R1: 8 stripes of 7.89 um, low enough to stand beside the core row. The stripe length is the
+# R1: 8 stripes of 11.8 um, low enough to stand beside the core row. The stripe length is the
 # PCell's l and the schematic's, since the kit's model adds the bends to (b + 1) l.
 R1_W          = 1.0
-R1_L          = 7.89
+R1_L          = 11.8
 R1_BENDS      = 7
 CVCM_SIDE     = 25.8
 CSU_SIDE      = 11.5
@@ -48,6 +49,7 @@ RIGHT_ROOM    = 2.0     # ThickGateOx to R1
 CAP_INSET     = 0.58    # top-plate stacks right of the rows' left edge, clear of the risers
 PLATE_EDGE    = 0.6     # Metal5 bottom plate beyond the MIM (PCell)
 PLATE_GAP     = 1.5     # bottom plate to the top-plate stack on its left
+CAP_GAP       = 2.2     # MIM to MIM, clear of MIM.b and TM1.b
 PIN_LENGTH    = 1.0
 PIN_ROOM      = 1.5     # outermost riser to the cell edge
 
@@ -113,6 +115,7 @@ ncas = kit.Unit(layout, "nmosHV", *NCAS_SIZE)
 diode_n = kit.Unit(layout, "nmosHV", *DIODE_N_SIZE)
 switch_n = kit.Unit(layout, "nmosHV", *SWITCH_SIZE)
 inject = kit.Unit(layout, "nmosHV", *INJECT_SIZE)
+kick = kit.Unit(layout, "nmosHV", *KICK_SIZE)
 discharge = kit.Unit(layout, "nmosHV", *DISCHARGE)
 mirror = kit.Unit(layout, "pmosHV", *MIRROR_SIZE)
 pcas = kit.Unit(layout, "pmosHV", *PCAS_SIZE)
@@ -130,27 +133,28 @@ y = stack_tracks(TIE_ROOM, ["NR.0"])
 y_core = y + PLAIN_ROOM
 core_top = y_core + core.activ.height()
 y = stack_tracks(core_top + GATE_ROOM,
-                 ["NA.1", "NP.1", "VCMREF.1", "VBNC.1", "NCA", "NB2", "ND", "VBPC.1", "VBP.1"])
+                 ["NA.1", "VBP.1", "VCMREF.1", "VBNC.1", "NCA", "NUE1", "NUE2", "VBPC.1"])
 
-# sinks, NMOS cascodes and MNX, sources up to the second substrate tie
+# sinks and NMOS cascode, sources up to the second substrate tie
 y_sink = y + GATE_ROOM
-sink_top = y_sink + diode_n.activ.height()
+sink_top = y_sink + sink.activ.height()
 y = stack_tracks(sink_top + PTAP_ROOM, ["VSS.1"])
 
 # NMOS switches and start-up, every tap down
-y = stack_tracks(y + TIE_ROOM, ["NS", "PD.2", "SU.2", "NP.2", "NA.2", "VCMREF.2", "VBNC.2", "PDB.2"])
+y = stack_tracks(y + TIE_ROOM, ["NS", "NK", "NL", "NQ", "AVDD.2", "PD.2", "SU.2", "VBP.2", "NA.2",
+                                "VCMREF.2", "VBNC.2", "PDB.2"])
 y_switch = y + GATE_ROOM
-switch_top = y_switch + discharge.activ.height()
+switch_top = y_switch + max(unit.activ.height() for unit in (discharge, inject, kick, diode_n))
 
 # PMOS mirror, cascodes and MPY, sources up to the ntap; the NWell starts above these tracks
 y = stack_tracks(switch_top + PLAIN_ROOM + 2.0,
-                 ["NE", "NB1", "NP.3", "VBP.3", "VBPC.3", "NA.3", "VCMREF.3", "VBNC.3"])
+                 ["NE", "NV", "VBP.3", "VBPC.3", "NA.3", "VCMREF.3", "VBNC.3"])
 y_mirror = y + GATE_ROOM
-mirror_top = y_mirror + diode_p.activ.height()
+mirror_top = y_mirror + max(diode_p.activ.height(), mirror.activ.height())
 y = stack_tracks(mirror_top + NTAP_ROOM, ["AVDD.4"])
 
 # PMOS power-down switches, every tap down
-y = stack_tracks(y + TIE_ROOM + 0.3, ["PDB.4", "SU.4", "NP.4", "VBP.4", "VBPC.4"])
+y = stack_tracks(y + TIE_ROOM + 0.3, ["PDB.4", "SU.4", "VBP.4", "VBPC.4"])
 y_pswitch = y + GATE_ROOM
 pswitch_top = y_pswitch + switch_p.activ.height()
 
@@ -159,51 +163,54 @@ pswitch_top = y_pswitch + switch_p.activ.height()
 # ----------------------------------------------------------------------------------------------------
 # Core pair as 2 2 1 2 2 with end dummies: the centroid of MN2A-D is on MN1.
 core_dummy = (core, "VSS.0", "VSS.0", "VSS.0")
-mn2 = (core, "NR.0", "NP.1", "NA.1")
+mn2 = (core, "NR.0", "VBP.1", "NA.1")
 core_x = row([[core_dummy, mn2, mn2, (core, "VSS.0", "NA.1", "NA.1"), mn2, mn2, core_dummy]], y_core)
 
-# The three sinks on VCMREF side by side between dummies, then their cascodes in the same order.
+# The four sinks on VCMREF side by side between dummies, then the cascode. The long VBNC diode MND
+# stands in the shorter switch row, to keep the cell narrow.
 sink_dummy = (sink, "VSS.1", "VSS.1", "VSS.1")
 sink_x = row([
     [sink_dummy,
      (sink, "VSS.1", "NCA", "VCMREF.1"),            # MNUA
-     (sink, "VSS.1", "NB2", "VCMREF.1"),            # MNUB
-     (sink, "VSS.1", "VBPC.1", "VCMREF.1"),         # MNUE
+     (sink, "NUE1", "VBPC.1", "VCMREF.1"),          # MNUE1
+     (sink, "NUE2", "NUE1", "VCMREF.1"),            # MNUE2
+     (sink, "VSS.1", "NUE2", "VCMREF.1"),           # MNUE3
      sink_dummy],
-    [(ncas, "NCA", "VCMREF.1", "VBNC.1"),           # MNCA
-     (ncas, "NB2", "VBP.1", "VBNC.1"),              # MNCB
-     (ncas, "ND", "VBNC.1", "VBNC.1")],             # MNCV
-    [(diode_n, "VSS.1", "ND", "ND")],               # MNX
+    [(ncas, "NCA", "VCMREF.1", "VBNC.1")],          # MNCA
 ], y_sink)
 
 switch_x = row([
     [(switch_n, "VSS.1", "NA.2", "PD.2"),           # MND1
      (switch_n, "VSS.1", "VCMREF.2", "PD.2"),       # MND2
      (switch_n, "VSS.1", "VBNC.2", "PD.2")],        # MND3
-    [(discharge, "VSS.1", "SU.2", "NA.2"),          # MS3
-     (inject, "NS", "NP.2", "SU.2"),                # MS1
-     (switch_n, "NA.2", "NS", "PDB.2")],            # MSW
+    [(discharge, "VSS.1", "NQ", "VCMREF.2"),        # MS3B
+     (discharge, "NQ", "SU.2", "NA.2"),             # MS3
+     (inject, "NS", "VBP.2", "SU.2"),               # MS1
+     (switch_n, "NA.2", "NS", "PDB.2"),             # MSW
+     (kick, "NK", "AVDD.2", "SU.2"),                # MS4
+     (switch_n, "VCMREF.2", "NK", "PDB.2"),         # MSK
+     (switch_n, "NL", "AVDD.2", "SU.2"),            # MS5
+     (switch_n, "VBNC.2", "NL", "PDB.2")],          # MSL
+    [(diode_n, "VSS.1", "VBNC.2", "VBNC.2")],       # MND
 ], y_switch)
 
-# The core mirror pair in the centre, its copies for VCMREF and VBNC on either side, MPUB apart.
+# The core mirror pair in the centre, the VCMREF copy on its left, the VBNC stack on its right.
 mirror_dummy = (mirror, "AVDD.4", "AVDD.4", "AVDD.4")
 mirror_x = row([
     [mirror_dummy,
-     (mirror, "AVDD.4", "VCMREF.3", "NP.3"),        # MPA
-     (mirror, "AVDD.4", "NA.3", "NP.3"),            # MP1
-     (mirror, "AVDD.4", "NP.3", "NP.3"),            # MP2
-     (mirror, "AVDD.4", "VBNC.3", "NP.3"),          # MPV
+     (mirror, "AVDD.4", "VCMREF.3", "VBP.3"),       # MPA
+     (mirror, "AVDD.4", "NA.3", "VBP.3"),           # MP1
+     (mirror, "AVDD.4", "VBP.3", "VBP.3"),          # MP2
+     (mirror, "AVDD.4", "NV", "VBP.3"),             # MPV1
+     (mirror, "NV", "VBNC.3", "VBP.3"),             # MPV2
      mirror_dummy],
-    [(mirror, "AVDD.4", "NB1", "VBP.3")],           # MPUB
-    [(pcas, "NB1", "VBP.3", "VBPC.3"),              # MPCB
-     (pcas, "NE", "VBPC.3", "VBPC.3")],             # MPCE
+    [(pcas, "NE", "VBPC.3", "VBPC.3")],             # MPCE
     [(diode_p, "AVDD.4", "NE", "NE")],              # MPY
 ], y_mirror)
 
 pswitch_x = row([
     [(switch_p, "AVDD.4", "SU.4", "PDB.4"),         # MS2
-     (switch_p, "AVDD.4", "NP.4", "PDB.4"),         # MPD1
-     (switch_p, "AVDD.4", "VBP.4", "PDB.4"),        # MPD2
+     (switch_p, "AVDD.4", "VBP.4", "PDB.4"),        # MPD1
      (switch_p, "AVDD.4", "VBPC.4", "PDB.4")],      # MPD3
 ], y_pswitch)
 
@@ -230,13 +237,13 @@ box("ThickGateOx", well_left - OXIDE_MARGIN, tracks["VSS.0"].y - 0.25 - OXIDE_MA
 RISERS = [
     ("VSS.0", "VSS.1"),
     ("NA.1", "NA.2", "NA.3"),
-    ("NP.1", "NP.2", "NP.3", "NP.4"),
     ("VCMREF.1", "VCMREF.2", "VCMREF.3"),
     ("VBNC.1", "VBNC.2", "VBNC.3"),
-    ("VBP.1", "VBP.3", "VBP.4"),
+    ("VBP.1", "VBP.2", "VBP.3", "VBP.4"),
     ("VBPC.1", "VBPC.3", "VBPC.4"),
     ("SU.2", "SU.4"),
     ("PDB.2", "PDB.4"),
+    ("AVDD.2", "AVDD.4"),
 ]
 for k, names in enumerate(RISERS):
     riser(-1.5 - k * PITCH, *names)
@@ -276,8 +283,9 @@ def capacitor(side, x, y, top_track, bottom_track):
 
 
 cap_x = PLATE_EDGE + PLATE_GAP + kit.TOP_PAD_TM1 / 2 + CAP_INSET
-capacitor(CVCM_SIDE, cap_x, tracks["VSS.1"].y - 2.0, "VCMREF.2", "VSS.1")
-capacitor(CSU_SIDE, cap_x, tracks["AVDD.4"].y - 2.0, "SU.4", "AVDD.4")
+cvcm_y = tracks["VSS.1"].y - 2.8
+capacitor(CVCM_SIDE, cap_x, cvcm_y, "VCMREF.2", "VSS.1")
+capacitor(CSU_SIDE, cap_x, max(tracks["AVDD.4"].y - 2.0, cvcm_y + CVCM_SIDE + CAP_GAP), "SU.4", "AVDD.4")
 
 # ----------------------------------------------------------------------------------------------------
 # Ports and tracks

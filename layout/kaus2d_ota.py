@@ -12,12 +12,12 @@ import kit  # noqa: E402
 # ----------------------------------------------------------------------------------------------------
 # Device groups: W, L (um), fingers
 # ----------------------------------------------------------------------------------------------------
-TAIL_SIZE     = (4.0, 2.0, 1)     # MT
+TAIL_SIZE     = (4.0, 4.0, 1)     # MT
 PAIR_SIZE     = (40.0, 0.5, 8)    # M1, M2 halves
-SINK_SIZE     = (4.0, 4.0, 1)     # MSP, MSPC, MSN, MSNC
+SINK_SIZE     = (2.0, 7.0, 1)     # MSP, MSPC, MSN, MSNC
 NCAS_SIZE     = (2.0, 1.0, 1)     # MCP, MCN
 PCAS_SIZE     = (4.0, 1.0, 1)     # MPP, MPN
-LOAD_SIZE     = (4.0, 2.0, 1)     # MLP, MLN
+LOAD_SIZE     = (4.0, 4.0, 1)     # MLP, MLN
 
 # ----------------------------------------------------------------------------------------------------
 # Drawing (um)
@@ -31,6 +31,10 @@ TIE_ROOM      = 1.0     # tie track to its neighbour track
 WELL_GAP      = 1.8     # TAIL well to AVDD well
 TGO_ROOM      = 0.9     # ThickGateOx of a PMOS (0.62) plus TGO.b
 PIN_LENGTH    = 1.0
+COUT_SIDE     = 25.8    # output capacitors, 1 pF a side
+COUT_INNER    = 25.2    # axis to the inner edge of each output capacitor
+PLATE_EDGE    = 0.6     # Metal5 bottom plate beyond the MIM (PCell)
+PLATE_GAP     = 1.5     # bottom-plate stack to the top-plate stack
 
 OUT = os.path.abspath(globals().get("out") or os.path.join(os.path.dirname(os.path.abspath(__file__)),
                                                            "..", "build", "gds", "kaus2d_ota.gds"))
@@ -175,15 +179,16 @@ y = track("AVDD.l", y + TIE_ROOM)
 # ----------------------------------------------------------------------------------------------------
 # Rows, from the axis outward
 # ----------------------------------------------------------------------------------------------------
-# Sides alternate P N N P P N N P P N in every row and the left half mirrors the right, so each
-# side's centroid, and that of each sink bias, is on the axis.
-SIDES = "PNNPPNNPPN"
-SINK_GATES = "VBN VBN CMC CMC VBN VBN CMC CMC VBN VBN".split()
+# Sides alternate P N N P P N in the NMOS rows and P N N P in the PMOS rows, and the left half
+# mirrors the right, so each side's centroid, and that of each sink bias, is on the axis.
+SIDES = "PNNPPN"
+PMOS_SIDES = "PNNP"
+SINK_GATES = "VBN VBN CMC CMC VBN VBN".split()
 
 # A = M1 (FN, INP), B = M2 (FP, INN): A B B A
 pair_x = row([(pair, "TAIL", "FP.a", "INN.g"), (pair, "TAIL", "FN.a", "INP.g")], y_pair,
              dummy=(pair_dummy, "TAIL", "TAIL", "TAIL"))
-tail_x = row([(tail, "AVDD.m*", "TAIL", "VBP.m*")] * 5, y_pair, inner=pair_x[1] + 0.62 + WELL_GAP + 0.62)
+tail_x = row([(tail, "AVDD.m*", "TAIL", "VBP.m*")] * 4, y_pair, inner=pair_x[1] + 0.62 + WELL_GAP + 0.62)
 
 sink_x = row([(sink, "VSS.s", f"F{side}.s", f"{bias}.g") for side, bias in zip(SIDES, SINK_GATES)], y_sink,
              dummy=(sink, "VSS.s", "VSS.s", "VSS.s"))
@@ -191,9 +196,9 @@ sink_x = row([(sink, "VSS.s", f"F{side}.s", f"{bias}.g") for side, bias in zip(S
 ncas_x = row([(ncas, f"F{side}.c", f"OUT{side}.n", "VBNC.g") for side in SIDES], y_ncas,
              dummy=(ncas, "VSS.c", "VSS.c", "VSS.c"))
 
-# Each PMOS cascode and load unit is drawn as two halves of W/2, so five a side still centre.
-pcas_x = row([(pcas, f"L{side}.c", f"OUT{side}.p", "VBPC.g") for side in SIDES], y_pcas)
-load_x = row([(load, "AVDD.l", f"L{side}.l", "VBP.l") for side in SIDES], y_load,
+# Each PMOS cascode and load unit is drawn as two halves of W/2, so two a side still centre.
+pcas_x = row([(pcas, f"L{side}.c", f"OUT{side}.p", "VBPC.g") for side in PMOS_SIDES], y_pcas)
+load_x = row([(load, "AVDD.l", f"L{side}.l", "VBP.l") for side in PMOS_SIDES], y_load,
              dummy=(load, "AVDD.l", "AVDD.l", "AVDD.l"))
 
 
@@ -239,6 +244,37 @@ for sign, side in ((-1, "l"), (1, "r")):
     riser(sign * (supply_x + 1.0), "VBP.m" + side, "VBP.l")
 
 # ----------------------------------------------------------------------------------------------------
+# Output capacitors over the outer sinks
+# ----------------------------------------------------------------------------------------------------
+# Each plate comes out on a tab at the outer edge to a stack on its net's track. Under the
+# capacitors the wiring stays on Metal1 to Metal3, so the bottom plate (VSS) shields it.
+def output_capacitor(sign, top_track, bottom_track):
+    """One output capacitor on the side of sign; returns the x of its top-plate stack."""
+    y = tracks[bottom_track].y - 1.2
+    inner, outer = sign * COUT_INNER, sign * (COUT_INNER + COUT_SIDE)
+    for name in (top_track, bottom_track):
+        if not y + 1.0 < tracks[name].y < y + COUT_SIDE - 1.0:
+            raise SystemExit(f"kaus2d_ota: track {name} misses the output capacitor at y {y:.2f}")
+    capacitor = kit.device(layout, "cmim", w=f"{COUT_SIDE:g}u", l=f"{COUT_SIDE:g}u")
+    kit.place(top, capacitor, min(inner, outer), y)
+    bottom_x = outer + sign * (PLATE_EDGE + kit.STACK_PAD / 2)
+    line = tracks[bottom_track].y
+    box("Metal5", min(outer, bottom_x + sign * kit.STACK_PAD / 2), line - kit.STACK_PAD / 2,
+        max(outer, bottom_x + sign * kit.STACK_PAD / 2), line + kit.STACK_PAD / 2)
+    kit.stack(top, layout, bottom_x, line, "Metal2", "Metal5")
+    tracks[bottom_track].xs.append(bottom_x)
+    top_x = bottom_x + sign * (PLATE_GAP + kit.TOP_PAD_TM1 / 2)
+    line = tracks[top_track].y
+    box("TopMetal1", min(top_x, outer - sign), line - kit.TOP_PAD_TM1 / 2, max(top_x, outer - sign),
+        line + kit.TOP_PAD_TM1 / 2)
+    kit.stack(top, layout, top_x, line, "Metal2", "TopMetal1")
+    tracks[top_track].xs.append(top_x)
+    return top_x
+
+
+cap_edge = max(abs(output_capacitor(-1, "OUTP.n", "VSS.s")), abs(output_capacitor(1, "OUTN.n", "VSS.s")))
+
+# ----------------------------------------------------------------------------------------------------
 # Ports and tracks
 # ----------------------------------------------------------------------------------------------------
 # The input tracks end where they are, between the tail groups; the others run to the cell edge.
@@ -246,7 +282,7 @@ PORTS = {"INP": ("INP.g", -1, False), "INN": ("INN.g", 1, False), "VBN": ("VBN.g
          "CMC": ("CMC.g", 1, True), "VBNC": ("VBNC.g", -1, True), "VBPC": ("VBPC.g", -1, True),
          "VBP": ("VBP.l", -1, True), "OUTP": ("OUTP.n", -1, True), "OUTN": ("OUTN.n", 1, True),
          "AVDD": ("AVDD.l", -1, True), "VSS": ("VSS.s", -1, True)}
-edge = max(sink_x[1], supply_x + 1.0) + 0.5
+edge = max(sink_x[1], supply_x + 1.0, cap_edge + kit.TOP_PAD_TM1 / 2) + 0.5
 for net, (name, side, to_edge) in PORTS.items():
     line = tracks[name]
     if to_edge:

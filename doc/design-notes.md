@@ -2,8 +2,8 @@
 
 Each design failure met while building kaus2d, with its cause and its fix. Figures name the run that
 made them; all are from schematics unless a note says otherwise (the OTA, CMFB and bias are drawn,
-and notes 10 to 15 of the OTA's section and 4 and 5 of the bias's name extracted figures or layout
-where they give them).
+and notes 10 to 18 of the OTA's section and 4 to 10 of the bias's name extracted figures or layout
+where they give them). Run folders under build/ are not kept in the repository.
 
 ## 1. Integration and benches
 
@@ -171,6 +171,29 @@ Figures from the schematic unless a note says extracted; runs in doc/blocks/ota_
     at 10 kHz (dm_loop_gain_db, 73.6 dB at tt extracted), and the 10 Hz figure is printed as the
     return ratio with the bench's DC paths.
 
+16. Stage 6, 12 units at a third of the current, first cut (schematic, `signoff sim
+    benches/amp_schematic.toml ota_ac --schematic`, run folders build/amp/a1_*): 2u/8u sinks under
+    the old flat drain bias (MNX, a wide diode near threshold) sat in triode at ff_hot (sink margin
+    -0.49 V, gain 50.1 dB, output CM 420 mV off). Cause: a constant-gm bias holds gm, so a sink's
+    Vdsat follows I_U, which spans 2x over the corners, and more for a long device that is
+    hot, while V(ND) from MNX falls with temperature. Fix: VBNC from a long diode (MND, Vt +
+    2 Vov) in the bias, so the sink drains track the sinks' own Vdsat, and 2u/7u sinks (section 4 of
+    doc/blocks/ota_cmfb.md).
+17. ota_ac.sp at ss_cold read no slew: the measure found no crossing of -0.5 V. Cause: at a third of
+    the current the outputs take more than the bench's 300 ns to cross from rail to rail. Fix: input
+    steps at 20 ns, 1 us and 2 us, run to 2.7 us. The plain 2 ns edge at 2 us then stopped the
+    ss_cold run with "timestep too small" (node vcm); a PWL corner every eighth of the two later
+    edges lets it finish.
+18. OTA noise in the model at ff_hot (`signoff sim signoff/kaus2d.toml model --schematic`, run
+    folder build/amp/a2_model_ff): 119.6 uVrms with tail 6 and loads 3 + 3, total 201.6 against the
+    190 goal. A `.noise` run of benches/model_noise.sp with a per-device summary gave the pair 37 %,
+    the sinks 38 % and the loads 18 % of the OTA's noise power. Lower-gm sinks (2u/7u) and tail 8
+    with loads 2 + 2 (the pair takes two thirds of the current) gave 111.5 uVrms; the sinks'
+    headroom at ff_hot allows no lower gm. Fix: both, and 1 pF to VSS on each output (cap_cmim 25.8
+    um), which cuts the hold bandwidth and so the integrated noise: 94.6 uVrms, total 187.4 uVrms
+    extracted (build/amp/x4_model_ff_hot). Settling at ss_cold stays at 8.3e-4 % at 450 ns
+    (build/amp/x3_settle_ss_cold).
+
 ## 3. Bias (kaus2d_bias)
 
 From the block's design notes (doc/blocks/bias.md); figures of notes 1 to 3 from the schematic,
@@ -197,6 +220,28 @@ runs named there.
    rows and the capacitors added a column of their own. Fix: CVCM and CSU over the rows, with the
    wiring under them kept on Metal1 and Metal2, and R1 beside the core row: 58.0 x 66.1 um
    (3834 um2), DRC clean and LVS matched.
+6. Stage 6, 4 units at I_U = 5.5 uA, start-up from PD release (`signoff sim signoff/kaus2d.toml
+   startup --schematic`, build/amp/a5_start_*): 2.02 us at ss_cold and 1.35 us at tt, over the 2 us
+   row. Cause: the 1u/1u injector started the core slowly, and VBNC, VCMREF (2 pF) and VBPC then
+   followed one after the other at I_U or less. A 4u/0.5u injector (build/amp/a7_start_*) gave 0.67
+   to 0.75 us, with VBP pulled 0.5 V under its final value and a slow return (the core's own time
+   constant on about 1 pF of PMOS gates).
+7. A second injector that shared its PDB switch node with MS1 (build/amp/a6_start_tt) tied NA to
+   VCMREF through MSW and MSK in operation: bias current 35.2 uA against 22.7 uA at tt. Fix: its own
+   node (NK).
+8. MS3 gated by VCMREF alone, to hold the start-up until VCMREF is up (schematic variants at
+   ss_cold, the same bench on copies of the tree): the supply ramp case stayed dead at 0.65 uA,
+   because the VCMREF kick discharged SU before the core could run. Fix: MS3 (gate NA) in series
+   with MS3B (gate VCMREF), the VCMREF kick (MS4) and a VBNC kick (MS5) from AVDD, and a 2u/1u
+   injector: 0.34, 0.40 and 0.44 us at tt, ss_cold and ff_hot extracted (build/amp/x2_startup_*).
+   Injectors of 1u/1u to 4u/1u moved single corners by up to 0.4 us.
+9. With the kicks, the planted fault that puts only MS1's gate on VSS no longer leaves a dead bias:
+   MS4 and MS5 keep conducting from AVDD (36 uA at tt, schematic) and bias_startup passes at tt and
+   ss_cold. Fix: the fault puts the gates of MS1, MS4 and MS5 on VSS, and the bias then stays dead
+   (12 us run length at tt, extracted).
+10. Layout: with the shorter mirror row (4u MPY), CSU came down onto CVCM (MIM.b, TM1.b) and their
+    bottom plates shorted AVDD to VSS in LVS. Fix: CVCM 0.8 um lower and CSU placed at least 2.2 um
+    above it.
 
 ## 4. Switches, switch network, level shifter, clock generator
 
