@@ -133,52 +133,50 @@ slope. With R_on(V) C_I alone the model gave -88.7 to -93.9 dBc (doc/design-note
 
 ## 4. Project rows
 
-The model bench carries three rows of the project besides the locked model_agreement and
+The model bench carries four rows of the project besides the locked model_agreement and
 output_noise rows.
 
 | row | figure | bound | reason |
 |---|---|---|---|
-| model_gain_err_diff | gain_err_diff_pp | -0.01 to +0.01 pp | a factor of 2 in the OTA's finite-gain term, or twice or the sign of the network's error, falls outside at every corner |
-| model_offset_diff | offset_diff_mv | -0.020 to +0.002 mV | twice or the sign of the network's error falls outside at every corner, half of it at ss_cold and ff_hot |
+| model_gain_err_diff | gain_err_diff_pp | -0.003 to +0.01 pp | each case below but the halved finite-gain term at ss_cold falls outside |
+| model_offset_diff | offset_diff_mv | -0.008 to +0.008 mV | each case of the network's error falls outside at every corner |
 | model_gain_error | gain_err_pct | -0.1 to +0.1 % | one LSB of a 10-bit converter at full scale, before trim |
+| noise_goal | noise_uvrms | at most 190 uVrms, ff_hot only | the sampled kT/C is 161.5 uVrms there, so the OTA may add at most about 100 uVrms |
 
-The bounds were set with the bias drawn (clean-clone CI run on commit d6e83f0), from the model's
-S2 charge term of that time, and have not moved since. With every leaf drawn the model took its S2
-charge at VIN = VCM with the outputs held, and both rows were missed (gain -0.0127 to -0.0185 pp,
-offset +0.0113 to +0.0260 mV): the network's error depends on the level and on the drawn
-generator's edges (doc/design-notes.md, section 5, item 5). The model now takes that error from
-model_net.sp, and the cases below test the bands against its two terms. Each case is the model
-rerun on each corner's own parameters and core levels of the run, with one term scaled: the OTA's
-finite-gain term 1/(A beta) (Vid(Vout) scaled), or Verr,net. Vos,ota reads below 1e-10 V, so
-Verr,net is the whole of the model's offset.
+The bounds were derived again when the OTA went to 12 units (79-85 dB), because a higher gain
+shrinks the finite-gain term that the earlier bounds were sized on. Each case is the model rerun
+on each corner's own parameters and core levels, with one term scaled: the OTA's finite-gain term
+1/(A beta) (Vid(Vout) scaled), or Verr,net. The runs were `signoff sim signoff/kaus2d.toml model`
+at each corner on commit f53776f, the design of this document, with every leaf extracted.
 
 | case | tt gain (pp) / offset (mV) | ss_cold | ff_hot |
 |---|---|---|---|
-| as built | +0.0051 / -0.0137 | +0.0047 / -0.0115 | +0.0059 / -0.0149 |
-| finite-gain term halved | +0.0161 / -0.0137 | +0.0145 / -0.0115 | +0.0423 / -0.0148 |
-| finite-gain term doubled | -0.0170 / -0.0137 | -0.0148 / -0.0115 | -0.0669 / -0.0149 |
-| Verr,net halved | -0.0038 / -0.0023 | -0.0006 / +0.0094 | -0.0063 / -0.0286 |
-| Verr,net doubled | +0.0228 / -0.0363 | +0.0154 / -0.0533 | +0.0302 / +0.0126 |
-| Verr,net sign reversed | -0.0304 / +0.0316 | -0.0166 / +0.0722 | -0.0429 / -0.0697 |
+| as built | +0.0036 / -0.0010 | +0.0022 / -0.0040 | +0.0084 / +0.0029 |
+| finite-gain term halved | +0.0111 / -0.0010 | +0.0081 / -0.0040 | +0.0231 / +0.0029 |
+| finite-gain term doubled | -0.0115 / -0.0010 | -0.0096 / -0.0040 | -0.0209 / +0.0029 |
+| Verr,net halved | -0.0054 / +0.0106 | -0.0032 / +0.0172 | -0.0039 / -0.0102 |
+| Verr,net doubled | +0.0214 / -0.0242 | +0.0130 / -0.0463 | +0.0330 / +0.0293 |
+| Verr,net sign reversed | -0.0322 / +0.0455 | -0.0194 / +0.0806 | -0.0407 / -0.0497 |
 
-The gain band fails each finite-gain case and each doubled or reversed network term at every
-corner; the closest is the halved finite-gain term at ss_cold, 0.0045 pp outside. The offset band
-holds zero and fails the doubled and reversed network term at every corner and the halved one at
-ss_cold and ff_hot. The halved network term at tt is not caught by either row: it moves the offset
-difference from -0.0137 to -0.0023 mV, between the figure as built and zero, so no band that holds
-both can fail it, and the gain difference to -0.0038 pp. Nor does the agreement row (0.0039 %FS as
-built against 0.1 %FS).
+The gain band fails every finite-gain case and every network case at every corner, except the
+halved finite-gain term at ss_cold (+0.0081 pp), which lies below the figure as built at ff_hot
+(+0.0084 pp), so no single band can fail it. The halved network term at ss_cold is caught by
+0.0002 pp. The offset band fails the halved, doubled and reversed network term at every corner.
+The finite-gain term does not move the offset.
 
-The figure as built, about -0.013 mV at every corner, is the part of the offset that the real OTA
-sets while S2 opens and the linear amplifier of model_net.sp does not (section 2).
+The planted fault tests/faults/swnet_feedback_cap_narrow.patch is a slip in layout/kaus2d_swnet.py:
+C_F of both halves drawn from a MIM 25.6 um wide instead of 25.8 um, with the schematic following
+for LVS. The held gain C_I/C_F rises by about 0.8 %. The model takes the network's held error from
+the drawn network with its clocks, so the model and the core move together and only the model's
+own bound can catch it. Its [[fault]] entry names spec:model_gain_error. Scratch runs of the model
+bench on a patched copy of commit f53776f read the model's gain error at +0.776 % at tt and
++0.773 % at ss_cold, with the gain and offset differences inside their bands.
 
-The planted fault tests/faults/swnet_summing_node_pf.patch is a slip in layout/kaus2d_swnet.py:
-the TopMetal1 strap of C_I and C_F drawn over both end dummies of each capacitor row, which joins
-2 pF more to each summing node. Its [[fault]] entry names spec:model_gain_error. Under such a slip
-the model and the core move together, because the model reads C_p from the switch network itself,
-so only a design bound on a model figure can catch it. In the faults check of the run the model's
-gain error read -0.1302 % at ff_hot, outside the bound, and stayed inside it at the other two
-corners (-0.033 % at the smallest).
+The earlier planted fault, tests/faults/swnet_summing_node_pf.patch (2 pF more on each summing
+node to VSS), halves beta. At the 12-unit OTA's gain the gain error stays inside its bound, so its
+[[fault]] entry now names spec:noise_goal. A scratch run on a patched copy of commit f53776f at
+ff_hot read the model's noise at 244.1 uVrms, against 187.4 uVrms as built, and its gain error at
+-0.046 %.
 
 ## 5. Long records
 
