@@ -36,7 +36,8 @@ Xdut vin vcm vcm outp outn clk en ready avdd dvdd 0 kaus2d
 
 .control
 save v(outp) v(outn) v(xdut.xcore.ph2) v(vin0) v(vcm0) v(ready)
-tran 2n 14.6u
+* Steps of up to 20 ns where the waveforms are quiet; every source corner restarts the step small.
+tran 2n 14.6u 0 20n
 let vd = v(outp) - v(outn)
 let vcmo = (v(outp) + v(outn)) / 2
 let ph2 = v(xdut.xcore.ph2)

@@ -48,7 +48,8 @@ Xdut vin vinn vcm outp outn clka pd pre sen avdd dvdd 0 kaus2d_core
 
 .control
 save v(outp) v(outn) v(vin0) v(vinn0) v(vcm) v(xdut.inp) v(xdut.inn) v(xdut.ph2)
-tran 2n 17.6u
+* Steps of up to 20 ns where the waveforms are quiet; every source corner restarts the step small.
+tran 2n 17.6u 0 20n
 let vd = v(outp) - v(outn)
 let ph2 = v(xdut.ph2)
 * the levels from the sources: S1's kick shows on the input pins for a few ns after ph1 falls

@@ -16,7 +16,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import numpy as np  # noqa: E402
 
 from kaus2d import model  # noqa: E402
-from kaus2d.measure import MeasureError, at, held_reads, read_wrdata  # noqa: E402
+from kaus2d.measure import MeasureError, at, held_reads, read_raw_ascii, read_wrdata  # noqa: E402
 
 READ_DELAY = 450e-9
 LEVELS = 16
@@ -185,9 +185,146 @@ def block_parameters(run_dir, header, netlist, corner):
     text = run_deck("model_noise", run_dir, header, netlist)
     printed(text, ["ota_noise_uvrms"], "model_noise")
     noise = read_wrdata(os.path.join(run_dir, "model_noise.txt"), ["onoise"], scale="frequency")
-    p.update(noise_f=noise["frequency"].tolist(), noise_density=noise["onoise"].tolist())
+    with open(os.path.join(run_dir, "model_noise.sp")) as f:
+        deck = f.read()
+    with open(netlist) as f:
+        cells = f.read()
+    freq, groups = noise_groups(read_raw_ascii(os.path.join(run_dir, "model_noise_devices.raw")),
+                                deck, cells)
+    if freq.size != noise["frequency"].size or not np.allclose(freq, noise["frequency"], rtol=1e-6):
+        raise MeasureError("model_noise: the device spectra and the total differ in frequency")
+    p.update(noise_f=noise["frequency"].tolist(), noise_density=noise["onoise"].tolist(),
+             noise_groups={k: v.tolist() for k, v in groups.items()})
     model.check_params(p)
     return p
+
+
+# ==============================================================================================
+# Noise by device group
+# ==============================================================================================
+
+def subckt_devices(text, cell):
+    """{instance: (nets, model)} of the transistors and resistors of subcircuit `cell`, instance
+    names in lower case and nets in upper case, and the subcircuit's ports."""
+    lines = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:]
+        else:
+            lines.append(ln)
+    inside, ports, devices = False, None, {}
+    for ln in lines:
+        words = ln.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside, ports = True, [w.upper() for w in words[2:] if "=" not in w]
+        elif inside and head == ".ends":
+            inside = False
+        elif inside and head[0] in "xmr":
+            nodes = [w for w in words[1:] if "=" not in w]
+            if head[0] == "r" and len(nodes) >= 2:
+                devices[head] = ([n.upper() for n in nodes[:2]], "r")
+            elif len(nodes) >= 3:
+                devices[head] = ([n.upper() for n in nodes[:-1]], nodes[-1].lower())
+    if ports is None:
+        raise MeasureError(f"no subcircuit {cell} in the cells' netlist")
+    return ports, devices
+
+
+def ota_groups(devices):
+    """{instance: group} of the OTA's devices by the nets on their terminals: the pair by its gate
+    on INP or INN, the tail, sinks and cascodes by the nets the pair's channel reaches, the loads
+    behind the PMOS cascodes, and a resistor by the sink or load whose far end it carries (source
+    degeneration). A transistor's drain and source are taken as one channel, because an
+    extraction may swap them."""
+    mos = {name for name, (nets, model) in devices.items()
+           if len(nets) == 4 and re.search(r"[np]mos", model)}
+    pmos = {name for name in mos if "pmos" in devices[name][1]}
+    channel = {name: {nets[0], nets[2]} if name in mos else set(nets[:2])
+               for name, (nets, _) in devices.items()}
+    live = {name for name in mos if len(channel[name]) == 2}
+    pair = {name for name in live if devices[name][0][1] in ("INP", "INN")}
+    sides = [set().union(*[channel[n] for n in pair if devices[n][0][1] == g])
+             for g in ("INP", "INN")]
+    tail_net = sides[0] & sides[1]
+    folding = (sides[0] | sides[1]) - tail_net
+    if not tail_net or not folding:
+        raise MeasureError("no input pair with gates on INP and INN and a common source in the OTA")
+    outputs = {"OUTP", "OUTN"}
+    groups = {name: "pair" for name in pair}
+    far = {}
+    for name in sorted(live - pair):
+        nets, _ = devices[name]
+        if name in pmos and channel[name] & tail_net:
+            groups[name] = "tail"
+        elif name not in pmos and channel[name] & folding:
+            if channel[name] & outputs:
+                groups[name] = "nmos_cascodes"
+            else:
+                groups[name] = "sinks_cmc" if nets[1] == "CMC" else "sinks_vbn"
+                far.update({net: groups[name] for net in channel[name] - folding - {"VSS"}})
+        elif name in pmos and channel[name] & outputs:
+            groups[name] = "pmos_cascodes"
+            far.update({net: "loads" for net in channel[name] - outputs})
+    behind_cascodes = {net for net, group in far.items() if group == "loads"}
+    for name in sorted(live - set(groups)):
+        if name in pmos and channel[name] & behind_cascodes:
+            groups[name] = "loads"
+            far.update({net: "loads" for net in channel[name] - behind_cascodes - {"AVDD"}})
+    for name in sorted(set(devices) - mos):
+        touched = sorted(channel[name] & set(far))
+        if touched and not channel[name] & (folding | outputs | tail_net):
+            groups[name] = far[touched[0]]
+    return groups
+
+
+def instances_of(deck, cell):
+    """Names of the deck's top-level instances of `cell`, in lower case."""
+    found = []
+    for ln in deck.splitlines():
+        words = [w for w in ln.split() if "=" not in w]
+        if len(words) > 1 and words[0][0] in "xX" and words[-1] == cell:
+            found.append(words[0].lower())
+    return found
+
+
+def noise_groups(plot, deck, cells, rel_tol=1e-4):
+    """Frequencies and output noise density (V/sqrt(Hz)) by device group, from ngspice's
+    per-device spectra of one .noise run. A device counts once, by its own total (ngspice writes
+    each device's total ahead of its generators, under the device's flattened name); a device
+    outside the OTA and the bias goes to "rest". The groups' powers must add up to the total."""
+    names = [name for name, _ in plot]
+    if names[0] != "frequency" or "onoise_spectrum" not in names:
+        raise MeasureError("model_noise: no frequency or onoise_spectrum in the device spectra")
+    ota, bias = instances_of(deck, "kaus2d_ota"), instances_of(deck, "kaus2d_bias")
+    if len(ota) != 1 or len(bias) != 1:
+        raise MeasureError("model_noise: the deck needs one OTA and one bias instance")
+    _, devices = subckt_devices(cells, "kaus2d_ota")
+    by_device = ota_groups(devices)
+    own = [name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"]
+    known = set(own)
+    totals = [name for name in own
+              if not any(name[:i] in known for i, c in enumerate(name)
+                         if c == "_" and i > len("onoise_"))]
+    if not totals:
+        raise MeasureError("model_noise: no per-device noise (pts_per_summary missing?)")
+    values = dict(plot)
+    power = {g: np.zeros_like(values["frequency"]) for g in model.NOISE_GROUPS}
+    for name in totals:
+        path = name[len("onoise_"):].lower().split(".")[1:]
+        if path[:1] == bias:
+            group = "bias"
+        elif path[:1] == ota and len(path) > 1:
+            group = by_device.get(path[1], "rest")
+        else:
+            group = "rest"
+        power[group] += values[name] ** 2
+    whole = values["onoise_spectrum"] ** 2
+    if np.any(np.abs(sum(power.values()) - whole) > rel_tol * whole):
+        raise MeasureError("model_noise: the device groups do not add up to the total noise")
+    return values["frequency"], {g: np.sqrt(v) for g, v in power.items()}
 
 
 # ==============================================================================================
@@ -234,9 +371,18 @@ def compare(p, levels, core):
     emit("thd_dbc", model.thd(p))
 
     budget = model.noise_budget(p)
+    split = model.noise_split(p)
     parts = ", ".join(f"{k} {v * 1e6:.1f} uVrms" for k, v in budget.items() if k != "total")
     print(f"# noise is an estimate, because ngspice has no periodic noise analysis: {parts}")
+    ota = model.ota_noise(p)
+    groups = ", ".join(f"{k.replace('_', ' ')} {v * 1e6:.1f} uVrms ({(v / ota) ** 2 * 100:.1f} %)"
+                       for k, v in split.items())
+    print(f"# OTA noise by device group, share of its power in parentheses: {groups}")
     emit("noise_uvrms", budget["total"] * 1e6)
+    emit("noise_sampled_uvrms", model.sampled_noise(p) * 1e6)
+    emit("noise_ota_uvrms", ota * 1e6)
+    for key, value in split.items():
+        emit(f"noise_{key}_uvrms", value * 1e6)
 
     print(f"# beta {model.beta(p):.4f}, A(0) {p['a0_db']:.2f} dB, OTA unity gain "
           f"{p['ugf_hz'] / 1e6:.2f} MHz, C_in {p['c_in'] * 1e15:.1f} fF, C_p "

@@ -52,11 +52,14 @@ set noaskquit
 op
 let outcm_mv = 1000*((v(outp) + v(outn))/2 - 1.5)
 echo "noise_outcm_mv = $&outcm_mv"
-noise v(outp, outn) Vvcms dec 20 1k 1G
+* One summary a point: every device's own density is written beside the total.
+noise v(outp, outn) Vvcms dec 20 1k 1G 1
 setplot noise2
 let ota_uvrms = 1e6*onoise_total
 echo "ota_noise_uvrms = $&ota_uvrms"
 setplot noise1
+set filetype=ascii
+write model_noise_devices.raw
 let onoise = onoise_spectrum
 set wr_vecnames
 set wr_singlescale

@@ -5,6 +5,7 @@
 import argparse
 import os
 import sys
+from collections import Counter
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 
@@ -133,18 +134,162 @@ def post_offset(args):
     emit("vos_mv", float(np.mean(held_record("offset.txt", args.skip, args.n))) * 1e3)
 
 
+# ==================================================================================================
+# Power: the IP's blocks placed at the top of the bench
+# ==================================================================================================
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# The IP as the power bench would place it whole
+POWER_DUT = "Xdut vin vcm vcm outp outn clk en ready avdd dvdd 0 kaus2d"
+AVDD_BLOCKS = ["ota", "bias", "cmfb", "clocks", "rest"]
+DVDD_BLOCKS = ["seq", "inverters"]
+# Cells that each block supply net of the bench may feed; avdd_rest feeds every other AVDD cell
+SUPPLY_CELLS = {"avdd_ota": {"kaus2d_ota"}, "avdd_bias": {"kaus2d_bias"},
+                "avdd_cmfb": {"kaus2d_cmfb"}, "avdd_clocks": {"kaus2d_clkgen", "kaus2d_lsup"},
+                "dvdd_seq": {"kaus2d_seq"}, "dvdd_inv": {"sg13g2_inv_1"}}
+SUM_TOL = 0.01
+
+
+def netlist_lines(text):
+    """Lines of a SPICE text as word lists, continuations joined, comments and .control dropped."""
+    lines, control = [], False
+    for raw in text.splitlines():
+        ln = raw.strip()
+        if not ln or ln.startswith("*"):
+            continue
+        if ln.lower().startswith(".control"):
+            control = True
+        elif ln.lower().startswith(".endc"):
+            control = False
+        elif not control:
+            if ln.startswith("+") and lines:
+                lines[-1] += ln[1:].split()
+            else:
+                lines.append(ln.split())
+    return lines
+
+
+def split_subckts(lines):
+    """({name: (ports, instance lines)}, top-level lines) of a netlist's word lists."""
+    cells, top, inside = {}, [], None
+    for words in lines:
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = words[1].lower()
+            cells[inside] = ([w.lower() for w in words[2:] if "=" not in w], [])
+        elif head.startswith(".ends"):
+            inside = None
+        elif inside:
+            cells[inside][1].append(words)
+        else:
+            top.append(words)
+    return cells, top
+
+
+def instance(words, nets_map=None):
+    """(cell, nets, parameters) of an X line, nets renamed through nets_map."""
+    nodes = [w.lower() for w in words[1:] if "=" not in w]
+    params = tuple(sorted(w.lower() for w in words[1:] if "=" in w))
+    nets = tuple((nets_map or {}).get(n, n) for n in nodes[:-1])
+    return nodes[-1], nets, params
+
+
+def flatten(words, cells):
+    """Leaf instances of one X line, subcircuits of `cells` expanded; inner nets keep their own
+    names, which are unique across the IP's two levels."""
+    cell, nets, _ = instance(words)
+    if cell not in cells:
+        return [instance(words)]
+    ports, body = cells[cell]
+    if len(ports) != len(nets):
+        raise MeasureError(f"{words[0]}: {len(nets)} nets for the {len(ports)} ports of {cell}")
+    mapping = dict(zip(ports, nets))
+    found = []
+    for inner in body:
+        if inner[0][0] in "xX":
+            leaf, inner_nets, params = instance(inner, mapping)
+            found += flatten([inner[0], *inner_nets, leaf, *params], cells)
+    return found
+
+
+def ip_cells():
+    """The subcircuits of spice/kaus2d.spice and the files of spice/ that it includes."""
+    cells, todo, seen = {}, ["spice/kaus2d.spice"], set()
+    while todo:
+        path = todo.pop()
+        if path in seen:
+            continue
+        seen.add(path)
+        try:
+            with open(os.path.join(ROOT, path)) as f:
+                lines = netlist_lines(f.read())
+        except OSError as e:
+            raise MeasureError(f"cannot read {path}: {e}") from e
+        todo += [w[1] for w in lines if w[0].lower() == ".include" and w[1].startswith("spice/")]
+        cells.update(split_subckts(lines)[0])
+    return cells
+
+
+def power_copy_differences(bench_text, cells):
+    """Leaf instances in which the bench's top-level copy of the IP differs from the IP in
+    spice/, each block supply net taken back to the rail that its zero-volt source hangs on, and
+    (cell, net) of every cell on a block supply net that is not its own."""
+    expect = flatten(POWER_DUT.split(), cells)
+    leaf_cells = {cell for cell, _, _ in expect}
+    _, top = split_subckts(netlist_lines(bench_text))
+    rails = {w[2].lower(): w[1].lower() for w in top
+             if w[0][0] in "vV" and len(w) == 4 and w[3] in ("0", "0v")}
+    found, misplaced = [], []
+    named = set().union(*SUPPLY_CELLS.values())
+    for words in top:
+        if words[0][0] in "xX":
+            cell, nets, params = instance(words, rails)
+            if cell in leaf_cells:
+                found.append((cell, nets, params))
+            for net in instance(words)[1]:
+                allowed = SUPPLY_CELLS.get(net)
+                if (allowed is not None and cell not in allowed) or (net == "avdd_rest"
+                                                                     and cell in named):
+                    misplaced.append((cell, net))
+    missing = Counter(expect) - Counter(found)
+    extra = Counter(found) - Counter(expect)
+    return sorted(missing), sorted(extra) + sorted(misplaced)
+
+
 def post_power(args):
-    w = load("power.txt", ["iavdd", "ph2"])
+    currents = ["i_" + b for b in AVDD_BLOCKS + DVDD_BLOCKS]
+    w = load("power.txt", ["iavdd", "ph2"] + currents)
     t = w["time"]
     if args.pd_start + 2e-6 > t[-1]:
         raise MeasureError("the record ends before 2 us of power-down")
+    try:
+        with open(os.path.join(ROOT, "benches", "power.sp")) as f:
+            missing, extra = power_copy_differences(f.read(), ip_cells())
+    except OSError as e:
+        raise MeasureError(f"cannot read the power bench: {e}") from e
+    if missing or extra:
+        raise MeasureError(f"the bench's copy of the IP differs from spice/: "
+                           f"missing {missing[:3]}, extra {extra[:3]}")
     # Clock periods from the ph2 rising edges (EN falling ends the last hold early, so no held read).
     rises = rising_edges(t, w["ph2"], env_float("SIGNOFF_VDD") / 2)
     active = rises[rises < args.pd_start]
     if active.size < 5:
         raise MeasureError(f"{active.size} clock periods before power-down, need 5")
     # Four whole clock periods, the last four before EN falls, edge to edge.
-    emit("iavdd_ua", mean_between(t, w["iavdd"], active[-5], active[-1]) * 1e6)
+    whole = mean_between(t, w["iavdd"], active[-5], active[-1])
+    block = {b: mean_between(t, w["i_" + b], active[-5], active[-1]) for b in AVDD_BLOCKS}
+    dvdd = {b: mean_between(t, w["i_" + b], active[-5], active[-1]) for b in DVDD_BLOCKS}
+    if abs(sum(block.values()) - whole) > SUM_TOL * abs(whole):
+        raise MeasureError(f"the block currents add up to {sum(block.values()) * 1e6:.3f} uA, "
+                           f"the AVDD current is {whole * 1e6:.3f} uA")
+    avdd_parts = ", ".join(f"{b} {v * 1e6:.4g} uA" for b, v in block.items())
+    dvdd_parts = ", ".join(f"{b} {v * 1e6:.4g} uA" for b, v in dvdd.items())
+    print(f"# AVDD current by block, clocks being the clock generator and the four level "
+          f"shifters: {avdd_parts}; DVDD: {dvdd_parts}")
+    emit("iavdd_ua", whole * 1e6)
+    for b, v in block.items():
+        emit(f"i_{b}_ua", v * 1e6)
+    emit("i_dvdd_ua", sum(dvdd.values()) * 1e6)
     emit("ipd_ua", mean_between(t, w["iavdd"], t[-1] - 2e-6, t[-1]) * 1e6)
 
 

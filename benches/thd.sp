@@ -38,7 +38,8 @@ Xdut vin vcm vcm outp outn clka pd pre sen avdd dvdd 0 kaus2d_core
 
 .control
 save v(outp) v(outn) v(xdut.ph2)
-tran 2n 67.0u
+* Steps of up to 20 ns where the waveforms are quiet; every source corner restarts the step small.
+tran 2n 67.0u 0 20n
 let vd = v(outp) - v(outn)
 let ph2 = v(xdut.ph2)
 set wr_vecnames

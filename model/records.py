@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------------------------
-# records.py  Long model records: transfer, spectra, noise budget
+# records.py  Long model records: transfer, spectra, noise by source
 # ----------------------------------------------------------------------------------------------
 import argparse
 import os
@@ -19,6 +19,11 @@ TRANSFER_LEVELS = 1024
 SPECTRUM_SAMPLES = 4096
 SPECTRUM_BINS = (41, 2039)     # about 10 kHz and 498 kHz at 1 MS/s, both coherent
 LSB = model.FS / 1024
+NOISE_GROUP_NAMES = {"pair": "input pair",
+                     "sinks_vbn": "NMOS folding sinks, gate on VBN (VCMREF)",
+                     "sinks_cmc": "NMOS folding sinks, gate on CMC",
+                     "nmos_cascodes": "NMOS cascodes", "pmos_cascodes": "PMOS cascodes",
+                     "loads": "PMOS loads", "tail": "tail", "bias": "bias cell", "rest": "rest"}
 
 
 # ==============================================================================================
@@ -104,6 +109,25 @@ def document(p, params_path, run_name=None):
         "|---|---|",
     ]
     lines += [f"| {k} | {v * 1e6:.1f} |" for k, v in budget.items()]
+    split = model.noise_split(p)
+    ota = model.ota_noise(p)
+    lines += [
+        "",
+        "The OTA's share is split by device group below, from ngspice's per-device output noise "
+        "of the same .noise run. The model bench groups the OTA's transistors by the nets on "
+        "their terminals: the pair by its gate on INP or INN, the tail by the pair's common "
+        "source, the folding sinks by a folding node (gate on VBN, which the core ties to "
+        "VCMREF, or on CMC), the NMOS cascodes by a folding node and an output, the PMOS cascodes "
+        "by an output, the loads behind them, and a degeneration resistor with its sink or load. "
+        "Every device of the bias cell counts to the bias, "
+        "and dummies and the capacitors' series resistance to the rest. The groups add up to the "
+        "OTA's share in power.",
+        "",
+        "| device group | output noise (uVrms) | share of the OTA's noise power (%) |",
+        "|---|---|---|",
+    ]
+    lines += [f"| {NOISE_GROUP_NAMES[k]} | {v * 1e6:.1f} | {(v / ota) ** 2 * 100:.1f} |"
+              for k, v in split.items()]
     return "\n".join(lines) + "\n"
 
 
@@ -128,6 +152,8 @@ def main(argv):
         else:
             for k, v in model.noise_budget(p).items():
                 print(f"{k}: {v * 1e6:.1f} uVrms (estimate)")
+            for k, v in model.noise_split(p).items():
+                print(f"OTA, {NOISE_GROUP_NAMES[k]}: {v * 1e6:.1f} uVrms")
     except MeasureError as e:
         print(f"records: {e}", file=sys.stderr)
         return 1

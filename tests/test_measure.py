@@ -337,18 +337,55 @@ def test_post_func_fails_on_garbled_or_missing(tmp_path, monkeypatch, capsys):
     assert "err_pct" not in capsys.readouterr().out
 
 
-def test_post_power_known_answer(tmp_path, monkeypatch, capsys):
-    # 12 clock periods; EN falls at 9.3 us, cutting the hold that began at 9.0 us short. Active current
-    # 100 uA plus 50 uA during each sample phase (mean 125 uA); 0.5 uA in power-down.
+def _power_case(tmp_path, monkeypatch, ota_share=0.6):
+    """12 clock periods; EN falls at 9.3 us, cutting the hold that began at 9.0 us short. Active
+    current 100 uA plus 50 uA during each sample phase (mean 125 uA), of which the OTA draws
+    ota_share of the 100 uA, the bias 25 uA and the clocks the 50 uA; 0.5 uA in power-down."""
     t, ph2 = clocked(12)
     ph2 = np.where(t < 9.3e-6, ph2, 0.0)
-    i = np.where(t < 9.3e-6, 100e-6 + np.where(ph2 > 0, 0.0, 50e-6), 0.5e-6)
-    write(tmp_path / "power.txt", {"time": t, "iavdd": i, "ph2": ph2})
+    active = t < 9.3e-6
+    clocks = np.where(active & (ph2 == 0), 50e-6, 0.0)
+    i = np.where(active, 100e-6 + clocks, 0.5e-6)
+    cols = {"time": t, "iavdd": i, "ph2": ph2,
+            "i_ota": np.where(active, ota_share * 100e-6, 0.0),
+            "i_bias": np.where(active, 25e-6, 0.0), "i_cmfb": np.where(active, 10e-6, 0.0),
+            "i_clocks": clocks, "i_rest": np.where(active, 5e-6, 0.5e-6),
+            "i_seq": np.full_like(t, 2e-6), "i_inverters": np.full_like(t, 1e-6)}
+    write(tmp_path / "power.txt", cols)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+
+
+def test_post_power_known_answer(tmp_path, monkeypatch, capsys):
+    _power_case(tmp_path, monkeypatch)
     assert post.main(["power", "--pd-start", "9.3e-6"]) == 0
     out = capsys.readouterr().out
     assert "iavdd_ua = 125\n" in out and "ipd_ua = 0.5\n" in out
+    for line in ("i_ota_ua = 60\n", "i_bias_ua = 25\n", "i_cmfb_ua = 10\n", "i_clocks_ua = 25\n",
+                 "i_rest_ua = 5\n", "i_dvdd_ua = 3\n"):
+        assert line in out
+
+
+@pytest.mark.parametrize("ota_share", [0.58, 0.62])
+def test_post_power_blocks_off_the_whole_fail(tmp_path, monkeypatch, capsys, ota_share):
+    # 2 uA of 125 uA either way is off by more than 1 %
+    _power_case(tmp_path, monkeypatch, ota_share)
+    assert post.main(["power", "--pd-start", "9.3e-6"]) == 1
+    assert "iavdd_ua" not in capsys.readouterr().out
+
+
+def test_power_copy_matches_the_ip():
+    with open(os.path.join(post.ROOT, "benches", "power.sp")) as f:
+        bench = f.read()
+    cells = post.ip_cells()
+    assert post.power_copy_differences(bench, cells) == ([], [])
+    for old, new in (("Xota inp inn", "Xota inn inp"),                       # nets swapped
+                     ("avdd_rest 0 kaus2d_swnet", "avdd_ota 0 kaus2d_swnet"),  # wrong source
+                     ("Xcw5 ph2 0 cparasitic C=15f", "Xcw5 ph2 0 cparasitic C=5f"),  # load changed
+                     ("Xcmfb ", "* Xcmfb ")):                                 # block left out
+        assert bench.count(old) == 1
+        missing, extra = post.power_copy_differences(bench.replace(old, new), cells)
+        assert missing or extra
 
 
 def test_post_powerup_first_ready_hold(tmp_path, monkeypatch, capsys):

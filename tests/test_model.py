@@ -10,7 +10,7 @@ import pytest
 
 import model_bench
 from kaus2d import model
-from kaus2d.measure import MeasureError
+from kaus2d.measure import MeasureError, read_raw_ascii
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 T = 1e-6
@@ -174,6 +174,42 @@ def test_ota_noise_white_band():
     assert budget["total"] == pytest.approx(math.hypot(model.sampled_noise(p), model.ota_noise(p)))
 
 
+
+def test_noise_split_known_answer():
+    p = case()
+    split = model.noise_split(p)
+    whole = model.ota_noise(p)
+    assert list(split) == list(model.NOISE_GROUPS)
+    assert split["pair"] == pytest.approx(whole * math.sqrt(0.5), rel=1e-4)
+    assert split["loads"] == pytest.approx(whole * math.sqrt(0.3), rel=1e-4)
+    assert split["tail"] < 1e-20
+    assert math.sqrt(sum(v ** 2 for v in split.values())) == pytest.approx(whole, rel=1e-4)
+
+
+@pytest.mark.parametrize("change", [
+    {"pair": 0.9},                         # a tenth of the pair's density lost
+    {"rest": None},                        # a group missing
+    {"loads": -1.0},                       # negative density
+])
+def test_noise_split_that_misses_the_total_fails(change):
+    p = case()
+    groups = {k: list(v) for k, v in p["noise_groups"].items()}
+    for key, scale in change.items():
+        if scale is None:
+            del groups[key]
+        else:
+            groups[key] = [x * scale for x in groups[key]]
+    with pytest.raises(model.ModelError):
+        case(noise_groups=groups)
+
+
+def test_noise_split_outside_a_group_fails():
+    p = case()
+    groups = {k: list(v) for k, v in p["noise_groups"].items()}
+    groups["stray"] = [0.0] * len(p["noise_f"])
+    with pytest.raises(model.ModelError):
+        case(noise_groups=groups)
+
 # ==============================================================================================
 # Comparison
 # ==============================================================================================
@@ -304,3 +340,80 @@ def test_printed_values():
         model_bench.printed(text, ["cin_ff"], "deck")
     with pytest.raises(MeasureError):
         model_bench.printed("cin_ff = \n", ["cin_ff"], "deck")
+
+
+# ==============================================================================================
+# Noise by device group
+# ==============================================================================================
+
+NOISE_DECK = """kaus2d model_noise case
+Xbias pd pdb vbp vbpc vbnc vcmref avdd vss kaus2d_bias
+Xota gn gp outp outn cmc vcmref vbp vbpc vbnc avdd vss kaus2d_ota
+XCIn gn xx cap_cmim w=25.8u l=25.8u m=1
+"""
+
+
+def noise_case(name):
+    with open(os.path.join(CASES, name)) as f:
+        return f.read()
+
+
+def test_ota_groups_by_nets():
+    _, devices = model_bench.subckt_devices(noise_case("noise_ota.spice"), "kaus2d_ota")
+    groups = model_bench.ota_groups(devices)
+    assert groups == {"x1": "pair", "x2": "pair", "x3": "tail", "x4": "sinks_vbn",
+                      "x5": "sinks_cmc", "x6": "nmos_cascodes", "x7": "pmos_cascodes",
+                      "x8": "loads"}
+
+
+def test_ota_groups_with_degeneration():
+    _, devices = model_bench.subckt_devices(noise_case("noise_ota_degenerated.spice"), "kaus2d_ota")
+    groups = model_bench.ota_groups(devices)
+    assert groups == {"x1": "pair", "x2": "pair", "x3": "tail", "x4": "sinks_vbn",
+                      "x5": "sinks_cmc", "x6": "nmos_cascodes", "x7": "pmos_cascodes",
+                      "x8": "loads", "x10": "sinks_vbn", "x11": "sinks_cmc", "x12": "loads"}
+
+
+def test_noise_groups_of_a_raw_file():
+    plot = read_raw_ascii(os.path.join(CASES, "noise_devices.raw"))
+    freq, groups = model_bench.noise_groups(plot, NOISE_DECK, noise_case("noise_ota.spice"))
+    assert freq.tolist() == [1e3, 1e9]
+    assert groups["pair"].tolist() == pytest.approx([3e-8, 3e-8])
+    assert groups["loads"].tolist() == pytest.approx([4e-8, 0.0])
+    assert groups["bias"].tolist() == pytest.approx([1.2e-8, 0.0])
+    assert groups["rest"].tolist() == pytest.approx([0.0, 4e-8])
+    assert groups["tail"].tolist() == [0.0, 0.0]
+
+
+def test_noise_groups_short_of_the_total_fail(tmp_path):
+    text = noise_case("noise_devices.raw").replace("\t5.0e-08", "\t5.1e-08")
+    path = tmp_path / "short.raw"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        model_bench.noise_groups(read_raw_ascii(path), NOISE_DECK, noise_case("noise_ota.spice"))
+
+
+def test_ota_without_its_pair_fails():
+    text = noise_case("noise_ota.spice").replace("X1 tail INP", "X1 tail INX")
+    _, devices = model_bench.subckt_devices(text, "kaus2d_ota")
+    with pytest.raises(MeasureError):
+        model_bench.ota_groups(devices)
+
+
+def test_noise_groups_need_the_ota_instance():
+    plot = read_raw_ascii(os.path.join(CASES, "noise_devices.raw"))
+    with pytest.raises(MeasureError):
+        model_bench.noise_groups(plot, NOISE_DECK.replace("kaus2d_ota", "other_ota"),
+                                 noise_case("noise_ota.spice"))
+
+
+@pytest.mark.parametrize("edit", [
+    ("No. Points: 2", "No. Points: 3"),           # values short
+    ("\t1.2e-08\n\t1.2e-08", "\t1.2e-08\n\tabc"),  # not numeric
+    ("\t4\tonoise_n.xota.x8", "\t9\tonoise_n.xota.x8"),  # variable index out of order
+])
+def test_garbled_raw_file_fails(tmp_path, edit):
+    path = tmp_path / "bad.raw"
+    path.write_text(noise_case("noise_devices.raw").replace(*edit, 1))
+    with pytest.raises(MeasureError):
+        read_raw_ascii(path)

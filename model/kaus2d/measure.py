@@ -43,6 +43,50 @@ def read_wrdata(path, names, scale="time"):
     return {n: rows[:, header.index(n.lower())] for n in [scale] + list(names)}
 
 
+
+def read_raw_ascii(path):
+    """Read one plot of an ngspice ASCII raw file (set filetype=ascii, write) into an ordered list
+    of (name, array). Names may repeat and may hold spaces; the scale is the first entry."""
+    try:
+        with open(path) as f:
+            lines = f.read().split("\n")
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e}") from e
+    head = {}
+    for ln in lines:
+        if ln in ("Variables:", "Values:"):
+            break
+        key, _, value = ln.partition(":")
+        head[key.strip()] = value.strip()
+    try:
+        count, points = int(head["No. Variables"]), int(head["No. Points"])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (KeyError, ValueError) as e:
+        raise MeasureError(f"{path}: not an ngspice ASCII raw file ({e})") from e
+    if "complex" in head.get("Flags", ""):
+        raise MeasureError(f"{path}: complex values are not read")
+    names = []
+    for ln in lines[start:start + count]:
+        fields = ln.strip("\t ").split("\t")
+        if len(fields) < 2 or not fields[0].isdigit() or int(fields[0]) != len(names):
+            raise MeasureError(f"{path}: garbled variable line '{ln}'")
+        names.append(fields[1])
+    numbers = []
+    for ln in lines[values_at:]:
+        fields = ln.split()
+        if fields:
+            try:
+                numbers.append(float(fields[-1]))
+            except ValueError as e:
+                raise MeasureError(f"{path}: a value is not numeric ({e})") from e
+    if len(names) != count or len(numbers) != count * points or points < 1:
+        raise MeasureError(f"{path}: {len(numbers)} values for {count} variables at {points} points")
+    table = np.array(numbers).reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return [(name, table[:, i]) for i, name in enumerate(names)]
+
 def rising_edges(t, v, level):
     """Times at which v rises through level, by linear interpolation."""
     t = np.asarray(t, float)

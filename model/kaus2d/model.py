@@ -20,6 +20,12 @@ TABLES = {"ota_vod": 21, "ota_vid": 21, "ron_v": 11, "ron_ohm": 11, "cvin_v": 11
           "noise_f": 11, "noise_density": 11, "net_v": 5, "net_err": 5}
 # The network's error table is used this far beyond its end levels, with the end values held
 NET_MARGIN = 0.01
+# Device groups of the OTA noise, each a density on the noise_f grid
+NOISE_GROUPS = ("pair", "sinks_vbn", "sinks_cmc", "nmos_cascodes", "pmos_cascodes", "loads", "tail",
+                "bias", "rest")
+# The groups' powers add up to the total to this share: density rounding, and the log-log
+# integration of a sum against the sum of the integrals
+SPLIT_TOL = 1e-3
 
 
 class ModelError(MeasureError):
@@ -56,6 +62,22 @@ def check_params(p):
     for key in ("c_mim", "c_sum_sw", "c_in", "c_load", "i_out", "ugf_hz", "r_source"):
         if out[key] <= 0:
             raise ModelError(f"parameter {key} must be positive")
+    groups = p.get("noise_groups")
+    if not isinstance(groups, dict) or sorted(groups) != sorted(NOISE_GROUPS):
+        raise ModelError(f"noise_groups must hold exactly the groups {', '.join(NOISE_GROUPS)}")
+    out["noise_groups"] = {}
+    for key in NOISE_GROUPS:
+        try:
+            density = np.asarray(groups[key], float)
+        except (TypeError, ValueError) as e:
+            raise ModelError(f"noise group {key} is not numeric") from e
+        if (density.shape != out["noise_f"].shape or not np.all(np.isfinite(density))
+                or np.any(density < 0)):
+            raise ModelError(f"noise group {key} needs one finite, non-negative value a frequency")
+        out["noise_groups"][key] = density
+    whole = out["noise_density"] ** 2
+    if np.any(np.abs(sum(d ** 2 for d in out["noise_groups"].values()) - whole) > SPLIT_TOL * whole):
+        raise ModelError("the noise groups do not add up to the OTA's noise density")
     if np.any(out["c_vin"] < out["c_mim"]):
         raise ModelError("the VIN pin capacitance is less than C_I")
     if out["c_sum_sw"] < 2 * out["c_mim"]:
@@ -255,14 +277,24 @@ def sampled_noise(p):
     return math.sqrt(2.0 * kt * c_sum) / c_f(p)
 
 
-def ota_noise(p, f_low=1e3, f_high=1e9):
-    """OTA noise in hold, the .noise density integrated over f_low..f_high."""
-    f, d = p["noise_f"], p["noise_density"]
+def ota_noise(p, f_low=1e3, f_high=1e9, density=None):
+    """OTA noise in hold, the .noise density (or a group's) integrated over f_low..f_high."""
+    f, d = p["noise_f"], p["noise_density"] if density is None else density
     if f_low < f[0] or f_high > f[-1]:
         raise ModelError("noise band outside the simulated range")
     grid = np.geomspace(f_low, f_high, 2000)
     dens2 = np.exp(np.interp(np.log(grid), np.log(f), np.log(np.maximum(d, 1e-30) ** 2)))
     return float(math.sqrt(np.sum((dens2[1:] + dens2[:-1]) * np.diff(grid)) / 2.0))
+
+
+def noise_split(p):
+    """The OTA's noise in hold by device group, V rms; ModelError unless the groups add up to the
+    whole (in power)."""
+    split = {g: ota_noise(p, density=p["noise_groups"][g]) for g in NOISE_GROUPS}
+    whole = ota_noise(p)
+    if abs(sum(v ** 2 for v in split.values()) - whole ** 2) > SPLIT_TOL * whole ** 2:
+        raise ModelError("the OTA's noise groups do not add up to its total")
+    return split
 
 
 def noise_budget(p):

@@ -121,6 +121,95 @@ where they give them).
 - Fix: the Makefile gives each cell's KLayout run a TMPDIR of its own under build/tmp. The six
   cells' pictures from layout/plot.py came out byte-identical after the change.
 
+### Block currents could not be probed inside the IP
+- Seen: `.probe I(Xm.Xl1:1)` and `.probe I(Xm:vdd)` in a scratch deck with a subcircuit inside a
+  subcircuit were ignored by ngspice 45 ("Could not find the instance line", "Node vdd is not
+  available"). Its .probe adds zero-volt sources to top-level instances only, so the power bench
+  could not split the AVDD current of `Xdut ... kaus2d` by block.
+- Fix: benches/power.sp places the blocks of kaus2d and kaus2d_core at its top level, net for
+  net, each block's supply through its own zero-volt source, and post.py fails unless that copy
+  matches spice/ instance for instance and every block sits on its own source. The whole current
+  read 270.277 uA at tt (run folder build/model/power_tt), the same as in the CI run before the
+  change.
+
+### CI time: a 20 ns maximum step in the quiet phases
+- Seen: the CI run before this change took about 1484 s on 8 cores, of which the spec check took
+  1029 s, CPU-bound. ngspice's maximum step defaults to the print step, so every transient stepped
+  at most 2 ns, also through the quiet half of each hold and sample phase.
+- Fix: tran's fourth argument (tmax) is 20 ns in thd, thd_diff, func, func_diff, settle, offset,
+  model_core and model_net. Every PWL corner of a source still ends a step and restarts the next
+  one small, so the clock edges stay resolved. The runs keep about 60 % of their time points (40 %
+  for settle) and take 20 to 40 % less CPU time.
+- Check, every analog leaf extracted: each bench at tt before and after the change (run folders
+  build/model/ci_BENCH_tt_2n and ci_BENCH_tt_20n, build/model/m_tt for the model bench before),
+  then after the change at ss_cold and ff_hot against the CI run before it
+  (ci_BENCH_CORNER_20n). No figure moved by more than 1.7 % of its margin (model.offset_diff_mv
+  at ff_hot: -0.014857 to -0.014944 mV, margin 0.0051 mV). The offset bench ran all 30 mismatch
+  samples (ci_offset_tt_20n), the largest change of a sample being 0.0004 mV.
+- Not kept: powerup at ss_cold stopped with "Timestep too small" at 12.5 us, a CLK rise after
+  release (ci_powerup_ss_cold_20n), the stop of the CLK-rise notes above, which the CI run passed
+  with the 2 ns step. The power bench at plain ss_cold (-40 C, a condition outside its rows, which
+  run at tt and at 125 C) stopped at 29 ns in the supply ramp, node vcm (ci_power_ss_cold_20n),
+  where a 20 ns step spans a fifth of the ramp. With the 2 ns step the same run passed
+  (ci_power_ss_cold_2n). Both benches keep the default step. Since such stops move with any
+  change of a deck, a pass of the kept benches at the three corners does not rule them out. A
+  maximum step held at 2 ns over the supply ramp is the next lever to try.
+
+The table gives each bench's run time (wall clock of one ngspice run on one core) and figure
+before and after. Times before are from the runs of the deck before the change at tt, and from
+the CI run's folder at the other corners, where eight runs shared the eight cores.
+
+| bench | corner | time before (s) | time after (s) | figure | before | after | margin |
+|---|---|---|---|---|---|---|---|
+| thd | tt | 423 | 334 | thd_dbc (dBc) | -71.362 | -71.341 | 11.36 |
+| thd | ss_cold | 454 | 355 | thd_dbc (dBc) | -70.758 | -70.744 | 10.76 |
+| thd | ff_hot | 390 | 322 | thd_dbc (dBc) | -71.682 | -71.667 | 11.68 |
+| thd_diff | tt | 437 | 354 | thd_dbc (dBc) | -79.317 | -79.290 | 19.32 |
+| thd_diff | ss_cold | 454 | 368 | thd_dbc (dBc) | -78.775 | -78.737 | 18.78 |
+| thd_diff | ff_hot | 403 | 320 | thd_dbc (dBc) | -80.526 | -80.514 | 20.53 |
+| func | tt | 182 | 141 | err_pct (%FS) | 0.0089724 | 0.0089533 | 0.991 |
+| func | ss_cold | 200 | 169 | err_pct (%FS) | 0.0116628 | 0.0116610 | 0.988 |
+| func | ff_hot | 181 | 140 | err_pct (%FS) | 0.0320086 | 0.0320040 | 0.968 |
+| func_diff | tt | 112 | 89 | err_pct, cm_step_pct (%FS) | 0.015274, 0.0017626 | 0.015256, 0.0017628 | 0.985, 0.098 |
+| func_diff | ss_cold | 118 | 93 | err_pct, cm_step_pct (%FS) | 0.013940, 0.0012668 | 0.013937, 0.0012667 | 0.986, 0.099 |
+| func_diff | ff_hot | 102 | 82 | err_pct, cm_step_pct (%FS) | 0.043736, 0.0021269 | 0.043734, 0.0021272 | 0.956, 0.098 |
+| settle | tt | 54 | 33 | err_pct (%) | 1.108e-6 | 2.689e-6 | 0.050 |
+| settle | ss_cold | 71 | 43 | err_pct (%) | 1.898e-6 | 2.132e-6 | 0.050 |
+| settle | ff_hot | 63 | 35 | err_pct (%) | 2.2573e-4 | 2.2666e-4 | 0.050 |
+| offset | tt, 30 samples | 40 a sample | 31 a sample | vos_mv, worse end of mean +/- 3 sigma (mV) | -8.761116 | -8.761108 | 11.24 |
+| model | tt | 193 | 150 | agree_pct, gain_err_diff_pp, offset_diff_mv | 0.0039239, 0.0050612, -0.013667 | 0.0039032, 0.0050491, -0.013693 | 0.096, 0.0049, 0.0063 |
+| model | ss_cold | 178 | 153 | agree_pct, gain_err_diff_pp, offset_diff_mv | 0.0035274, 0.0047434, -0.011477 | 0.0035280, 0.0047434, -0.011401 | 0.096, 0.0053, 0.0085 |
+| model | ff_hot | 154 | 133 | agree_pct, gain_err_diff_pp, offset_diff_mv | 0.0045770, 0.0058519, -0.014857 | 0.0045792, 0.0058463, -0.014944 | 0.095, 0.0041, 0.0051 |
+| rnm | tt, ss_cold, ff_hot | 55, 57, 52 | 54, 55, 49 | rnm_diff_pct (%FS) | 1.4e-14 | 1.4e-14 | 0.01 |
+| powerup (not kept) | tt | 153 | 96 | first_ready_err_pct (%) | 1.2476e-4 | 1.2647e-4 | 0.0999 |
+| powerup (not kept) | ss_cold | 159 | stopped | first_ready_err_pct (%) | 5.78e-5 | none | 0.0999 |
+| powerup (not kept) | ff_hot | 137 | 107 | first_ready_err_pct (%) | 2.5644e-4 | 2.5496e-4 | 0.0997 |
+| power (not kept) | tt and tt at 125 C | 283 | 202 | iavdd_ua, ipd_ua at 125 C (uA) | 270.277, 0.0075747 | 270.28, 0.007574 | 430, 0.99 |
+| power (not kept) | ss_cold at 125 C | 122 | 96 | ipd_ua (uA) | 0.0045324 | 0.0045319 | 0.995 |
+| power (not kept) | ff_hot at 125 C | 122 | 92 | ipd_ua (uA) | 0.0181459 | 0.0181449 | 0.98 |
+
+The CI run before the change took the run times below, in seconds, taken from its run folders as
+the time from a run's first file to its last (eight runs on eight cores). The offset bench runs at
+tt only, its 30 samples taking 36 to 41 s each; the power bench runs at tt and at 125 C at each
+corner.
+
+| bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| thd | 414 | 454 | 390 |
+| thd_diff | 412 | 454 | 403 |
+| wake | 184 | 192 | 161 |
+| func | 185 | 200 | 181 |
+| model | 166 | 178 | 154 |
+| powerup | 143 | 159 | 137 |
+| power | 132 (tt), 123 (125 C) | 122 (125 C) | 122 (125 C) |
+| func_diff | 106 | 118 | 102 |
+| settle | 64 | 71 | 63 |
+| rnm | 55 | 57 | 52 |
+| clk | 20 | 21 | 19 |
+| startup | 13 | 14 | 14 |
+| loop | 9 | 10 | 9 |
+| offset | 1132 in all | | |
+
 ## 2. OTA and CMFB (kaus2d_ota, kaus2d_cmfb)
 
 Figures from the schematic unless a note says extracted; runs in doc/blocks/ota_cmfb.md.

@@ -53,7 +53,29 @@ held output then follows A(Vout).
 
 Noise is an estimate, because ngspice has no periodic noise analysis. Each summing node samples
 kT (C_F + C_I + C_in,ota + C_p) when S2 opens, and that charge reaches the output over C_F. The
-OTA's own noise in hold is the .noise output density integrated from 1 kHz to 1 GHz.
+OTA's own noise in hold is the .noise output density integrated from 1 kHz to 1 GHz. The two
+sources add in power.
+
+The OTA's share is also split by device group, from the per-device output densities that ngspice
+writes for the same .noise run. The bench sorts the OTA's transistors by the nets on their
+terminals, with drain and source taken as one channel because an extraction may swap them. The
+groups are listed below. Every device of the bias cell counts to the bias, and the rest holds the
+dummies and the series resistance of the deck's capacitors. Each group's density is integrated
+like the total. The bench fails when the groups' densities do not add up to the total density in
+power within 0.01 % at every frequency, and the model fails when the integrated groups miss the
+integrated total by more than 0.1 %.
+
+| group | transistors |
+|---|---|
+| pair | gate on INP or INN |
+| tail | PMOS, channel on the pair's common source |
+| sinks_vbn, sinks_cmc | NMOS, channel from a folding node to anything but an output, gate on VBN (tied to VCMREF in the core) or on CMC |
+| nmos_cascodes | NMOS, channel from a folding node to an output |
+| pmos_cascodes | PMOS, channel on OUTP or OUTN |
+| loads | PMOS, channel on a PMOS cascode's source |
+| (any of the two above) | a resistor on a sink's or a load's source, as source degeneration |
+| bias | every device of kaus2d_bias |
+| rest | every other device of the deck |
 
 ## 2. Parameters
 
@@ -71,7 +93,7 @@ that the model is compared with.
 | C_VIN(V) | model_switch.sp | kaus2d_swnet in the sample phase, AC current of the VIN pin at 1 MHz, 17 levels over 0.7-2.3 V |
 | Verr,net(V) | model_net.sp | transient of kaus2d_swnet at the 16 levels of the core's deck (benches/levels16.spice), driven by the kit inverter, kaus2d_lsup and kaus2d_clkgen with the core's wire estimates and the CMFB on the phases, the OTA replaced by a linear transconductor with C_in,ota on each input, gain 5.2e8 to 6.5e8 into 1 Tohm loads and the OTA's unity-gain frequency with the hold load; held Vout less the level, 450 ns into each hold |
 | I_out | model_bias.sp | PMOS unit current of kaus2d_bias with the load of bias_op.sp |
-| OTA noise | model_noise.sp | .noise of the OTA and bias in the hold loop |
+| OTA noise, by device group | model_noise.sp | .noise of the OTA and bias in the hold loop, with each device's own density |
 
 The noise deck leaves the CMFB out, because its switches are fully on in hold and the kit's hv
 NMOS then reads negative thermal noise. Its C_C stays on the outputs with the DC path of loop.sp,
@@ -126,6 +148,30 @@ extracted core transient, and the others from the model.
 The core's line is the least-squares fit through its 16 held values, and the model's is fitted to
 its own values at the same 16 input levels. The input levels are read from the bench sources at
 each ph2 rising edge, because S1p's opening kicks the VIN pin by about 1 mV for a few ns.
+
+The noise splits by source and by the OTA's device groups as below. The figures come from the
+model bench on the working tree after that run, with the same circuit and every leaf extracted
+(run folders build/model/m_tt, build/model/ci_model_ss_cold_20n and build/model/m_ff_hot), where
+noise_uvrms reads as in the run. Each group is given in uVrms at the output, with its share of the
+OTA's noise power in parentheses.
+
+| figure (uVrms) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| noise_sampled_uvrms, S2 kT/C | 132.8 | 111.2 | 161.7 |
+| noise_ota_uvrms, OTA in hold | 109.8 | 92.2 | 132.8 |
+| noise_pair_uvrms | 76.8 (49.0 %) | 64.5 (49.0 %) | 93.8 (49.8 %) |
+| noise_sinks_vbn_uvrms | 49.2 (20.1 %) | 40.9 (19.7 %) | 59.4 (20.0 %) |
+| noise_sinks_cmc_uvrms | 40.5 (13.6 %) | 33.7 (13.4 %) | 48.5 (13.3 %) |
+| noise_loads_uvrms | 44.3 (16.3 %) | 38.0 (17.0 %) | 52.5 (15.6 %) |
+| noise_nmos_cascodes_uvrms | 8.2 (0.6 %) | 6.6 (0.5 %) | 11.4 (0.7 %) |
+| noise_pmos_cascodes_uvrms | 7.2 (0.4 %) | 5.8 (0.4 %) | 9.4 (0.5 %) |
+| noise_tail_uvrms | 0.03 | 0.03 | 0.05 |
+| noise_bias_uvrms | 0.5 | 0.3 | 0.7 |
+| noise_rest_uvrms | 1.1 | 0.9 | 1.3 |
+
+The pair carries half of the OTA's noise power at every corner, so the OTA's noise factor (total
+over pair, in power) is about 2.0. The folding sinks carry a third and the PMOS loads a sixth, while
+the cascodes, the tail and the bias add almost nothing in hold.
 
 The model's THD is within 0.5 dB of the thd bench's on the circuit at every corner. Almost all of
 it is second harmonic from the step of C_VIN, which the 1 kohm source must charge at the input's
