@@ -33,8 +33,7 @@ Xdut vin vcm vcm outp outn clka pd pre sen avdd dvdd 0 kaus2d_core
 
 .control
 save v(outp) v(outn) v(vin0) v(vcm0) v(xdut.ph2)
-* Steps of up to 20 ns where the waveforms are quiet; every source corner restarts the step small.
-tran 2n 18.6u 0 20n
+tran 2n 18.6u
 let vd = v(outp) - v(outn)
 let ph2 = v(xdut.ph2)
 * the levels from the sources: S1p's kick shows on the VIN pin for a few ns after ph1 falls

@@ -69,8 +69,7 @@ XCLN outn 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 
 .control
 save v(outp) v(outn) v(vin0) v(vcm0) v(ph2)
-* Steps of up to 20 ns where the waveforms are quiet; every source corner restarts the step small.
-tran 2n 18.6u 0 20n
+tran 2n 18.6u
 let vd = v(outp) - v(outn)
 let vinp = v(vin0)
 let vcmp = v(vcm0)
