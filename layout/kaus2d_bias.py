@@ -24,10 +24,10 @@ INJECT_SIZE   = (2.0, 1.0, 1)     # MS1
 KICK_SIZE     = (2.0, 0.5, 1)     # MS4
 DISCHARGE     = (2.0, 1.0, 1)     # MS3, MS3B
 
-# R1: 8 stripes of 11.8 um, low enough to stand beside the core row. The stripe length is the
+# R1: 8 stripes of 11.87 um, low enough to stand beside the core row. The stripe length is the
 # PCell's l and the schematic's, since the kit's model adds the bends to (b + 1) l.
 R1_W          = 1.0
-R1_L          = 11.8
+R1_L          = 11.87
 R1_BENDS      = 7
 CVCM_SIDE     = 25.8
 CSU_SIDE      = 11.5

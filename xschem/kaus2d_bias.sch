@@ -44,10 +44,10 @@ C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=NA}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l19 sig_type=std_logic lab=NR}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {MN2D: K = 4 side, unit 4 of 4} 1540 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R1 w=1e-6 l=11.8e-6 model=rppd body=VSS spiceprefix=X b=7 m=1}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R1 w=1e-6 l=11.87e-6 model=rppd body=VSS spiceprefix=X b=7 m=1}
 C {devices/lab_pin.sym} 0 270 0 1 {name=l21 sig_type=std_logic lab=NR}
 C {devices/lab_pin.sym} 0 330 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {R1: 26.9k (103 sq: 8 stripes of 11.8u, 7 bends): I_U = 5.5 uA at tt, 4.07 uA at ss_cold over the 4 uA floor} -60 360 0 0 0.15 0.15 {}
+T {R1: 27.1k (104 sq: 8 stripes of 11.87u, 7 bends): I_U = 5.44 uA at tt, 4.03 uA at ss_cold over the 4 uA floor, the OTA within 66 uA} -60 360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 300 0 0 {name=MP1 w=4u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 270 0 1 {name=l23 sig_type=std_logic lab=AVDD}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l24 sig_type=std_logic lab=VBP}

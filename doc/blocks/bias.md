@@ -26,8 +26,8 @@ The cell has the following ports.
 ## 3. Circuit and sizes
 
 The core is MN1 (w=2u l=2u, as a diode) against four separate units MN2A-D over R1, with MP1 and MP2
-(MPU units, w=4u l=4u) as a 1:1 mirror. R1 is an rppd of 103 squares (26.9 kohm at tt, body to VSS),
-drawn as 8 stripes of 11.8 um with 7 bends (w=1u l=11.8u b=7); the schematic and the extracted
+(MPU units, w=4u l=4u) as a 1:1 mirror. R1 is an rppd of about 104 squares (27.1 kohm at tt, body to VSS),
+drawn as 8 stripes of 11.87 um with 7 bends (w=1u l=11.87u b=7); the schematic and the extracted
 netlist carry the PCell's own l and b, since the kit's model adds the bends to (b + 1) l. MP2's gate
 is the VBP output, so the OTA's tail and loads copy the core's own diode. Three further branches,
 each fed by MPU units from VBP or sunk by MNU units on VCMREF, make the other outputs, as listed
