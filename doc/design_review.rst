@@ -41,6 +41,14 @@ The runs named in the tables are the following.
      - The clean-clone CI run of stage 5 after the model took the switch network's error from the
        network with its clocks (benches/model_net.sp), named in section 4 of doc/datasheet.md; the
        same design and benches as CI 5 otherwise.
+   * - CI 7
+     - The clean-clone CI run of stage 6 on commit d08a4ea, named in section 4 of doc/datasheet.md:
+       the 12-unit OTA, the 4-unit bias, the synchroniser on the CLK fall and rise, every analog
+       leaf extracted, with signoff/kaus2d_amp.toml, kaus2d_bias.toml, kaus2d_swnet.toml and
+       kaus2d_clk.toml as well.
+   * - release 6
+     - ``signoff run --release signoff/kaus2d.toml`` in the working tree of commit 193cd5d, the
+       design of CI 7 with R1 0.6 % shorter and the model bench's decks at a 20 ns maximum step.
    * - crossings
      - ``make crossings``: each block's shortest bench at the crossings of the ranges
        (doc/crossings.md), every analog leaf extracted, on commit b01bda1.
@@ -402,3 +410,100 @@ generator and shifters drawn, the real-number view) are built.
      - README, section 2.
      - Done. The sentence names the undrawn cells (switch network, level shifter, clock
        generator).
+
+8. Review of the plan for stage 6 and of stage 5 as built (7R1-7R5, 8R1-8R4)
+============================================================================
+
+Stage 6 cut the current to about a third, shortened the wake-up and lowered the noise (the
+project's rows wake_fast, ready_first_hold, active_current_goal and noise_goal). 7R3 belongs to
+the stage that draws the core as one macro and is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 22 20 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result now
+   * - 7R1
+     - A 170 uVrms noise goal at ff_hot is out of reach: the sampled kT/C alone is 161.5 uVrms
+       there.
+     - high
+     - noise_goal at 190 uVrms at ff_hot. The OTA's share falls by a smaller noise factor (tail
+       8 units and loads 2 + 2, so the pair carries two thirds of the current; 2u/7u sinks) and by
+       1 pF on each output inside the OTA, which narrows the hold bandwidth. The model prints the
+       noise by source, the OTA's share by device group.
+     - model bench, noise_goal (ff_hot) and the split at every corner.
+     - Met. CI 7: 187.4 uVrms at ff_hot (S2 kT/C 161.7, OTA 94.6). Three attempts are recorded in
+       doc/design-notes.md, section 2 (119.6, 111.5, 99.1 and 94.6 uVrms of OTA noise).
+   * - 7R2
+     - The 150 uA budget closed only on the OTA's share, and a longer R1 alone takes I_U under the
+       bias row's floor.
+     - high
+     - A share for every block: OTA 12 units at I_U 5.44 uA, bias about 3.9 units with its VBNC
+       and VBPC branches at a half and a third of a unit, R1 8 stripes of 11.87 um. The power
+       bench gives the current by block, each block's supply through its own source.
+     - power bench at tt, active_current_goal; bias_unit_current at every corner.
+     - Met. CI 7: 92.0 uA at tt (OTA 65.9, bias 21.0, clocks and shifters 5.1 uA), I_U 4.03 uA at
+       ss_cold against the 4 uA floor. The OTA's share read 66.5 uA with R1 at 11.8 um (release 6).
+   * - 7R3
+     - Wiring inside the macro moves gain and offset where the model cannot see it.
+     - high
+     - The core drawn as one macro, the model's capacitances from the extracted core.
+     - Stage 7.
+     - Open. The wires between the leaves are still the estimates of spice/kaus2d_core.spice.
+   * - 7R4
+     - A higher OTA gain blunts the model's bands and its planted fault; seq_release_early patches
+       a line that the new synchroniser removes.
+     - medium
+     - The bands derived again from the halved, doubled and reversed terms at every corner
+       (doc/blocks/model.md, section 4). The model fault planted again as C_F drawn 25.6 um wide
+       (swnet_feedback_cap_narrow), the summing-node slip kept under noise_goal, and
+       seq_release_early planted again (release taken from the first synchroniser flop).
+     - faults check of signoff/kaus2d.toml; the cases in doc/blocks/model.md.
+     - Met. Bands -0.003 to +0.01 pp and +/-0.008 mV fail every case but the halved finite-gain
+       term at ss_cold. CI 7: every fault caught, the model fault by model_gain_error at every
+       corner (+0.77 % at tt and ss_cold), the summing-node slip by noise_goal (244 uVrms), and
+       seq_release_early by the logic bench.
+   * - 7R5
+     - With half a period of bias time, READY can stand over a bad hold unseen.
+     - medium
+     - ready_first_hold on both EN phases; a start-up that charges VCMREF and VBNC from AVDD
+       (MS4, MS5) besides the injector, to a budget of 0.45 us.
+     - wake bench (two EN phases), startup bench.
+     - Met. CI 7: first READY hold within 8.1e-4 % of the last at worst (ss_cold), bias start-up
+       0.36-0.44 us to 1 %, wake time 2.456-2.457 us against 2.5 us.
+   * - 8R1
+     - The datasheet said the pending list was empty while it held an item.
+     - medium
+     - doc/results.py writes the datasheet's open items from signoff/pending, each item with its
+       reason, and fails on a row without one.
+     - ``make docs``; tests/test_plots.py.
+     - Done. signoff/pending is empty on the final commit, and section 11 of the datasheet says so
+       from the file.
+   * - 8R2
+     - Crossings figures named for seven corners came from four.
+     - low
+     - ``make crossings`` run again on this stage's design, all seven corners.
+     - crossings.
+     - Done on commit d08a4ea (doc/crossings.md, datasheet section 8).
+   * - 8R3
+     - ``make crossings``, ``make mismatch`` and ``make offset-split`` older than the drawn bias.
+     - medium
+     - The first two run again on this stage's design; the offset split marked with its commit.
+     - mismatch, crossings, release 6.
+     - Done for mismatch and crossings (datasheet section 8). The offset split was not run again and
+       names the design it describes. release 6: SIGNOFF PASS, 35 of 35 items, faults 5 of 5.
+   * - 8R4
+     - CI over the stage's aim: every transient stepped at most 2 ns.
+     - low
+     - A maximum step of 20 ns in thd, thd_diff, func, func_diff, settle and offset, and 10 ns in
+       wake, each shown to move no figure by 5 % of its margin. The model bench's decks went back to
+       2 ns, because on the 12-unit OTA the 20 ns step moved model_offset_diff at ss_cold by 7.8 %
+       of its margin.
+     - CI 7 time; doc/design-notes.md, section 1.
+     - Met. CI 7 took the time given in section 9 of doc/datasheet.md, within 30 minutes.
+

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {kaus2d_bias: constant-gm beta multiplier (K = 4, rppd R1) for I_U = 5.5 uA at tt, the VBP gate from its own mirror diode,} -400 -400 0 0 0.3 0.3 {}
+T {kaus2d_bias: constant-gm beta multiplier (K = 4, rppd R1) for I_U = 5.44 uA at tt, the VBP gate from its own mirror diode,} -400 -400 0 0 0.3 0.3 {}
 T {replica stacks for VCMREF, VBNC and VBPC, a start-up that injects and kicks only while SU is high, and power-down forcing every gate to its rail.} -400 -370 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=PD}
 C {devices/ipin.sym} -400 -260 0 0 {name=p2 lab=PDB}
@@ -19,7 +19,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=NA}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=NA}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {MN1: core diode, one 2u/2u unit; K = 4 over R1 sets gm, not current, so I_U spans 4.1 to 8.3 uA} -60 60 0 0 0.15 0.15 {}
+T {MN1: core diode, one 2u/2u unit; K = 4 over R1 sets gm, not current, so I_U spans 4.03 to 8.19 uA} -60 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MN2A w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=NA}

@@ -165,6 +165,15 @@ where they give them). Run folders under build/ are not kept in the repository.
   (ci_power_ss_cold_2n). Both benches keep the default step. Since such stops move with any
   change of a deck, a pass of the kept benches at the three corners does not rule them out. A
   maximum step held at 2 ns over the supply ramp is the next lever to try.
+- Redone on the 12-unit OTA: the model bench at ss_cold read model_offset_diff at -0.00398 mV with
+  the 2 ns step (scratch run build/lead15/model_ss_cold, commit f53776f) and -0.00429 mV with the
+  20 ns step (release 6 of doc/design_review.rst), a move of 7.8 % of the margin of the band derived
+  again in this stage (-0.008 to +0.008 mV). model_core.sp and model_net.sp went back to the default
+  step. On the same design, with the 2 ns step against the 20 ns step of release 6: settling at
+  ss_cold 8.25e-4 and 5.22e-4 % (0.6 % of the margin), thd at ss_cold -70.798 and -70.764 dBc
+  (0.3 %), func at ff_hot 0.013805 and 0.013715 %FS, func_diff at ff_hot 0.024419 and 0.024428 %FS
+  and cm_rejection 0.0022392 and 0.0022384 %FS, thd_diff at ss_cold -78.842 and -78.819 dBc (each
+  under 0.2 %). The 2 ns runs are scratch copies of the decks (build/amp and build/chk folders).
 
 The table gives each bench's run time (wall clock of one ngspice run on one core) and figure
 before and after. Times before are from the runs of the deck before the change at tt, and from
