@@ -103,7 +103,7 @@ demo: all
 
 # Outside CI: each block's shortest bench at the crossings of the supply, temperature and process
 # ranges, gathered in doc/crossings.md. A bench with a failed row does not stop the others.
-CROSSING_BENCHES := startup loop tg_ron clk settle
+CROSSING_BENCHES := startup loop tg_ron clk settle wake
 crossings: all
 	-@for b in $(CROSSING_BENCHES); do signoff sim crossings/kaus2d_crossings.toml $$b; done
 	$(PYTHON) crossings/report.py $(CROSSING_BENCHES)

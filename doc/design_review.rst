@@ -466,15 +466,15 @@ the stage that draws the core as one macro and is still open.
      - faults check of signoff/kaus2d.toml; the cases in doc/blocks/model.md.
      - Met. Bands -0.003 to +0.01 pp and +/-0.008 mV fail every case but the halved finite-gain
        term at ss_cold. CI 7: every fault caught, the model fault by model_gain_error at every
-       corner (+0.77 % at tt and ss_cold), the summing-node slip by noise_goal (244 uVrms), and
-       seq_release_early by the logic bench.
+       corner (+0.768 to +0.776 %), the summing-node slip by noise_goal (244.1 uVrms at ff_hot), and
+       seq_release_early by the logic bench (5020 failed checks).
    * - 7R5
      - With half a period of bias time, READY can stand over a bad hold unseen.
      - medium
      - ready_first_hold on both EN phases; a start-up that charges VCMREF and VBNC from AVDD
        (MS4, MS5) besides the injector, to a budget of 0.45 us.
      - wake bench (two EN phases), startup bench.
-     - Met. CI 7: first READY hold within 8.1e-4 % of the last at worst (ss_cold), bias start-up
+     - Met. CI 7: first READY hold within 6.8e-4 % of the last at worst (ff_hot), bias start-up
        0.36-0.44 us to 1 %, wake time 2.456-2.457 us against 2.5 us.
    * - 8R1
      - The datasheet said the pending list was empty while it held an item.
@@ -505,5 +505,6 @@ the stage that draws the core as one macro and is still open.
        2 ns, because on the 12-unit OTA the 20 ns step moved model_offset_diff at ss_cold by 7.8 %
        of its margin.
      - CI 7 time; doc/design-notes.md, section 1.
-     - Met. CI 7 took the time given in section 9 of doc/datasheet.md, within 30 minutes.
+     - Met. CI 7 took 1381 s on 8 cores (spec check 806 s, faults 471 s), against 1484 s before
+       this stage with four faults.
 

@@ -44,43 +44,47 @@ document for each block.
 ## 2. Results
 
 <!-- results: begin (doc/results.py) -->
-Run: the clean-clone CI run (`bash .ci/run` with an empty HOME) on commit fd6fc30, 2026-12-25, 1415 s in all, SIGNOFF PASS on signoff/kaus2d.toml and on the four configurations of kind analog.
+Run: the clean-clone CI run (`bash .ci/run` with an empty HOME) on commit d08a4ea, 2026-12-26, 1381 s in all, SIGNOFF PASS on signoff/kaus2d.toml and on the four configurations of kind analog.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Function, typical: worst held-output error against Vin - VCM | at most 1 | 0.0089724 | %FS | tt | 0.0089724 | 0.0089724 | met | every analog leaf extracted, routed sequencer |
-| Function, every corner: worst held-output error against Vin - VCM | at most 1 | 0.032009 | %FS | ff_hot | 0.0089724 | 0.032009 | met | every analog leaf extracted, routed sequencer |
-| Settling error at the end of a 450 ns hold, 1.6 V differential step (OTA extracted once drawn) | at most 0.05 | 0.00022573 | % | ff_hot | 1.1078e-06 | 0.00022573 | met | every analog leaf extracted |
-| Wake-up from power-down to held output within 0.1% of its final value | at most 5 | 3.9571 | us | ff_hot | 3.9561 | 3.9571 | met | every analog leaf extracted, routed sequencer |
-| THD, full-scale sine, 64-sample coherent record | at most -60 | -70.758 | dBc | ss_cold | -71.682 | -70.758 | met | every analog leaf extracted |
-| Output offset before trim, mean +/- 3 sigma over a fixed-seed mismatch run, typical | at least -20, at most 20 | -8.7611 | mV | tt, 3sigma of 30 samples | -8.7611 | 7.5811 | met | every analog leaf extracted |
-| OTA differential loop phase margin in hold (extracted once drawn) | at least 60 | 87.74 | deg | ff_hot | 87.74 | 88.378 | met | every analog leaf extracted |
-| CMFB loop phase margin (extracted once drawn) | at least 55 | 87.924 | deg | ff_hot | 87.924 | 88.662 | met | every analog leaf extracted |
-| Active analog supply current, sampling at 1 MS/s | at most 700 | 270.28 | uA | tt | 270.28 | 270.28 | met | every analog leaf extracted, routed sequencer |
-| Bias start-up to within 1% of its final current | at most 2 | 0.63662 | us | ss_cold | 0.39124 | 0.63662 | met | every analog leaf extracted |
-| Model against transistors, 16 DC levels, worst difference as a share of full scale | at most 0.1 | 0.004577 | %FS | ff_hot | 0.0035274 | 0.004577 | met | model against the extracted core |
+| Function, typical: worst held-output error against Vin - VCM | at most 1 | 0.0050861 | %FS | tt | 0.0050861 | 0.0050861 | met | every analog leaf extracted, routed sequencer |
+| Function, every corner: worst held-output error against Vin - VCM | at most 1 | 0.013171 | %FS | ff_hot | 0.0050861 | 0.013171 | met | every analog leaf extracted, routed sequencer |
+| Settling error at the end of a 450 ns hold, 1.6 V differential step (OTA extracted once drawn) | at most 0.05 | 0.00055705 | % | ss_cold | 2.9738e-05 | 0.00055705 | met | every analog leaf extracted |
+| Wake-up from power-down to held output within 0.1% of its final value | at most 5 | 2.4571 | us | ff_hot | 2.4561 | 2.4571 | met | every analog leaf extracted, routed sequencer |
+| THD, full-scale sine, 64-sample coherent record | at most -60 | -70.753 | dBc | ss_cold | -71.575 | -70.753 | met | every analog leaf extracted |
+| Output offset before trim, mean +/- 3 sigma over a fixed-seed mismatch run, typical | at least -20, at most 20 | 9.4894 | mV | tt, 3sigma of 30 samples | -7.3156 | 9.4894 | met | every analog leaf extracted |
+| OTA differential loop phase margin in hold (extracted once drawn) | at least 60 | 88.262 | deg | ff_hot | 88.262 | 88.663 | met | every analog leaf extracted |
+| CMFB loop phase margin (extracted once drawn) | at least 55 | 89.986 | deg | ff_hot | 89.986 | 90.088 | met | every analog leaf extracted |
+| Active analog supply current, sampling at 1 MS/s | at most 700 | 91.968 | uA | tt | 91.968 | 91.968 | met | every analog leaf extracted, routed sequencer |
+| Bias start-up to within 1% of its final current | at most 2 | 0.43784 | us | ff_hot | 0.35598 | 0.43784 | met | every analog leaf extracted |
+| Model against transistors, 16 DC levels, worst difference as a share of full scale | at most 0.1 | 0.0054459 | %FS | ff_hot | 0.0016794 | 0.0054459 | met | model against the extracted core |
 | Sequencer self-checking bench: failed checks | at most 0 | 0 | count | tt | 0 | 0 | met | RTL in Icarus |
 | Sequencer reset test: outputs unknown after reset | at most 0 | 0 | count | tt | 0 | 0 | met | RTL in Icarus |
-| Sequencer setup slack, worst of slow and fast | at least 0 | 18.364 | ns | tt | 18.364 | 18.364 | met | routed netlist, OpenSTA |
-| Sequencer hold slack, worst of slow and fast | at least 0 | 0.0978 | ns | tt | 0.0978 | 0.0978 | met | routed netlist, OpenSTA |
+| Sequencer setup slack, worst of slow and fast | at least 0 | 18.349 | ns | tt | 18.349 | 18.349 | met | routed netlist, OpenSTA |
+| Sequencer hold slack, worst of slow and fast | at least 0 | 0.1121 | ns | tt | 0.1121 | 0.1121 | met | routed netlist, OpenSTA |
 | Sequencer routing violations: detailed-route DRC and antenna | at most 0 | 0 | count | tt | 0 | 0 | met | routed netlist, OpenSTA |
-| Power-down analog supply current at 125 C | at most 1 | 0.018146 | uA | ff_hot temp=125 | 0.0045324 | 0.018146 | met (stretch) | every analog leaf extracted, routed sequencer |
-| Integrated differential output noise, from .noise plus kT/C, by the model | at most 250 | 209.3 | uVrms | ff_hot | 144.49 | 209.3 | met (stretch) | model, parameters from block benches |
-| THD, full-scale differential sine (0.4 V on each input in antiphase), 64-sample coherent record | at most -60 | -78.775 | dBc | ss_cold | -80.526 | -78.775 | met | every analog leaf extracted |
-| Differential function at input CMs of 1.1, 1.5 and 1.9 V: worst held-output error against VIN - VINN | at most 1 | 0.043736 | %FS | ff_hot | 0.01394 | 0.043736 | met | every analog leaf extracted |
-| Held output change for a 0.8 V input-CM step at zero difference (1.1 to 1.9 V) | at most 0.1 | 0.0021269 | %FS | ff_hot | 0.0012668 | 0.0021269 | met | every analog leaf extracted |
-| Loop bench operating point: output and summing-node CM within 50 mV of VCM | at most 50 | 7.0646 | mV | tt | 1.8554 | 7.0646 | met | every analog leaf extracted |
-| Power-up from a 10 us AVDD ramp, EN low until AVDD is final: first READY hold within 0.1 % of the last | at most 0.1 | 0.00025644 | % | ff_hot | 5.7775e-05 | 0.00025644 | met | every analog leaf extracted, routed sequencer |
+| Power-down analog supply current at 125 C | at most 1 | 0.017389 | uA | ff_hot temp=125 | 0.003979 | 0.017389 | met (stretch) | every analog leaf extracted, routed sequencer |
+| Integrated differential output noise, from .noise plus kT/C, by the model | at most 250 | 187.37 | uVrms | ff_hot | 128.87 | 187.37 | met (stretch) | model, parameters from block benches |
+| Wake-up from EN at the worst CLK phase (EN just after a CLK fall) to the held output within 0.1 % of its final value | at most 2.5 | 2.4571 | us | ff_hot | 2.4561 | 2.4571 | met | every analog leaf extracted, routed sequencer |
+| First hold with READY high within 0.1 % of the last, EN just after and a few ns before a CLK fall | at most 0.1 | 0.00068383 | % | ff_hot | 0.00058046 | 0.00068383 | met | every analog leaf extracted, routed sequencer |
+| Active analog supply current at tt, 1 MS/s: the project's goal | at most 100 | 91.968 | uA | tt | 91.968 | 91.968 | met | every analog leaf extracted, routed sequencer |
+| Integrated differential output noise by the model: the project's goal at ff_hot | at most 190 | 187.37 | uVrms | ff_hot | 187.37 | 187.37 | met | model, parameters from block benches |
+| THD, full-scale differential sine (0.4 V on each input in antiphase), 64-sample coherent record | at most -60 | -78.817 | dBc | ss_cold | -80.94 | -78.817 | met | every analog leaf extracted |
+| Differential function at input CMs of 1.1, 1.5 and 1.9 V: worst held-output error against VIN - VINN | at most 1 | 0.023885 | %FS | ff_hot | 0.0077772 | 0.023885 | met | every analog leaf extracted |
+| Held output change for a 0.8 V input-CM step at zero difference (1.1 to 1.9 V) | at most 0.1 | 0.002239 | %FS | ff_hot | 0.0013143 | 0.002239 | met | every analog leaf extracted |
+| Loop bench operating point: output and summing-node CM within 50 mV of VCM | at most 50 | 8.511 | mV | ff_hot | 2.5737 | 8.511 | met | every analog leaf extracted |
+| Power-up from a 10 us AVDD ramp, EN low until AVDD is final: first READY hold within 0.1 % of the last | at most 0.1 | 0.00063197 | % | ff_hot | 0.00045308 | 0.00063197 | met | every analog leaf extracted, routed sequencer |
 | Hold phase (ph2 high) at a 1 MHz, 50 % CLK, level shifter included | at least 480 | 489.56 | ns | ff_hot | 489.56 | 490.9 | met | extracted shifter, clock generator, switch network and CMFB |
 | ph1e falls before ph1 (bottom-plate sampling) | at least 1, at most 3 | 2.2879 | ns | ff_hot | 1.743 | 2.2879 | met | extracted shifter, clock generator, switch network and CMFB |
 | Non-overlap: ph2 rises after ph1 falls | at least 2 | 5.8925 | ns | ss_cold | 5.8925 | 6.8256 | met | extracted shifter, clock generator, switch network and CMFB |
 | Non-overlap: ph1 and ph1e rise after ph2 falls | at least 2 | 6.1695 | ns | ss_cold | 6.1695 | 7.0826 | met | extracted shifter, clock generator, switch network and CMFB |
 | Input switch S1p on-resistance over 0.7-2.3 V at AVDD 3.0 V | at most 300 | 135.22 | ohm | ff_hot | 104.77 | 135.22 | met | extracted switch network |
 | Input switch S1p on-resistance variation over 0.7-2.3 V at AVDD 3.0 V | at most 100 | 61.396 | ohm | ff_hot | 38.687 | 61.396 | met | extracted switch network |
-| Model gain error less the core's, least-squares line through the 16 levels | at least -0.01, at most 0.01 | 0.0058519 | pp | ff_hot | 0.0047434 | 0.0058519 | met | model against the extracted core |
-| Model output offset less the core's, least-squares line through the 16 levels | at least -0.02, at most 0.002 | -0.014857 | mV | ff_hot | -0.014857 | -0.011477 | met | model against the extracted core |
-| Gain error before trim, by the model from the block benches | at least -0.1, at most 0.1 | -0.048494 | % | ff_hot | -0.048494 | -0.0043453 | met | model, parameters from block benches |
-| Real-number view against the Python model, 16 levels and the wake sequence, worst difference as a share of full scale | at most 0.01 | 1.3878e-14 | %FS | tt | 1.3878e-14 | 1.3878e-14 | met | real-number view against the model, parameters from block benches |
+| Model gain error less the core's, least-squares line through the 16 levels | at least -0.003, at most 0.01 | 0.0082434 | pp | ff_hot | 0.0022256 | 0.0082434 | met | model against the extracted core |
+| Model output offset less the core's, least-squares line through the 16 levels | at least -0.008, at most 0.008 | -0.0039422 | mV | ss_cold | -0.0039422 | 0.0029139 | met | model against the extracted core |
+| Gain error before trim, by the model from the block benches | at least -0.1, at most 0.1 | -0.0042534 | % | ff_hot | -0.0042534 | 0.0028101 | met | model, parameters from block benches |
+| Real-number view against the Python model, 16 levels and the wake sequence, worst difference as a share of full scale | at most 0.01 | 1.7347e-14 | %FS | tt | 1.3878e-14 | 1.7347e-14 | met | real-number view against the model, parameters from block benches |
 <!-- results: end -->
 
 Each row's source is given in section 4 of doc/datasheet.md. The whole-circuit benches simulate

@@ -8,13 +8,13 @@ bcs; x_r6: ss, -40 C, AVDD 3.6 V, DVDD 1.08 V (level shifter and clock generator
 
 | bench | row | unit | tt | ss_cold | ff_hot | x_ff_hot_3v0 | x_ff_hot_wcs | x_ss_cold_bcs | x_r6 |
 |---|---|---|---|---|---|---|---|---|---|
-| startup | bias_startup | us | 0.4868 | 0.6366 | 0.3912 | 0.4041 | 0.5267 | 0.449 | 0.6148 |
-| loop | cmfb_phase_margin | deg | 88.44 | 88.66 | 87.92 | 87.82 | 88.38 | 88.37 | 88.8 |
-| loop | ota_phase_margin | deg | 88.16 | 88.38 | 87.74 | 87.76 | 88.24 | 87.99 | 88.37 |
+| startup | bias_startup | us | 0.356 | 0.3862 | 0.4378 | 0.7351 | 0.7073 | 0.65 | 0.6864 |
+| loop | cmfb_phase_margin | deg | 90.03 | 90.09 | 89.99 | 90.02 | 90.04 | 90.05 | 90.07 |
+| loop | ota_phase_margin | deg | 88.5 | 88.66 | 88.26 | 88.27 | 88.63 | 88.32 | 88.66 |
 | tg_ron | switch_ron | ohm | 115.4 | 104.8 | 135.2 | 135.2 | 135.2 | 104.8 | 104.8 |
 | tg_ron | switch_ron_var | ohm | 43.64 | 38.69 | 61.4 | 61.4 | 61.4 | 38.69 | 38.69 |
 | clk | clock_early | ns | 1.92 | 1.743 | 2.288 | 2.709 | 2.282 | 1.75 | 1.489 |
 | clk | clock_gap_12 | ns | 6.043 | 5.892 | 6.826 | 8.189 | 6.839 | 5.877 | 4.891 |
 | clk | clock_gap_21 | ns | 6.298 | 6.17 | 7.083 | 8.512 | 7.098 | 6.149 | 5.109 |
 | clk | clock_hold | ns | 490.8 | 490.9 | 489.6 | 487.5 | 489.5 | 490.9 | 492.4 |
-| settle | settling_error | % | 1.108e-06 | 1.898e-06 | 0.0002257 | 0.0001571 | 0.0001551 | 2.125e-06 | 1.944e-06 |
+| settle | settling_error | % | 2.974e-05 | 0.000557 | 0.0002098 | 0.0001559 | 0.0003428 | 5.609e-06 | 0.0005054 |

@@ -93,43 +93,47 @@ figure over the corners named and the corner where it falls. The locked corners 
 mismatch samples at tt.
 
 <!-- results: begin (doc/results.py) -->
-Run: the clean-clone CI run (`bash .ci/run` with an empty HOME) on commit fd6fc30, 2026-12-25, 1415 s in all, SIGNOFF PASS on signoff/kaus2d.toml and on the four configurations of kind analog.
+Run: the clean-clone CI run (`bash .ci/run` with an empty HOME) on commit d08a4ea, 2026-12-26, 1381 s in all, SIGNOFF PASS on signoff/kaus2d.toml and on the four configurations of kind analog.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Function, typical: worst held-output error against Vin - VCM | at most 1 | 0.0089724 | %FS | tt | 0.0089724 | 0.0089724 | met | every analog leaf extracted, routed sequencer |
-| Function, every corner: worst held-output error against Vin - VCM | at most 1 | 0.032009 | %FS | ff_hot | 0.0089724 | 0.032009 | met | every analog leaf extracted, routed sequencer |
-| Settling error at the end of a 450 ns hold, 1.6 V differential step (OTA extracted once drawn) | at most 0.05 | 0.00022573 | % | ff_hot | 1.1078e-06 | 0.00022573 | met | every analog leaf extracted |
-| Wake-up from power-down to held output within 0.1% of its final value | at most 5 | 3.9571 | us | ff_hot | 3.9561 | 3.9571 | met | every analog leaf extracted, routed sequencer |
-| THD, full-scale sine, 64-sample coherent record | at most -60 | -70.758 | dBc | ss_cold | -71.682 | -70.758 | met | every analog leaf extracted |
-| Output offset before trim, mean +/- 3 sigma over a fixed-seed mismatch run, typical | at least -20, at most 20 | -8.7611 | mV | tt, 3sigma of 30 samples | -8.7611 | 7.5811 | met | every analog leaf extracted |
-| OTA differential loop phase margin in hold (extracted once drawn) | at least 60 | 87.74 | deg | ff_hot | 87.74 | 88.378 | met | every analog leaf extracted |
-| CMFB loop phase margin (extracted once drawn) | at least 55 | 87.924 | deg | ff_hot | 87.924 | 88.662 | met | every analog leaf extracted |
-| Active analog supply current, sampling at 1 MS/s | at most 700 | 270.28 | uA | tt | 270.28 | 270.28 | met | every analog leaf extracted, routed sequencer |
-| Bias start-up to within 1% of its final current | at most 2 | 0.63662 | us | ss_cold | 0.39124 | 0.63662 | met | every analog leaf extracted |
-| Model against transistors, 16 DC levels, worst difference as a share of full scale | at most 0.1 | 0.004577 | %FS | ff_hot | 0.0035274 | 0.004577 | met | model against the extracted core |
+| Function, typical: worst held-output error against Vin - VCM | at most 1 | 0.0050861 | %FS | tt | 0.0050861 | 0.0050861 | met | every analog leaf extracted, routed sequencer |
+| Function, every corner: worst held-output error against Vin - VCM | at most 1 | 0.013171 | %FS | ff_hot | 0.0050861 | 0.013171 | met | every analog leaf extracted, routed sequencer |
+| Settling error at the end of a 450 ns hold, 1.6 V differential step (OTA extracted once drawn) | at most 0.05 | 0.00055705 | % | ss_cold | 2.9738e-05 | 0.00055705 | met | every analog leaf extracted |
+| Wake-up from power-down to held output within 0.1% of its final value | at most 5 | 2.4571 | us | ff_hot | 2.4561 | 2.4571 | met | every analog leaf extracted, routed sequencer |
+| THD, full-scale sine, 64-sample coherent record | at most -60 | -70.753 | dBc | ss_cold | -71.575 | -70.753 | met | every analog leaf extracted |
+| Output offset before trim, mean +/- 3 sigma over a fixed-seed mismatch run, typical | at least -20, at most 20 | 9.4894 | mV | tt, 3sigma of 30 samples | -7.3156 | 9.4894 | met | every analog leaf extracted |
+| OTA differential loop phase margin in hold (extracted once drawn) | at least 60 | 88.262 | deg | ff_hot | 88.262 | 88.663 | met | every analog leaf extracted |
+| CMFB loop phase margin (extracted once drawn) | at least 55 | 89.986 | deg | ff_hot | 89.986 | 90.088 | met | every analog leaf extracted |
+| Active analog supply current, sampling at 1 MS/s | at most 700 | 91.968 | uA | tt | 91.968 | 91.968 | met | every analog leaf extracted, routed sequencer |
+| Bias start-up to within 1% of its final current | at most 2 | 0.43784 | us | ff_hot | 0.35598 | 0.43784 | met | every analog leaf extracted |
+| Model against transistors, 16 DC levels, worst difference as a share of full scale | at most 0.1 | 0.0054459 | %FS | ff_hot | 0.0016794 | 0.0054459 | met | model against the extracted core |
 | Sequencer self-checking bench: failed checks | at most 0 | 0 | count | tt | 0 | 0 | met | RTL in Icarus |
 | Sequencer reset test: outputs unknown after reset | at most 0 | 0 | count | tt | 0 | 0 | met | RTL in Icarus |
-| Sequencer setup slack, worst of slow and fast | at least 0 | 18.364 | ns | tt | 18.364 | 18.364 | met | routed netlist, OpenSTA |
-| Sequencer hold slack, worst of slow and fast | at least 0 | 0.0978 | ns | tt | 0.0978 | 0.0978 | met | routed netlist, OpenSTA |
+| Sequencer setup slack, worst of slow and fast | at least 0 | 18.349 | ns | tt | 18.349 | 18.349 | met | routed netlist, OpenSTA |
+| Sequencer hold slack, worst of slow and fast | at least 0 | 0.1121 | ns | tt | 0.1121 | 0.1121 | met | routed netlist, OpenSTA |
 | Sequencer routing violations: detailed-route DRC and antenna | at most 0 | 0 | count | tt | 0 | 0 | met | routed netlist, OpenSTA |
-| Power-down analog supply current at 125 C | at most 1 | 0.018146 | uA | ff_hot temp=125 | 0.0045324 | 0.018146 | met (stretch) | every analog leaf extracted, routed sequencer |
-| Integrated differential output noise, from .noise plus kT/C, by the model | at most 250 | 209.3 | uVrms | ff_hot | 144.49 | 209.3 | met (stretch) | model, parameters from block benches |
-| THD, full-scale differential sine (0.4 V on each input in antiphase), 64-sample coherent record | at most -60 | -78.775 | dBc | ss_cold | -80.526 | -78.775 | met | every analog leaf extracted |
-| Differential function at input CMs of 1.1, 1.5 and 1.9 V: worst held-output error against VIN - VINN | at most 1 | 0.043736 | %FS | ff_hot | 0.01394 | 0.043736 | met | every analog leaf extracted |
-| Held output change for a 0.8 V input-CM step at zero difference (1.1 to 1.9 V) | at most 0.1 | 0.0021269 | %FS | ff_hot | 0.0012668 | 0.0021269 | met | every analog leaf extracted |
-| Loop bench operating point: output and summing-node CM within 50 mV of VCM | at most 50 | 7.0646 | mV | tt | 1.8554 | 7.0646 | met | every analog leaf extracted |
-| Power-up from a 10 us AVDD ramp, EN low until AVDD is final: first READY hold within 0.1 % of the last | at most 0.1 | 0.00025644 | % | ff_hot | 5.7775e-05 | 0.00025644 | met | every analog leaf extracted, routed sequencer |
+| Power-down analog supply current at 125 C | at most 1 | 0.017389 | uA | ff_hot temp=125 | 0.003979 | 0.017389 | met (stretch) | every analog leaf extracted, routed sequencer |
+| Integrated differential output noise, from .noise plus kT/C, by the model | at most 250 | 187.37 | uVrms | ff_hot | 128.87 | 187.37 | met (stretch) | model, parameters from block benches |
+| Wake-up from EN at the worst CLK phase (EN just after a CLK fall) to the held output within 0.1 % of its final value | at most 2.5 | 2.4571 | us | ff_hot | 2.4561 | 2.4571 | met | every analog leaf extracted, routed sequencer |
+| First hold with READY high within 0.1 % of the last, EN just after and a few ns before a CLK fall | at most 0.1 | 0.00068383 | % | ff_hot | 0.00058046 | 0.00068383 | met | every analog leaf extracted, routed sequencer |
+| Active analog supply current at tt, 1 MS/s: the project's goal | at most 100 | 91.968 | uA | tt | 91.968 | 91.968 | met | every analog leaf extracted, routed sequencer |
+| Integrated differential output noise by the model: the project's goal at ff_hot | at most 190 | 187.37 | uVrms | ff_hot | 187.37 | 187.37 | met | model, parameters from block benches |
+| THD, full-scale differential sine (0.4 V on each input in antiphase), 64-sample coherent record | at most -60 | -78.817 | dBc | ss_cold | -80.94 | -78.817 | met | every analog leaf extracted |
+| Differential function at input CMs of 1.1, 1.5 and 1.9 V: worst held-output error against VIN - VINN | at most 1 | 0.023885 | %FS | ff_hot | 0.0077772 | 0.023885 | met | every analog leaf extracted |
+| Held output change for a 0.8 V input-CM step at zero difference (1.1 to 1.9 V) | at most 0.1 | 0.002239 | %FS | ff_hot | 0.0013143 | 0.002239 | met | every analog leaf extracted |
+| Loop bench operating point: output and summing-node CM within 50 mV of VCM | at most 50 | 8.511 | mV | ff_hot | 2.5737 | 8.511 | met | every analog leaf extracted |
+| Power-up from a 10 us AVDD ramp, EN low until AVDD is final: first READY hold within 0.1 % of the last | at most 0.1 | 0.00063197 | % | ff_hot | 0.00045308 | 0.00063197 | met | every analog leaf extracted, routed sequencer |
 | Hold phase (ph2 high) at a 1 MHz, 50 % CLK, level shifter included | at least 480 | 489.56 | ns | ff_hot | 489.56 | 490.9 | met | extracted shifter, clock generator, switch network and CMFB |
 | ph1e falls before ph1 (bottom-plate sampling) | at least 1, at most 3 | 2.2879 | ns | ff_hot | 1.743 | 2.2879 | met | extracted shifter, clock generator, switch network and CMFB |
 | Non-overlap: ph2 rises after ph1 falls | at least 2 | 5.8925 | ns | ss_cold | 5.8925 | 6.8256 | met | extracted shifter, clock generator, switch network and CMFB |
 | Non-overlap: ph1 and ph1e rise after ph2 falls | at least 2 | 6.1695 | ns | ss_cold | 6.1695 | 7.0826 | met | extracted shifter, clock generator, switch network and CMFB |
 | Input switch S1p on-resistance over 0.7-2.3 V at AVDD 3.0 V | at most 300 | 135.22 | ohm | ff_hot | 104.77 | 135.22 | met | extracted switch network |
 | Input switch S1p on-resistance variation over 0.7-2.3 V at AVDD 3.0 V | at most 100 | 61.396 | ohm | ff_hot | 38.687 | 61.396 | met | extracted switch network |
-| Model gain error less the core's, least-squares line through the 16 levels | at least -0.01, at most 0.01 | 0.0058519 | pp | ff_hot | 0.0047434 | 0.0058519 | met | model against the extracted core |
-| Model output offset less the core's, least-squares line through the 16 levels | at least -0.02, at most 0.002 | -0.014857 | mV | ff_hot | -0.014857 | -0.011477 | met | model against the extracted core |
-| Gain error before trim, by the model from the block benches | at least -0.1, at most 0.1 | -0.048494 | % | ff_hot | -0.048494 | -0.0043453 | met | model, parameters from block benches |
-| Real-number view against the Python model, 16 levels and the wake sequence, worst difference as a share of full scale | at most 0.01 | 1.3878e-14 | %FS | tt | 1.3878e-14 | 1.3878e-14 | met | real-number view against the model, parameters from block benches |
+| Model gain error less the core's, least-squares line through the 16 levels | at least -0.003, at most 0.01 | 0.0082434 | pp | ff_hot | 0.0022256 | 0.0082434 | met | model against the extracted core |
+| Model output offset less the core's, least-squares line through the 16 levels | at least -0.008, at most 0.008 | -0.0039422 | mV | ss_cold | -0.0039422 | 0.0029139 | met | model against the extracted core |
+| Gain error before trim, by the model from the block benches | at least -0.1, at most 0.1 | -0.0042534 | % | ff_hot | -0.0042534 | 0.0028101 | met | model, parameters from block benches |
+| Real-number view against the Python model, 16 levels and the wake sequence, worst difference as a share of full scale | at most 0.01 | 1.7347e-14 | %FS | tt | 1.3878e-14 | 1.7347e-14 | met | real-number view against the model, parameters from block benches |
 <!-- results: end -->
 
 The Source column gives what each bench simulates. In every analog bench each analog leaf is the
@@ -144,24 +148,36 @@ input are the project's own. The model's gain and offset rows hold the model to 
 they are met with every leaf drawn since the model measures the switch network's error with its
 clocks (section 6).
 
-The figures that moved against the stage-4 CI run (commit d6e83f0, with the switch network, level
-shifter and clock generator as schematics with estimated wire loads) are given below. Where no
-run isolated the cause, the table says so and gives the likely one. Every other row moved by less
-than 1 % of its margin.
+The active current is 92.0 uA at tt, of which the power bench gives the share of each block below
+(the project's budget for each share in the last column). The kit inverters and the CMFB draw no
+measurable AVDD current, and the sequencer and the inverters draw 0.36 uA from DVDD.
 
-| row | stage 4 (least to greatest) | now | why |
+| block | AVDD current at tt (uA) | budget (uA) |
+|---|---|---|
+| OTA (12 units) | 65.9 | 66 |
+| bias (about 3.9 units) | 21.0 | 22 |
+| clock generator and the four level shifters | 5.1 | 8 |
+| CMFB, switch network | under 0.01 | - |
+| whole IP | 92.0 | 100 (active_current_goal) |
+
+The figures that moved against the CI run of stage 5 (commit fd6fc30, the 20-unit OTA, the 6-unit
+bias and the synchroniser on three CLK rises) are given below. Where no run isolated the cause, the
+table says so and gives the likely one. Every other row moved by less than 1 % of its margin.
+
+| row | stage 5 (least to greatest) | now | why |
 |---|---|---|---|
-| function (every corner), %FS | 0.0133-0.0442 | 0.0090-0.0320 | the core's gain error fell (section 6), and with it the error at full scale |
-| thd, dBc | -70.0 to -68.6 | -71.7 to -70.8 | not isolated, likely less input-dependent charge at the VIN pin of the drawn network (section 6) |
-| thd_diff, dBc | -80.0 to -76.9 | -80.5 to -78.8 | not isolated, likely as thd |
-| cm_rejection, %FS | 0.0027-0.0043 | 0.0013-0.0021 | not isolated. The drawn network's halves are mirror images, with the P and N couplings of each net within 0.15 fF |
-| settling_error, % | up to 3.1e-4 | up to 2.3e-4 | not isolated. The phases carry the drawn wiring and one estimate each, where the schematics loaded each phase twice |
-| powerup_first_ready, % | up to 1.1e-4 | up to 2.6e-4 | not isolated. The drawn clock blocks and the extracted kit cells both changed |
-| clock_hold, ns | 491.6-492.9 | 489.6-490.9 | the drawn generator's wiring, the hold loses 2.2-2.4 ns |
-| clock_gap_12 and clock_gap_21, ns | 4.18-4.98 | 5.89-7.08 | the same wiring widens both gaps |
-| model_agreement, %FS | 0.0030-0.0042 | 0.0035-0.0046 | the model's network error (section 6); 0.0045-0.0120 while it took the S2 charge at VIN = VCM |
-| model_gain_err_diff, pp | 0.0036-0.0053 | 0.0047-0.0059 | the same; -0.0185 to -0.0059 before it, missed |
-| model_offset_diff, mV | -0.0080 to -0.0029 | -0.0149 to -0.0115 | the same; +0.0113 to +0.0260 before it, missed |
+| function (every corner), %FS | 0.0090-0.0320 | 0.0051-0.0132 | the OTA's gain at 10 Hz in the loop bench rose from 70.0 to 79.2 dB at ff_hot (80.1-81.2 to 83.1-85.1 dB at tt and ss_cold), so the core's gain error fell (section 6) |
+| function_diff, %FS | 0.0139-0.0437 | 0.0078-0.0239 | the same |
+| settling_error, % | up to 2.3e-4 | up to 5.6e-4 (ss_cold) | a third of the current: the outputs slew at 2 and 4 units of 4.0 uA at ss_cold, and the 1 pF on each output |
+| wake, us | 3.956-3.957 | 2.456-2.457 | the synchroniser on the CLK fall and rise (section 3) |
+| output_offset, mV | -8.76 / +7.58 | -7.32 / +9.49 | the new sink and load units (2u/7u, 4u/4u) at a third of the current; the 30 samples draw other devices |
+| ota_phase_margin and cmfb_phase_margin, deg | 87.7-88.7 | 88.3-90.1 | the 1 pF on each output lowers the OTA's unity gain against its second pole |
+| supply_current, uA | 270.3 | 92.0 | the 12-unit OTA and the 4-unit bias at I_U 5.44 uA |
+| bias_startup, us | 0.39-0.64 | 0.36-0.44 | the start-up charges VCMREF and VBNC from AVDD (doc/blocks/bias.md) |
+| output_noise, uVrms | 144.5-209.3 | 128.9-187.4 | the OTA's noise factor and the 1 pF on each output (section 6) |
+| powerup_first_ready, % | up to 2.6e-4 | up to 6.3e-4 | not isolated, likely the slower settling of the first hold at the lower current |
+| loop_op_cm, mV | 1.9-7.1 | 2.6-8.5 | not isolated, likely the CMC share of the sinks (2 of 6 units, 4 of 10 before) |
+| model rows | see section 6 | | the bands were derived again on the 12-unit OTA (section 6) |
 
 The differential input's rows (function_diff, thd_diff, cm_rejection) run on kaus2d_core with both
 inputs through 1 kohm, and full scale is 1.6 V differential.
@@ -244,42 +260,57 @@ extracted core's own 16-level transient. The figures of the CI run are given bel
 
 | figure | source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| agreement over 16 levels (%FS, at most 0.1) | model against extracted core | 0.0039 | 0.0035 | 0.0046 |
-| gain error (%) | model | -0.0043 | -0.0089 | -0.0485 |
-| gain error (%) | extracted core, 16-level fit | -0.0094 | -0.0136 | -0.0543 |
-| offset (mV) | model | -0.0227 | -0.0418 | +0.0274 |
-| offset (mV) | extracted core, 16-level fit | -0.0090 | -0.0304 | +0.0423 |
-| network's error over the 16 levels (mV) | model_net.sp, every leaf extracted | -0.154 to +0.075 | -0.116 to +0.019 | -0.175 to +0.136 |
-| settling time to 0.05 % of 1.6 V (ns) | model | 96.7 | 126.8 | 70.9 |
-| THD at 29/64 MHz, 0.8 V (dBc) | model | -71.8 | -71.3 | -72.0 |
-| THD at 29/64 MHz, 0.8 V (dBc) | thd bench, every leaf extracted | -71.4 | -70.8 | -71.7 |
-| output noise, estimate (uVrms) | model | 172.3 | 144.5 | 209.3 |
-| of which S2 kT/C on the summing nodes (uVrms) | model | 132.8 | 111.2 | 161.7 |
-| of which the OTA in hold, 1 kHz to 1 GHz (uVrms) | model | 109.8 | 92.2 | 132.8 |
+| agreement over 16 levels (%FS, at most 0.1) | model against extracted core | 0.0024 | 0.0017 | 0.0054 |
+| gain error (%) | model | +0.0028 | -0.0010 | -0.0043 |
+| gain error (%) | extracted core, 16-level fit | -0.0007 | -0.0032 | -0.0125 |
+| offset (mV) | model | -0.0232 | -0.0423 | +0.0263 |
+| offset (mV) | extracted core, 16-level fit | -0.0223 | -0.0384 | +0.0234 |
+| network's error over the 16 levels (mV) | model_net.sp, every leaf extracted | -0.156 to +0.075 | -0.117 to +0.019 | -0.178 to +0.136 |
+| OTA DC gain A(0) (dB) | model_ota.sp, extracted OTA | 83.2 | 85.2 | 79.3 |
+| settling time to 0.05 % of 1.6 V (ns) | model | 297.7 | 400.3 | 209.5 |
+| THD at 29/64 MHz, 0.8 V (dBc) | model | -71.8 | -71.4 | -71.9 |
+| THD at 29/64 MHz, 0.8 V (dBc) | thd bench, every leaf extracted | -71.4 | -70.8 | -71.6 |
+| output noise, estimate (uVrms) | model | 153.7 | 128.9 | 187.4 |
+| of which S2 kT/C on the summing nodes (uVrms) | model | 132.6 | 111.1 | 161.7 |
+| of which the OTA in hold, 1 kHz to 1 GHz (uVrms) | model | 77.6 | 65.3 | 94.6 |
+| of the OTA: input pair (uVrms) | model | 64.8 | 54.6 | 79.5 |
+| of the OTA: folding sinks on VBN and on CMC (uVrms) | model | 29.0, 20.5 | 24.1, 17.1 | 34.9, 24.6 |
+| of the OTA: PMOS loads (uVrms) | model | 22.8 | 19.5 | 27.0 |
+| of the OTA: NMOS and PMOS cascodes (uVrms) | model | 5.4, 3.6 | 4.3, 2.9 | 6.9, 4.8 |
 
-The model's gain error is held to the core's within 0.01 pp (+0.0047 to +0.0059 pp) and its
-offset to a band of -0.020 to +0.002 mV about the core's (-0.0149 to -0.0115 mV). A factor of 2 in
-the OTA's finite-gain term, and twice or the sign of the network's error, fail one of the two rows
-at every corner; half the network's error fails at ss_cold and ff_hot only (doc/blocks/model.md,
-section 4). The network's error steps by 0.08-0.12 mV between -0.27 and -0.16 V, where S1p's PMOS
-starts to carry channel and loads PH1B. Until it was measured with the clocks, the model took the S2
-charge at VIN = VCM and missed both rows with every leaf drawn (doc/design-notes.md, section 5,
-item 5). The planted fault swnet_summing_node_pf is a slip in layout/kaus2d_swnet.py, the TopMetal1
-strap of C_I and C_F drawn over both end dummies of each capacitor row, which joins 2 pF more to
-each summing node. It moves the model and the core together, and is caught by the model's own
-design bound on the gain error (model_gain_error, at most 0.1 %) in the faults check of the CI run.
+The OTA's noise is split by device group from ngspice's per-device noise of the same .noise run,
+the groups found by the nets on each device's terminals; the tail, the bias cell and the rest add
+under 1.1 uVrms. The input pair carries 70 % of the OTA's noise power at every corner, where the
+20-unit OTA's pair carried 49 %. The noise goal (noise_goal, at most 190 uVrms at ff_hot) is met at
+187.4 uVrms. The sampled kT/C alone is 161.7 uVrms there, so the OTA may add about 97 uVrms, and it
+adds 94.6. The model's settling time to 0.05 % comes within 50 ns of the 450 ns read at ss_cold,
+because it takes the slew at the mean of the two outputs' currents (2 and 4 units); the settle bench
+reads 5.6e-4 % at 450 ns there.
+
+The model's gain error is held to the core's within -0.003 to +0.01 pp (+0.0022 to +0.0082 pp) and
+its offset within +/-0.008 mV of the core's (-0.0039 to +0.0029 mV). The bands were derived again
+on the 12-unit OTA from the model with one term halved, doubled or reversed at each corner: they
+fail every such case but the halved finite-gain term at ss_cold (doc/blocks/model.md, section 4).
+The network's error steps by 0.08-0.12 mV between -0.27 and -0.16 V, where S1p's PMOS starts to
+carry channel and loads PH1B (doc/design-notes.md, section 5, item 5). The planted fault
+swnet_feedback_cap_narrow draws C_F of both halves 0.2 um narrow in layout/kaus2d_swnet.py, with
+the schematic following, which raises the held gain by about 0.8 %. It moves the model and the core
+together, and is caught by the model's own design bound on the gain error (model_gain_error, at
+most 0.1 %) at every corner in the faults check of the CI run (+0.768 to +0.776 %). The earlier
+slip, two end dummies joined to each summing node, now moves the gain error by less than its bound
+and is caught by noise_goal (244.1 uVrms at ff_hot).
 
 The long records come from the model alone, with the tt parameters of the same run
 (`make model-records`, doc/model-records.md). They are listed below and are marked as model figures.
 
 | record | figure | value |
 |---|---|---|
-| transfer, 1024 levels | gain error, offset | -0.0035 %, -0.022 mV |
-| transfer, 1024 levels | INL against the best line, worst | 0.047 LSB (10-bit) |
-| transfer, 1024 levels | step error, worst | 970 ppm of one step |
-| spectrum, 4096 samples, 10.0 kHz | THD, harmonics 2-10 | -83.4 dBc |
+| transfer, 1024 levels | gain error, offset | +0.0036 %, -0.022 mV |
+| transfer, 1024 levels | INL against the best line, worst | 0.048 LSB (10-bit) |
+| transfer, 1024 levels | step error, worst | 972 ppm of one step |
+| spectrum, 4096 samples, 10.0 kHz | THD, harmonics 2-10 | -83.6 dBc |
 | spectrum, 4096 samples, 497.8 kHz | THD, harmonics 2-10 | -71.0 dBc |
-| noise budget | S2 kT/C, OTA in hold, total | 132.8, 109.8, 172.3 uVrms |
+| noise budget | S2 kT/C, OTA in hold, total | 132.6, 77.6, 153.7 uVrms |
 
 The INL, the step error and the THD at 10 kHz come from the network's error, which steps by
 0.12 mV at tt between the levels -0.27 and -0.16 V; the model reads it linearly between the 16
@@ -287,7 +318,7 @@ measured levels, so the width of that step in the records is the spacing of thos
 not a measured one. With the S2 charge at VIN = VCM the model read 0.0042 LSB, 58 ppm and
 -102.7 dBc (CI run on commit b01bda1).
 
-The model's THD at 29/64 MHz lies within 0.5 dB of the thd bench's at every corner. Almost all of it is
+The model's THD at 29/64 MHz lies within 0.6 dB of the thd bench's at every corner. Almost all of it is
 second harmonic, because S1p's PMOS turns on between 1.1 and 1.5 V and the capacitance that the
 1 kohm source charges at the VIN pin steps with it. Both the bench and the model read about 2 dB
 less distortion with the switch network drawn than with its schematic (-70.8 dBc at ss_cold against
@@ -317,15 +348,17 @@ in the CI run are given below.
 
 | figure | slow | fast | row |
 |---|---|---|---|
-| setup slack (ns), recovery of the en bound included | 18.364 | 18.933 | at least 0, worst 18.364 |
-| hold slack (ns) | 0.376 | 0.098 | at least 0, worst 0.098 |
+| setup slack (ns), recovery of the en bound included | 18.349 | 18.928 | at least 0, worst 18.349 |
+| hold slack (ns) | 0.411 | 0.112 | at least 0, worst 0.112 |
 
-The routed block holds 26 standard cells (425 um2) and 2488 fill cells in a die of 140 x 140 um,
-with no detailed-route DRC or antenna violation (the row allows none).
+Every flop-to-flop path of the synchroniser is half a period, from a CLK fall to a CLK rise or the
+reverse, and the flow added two hold delay cells, on the sen and ready outputs. The routed block
+holds 24 standard cells (354 um2) and 2506 fill cells in a die of 140 x 140 um, with no
+detailed-route DRC or antenna violation (the row allows none).
 
 The whole-circuit benches simulate the flow's final gate netlist as the kit's transistor netlists
 of its cells. Every cell of that netlist (sg13g2_dfrbpq_1, buf_1, buf_4, dlygate4sd3_1, inv_1,
-and2_1, or2_1, tiehi) has a transistor netlist in the kit. The fill cells are physical only and do
+and2_1, tiehi) has a transistor netlist in the kit. The fill cells are physical only and do
 not appear in the final netlist. The self-checking testbench and the reset test run on the RTL in
 Icarus, and the planted fault seq_release_early (the release taken from the first synchroniser flop,
 half a period early) fails the logic bench.
@@ -388,7 +421,7 @@ stops with "Timestep too small" at whichever node comes first in ngspice's list 
 | thd_diff | kaus2d_core, 0.4 V sine at 29/64 MHz on each input in antiphase, 64 samples after the first | THD of harmonics 2-10 at their aliased bins |
 | offset | kaus2d_core, VIN = VCM, controls released at 1.5 us, one mismatch sample a run | mean of 4 held values |
 | loop | OTA, CMFB and bias in hold, loop broken at the outputs (Tian), both CMFB phase states | DM and CM phase margins, loop gain, UGF and the operating point's CM |
-| power | kaus2d, sampling after wake-up, then EN low with CLK running, VIN a DC level | AVDD current over 4 periods, and over the last 2 us of power-down |
+| power | kaus2d, sampling after wake-up, then EN low with CLK running, VIN a DC level; the blocks placed at the top level, each on its own supply source | AVDD current over 4 periods, by block, and over the last 2 us of power-down |
 | startup | kaus2d_bias loaded by the OTA and CMFB, PD release and a 10 us supply ramp | time to 1 % of the final bias current, from release or from AVDD final |
 | clk | level shifter and clock generator into the switch network and the CMFB, with the core's wire estimates | hold width, ph1e lead and the two non-overlap gaps in the third period |
 | tg_ron | the switch network with ph1 and ph2 on, a DC current from VIN through S1p, S4 and S1n to VINN, swept over 0.7-2.3 V at AVDD 3.0 V | on-resistance of S1p and S1n from the probed xp and xn, and its variation |
@@ -401,39 +434,40 @@ The run time of each bench in the CI run of section 4 is given below, as the wal
 from its deck to its log while signoff runs several at once.
 
 <!-- run times: begin (doc/results.py) -->
-The run times below are generated by doc/results.py from the logs of that run. The spec check took 983 s in all.
+The run times below are generated by doc/results.py from the logs of that run. The spec check took 806 s in all.
 
 | bench | analysis | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| func | transient, 14.6 us | 164 s | 190 s | 164 s |
-| settle | transient, 15.8 us | 51 s | 58 s | 50 s |
-| wake | transient, 20.6 us | 165 s | 185 s | 155 s |
-| thd | transient, 67.0 us | 395 s | 444 s | 374 s |
-| func_diff | transient, 17.6 us | 106 s | 117 s | 100 s |
-| thd_diff | transient, 67.0 us | 413 s | 441 s | 392 s |
-| offset (mismatch samples) | transient, 6.6 us | 36-40 s each, 30 runs | - | - |
-| loop | operating point + AC | 9 s | 10 s | 9 s |
-| power | transient, 14.3 us | 125 s | - | - |
-| power (temp_125) | transient, 14.3 us | 115 s | 121 s | 129 s |
-| startup | transient, 14 us | 14 s | 13 s | 13 s |
-| powerup | transient, 18.6 us | 133 s | 153 s | 125 s |
+| func | transient, 14.6 us | 114 s | 133 s | 109 s |
+| settle | transient, 15.8 us | 25 s | 30 s | 24 s |
+| wake | transient, 20.6 us | 221 s | 250 s | 220 s |
+| thd | transient, 67.0 us | 286 s | 335 s | 274 s |
+| func_diff | transient, 17.6 us | 76 s | 94 s | 76 s |
+| thd_diff | transient, 67.0 us | 309 s | 330 s | 271 s |
+| offset (mismatch samples) | transient, 6.6 us | 25-31 s each, 30 runs | - | - |
+| loop | operating point + AC | 7 s | 7 s | 6 s |
+| power | transient, 14.3 us | 127 s | - | - |
+| power (temp_125) | transient, 14.3 us | 126 s | 128 s | 127 s |
+| startup | transient, 14 us | 11 s | 12 s | 11 s |
+| powerup | transient, 18.6 us | 137 s | 158 s | 129 s |
 | logic | command | under 1 s | - | - |
-| clk | transient, 7.5 us | 19 s | 20 s | 19 s |
+| clk | transient, 7.5 us | 21 s | 21 s | 19 s |
 | tg_ron | DC sweep | under 1 s | under 1 s | under 1 s |
 | flow | command | under 1 s | - | - |
-| model | command | 163 s | 177 s | 155 s |
-| rnm | command | 54 s | 56 s | 50 s |
+| model | command | 170 s | 178 s | 164 s |
+| rnm | command | 54 s | 55 s | 51 s |
 <!-- run times: end -->
 
-The whole CI run of section 4 took 1415 s on 8 cores, within the 25-minute aim of this stage and
-the 30 minutes of the specification, with the spec check of signoff/kaus2d.toml at 983 s and its
-four planted faults at 323 s, run one after another. The four configurations of kind analog take
-under a minute together. Against the CI run on commit b01bda1 (1340 s, faults 247 s), the model
-bench takes about 40 s more a corner and the rnm bench about 37 s, for the network's 16-level
-transient (model_net.sp) in their block benches; the faults check runs the model bench again for
-the switch network's slip. The benches ran faster than in the stage-4 CI run (1816 s, func
-209-247 s a corner against 164-190 s now), with more cells drawn, so the run times include the
-machine's load and are not a measure of the netlists alone. No bench has been shortened.
+The whole CI run of section 4 took 1381 s on 8 cores, within the 30 minutes of the specification,
+with the spec check of signoff/kaus2d.toml at 806 s and its five planted faults at 471 s, run one
+after another. The four configurations of kind analog take under a minute together. Against the
+CI run on commit fd6fc30 (1415 s, spec check 983 s, four faults 323 s), thd, thd_diff, func,
+func_diff, settle and offset step at most 20 ns and wake at most 10 ns, where every transient
+stepped at most 2 ns (its print step) before, and each figure was shown to move by less than 5 % of
+its margin (doc/design-notes.md, section 1). Those benches take 25 to 60 % less time. The wake
+bench runs twice for its two EN phases, and the faults check holds a fifth fault. The model
+bench's decks, powerup and power keep the 2 ns step. The run times include the machine's load (up
+to eight runs at once) and are not a measure of the netlists alone.
 
 ## 10. Plots
 
@@ -456,8 +490,8 @@ differential and common mode in both CMFB phase states, with each unity-gain fre
 ![loop](plots/loop.png)
 
 The six drawn cells are pictured by layout/plot.py from the GDS of `make layout`
-(`make layout-plots`): the OTA (110.7 x 41.9 um), the CMFB (27.2 x 41.3 um), the bias
-(58.0 x 66.1 um), the switch network (131.5 x 145.9 um), the clock generator (65.2 x 29.3 um) and
+(`make layout-plots`): the OTA (112.8 x 39.9 um), the CMFB (27.2 x 41.3 um), the bias
+(72.2 x 52.1 um), the switch network (131.5 x 145.9 um), the clock generator (65.2 x 29.3 um) and
 the level shifter (11.0 x 21.2 um).
 
 ![kaus2d_ota](plots/kaus2d_ota.png)

@@ -3,10 +3,10 @@
 ## 1. Function
 
 kaus2d_bias is a constant-gm beta multiplier (K = 4) that sets the unit current I_U of the OTA and
-CMFB, 5.5 uA at tt. The core's own PMOS mirror diode gives VBP, and replica stacks of the OTA's unit
+CMFB, 5.44 uA at tt. The core's own PMOS mirror diode gives VBP, and replica stacks of the OTA's unit
 devices turn I_U into the other three gate voltages that the OTA and CMFB use. A start-up circuit
 injects into the core and charges VCMREF and VBNC only while the core is off, and PD forces every
-gate to its rail with no path from AVDD left on. The cell draws about 3.9 I_U (21.2 uA at tt). It is
+gate to its rail with no path from AVDD left on. The cell draws about 3.9 I_U (21.0 uA at tt). It is
 xschem/kaus2d_bias.sch, drawn in KLayout by layout/kaus2d_bias.py (`make layout`), and every
 sign-off bench simulates it as its extracted netlist.
 
@@ -101,22 +101,22 @@ amounts listed.
 
 ## 5. Figures
 
-The table below is from benches/bias_op.sp on the extracted bias (`signoff run --release
-signoff/kaus2d_bias.toml`, SIGNOFF PASS, on the work tree of this stage). The extraction is of
+The table below is from benches/bias_op.sp on the extracted bias (signoff/kaus2d_bias.toml in the
+CI run on commit d08a4ea, SIGNOFF PASS). The extraction is of
 capacitance only, so these operating-point figures equal the schematic's. The bench loads the
 outputs with the OTA's gates (12 MPU units on VBP, 4 MPC on VBPC, 12 MNC on VBNC and the 8 VBN sinks
 of 2u/7u on VCMREF) and a CMFB reference switch.
 
 | figure | tt (3.3 V, 27 C) | ss_cold (3.0 V, -40 C, wcs) | ff_hot (3.6 V, 125 C, bcs) |
 |---|---|---|---|
-| VBP (V) | 2.012 | 1.738 | 2.203 |
-| VBPC (V) | 1.227 | 0.757 | 1.698 |
-| VBNC (V) | 1.521 | 1.435 | 1.782 |
-| VCMREF (V) | 1.242 | 1.211 | 1.377 |
-| PMOS / NMOS unit current (uA) | 5.49 / 5.53 | 4.07 / 4.09 | 8.26 / 8.36 |
-| bias supply current (uA) | 21.2 | 15.7 | 32.1 |
-| MPU drain below AVDD (V) | 0.801 | 0.885 | 0.705 |
-| MNU drain above VSS (V) | 0.589 | 0.483 | 0.828 |
+| VBP (V) | 2.015 | 1.740 | 2.207 |
+| VBPC (V) | 1.229 | 0.759 | 1.702 |
+| VBNC (V) | 1.517 | 1.432 | 1.776 |
+| VCMREF (V) | 1.239 | 1.209 | 1.373 |
+| PMOS / NMOS unit current (uA) | 5.44 / 5.48 | 4.03 / 4.05 | 8.19 / 8.29 |
+| bias supply current (uA) | 21.0 | 15.6 | 31.8 |
+| MPU drain below AVDD (V) | 0.801 | 0.884 | 0.703 |
+| MNU drain above VSS (V) | 0.586 | 0.481 | 0.824 |
 | power-down current (uA, from a transient) | 1e-6 | 3e-8 | 0.00055 |
 
 The sink drain (MNU drain) now rises with I_U, from 0.48 V at ss_cold to 0.83 V at ff_hot, as the
@@ -126,16 +126,15 @@ The configuration's one row, bias_unit_current, holds the PMOS unit current betw
 The slower OTA output slews over 0.4 V into about 4 pF with 2 I_U, which at 4 uA takes 200 ns of
 the 450 ns hold; at 20 uA the OTA (12 units) stays within 240 uA and the bias within 80 uA.
 
-Start-up was run with the bias extracted in the configuration of the whole S/H (`signoff sim
-signoff/kaus2d.toml startup`, one corner a run, run folders build/amp/x2_startup_tt,
-x2_startup_ss_cold and x2_startup_ff_hot). The figure is the later of the PD-release and supply-ramp
+Start-up is run with the bias extracted in the configuration of the whole S/H (startup bench of
+the CI run on commit d08a4ea). The figure is the later of the PD-release and supply-ramp
 cases, to 1 % of the bias cell's final supply current. The project's budget for this stage is
 0.45 us at every corner.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| start-up to 1 % of the final current (us, worst of PD release and ramp) | 0.336 | 0.396 | 0.443 | at most 2 |
-| final bias supply current in the startup bench (uA) | 21.2 | 15.7 | 32.1 | |
+| start-up to 1 % of the final current (us, worst of PD release and ramp) | 0.356 | 0.386 | 0.438 | at most 2 |
+| final bias supply current in the startup bench (uA) | 21.0 | 15.6 | 31.8 | |
 
 The planted fault bias_no_startup puts the gates of MS1, MS4 and MS5 on VSS in both the schematic
 and the layout script, and its build remakes both (`make netlists layout`), so the simulated,
@@ -155,9 +154,10 @@ PD release cannot.
 
 ## 7. Limits of the design
 
-A constant-gm core sets gm, not current, so I_U is 4.07 uA at ss_cold and 8.26 uA at ff_hot, 1.7 %
-above the 4 uA floor at ss_cold while the OTA draws 65.9 uA at tt against its 66 uA budget; R1
-cannot move in either direction without crossing one of them. The spread comes from the resistor
+A constant-gm core sets gm, not current, so I_U is 4.03 uA at ss_cold and 8.19 uA at ff_hot, 0.8 %
+above the 4 uA floor at ss_cold while the OTA draws 65.9 uA at tt against its 66 uA budget. With R1
+at 11.8 um the OTA drew 66.5 uA (release run on commit 193cd5d), and R1 can move by only about
+0.5 % either way before one of the two is crossed. The spread comes from the resistor
 corner and the mobility over temperature. The start-up time depends on the race between the kicks
 and the discharge of SU, and moved by up to 0.2 us at one corner for a change of injector size
 (doc/design-notes.md, section 3, notes 6 to 8). No PSRR run has been made.

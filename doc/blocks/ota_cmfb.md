@@ -20,8 +20,8 @@ The two cells have the following ports.
 ## 2. Sizes
 
 Every transistor group of the OTA is a vector instance of unit devices (xschem/kaus2d_ota.sch), so
-each unit draws its own mismatch. All devices are sg13_hv MOS. I_U is the bias unit current, 5.5 uA
-at tt, 4.1 uA at ss_cold and 8.3 uA at ff_hot.
+each unit draws its own mismatch. All devices are sg13_hv MOS. I_U is the bias unit current, 5.44 uA
+at tt, 4.03 uA at ss_cold and 8.19 uA at ff_hot.
 
 | group | instances | W/L (um) | units a side | reason |
 |---|---|---|---|---|
@@ -130,7 +130,13 @@ below show no common-mode error.
 
 The single-ended THD at ss_cold was -70.76 dBc before this stage (CI run on fd6fc30) and reads
 -70.80 dBc now. The whole S/H draws 92.7 uA at tt (`signoff sim signoff/kaus2d.toml power`,
-build/amp/x8_power_tt), of which the OTA takes 66.0 uA (ota_ac below). The model's noise estimate,
+build/amp/x8_power_tt), of which the OTA takes 66.0 uA (ota_ac below).
+
+The runs of this section were made on commit 6c21bc4, with R1 at 11.8 um and I_U 5.49 uA at tt.
+R1 was then lengthened to 11.87 um (doc/blocks/bias.md), and the CI run on commit d08a4ea reads
+92.0 uA at tt with the OTA at 65.9 uA by the power bench's split (doc/datasheet.md, section 4),
+settling at most 5.6e-4 % (ss_cold), THD -70.75 dBc at ss_cold and the phase margins within
+0.01 deg of the table above. The model's noise estimate,
 which takes the OTA in hold from benches/model_noise.sp, is listed below (`signoff sim
 signoff/kaus2d.toml model`, build/amp/x8_model_tt, x8_model_ss_cold and x8_model_ff_hot).
 
