@@ -50,13 +50,14 @@ The runs named in the tables are the following.
      - ``signoff run --release signoff/kaus2d.toml`` in the working tree of commit 193cd5d, the
        design of CI 7 with R1 0.6 % shorter and the model bench's decks at a 20 ns maximum step.
    * - crossings
-     - ``make crossings``: each block's shortest bench at the crossings of the ranges
-       (doc/crossings.md), every analog leaf extracted, on commit b01bda1.
+     - ``make crossings``: each block's shortest bench and the wake bench at the crossings of the
+       ranges (doc/crossings.md), every analog leaf extracted, on commit c386521.
    * - sweep
      - ``make sweep``: the func bench at tt over a 5 x 5 grid of AVDD and temperature, three CLK
        copies a point (doc/sweep.md).
    * - mismatch
-     - ``make mismatch``: the offset bench at 200 samples, seed 20261, OTA and CMFB extracted.
+     - ``make mismatch``: the offset bench at 200 samples, seed 20261, every analog leaf
+       extracted, on commit c386521.
    * - split
      - ``make offset-split``: the offset bench with mismatch on one device group at a time,
        30 samples each, schematic.
@@ -474,29 +475,35 @@ the stage that draws the core as one macro and is still open.
      - ready_first_hold on both EN phases; a start-up that charges VCMREF and VBNC from AVDD
        (MS4, MS5) besides the injector, to a budget of 0.45 us.
      - wake bench (two EN phases), startup bench.
-     - Met. CI 7: first READY hold within 6.8e-4 % of the last at worst (ff_hot), bias start-up
-       0.36-0.44 us to 1 %, wake time 2.456-2.457 us against 2.5 us.
+     - Met for the row. CI 7: first READY hold within 6.8e-4 % of the last at worst (ff_hot),
+       bias start-up 0.36-0.44 us to 1 %, wake time 2.456-2.457 us against 2.5 us. At the four
+       crossings the start-up reads 0.65-0.74 us, over the 0.45 us budget, which stands open in
+       signoff/pending; the first READY hold is met there (at most 0.0040 %, crossings).
    * - 8R1
      - The datasheet said the pending list was empty while it held an item.
      - medium
      - doc/results.py writes the datasheet's open items from signoff/pending, each item with its
        reason, and fails on a row without one.
      - ``make docs``; tests/test_plots.py.
-     - Done. signoff/pending is empty on the final commit, and section 11 of the datasheet says so
-       from the file.
+     - Done. On the final commit signoff/pending holds one item (the bias start-up budget at the
+       crossings), and section 11 of the datasheet lists it from the file with its reason.
    * - 8R2
      - Crossings figures named for seven corners came from four.
      - low
      - ``make crossings`` run again on this stage's design, all seven corners.
      - crossings.
-     - Done on commit d08a4ea (doc/crossings.md, datasheet section 8).
+     - Done on commit c386521, the design of CI 7, all seven corners with the wake bench
+       (doc/crossings.md, datasheet section 8). Every row met; the bias start-up budget missed at
+       the four crossings (above).
    * - 8R3
      - ``make crossings``, ``make mismatch`` and ``make offset-split`` older than the drawn bias.
      - medium
      - The first two run again on this stage's design; the offset split marked with its commit.
      - mismatch, crossings, release 6.
-     - Done for mismatch and crossings (datasheet section 8). The offset split was not run again and
-       names the design it describes. release 6: SIGNOFF PASS, 35 of 35 items, faults 5 of 5.
+     - Done for mismatch and crossings (datasheet section 8): 200 samples, mean +0.18 mV, sigma
+       2.53 mV, -7.41/+7.77 mV. The offset split was not run again and names the design it
+       describes (commit ac5aa13). release 6: SIGNOFF PASS, 35 of 35 items, faults 5 of 5; the
+       release run on the final commit is named in section 11 of doc/datasheet.md.
    * - 8R4
      - CI over the stage's aim: every transient stepped at most 2 ns.
      - low

@@ -197,9 +197,9 @@ def open_items_text(items):
         return ("When this section was generated, signoff/pending held no item, and `make test` "
                 "printed \"(no open item)\" before the sign-off runs.")
     rows = "\n".join(f"| {key} | {reason.replace('|', '/')} |" for key, reason in items)
-    return (f"When this section was generated, signoff/pending held the {len(items)} item"
-            f"{'s' if len(items) > 1 else ''} below, each still run and printed by `make test`, "
-            f"with its reason.\n\n| item | reason |\n|---|---|\n{rows}")
+    held = ("the item below, which `make test` still runs and prints, with its reason" if len(items) == 1
+            else f"the {len(items)} items below, which `make test` still runs and prints, each with its reason")
+    return f"When this section was generated, signoff/pending held {held}.\n\n| item | reason |\n|---|---|\n{rows}"
 
 
 def replaced(text, name, markers, body):

@@ -137,7 +137,7 @@ def test_open_items_name_every_pending_row(tmp_path):
     text = results.open_items_text(results.pending_items(str(path)))
     assert "kaus2d:spec:noise_goal | 194.2 uVrms" in text
     assert "ci_time | 1850 s" in text
-    assert "2 items" in text
+    assert "the 2 items below" in text
 
 
 def test_open_items_empty_list(tmp_path):
