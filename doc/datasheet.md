@@ -494,7 +494,7 @@ differential and common mode in both CMFB phase states, with each unity-gain fre
 
 The six drawn cells are pictured by layout/plot.py from the GDS of `make layout`
 (`make layout-plots`): the OTA (112.8 x 39.9 um), the CMFB (27.2 x 41.3 um), the bias
-(72.2 x 52.1 um), the switch network (131.5 x 145.9 um), the clock generator (65.2 x 29.3 um) and
+(72.2 x 52.2 um), the switch network (131.5 x 145.9 um), the clock generator (65.2 x 29.3 um) and
 the level shifter (11.0 x 21.2 um).
 
 ![kaus2d_ota](plots/kaus2d_ota.png)

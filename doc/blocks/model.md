@@ -128,52 +128,55 @@ are listed below.
 
 ## 3. Figures
 
-The bench prints the following figures at each corner in the run. Rows marked core come from the
-extracted core transient, and the others from the model.
+The bench prints the following figures at each corner in the clean-clone CI run on commit d08a4ea
+(the 12-unit OTA). Rows marked core come from the extracted core transient, and the others from
+the model.
 
 | figure | source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| agree_pct (%FS) | model against core | 0.0039 | 0.0035 | 0.0046 |
-| gain_err_pct (%) | model | -0.0043 | -0.0089 | -0.0485 |
-| core_gain_err_pct (%) | core, extracted | -0.0094 | -0.0136 | -0.0543 |
-| gain_err_diff_pp | model less core | +0.0051 | +0.0047 | +0.0059 |
-| offset_mv | model | -0.0227 | -0.0418 | +0.0274 |
-| core_offset_mv | core, extracted | -0.0090 | -0.0304 | +0.0423 |
-| offset_diff_mv | model less core | -0.0137 | -0.0115 | -0.0149 |
-| settle_ns (0.05 % of 1.6 V) | model | 96.7 | 126.8 | 70.9 |
-| thd_dbc (29/64 MHz, 0.8 V) | model | -71.8 | -71.3 | -72.0 |
-| thd_dbc of the thd bench, for comparison | circuit, every leaf extracted | -71.4 | -70.8 | -71.7 |
-| noise_uvrms (estimate) | model | 172.3 | 144.5 | 209.3 |
+| agree_pct (%FS) | model against core | 0.0024 | 0.0017 | 0.0054 |
+| gain_err_pct (%) | model | +0.0028 | -0.0010 | -0.0043 |
+| core_gain_err_pct (%) | core, extracted | -0.0007 | -0.0032 | -0.0125 |
+| gain_err_diff_pp | model less core | +0.0035 | +0.0022 | +0.0082 |
+| offset_mv | model | -0.0232 | -0.0423 | +0.0263 |
+| core_offset_mv | core, extracted | -0.0223 | -0.0384 | +0.0234 |
+| offset_diff_mv | model less core | -0.0010 | -0.0039 | +0.0029 |
+| settle_ns (0.05 % of 1.6 V) | model | 297.7 | 400.3 | 209.5 |
+| thd_dbc (29/64 MHz, 0.8 V) | model | -71.8 | -71.4 | -71.9 |
+| thd_dbc of the thd bench, for comparison | circuit, every leaf extracted | -71.4 | -70.8 | -71.6 |
+| noise_uvrms (estimate) | model | 153.7 | 128.9 | 187.4 |
 
 The core's line is the least-squares fit through its 16 held values, and the model's is fitted to
 its own values at the same 16 input levels. The input levels are read from the bench sources at
-each ph2 rising edge, because S1p's opening kicks the VIN pin by about 1 mV for a few ns.
+each ph2 rising edge, because S1p's opening kicks the VIN pin by about 1 mV for a few ns. The
+model's settling time is longer than on the 20-unit OTA (70.9-126.8 ns), because it takes the slew
+at 3 units a side, the mean of the 2 and 4 units at which the two outputs slew.
 
-The noise splits by source and by the OTA's device groups as below. The figures come from the
-model bench on the working tree after that run, with the same circuit and every leaf extracted
-(run folders build/model/m_tt, build/model/ci_model_ss_cold_20n and build/model/m_ff_hot), where
-noise_uvrms reads as in the run. Each group is given in uVrms at the output, with its share of the
-OTA's noise power in parentheses.
+The noise splits by source and by the OTA's device groups as below, in the same run. Each group is
+given in uVrms at the output, with its share of the OTA's noise power in parentheses.
 
 | figure (uVrms) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| noise_sampled_uvrms, S2 kT/C | 132.8 | 111.2 | 161.7 |
-| noise_ota_uvrms, OTA in hold | 109.8 | 92.2 | 132.8 |
-| noise_pair_uvrms | 76.8 (49.0 %) | 64.5 (49.0 %) | 93.8 (49.8 %) |
-| noise_sinks_vbn_uvrms | 49.2 (20.1 %) | 40.9 (19.7 %) | 59.4 (20.0 %) |
-| noise_sinks_cmc_uvrms | 40.5 (13.6 %) | 33.7 (13.4 %) | 48.5 (13.3 %) |
-| noise_loads_uvrms | 44.3 (16.3 %) | 38.0 (17.0 %) | 52.5 (15.6 %) |
-| noise_nmos_cascodes_uvrms | 8.2 (0.6 %) | 6.6 (0.5 %) | 11.4 (0.7 %) |
-| noise_pmos_cascodes_uvrms | 7.2 (0.4 %) | 5.8 (0.4 %) | 9.4 (0.5 %) |
-| noise_tail_uvrms | 0.03 | 0.03 | 0.05 |
-| noise_bias_uvrms | 0.5 | 0.3 | 0.7 |
-| noise_rest_uvrms | 1.1 | 0.9 | 1.3 |
+| noise_sampled_uvrms, S2 kT/C | 132.6 | 111.1 | 161.7 |
+| noise_ota_uvrms, OTA in hold | 77.6 | 65.3 | 94.6 |
+| noise_pair_uvrms | 64.8 (69.7 %) | 54.6 (69.9 %) | 79.5 (70.7 %) |
+| noise_sinks_vbn_uvrms | 29.0 (14.0 %) | 24.1 (13.6 %) | 34.9 (13.6 %) |
+| noise_sinks_cmc_uvrms | 20.5 (7.0 %) | 17.1 (6.9 %) | 24.6 (6.8 %) |
+| noise_loads_uvrms | 22.8 (8.6 %) | 19.5 (8.9 %) | 27.0 (8.1 %) |
+| noise_nmos_cascodes_uvrms | 5.4 (0.5 %) | 4.3 (0.4 %) | 6.9 (0.5 %) |
+| noise_pmos_cascodes_uvrms | 3.6 (0.2 %) | 2.9 (0.2 %) | 4.8 (0.3 %) |
+| noise_tail_uvrms | 0.06 | 0.05 | 0.08 |
+| noise_bias_uvrms | 0.2 | 0.2 | 0.3 |
+| noise_rest_uvrms | 0.9 | 0.8 | 1.0 |
 
-The pair carries half of the OTA's noise power at every corner, so the OTA's noise factor (total
-over pair, in power) is about 2.0. The folding sinks carry a third and the PMOS loads a sixth, while
-the cascodes, the tail and the bias add almost nothing in hold.
+The pair carries 70 % of the OTA's noise power at every corner, so the OTA's noise factor (total
+over pair, in power) is about 1.4. On the 20-unit OTA (tail 10, loads 5 + 5, 4u/4u sinks), the
+split on the working tree of commit 1ac88fb gave the pair 49 %, the sinks 34 % and the loads 16 %,
+a noise factor of about 2.0, with the OTA at 132.8 uVrms at ff_hot (run folders of that work:
+build/model/m_tt and m_ff_hot). The 1 pF on each output inside the OTA lowers the whole of the
+OTA's share by narrowing the hold bandwidth.
 
-The model's THD is within 0.5 dB of the thd bench's on the circuit at every corner. Almost all of
+The model's THD is within 0.6 dB of the thd bench's on the circuit at every corner. Almost all of
 it is second harmonic from the step of C_VIN, which the 1 kohm source must charge at the input's
 slope. With R_on(V) C_I alone the model gave -88.7 to -93.9 dBc (doc/design-notes.md, section 5).
 
