@@ -224,19 +224,20 @@ gives the checks of all four configurations in the CI run of section 4.
 | check or row | result |
 |---|---|
 | drc, kit deck | all six cells, no violation |
-| lvs | kaus2d_ota 74 devices and 11 ports match, kaus2d_cmfb 24 and 13, kaus2d_bias 33 and 8, kaus2d_swnet 72 and 15 (62 MOS, four MIMs and four end dummies), kaus2d_clkgen 58 and 10, kaus2d_lsup 8 and 6 |
-| area | kaus2d_ota 4634.4 um2 (110.7 x 41.9 um), kaus2d_cmfb 1122.8 um2 (27.2 x 41.3 um), kaus2d_bias 3833.5 um2 (58.0 x 66.1 um), kaus2d_swnet 19194 um2 (131.5 x 145.9 um), kaus2d_clkgen 1910 um2 (65.2 x 29.3 um), kaus2d_lsup 234 um2 (11.0 x 21.2 um) |
-| extracted wiring capacitance | kaus2d_ota 329.2 fF, kaus2d_cmfb 77.6 fF, kaus2d_bias 180 fF, kaus2d_swnet 336.1 fF, kaus2d_clkgen 186.0 fF, kaus2d_lsup 16.6 fF |
-| OTA phase margin in hold, extracted (at least 60 deg) | 87.74 deg worst (ff_hot), 87.74-88.38 deg |
-| bias PMOS unit current, bias alone (4 to 20 uA) | 7.36 uA (ss_cold) to 15.78 uA (ff_hot), 10.10 uA at tt |
+| lvs | kaus2d_ota 46 devices and 11 ports match, kaus2d_cmfb 24 and 13, kaus2d_bias 35 and 8, kaus2d_swnet 72 and 15 (62 MOS, four MIMs and four end dummies), kaus2d_clkgen 58 and 10, kaus2d_lsup 8 and 6 |
+| area | kaus2d_ota 4499.3 um2 (112.8 x 39.9 um), kaus2d_cmfb 1122.8 um2 (27.2 x 41.3 um), kaus2d_bias 3767.3 um2 (72.2 x 52.2 um), kaus2d_swnet 19194 um2 (131.5 x 145.9 um), kaus2d_clkgen 1910 um2 (65.2 x 29.3 um), kaus2d_lsup 234 um2 (11.0 x 21.2 um) |
+| extracted wiring capacitance | kaus2d_ota 279.3 fF, kaus2d_cmfb 77.6 fF, kaus2d_bias 200.7 fF, kaus2d_swnet 336.1 fF, kaus2d_clkgen 186.0 fF, kaus2d_lsup 16.6 fF |
+| OTA phase margin in hold, extracted (at least 60 deg) | 88.26 deg worst (ff_hot), 88.26-88.66 deg |
+| bias PMOS unit current, bias alone (4 to 20 uA) | 4.03 uA (ss_cold) to 8.19 uA (ff_hot), 5.44 uA at tt |
 | S1p and S1n on-resistance, drawn network (at most 300 ohm) | 135.2 ohm worst (ff_hot), 104.8-135.2 ohm |
 | clock rows, drawn shifter, generator, network and CMFB, at the three corners and the two ends of ph1e's lead | hold 487.5 ns at the least, t_e 1.30-2.71 ns, both gaps 4.19 ns at the least |
 | layout/rules.py (LU.b, wide-metal spacing) | all six cells clean |
 | fault ota_no_sink_ties | caught, layout/rules.py reports LU.b for the far sinks |
 
-The unit current's bounds come from the budgets. At 4 uA each output still slews 0.4 V into 3 pF
-within 60 ns, and at 20 uA the OTA (20 units) stays within 400 uA and the bias (6 units) within
-120 uA. The layouts and their floorplans are described in doc/blocks/ota_cmfb.md,
+The unit current's bounds come from the budgets. At 4 uA the slower output still slews 0.4 V into
+about 4 pF with 2 I_U within 200 ns of the 450 ns hold, and at 20 uA the OTA (12 units) stays
+within 240 uA and the bias (about 4 units) within 80 uA. The unit current sits 0.8 % over its
+floor at ss_cold, while the OTA's share sits 0.2 % under its 66 uA budget at tt (section 4). The layouts and their floorplans are described in doc/blocks/ota_cmfb.md,
 doc/blocks/bias.md and doc/blocks/switch_clock.md (sections 6 and 7), and their pictures are in
 section 10.
 
