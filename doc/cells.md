@@ -19,8 +19,8 @@ configurations, and the benches include the SPICE levels above them.
 
 - **VBN**: the gate of the OTA's NMOS folding sinks that the CMFB does not drive. The CMFB drives a
   small split of the sinks, and the rest need a fixed bias, which is VCMREF (the sinks' gate voltage
-  when the output CM is at VCM). kaus2d_core wires VBN to the bias block's VCMREF: 6 of
-  the 10 sink units a side sit on VBN, 4 on CMC.
+  when the output CM is at VCM). kaus2d_core wires VBN to the bias block's VCMREF: 4 of
+  the 6 sink units a side sit on VBN, 2 on CMC.
 - **VINN**: the negative input, sampled onto C_In by the S1n bank as VIN is onto C_Ip. For
   single-ended use it is tied to the VCM pin's net outside the IP, as every single-ended bench does.
 - Summing nodes: in `kaus2d_swnet` and `kaus2d_ota`, INN is gp (C_Ip and C_Fp, fed back from OUTP)
@@ -30,14 +30,14 @@ configurations, and the benches include the SPICE levels above them.
 
 ## 2. Bias convention shared by the blocks
 
-The unit reference current is I_U = 10 uA at tt (a constant-gm core: 7.4 uA at ss_cold, 15.8 uA at ff_hot,
-doc/blocks/bias.md). The bias block gives the gate voltages of unit devices:
-- VBP: PMOS current-source unit MPU = sg13_hv_pmos w=4u l=2u, source at AVDD.
+The unit reference current is I_U = 5.44 uA at tt (a constant-gm core: 4.03 uA at ss_cold, 8.19 uA at
+ff_hot, doc/blocks/bias.md). The bias block gives the gate voltages of unit devices:
+- VBP: PMOS current-source unit MPU = sg13_hv_pmos w=4u l=4u, source at AVDD.
 - VBPC: gate of the PMOS cascode units MPC = sg13_hv_pmos w=4u l=1u under MPU units; the MPU drain
-  sits 0.65-0.9 V below AVDD.
-- VCMREF: NMOS sink unit MNU = sg13_hv_nmos w=4u l=4u, source at VSS; also the CMFB's reference.
+  sits 0.70-0.89 V below AVDD.
+- VCMREF: NMOS sink unit MNU = sg13_hv_nmos w=2u l=7u, source at VSS; also the CMFB's reference.
 - VBNC: gate of the NMOS cascode units MNC = sg13_hv_nmos w=2u l=1u over MNU units; the MNU drain
-  sits 0.50-0.75 V above VSS.
+  sits 0.48-0.83 V above VSS, following the sinks' Vdsat.
 - PD high forces VBP and VBPC to AVDD and VCMREF and VBNC to VSS.
 Blocks scale current by counts of separate unit instances, not by m=, so that each unit draws its own
 mismatch.

@@ -116,8 +116,8 @@ clock definition already times, so they need no constraint of their own.
 
 ## 7. Flow results
 
-The figures below come from `NUM_CORES=2 make flow` on this machine, which took 14 s, and from the
-command bench `flow` run by `signoff sim signoff/kaus2d.toml logic flow --out build/seq/logic`. The bench reads build/flow/results/ihp-sg13g2/kaus2d_seq/base/6_final.odb and
+The figures below come from the command bench `flow` in the clean-clone CI run on commit d08a4ea,
+after `make flow` there; the same figures came from a run of the flow alone on 2 cores. The bench reads build/flow/results/ihp-sg13g2/kaus2d_seq/base/6_final.odb and
 6_final.spef and times one Liberty corner per session, with the derate and the flow's extracted
 parasitics. Recovery is timed inside the bound on en and so is part of the setup figure.
 
@@ -172,15 +172,14 @@ The wake bench (benches/wake.sp) runs the whole circuit with this netlist twice 
 with EN 5 ns after a CLK fall (the longest wait) and 5 ns before one (the shortest bias time before
 release). It prints the worse wake time (wake.t_wake_us, from EN to the first read from which every
 held value stays within 0.1 % of the last) and the worse error of the first hold with READY high
-against the last hold (wake.ready_first_err_pct). The table below gives both runs at each corner,
-from `signoff sim signoff/kaus2d.toml wake --corner CORNER --out build/seq/wake_CORNER_tmax10`, with
-every analog leaf and every kit cell extracted.
+against the last hold (wake.ready_first_err_pct). The table below gives both runs at each corner
+in the clean-clone CI run on commit d08a4ea, with every analog leaf and every kit cell extracted.
 
 | corner | wake time, EN after the fall (us) | wake time, EN before the fall (us) | first READY hold error, after / before (%) |
 |---|---|---|---|
-| tt | 2.4561 | 1.4661 | 0.00010 / 0.00026 |
-| ss_cold | 2.4566 | 1.4666 | 0.000061 / 0.00032 |
-| ff_hot | 2.4571 | 1.4671 | 0.00026 / 0.000022 |
+| tt | 2.4561 | 1.4661 | 0.00034 / 0.00061 |
+| ss_cold | 2.4566 | 1.4666 | 0.00047 / 0.00058 |
+| ff_hot | 2.4571 | 1.4671 | 0.00068 / 0.00043 |
 
 The first read comes 12-13 ns later than the RTL timing gives, which is the delay from the CLK fall
 through the level shifter and clock generator to the ph2 rise.
