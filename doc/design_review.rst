@@ -502,8 +502,9 @@ the stage that draws the core as one macro and is still open.
      - mismatch, crossings, release 6.
      - Done for mismatch and crossings (datasheet section 8): 200 samples, mean +0.18 mV, sigma
        2.53 mV, -7.41/+7.77 mV. The offset split was not run again and names the design it
-       describes (commit ac5aa13). release 6: SIGNOFF PASS, 35 of 35 items, faults 5 of 5; the
-       release run on the final commit is named in section 11 of doc/datasheet.md.
+       describes (commit ac5aa13). release 6: SIGNOFF PASS, 35 of 35 items, faults 5 of 5. On
+       commit 77a46b5, the design of CI 7 and of the final commit, the release run of
+       signoff/kaus2d.toml ended in SIGNOFF PASS as well (doc/datasheet.md, section 11).
    * - 8R4
      - CI over the stage's aim: every transient stepped at most 2 ns.
      - low

@@ -326,7 +326,8 @@ less distortion with the switch network drawn than with its schematic (-70.8 dBc
 -68.6 dBc). That cause was not isolated by a run. The extracted devices carry pre_layout=0, under
 which the kit's hv models drop their own overlap estimate, so less charge at the VIN pin moves with
 the input, and the model reads its THD from that pin's measured capacitance too. The thd row is met
-with 10.8 dB to spare.
+with 10.8 dB to spare. The 12-unit OTA left the thd bench at ss_cold at -70.75 dBc, against
+-70.76 dBc on the 20-unit OTA (CI run on fd6fc30), where this stage allowed 2 dB of loss.
 
 The real-number view rtl/kaus2d_rnm.sv (doc/blocks/rnm.md) is the model in SystemVerilog with
 real-valued pins, for the converter's digital testbench in Icarus. It holds the same equations, the
@@ -517,6 +518,9 @@ When this section was generated, signoff/pending held the item below, which `mak
 | bias_startup_budget | bias start-up to 1 % reads 0.65-0.74 us at the four crossings of `make crossings` (0.74 us at x_ff_hot_3v0: ff, 125 C, 3.0 V) against the 0.45 us budget of this stage, met at the three locked corners (0.36-0.44 us in the CI run on d08a4ea); the first READY hold, which the budget serves, is met at every crossing (at most 0.0040 % against 0.1 %); no design attempt at the crossings yet |
 <!-- open items: end -->
 
-On commit c081807, which holds the design of the CI run, `signoff run --release` ended in SIGNOFF
-PASS on signoff/kaus2d_amp.toml, signoff/kaus2d_bias.toml, signoff/kaus2d_swnet.toml and
-signoff/kaus2d_clk.toml. The release run of signoff/kaus2d.toml was not made on this design.
+`signoff run --release signoff/kaus2d.toml` ended in SIGNOFF PASS on commit 77a46b5, which holds
+the design and benches of the CI run and of the final commit (35 of 35 items, 5 of 5 faults, the
+lock compared), and `signoff run --release` ended in SIGNOFF PASS on signoff/kaus2d_amp.toml,
+signoff/kaus2d_bias.toml, signoff/kaus2d_swnet.toml and signoff/kaus2d_clk.toml on commit 51b8b1e,
+the same design. The open item above is no row of a configuration, so it does not hold a release
+run open.
