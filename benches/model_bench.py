@@ -16,7 +16,8 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import numpy as np  # noqa: E402
 
 from kaus2d import model  # noqa: E402
-from kaus2d.measure import MeasureError, at, held_reads, read_raw_ascii, read_wrdata  # noqa: E402
+from kaus2d.measure import (MeasureError, at, held_reads, netlist_lines, read_raw_ascii,  # noqa: E402
+                            read_wrdata, split_subckts)
 
 READ_DELAY = 450e-9
 LEVELS = 16
@@ -208,31 +209,21 @@ def block_parameters(run_dir, header, netlist, corner):
 def subckt_devices(text, cell):
     """{instance: (nets, model)} of the transistors and resistors of subcircuit `cell`, instance
     names in lower case and nets in upper case, and the subcircuit's ports."""
-    lines = []
-    for ln in text.splitlines():
-        if ln.startswith("+") and lines:
-            lines[-1] += " " + ln[1:]
-        else:
-            lines.append(ln)
-    inside, ports, devices = False, None, {}
-    for ln in lines:
-        words = ln.split()
-        if not words:
-            continue
-        head = words[0].lower()
-        if head == ".subckt" and len(words) > 1 and words[1] == cell:
-            inside, ports = True, [w.upper() for w in words[2:] if "=" not in w]
-        elif inside and head == ".ends":
-            inside = False
-        elif inside and head[0] in "xmr":
-            nodes = [w for w in words[1:] if "=" not in w]
-            if head[0] == "r" and len(nodes) >= 2:
-                devices[head] = ([n.upper() for n in nodes[:2]], "r")
-            elif len(nodes) >= 3:
-                devices[head] = ([n.upper() for n in nodes[:-1]], nodes[-1].lower())
-    if ports is None:
+    cells, _ = split_subckts(netlist_lines(text))
+    if cell.lower() not in cells:
         raise MeasureError(f"no subcircuit {cell} in the cells' netlist")
-    return ports, devices
+    ports, body = cells[cell.lower()]
+    devices = {}
+    for words in body:
+        head = words[0].lower()
+        if head[0] not in "xmr":
+            continue
+        nodes = [w for w in words[1:] if "=" not in w]
+        if head[0] == "r" and len(nodes) >= 2:
+            devices[head] = ([n.upper() for n in nodes[:2]], "r")
+        elif len(nodes) >= 3:
+            devices[head] = ([n.upper() for n in nodes[:-1]], nodes[-1].lower())
+    return [p.upper() for p in ports], devices
 
 
 def ota_groups(devices):
@@ -284,12 +275,9 @@ def ota_groups(devices):
 
 def instances_of(deck, cell):
     """Names of the deck's top-level instances of `cell`, in lower case."""
-    found = []
-    for ln in deck.splitlines():
-        words = [w for w in ln.split() if "=" not in w]
-        if len(words) > 1 and words[0][0] in "xX" and words[-1] == cell:
-            found.append(words[0].lower())
-    return found
+    _, top = split_subckts(netlist_lines(deck))
+    return [words[0].lower() for words in top
+            if words[0][0] in "xX" and [w for w in words if "=" not in w][-1] == cell]
 
 
 def noise_groups(plot, deck, cells, rel_tol=1e-4):

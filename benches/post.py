@@ -12,8 +12,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import numpy as np  # noqa: E402
 
 from kaus2d.measure import (MeasureError, at, cm_step_error, func_error, held_reads,  # noqa: E402
-                            held_transfer, mean_between, read_wrdata, rising_edges, settle_error,
-                            settle_time, thd_dbc, wake_time)
+                            held_transfer, mean_between, netlist_lines, read_wrdata, rising_edges,
+                            settle_error, settle_time, split_subckts, thd_dbc, wake_time)
 
 READ_DELAY = 450e-9  # held values are read 450 ns after each ph2 rising edge
 FS = 1.6             # differential full scale, V
@@ -89,6 +89,17 @@ def post_settle(args):
     emit("err_pct", err)
 
 
+def first_ready_error(w, min_holds, where=""):
+    """Read times and held values of the holds with READY high in waveforms w, and the first
+    one's error against the last, in % of the last."""
+    _, reads = held_reads(w["time"], w["ph2"], env_float("SIGNOFF_VDD") / 2, READ_DELAY,
+                          ready=w["ready"], ready_level=env_float("SIGNOFF_VDDD") / 2)
+    if reads.size < min_holds:
+        raise MeasureError(f"{where}{reads.size} holds with READY high, need {min_holds}")
+    values = at(w["time"], w["vd"], reads)
+    return reads, values, abs(values[0] - values[-1]) / abs(values[-1]) * 100
+
+
 WAKE_RUNS = (("after_fall", "EN just after a CLK fall"),
              ("before_fall", "EN a few ns before a CLK fall"))
 
@@ -97,19 +108,13 @@ def wake_run(name, t_en):
     """Wake time, first READY hold's error in % of the last hold and output CM of one wake run."""
     w = load(f"wake_{name}.txt", ["vd", "vcmo", "vcm", "ph2", "ready"])
     t = w["time"]
-    level, ready_level = env_float("SIGNOFF_VDD") / 2, env_float("SIGNOFF_VDDD") / 2
-    _, reads = held_reads(t, w["ph2"], level, READ_DELAY)
+    _, reads = held_reads(t, w["ph2"], env_float("SIGNOFF_VDD") / 2, READ_DELAY)
     values = at(t, w["vd"], reads)
     t_wake, first = wake_time(t_en, reads, values, rel_tol=1e-3)
     for i, (tr, v) in enumerate(zip(reads, values)):
         print(f"# {name}: read {i} at {tr * 1e6:.3f} us: {v * 1e3:.3f} mV")
 
-    _, ready_reads = held_reads(t, w["ph2"], level, READ_DELAY, ready=w["ready"],
-                                ready_level=ready_level)
-    if ready_reads.size < 2:
-        raise MeasureError(f"wake_{name}.txt: {ready_reads.size} holds with READY high, need 2")
-    held = at(t, w["vd"], ready_reads)
-    ready_err = abs(held[0] - held[-1]) / abs(held[-1]) * 100
+    ready_reads, _, ready_err = first_ready_error(w, 2, f"wake_{name}.txt: ")
     cm = at(t, w["vcmo"], [reads[first]])[0] - at(t, w["vcm"], [reads[first]])[0]
     return t_wake, ready_err, cm, ready_reads[0]
 
@@ -127,16 +132,10 @@ def post_wake(args):
 
 
 def post_powerup(args):
-    w = load("powerup.txt", ["vd", "ph2", "ready"])
-    t = w["time"]
-    _, reads = held_reads(t, w["ph2"], env_float("SIGNOFF_VDD") / 2, READ_DELAY,
-                          ready=w["ready"], ready_level=env_float("SIGNOFF_VDDD") / 2)
-    if reads.size < 3:
-        raise MeasureError(f"{reads.size} holds with READY high, need 3")
-    values = at(t, w["vd"], reads)
+    reads, values, err = first_ready_error(load("powerup.txt", ["vd", "ph2", "ready"]), 3)
     print(f"# first READY hold at {reads[0] * 1e6:.3f} us: {values[0] * 1e3:.3f} mV; "
           f"last {values[-1] * 1e3:.3f} mV")
-    emit("first_ready_err_pct", abs(values[0] - values[-1]) / abs(values[-1]) * 100)
+    emit("first_ready_err_pct", err)
 
 
 def held_record(name, skip, n):
@@ -172,42 +171,6 @@ SUPPLY_CELLS = {"avdd_ota": {"kaus2d_ota"}, "avdd_bias": {"kaus2d_bias"},
                 "avdd_cmfb": {"kaus2d_cmfb"}, "avdd_clocks": {"kaus2d_clkgen", "kaus2d_lsup"},
                 "dvdd_seq": {"kaus2d_seq"}, "dvdd_inv": {"sg13g2_inv_1"}}
 SUM_TOL = 0.01
-
-
-def netlist_lines(text):
-    """Lines of a SPICE text as word lists, continuations joined, comments and .control dropped."""
-    lines, control = [], False
-    for raw in text.splitlines():
-        ln = raw.strip()
-        if not ln or ln.startswith("*"):
-            continue
-        if ln.lower().startswith(".control"):
-            control = True
-        elif ln.lower().startswith(".endc"):
-            control = False
-        elif not control:
-            if ln.startswith("+") and lines:
-                lines[-1] += ln[1:].split()
-            else:
-                lines.append(ln.split())
-    return lines
-
-
-def split_subckts(lines):
-    """({name: (ports, instance lines)}, top-level lines) of a netlist's word lists."""
-    cells, top, inside = {}, [], None
-    for words in lines:
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = words[1].lower()
-            cells[inside] = ([w.lower() for w in words[2:] if "=" not in w], [])
-        elif head.startswith(".ends"):
-            inside = None
-        elif inside:
-            cells[inside][1].append(words)
-        else:
-            top.append(words)
-    return cells, top
 
 
 def instance(words, nets_map=None):

@@ -316,3 +316,43 @@ def mean_between(t, y, t1, t2):
     grid = np.concatenate(([t1], t[(t > t1) & (t < t2)], [t2]))
     vals = np.interp(grid, t, y)
     return float(np.sum((vals[1:] + vals[:-1]) * np.diff(grid)) / 2.0 / (t2 - t1))
+
+
+# ==============================================================================================
+# SPICE netlists
+# ==============================================================================================
+
+def netlist_lines(text):
+    """Lines of a SPICE text as word lists, continuations joined, comments and .control dropped."""
+    lines, control = [], False
+    for raw in text.splitlines():
+        ln = raw.strip()
+        if not ln or ln.startswith("*"):
+            continue
+        if ln.lower().startswith(".control"):
+            control = True
+        elif ln.lower().startswith(".endc"):
+            control = False
+        elif not control:
+            if ln.startswith("+") and lines:
+                lines[-1] += ln[1:].split()
+            else:
+                lines.append(ln.split())
+    return lines
+
+
+def split_subckts(lines):
+    """({name: (ports, instance lines)}, top-level lines) of a netlist's word lists."""
+    cells, top, inside = {}, [], None
+    for words in lines:
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = words[1].lower()
+            cells[inside] = ([w.lower() for w in words[2:] if "=" not in w], [])
+        elif head.startswith(".ends"):
+            inside = None
+        elif inside:
+            cells[inside][1].append(words)
+        else:
+            top.append(words)
+    return cells, top
