@@ -87,6 +87,12 @@ Run: the clean-clone CI run (`bash .ci/run` with an empty HOME) on commit d08a4e
 | Real-number view against the Python model, 16 levels and the wake sequence, worst difference as a share of full scale | at most 0.01 | 1.7347e-14 | %FS | tt | 1.3878e-14 | 1.7347e-14 | met | real-number view against the model, parameters from block benches |
 <!-- results: end -->
 
+The power-down row counts AVDD alone. The sequencer and the four DVDD inverters also draw current
+from DVDD in power-down, and with that current the power-down current at ff_hot exceeds 1 uA while
+CLK runs. In a run of the power bench at ff_hot on commit f568ae3 (every analog leaf extracted,
+routed sequencer, CLK running at 1 MHz), the DVDD currents that the bench records average 1.37 uA
+over the last 2 us of power-down, against 0.017 uA from AVDD.
+
 Each row's source is given in section 4 of doc/datasheet.md. The whole-circuit benches simulate
 every analog leaf (OTA, CMFB, bias, switch network, level shifter and clock generator) extracted
 from its layout, with estimated loads on the wires between the blocks, and the sequencer as the

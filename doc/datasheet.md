@@ -136,6 +136,12 @@ Run: the clean-clone CI run (`bash .ci/run` with an empty HOME) on commit d08a4e
 | Real-number view against the Python model, 16 levels and the wake sequence, worst difference as a share of full scale | at most 0.01 | 1.7347e-14 | %FS | tt | 1.3878e-14 | 1.7347e-14 | met | real-number view against the model, parameters from block benches |
 <!-- results: end -->
 
+The power-down row counts AVDD alone. The sequencer and the four DVDD inverters also draw current
+from DVDD in power-down, and with that current the power-down current at ff_hot exceeds 1 uA while
+CLK runs. In a run of the power bench at ff_hot on commit f568ae3 (every analog leaf extracted,
+routed sequencer, CLK running at 1 MHz), the DVDD currents that the bench records average 1.37 uA
+over the last 2 us of power-down, against 0.017 uA from AVDD.
+
 The Source column gives what each bench simulates. In every analog bench each analog leaf is the
 netlist extracted from its layout, and the kit's standard cells (the core's DVDD inverters and the
 routed sequencer's cells) are extracted from the kit's layouts, so signoff's Status column reads
@@ -336,7 +342,8 @@ as an include file. The command bench `rnm` runs the model's block benches at ea
 hands that corner's parameters to the view in Icarus and to the Python model, and compares the two
 over the 16 levels and a wake sequence (the project's row rnm_agreement, at most 0.01 %FS). The
 view agrees with the model to rounding at every corner (section 4). Given the tt parameters at
-ff_hot instead, it differs from the model there by 0.028 %FS, which fails the row. The file handed
+ff_hot instead, it differs from the model there by 0.0085 %FS, under the row's 0.01 %FS, so the row
+does not tell a tt file at another corner (doc/blocks/rnm.md, section 8). The file handed
 to the converter, rtl/kaus2d_rnm_tt.svh, holds the tt parameters only and is written by
 `make rnm-params`, which names its run in the file's header.
 

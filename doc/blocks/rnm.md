@@ -27,7 +27,7 @@ The module parameters and the compile-time macro below select the timing and the
 | name | default | meaning |
 |---|---|---|
 | WAIT_CYCLES | 0 | extra bias wait in CLK periods, as in kaus2d_seq |
-| READ_DELAY_NS | 450.0 | time from the start of a hold to the update of the outputs, ns |
+| READ_DELAY_NS | 450.0 | time from the start of a hold to the update of the outputs, ns; only the default models the circuit (section 3) |
 | ITERATIONS | 20 | fixed-point steps of the held output |
 | KAUS2D_RNM_PARAMS (macro) | "kaus2d_rnm_tt.svh" | parameter file, included in the module body |
 
@@ -68,8 +68,11 @@ between its 16 levels. Verr,net is measured in single-ended use; the view applie
 Vin - VINN, which for a differential input is an estimate. The outputs are
 shorted in the sample phase, so every hold settles from zero. The output slews at SLEW_RATE until
 the remaining error equals SLEW_RATE tau, and then decays as exp(-t / tau) with
-tau = 1 / (beta omega_u). At 450 ns the remaining error is below 1e-15 of a 0.8 V step at every
-corner, so the settling term only shows when CLK shortens the hold.
+tau = 1 / (beta omega_u). With the parameters of section 4, the term leaves 4.8e-8 of a 0.8 V step
+at the 450 ns read at tt, 1.6e-6 at ss_cold and 4.1e-10 at ff_hot (the model's settle_error on the
+same parameters, which the view's term equals to rounding). The settling term is not fitted to the
+circuit. Before the 450 ns read it is optimistic, so only the default READ_DELAY_NS models the
+circuit, and a hold that CLK shortens is not modelled.
 
 ## 4. Parameter file
 
@@ -96,18 +99,27 @@ the params.json of a tt run of the rnm bench, and the script refuses a run of an
     python3 benches/rnm_bench.py --svh rtl/kaus2d_rnm_tt.svh \
       --params build/rnm/tt/spec/rnm/tt/params.json --run-name "the rnm bench run ..."
 
-The values at the three corners are listed below, from the rnm bench of the clean-clone CI run on
-commit fd6fc30, with every analog leaf extracted. The row rnm_agreement read 1.4e-14 %FS at each corner.
+The values at the three corners are listed below, from the rnm bench run at each corner on commit
+f568ae3 (`signoff sim signoff/kaus2d.toml rnm --corner CORNER -j 1`), with every analog leaf
+extracted. That commit holds the design of the clean-clone CI run on d08a4ea, and the shipped file
+rtl/kaus2d_rnm_tt.svh names that design. The tt run's parameter file equals the shipped file in
+every value, header aside. A_ZERO (83.2, 85.2 and 79.3 dB) and net_err equal the CI run's figures
+in section 6 of doc/datasheet.md to the digits given there. The row rnm_agreement read
+1.7e-14 %FS at tt and 1.4e-14 %FS at ss_cold and ff_hot, as in that CI run.
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| BETA | 0.46904 | 0.47213 | 0.46538 |
-| VOS_OUT (uV) | 0.0 | 0.0 | 0.0 |
-| OMEGA_U / 2 pi (MHz) | 33.07 | 27.34 | 41.23 |
-| SLEW_RATE (V/us) | 36.4 | 24.2 | 63.0 |
-| A_ZERO | 10184 | 11633 | 3185 |
-| tau (ns) | 10.3 | 12.3 | 8.3 |
-| net_err over the 16 levels (uV) | -154 to +75 | -116 to +19 | -175 to +136 |
+| BETA | 0.46989 | 0.47303 | 0.46541 |
+| VOS_OUT (nV) | -0.12 | -0.24 | -0.43 |
+| OMEGA_U / 2 pi (MHz) | 13.77 | 11.60 | 16.99 |
+| SLEW_RATE (V/us) | 8.65 | 5.84 | 14.41 |
+| A_ZERO | 14450 | 18225 | 9217 |
+| tau (ns) | 24.6 | 29.0 | 20.1 |
+| net_err over the 16 levels (uV) | -156 to +75 | -117 to +19 | -178 to +136 |
+
+SLEW_RATE takes the OTA's output current in slew as 3 bias units, the mean of the 2 and 4 units a
+side, as the model does. VOS_OUT is the extracted OTA's offset read from its DC transfer, without
+mismatch.
 
 ## 5. Use in a converter testbench
 
@@ -134,8 +146,8 @@ later, and is valid while READY is high.
 rtl/tb/kaus2d_rnm_tb.sv drives the view and the product's sequencer (kaus2d_seq) from the same CLK
 and EN, with a wake, nine input pairs (differential ones among them), a power-down inside a hold
 and a second wake with VCM moved. It makes the checks below, prints each failure, and ends with
-`$fatal` if any check failed. tests/test_rnm.py runs it at WAIT_CYCLES 0 and 2 (5326 and 6126
-checks), and fails when Icarus is missing.
+`$fatal` if any check failed. tests/test_rnm.py runs it at WAIT_CYCLES 0 and 2 (5108 and 5908
+checks in an Icarus run on commit f568ae3), and fails when Icarus is missing.
 
 | check | when | tolerance |
 |---|---|---|
@@ -145,9 +157,10 @@ checks), and fails when Icarus is missing.
 | Vout is zero | every 10 ns while EN is low | exact |
 | output CM equals VCM | every 10 ns | 1 pV |
 
-The 20 uV tolerance covers the gain taken at zero output, which is 14 uV off at 0.8 V with the tt
-file. The test also applies tests/cases/rnm_late_read.patch, a deliberate test bug that reads each
-hold at 500 ns, to a copy of the view and requires the testbench to fail.
+The 20 uV tolerance covers the gain taken at zero output, which is 4.3 uV off at +/-0.8 V with the
+tt file (the model's held_output on the tt parameters of section 4). The test also applies
+tests/cases/rnm_late_read.patch, a deliberate test bug that reads each hold at 500 ns, to a copy of
+the view and requires the testbench to fail.
 
 ## 7. Bench and row
 
@@ -179,19 +192,20 @@ The project row is listed below.
 
 ## 8. Figures
 
-The figures below come from the rnm bench of the clean-clone CI run on commit fd6fc30, with every
-analog leaf extracted. The run time is
-the wall time of the whole command, block benches included; the network's 16-level transient
-(model_net.sp) takes most of it.
+The first two rows below come from the rnm bench runs of section 4 (commit f568ae3, every analog
+leaf extracted), and the run times from the same bench in the clean-clone CI run on d08a4ea
+(section 9 of doc/datasheet.md), as the wall time of the whole command, block benches included;
+the network's 16-level transient (model_net.sp) takes most of it.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| rnm_diff_pct (%FS) | 1.39e-14 | 1.39e-14 | 1.39e-14 |
-| READY after EN (us) | 3.495 | 3.495 | 3.495 |
-| run time (s) | 54 | 56 | 50 |
+| rnm_diff_pct (%FS) | 1.73e-14 | 1.39e-14 | 1.39e-14 |
+| READY after EN, wake sequence (us) | 1.995 | 1.995 | 1.995 |
+| run time, CI run on d08a4ea (s) | 54 | 55 | 51 |
 
-The view and the model agree to the rounding of OUTP - OUTN (2.2e-16 V). The row guards against a
-view given another corner's parameters. In a scratch run on the parameters of an earlier tree
-(OTA, CMFB and bias extracted, the other cells as schematics), the tt file against the model at
-that run's other corners differed by 0.0024 %FS at ss_cold and 0.0279 %FS at ff_hot, so tt
-parameters fail the row at ff_hot.
+READY after EN is read at the CLK fall before the first 10 ns probe that finds READY high
+(12.003 us in each run, EN at 10.005 us), and no probe finds the view's READY unlike the model's.
+The view and the model agree to the rounding of OUTP - OUTN (2.8e-16 V at most). The row does not
+tell a view given the tt file at another corner. In a scratch run of the view with the tt file
+against the model on the ss_cold and ff_hot parameters of section 4, they differed by 0.0034 %FS
+and 0.0085 %FS, both under the row's 0.01 %FS.
